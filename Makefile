@@ -28,12 +28,17 @@ sizing: check-env
 schematic: check-env
 	$(PY) -m scrim.schematic --netlist
 
-# CACE datasheet on the schematic, all 45 PVT points, on every core (runs in build/cace/runs/full).
+# CACE datasheet on the schematic: bench templates and datasheet written from the spec table,
+# then every bench at all 45 PVT points and the 30-seed Monte Carlo on every core (runs in
+# build/cace/runs/full); the spec check prints one line per row and writes
+# docs/datasheet_schematic.md with the plots in docs/plots/. Non-zero exit on any FAIL.
 cace: check-env
+	$(PY) -m scrim.benches --write
+	$(PY) -m scrim.cace_run --write
 	$(PY) -m scrim.cace_run --full -j $(shell nproc)
 
 # Main job: characterize, size (table printed, docs/milestone1.md), draw the schematic, then the
-# CACE datasheet of the benches that exist so far (settling, pedestal, droop/hold window).
+# full CACE datasheet of the schematic with its spec check, summary and plots.
 datasheet: characterize sizing schematic cace
 
 test: check-env

@@ -16,7 +16,12 @@ that whole voltage from gate to bulk, far past the 1.98 V limit. Three ways out 
    vss (through MBOT), below both vin and vhold, so no junction of MS opens whichever way vin moves.
    MIN, which drives `bb` in track, is long (its length is sized): on a full-scale step up the gate
    rides at bb + Vb while vhold still sits at the old value, and a fast `bb` would put Vb plus most
-   of the step from gate to vhold. The sizing estimates that lag from the two time constants.
+   of the step from gate to vhold. The sizing estimates that lag from the two time constants, for
+   the largest step: from the level vhold leaks to in a long sleep (0 V) to vin_max.
+   MBOT, which holds `bb` at vss in hold, is released on its own late phase `holdb` (a weak
+   inverter of the track phase): while MP shares the boost charge into the gate at the start of
+   track, the top plate drops by several hundred mV, and a floating `bb` followed it 0.22 V below
+   vss (found by the sleep-tail and stress benches of issue 3).
    The body switching costs one more pedestal term (the hold-side junction of MS follows the body
    from vin to 0 at the edge), which the hold capacitor is sized for, and no extra device.
 2. **PMOS or transmission gate, no bootstrap.** At vdd 1.62 V and vin 0.3..1.5 V neither device has
@@ -148,11 +153,12 @@ def first_transient(spec, design, best):
     for n, (pk, hd) in sorted(rep.items(), key=lambda kv: -kv[1][0]):
         out.append(f"| {n} | {pk:.3f} | {hd:.4f} | {'yes' if ok[n] else '**no**'} |")
     bad = [n for n in rep if not ok[n]]
-    out += ["", "**Open point for the schematic issue (3):** " + (
+    out += ["", "**Stress at this first look:** " + (
         "devices " + ", ".join(sorted(bad)) + f" hold more than {lim} V (at the row's resolution) for over 1 ns. " if bad else
         "no device holds more than the limit for over 1 ns. ") +
         "The peaks come from the track-to-hold edge, where `bb` and `xg` fall faster than the boosted "
         "gate, and from logic nodes lifted past vdd by coupling and left there by weak restoring devices. "
-        "Both are edge sequencing and drive strength, which no static estimate sees; the transient "
-        "benches with the stress monitor on every run are where they are closed."]
+        "Both are edge sequencing and drive strength, which no static estimate sees; the CACE benches "
+        "of issue 3 run the stress monitor on every transient at all 45 PVT points "
+        "(docs/datasheet_schematic.md)."]
     return out

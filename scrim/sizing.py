@@ -223,14 +223,14 @@ class TH:
         v = {"vdd": vdd, "vss": 0.0, "vin": vin, "vhold": vhold, "slp": 0.0}
         if state == "track":
             vb = self.vboost(vdd, vin, corner, temp)
-            v.update(trk=vdd, trkb=0.0, trki=vdd, holdi=0.0, n2=vdd, gb=vin + vb, bt=vin + vb,
+            v.update(trk=vdd, trkb=0.0, trki=vdd, holdi=0.0, holdb=0.0, n2=vdd, gb=vin + vb, bt=vin + vb,
                      bb=vin, xg=vin, yp=vdd, vhold=vin)  # yp clamped at vdd by MYC
         else:
             sleep = state == "sleep"
             trk = 0.0 if trk is None else trk
-            v.update(trk=trk, trkb=vdd - trk, trki=0.0, holdi=vdd, gb=0.0, bt=vdd, bb=0.0, xg=vdd,
+            v.update(trk=trk, trkb=vdd - trk, trki=0.0, holdi=vdd, holdb=vdd, gb=0.0, bt=vdd, bb=0.0, xg=vdd,
                      yp=0.0, slp=vdd if sleep else 0.0,
-                     n2=(0.0 if sleep else vdd))  # in sleep n2 floats: take the worst (0) for MP2A
+                     n2=vdd)  # in sleep n2 is at vdd or floats below it: vdd is the worst for MP2B
         return v
 
     def stress(self):
@@ -239,7 +239,8 @@ class TH:
         return m, name, where
 
     def step_stress(self, corner, temp):
-        """Gate-to-hold voltage of MS at the start of track on a full-scale step up.
+        """Gate-to-hold voltage of MS at the start of track on the largest step up: from the
+        level vhold decays to in a long sleep (assumption vhold_after_sleep) to vin_max.
 
         The gate rides at bb + Vb while vhold, left at the old value, follows bb with
         tau_h = Ron(MS) * C_hold; bb itself charges through MIN with tau_b = Ron(MIN) * C_bb
@@ -247,7 +248,7 @@ class TH:
         largest bb - vhold is step * tau_h/(tau_h - tau_b) * (exp(-t*/tau_h) - exp(-t*/tau_b)).
         """
         c = self.cond
-        vdd, step = max(c["vdd"]), c["vin_max"] - c["vin_min"]
+        vdd, step = max(c["vdd"]), c["vin_max"] - self.a["vhold_after_sleep"]
         vb = self.vboost(vdd, c["vin_max"], corner, temp)
         mn, ms = self.devs["MIN"], self.ms
         _, cfix, _ = self.boost_caps(corner, temp)
@@ -285,7 +286,7 @@ class TH:
                             per[name] = (m, where)
                 m = self.step_stress(corner, temp)
                 if m > per["MS"][0]:
-                    per["MS"] = (m, f"gate-to-vhold at track start, full-scale step up, {corner} {temp}C vdd={vdd}")
+                    per["MS"] = (m, f"gate-to-vhold at track start, step up from the after-sleep level, {corner} {temp}C vdd={vdd}")
         return per
 
     def sleep_power(self, corner, temp, vdd):
@@ -300,7 +301,7 @@ class TH:
                     for name, d in self.devs.items():
                         vd, vg, vs = v[d["d"]], v[d["g"]], v[d["s"]]
                         on = (vg - min(vd, vs) > 0) if d["type"].startswith("nfet") else (max(vd, vs) - vg > 0)
-                        if on and abs(vd - vs) > 1e-9 and name != "MP2B":
+                        if on and abs(vd - vs) > 1e-9:
                             return math.inf  # a conducting path across a driven voltage: static current
                         if not on:
                             p += self.c.ioff(d["type"], d["w"], d["l"], corner, temp, vd - vs) * abs(vd - vs)
@@ -320,7 +321,7 @@ class TH:
                 cap += sum(e["cj"][0] for t in ("d", "s") if d[t] == node)
             return cap
         q = self.cb * (vdd - vb_min) + node_cap("xg") * (vdd - c["vin_min"])
-        q += sum(node_cap(n) for n in ("trkb", "trki", "holdi", "n2")) * vdd
+        q += sum(node_cap(n) for n in ("trkb", "trki", "holdi", "holdb", "n2")) * vdd
         q += self.a["c_nwell_bt"] * vdd
         return q * c["f_sample"]
 

@@ -3,12 +3,17 @@ limit, the brief's figure beside it, the margin and PASS/FAIL. Any FAIL or missi
 from . import spec as specmod
 
 
-def lines(spec, measured):
-    """measured: {row: (worst value, worst condition)}. Returns (text lines, all passed)."""
+def lines(spec, measured, pending=()):
+    """measured: {row: (worst value, worst condition)}. Returns (text lines, all passed).
+    Rows in `pending` (not measurable yet, e.g. area before the layout) print PENDING: they do
+    not pass, and only they may be absent without failing."""
     out = [f"{'row':15s} {'worst':>11s} {'limit':>9s} {'brief':>9s} {'margin':>10s}  result  worst condition"]
     ok = True
     for row, r in spec["rows"].items():
         lim, brief, _, unit = specmod.limits(spec)[row]
+        if row in pending and (row not in measured or measured[row][0] is None):
+            out.append(f"{row:15s} {'-':>11s} {lim:9.4g} {brief:9.4g} {'-':>10s}  PENDING {unit} not measured yet")
+            continue
         if row not in measured or measured[row][0] is None:
             out.append(f"{row:15s} {'-':>11s} {lim:9.4g} {brief:9.4g} {'-':>10s}  MISSING {unit}")
             ok = False

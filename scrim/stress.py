@@ -1,7 +1,8 @@
 """Stress monitor: for every device, the largest voltage across any pair of its terminals.
 
-`held` applies the spec's measure: the voltage held for at least `hold_s` (the running
-minimum over a window of that length), so switching-edge glitches shorter than it drop out.
+`held` applies the spec's measure: the voltage across one terminal pair held for at least
+`hold_s` (the running minimum over a window of that length), so switching-edge glitches shorter
+than it drop out.
 """
 import numpy as np
 
@@ -24,17 +25,32 @@ def envelope(t, v, nets):
 
 def held(t, x, hold_s, dt=None):
     """Largest value x keeps for at least hold_s: max over time of the running minimum."""
-    dt = dt or hold_s / 50
+    dt = dt or hold_s / 20
     tu = np.arange(t[0], t[-1] + dt / 2, dt)
     xu = np.interp(tu, t, x)
     n = max(1, int(round(hold_s / dt)))
     if len(xu) <= n:
         return float(xu.min())
-    win = np.lib.stride_tricks.sliding_window_view(xu, n + 1)
-    return float(win.min(axis=1).max())
+    # running minimum over n + 1 samples by shifted minima: memory of one copy of the waveform
+    m = xu[:len(xu) - n].copy()
+    for k in range(1, n + 1):
+        np.minimum(m, xu[k:len(xu) - n + k], out=m)
+    return float(m.max())
+
+
+def held_pairs(t, v, nets, hold_s):
+    """Largest voltage one terminal pair keeps for at least hold_s (each pair on its own: the
+    envelope over pairs would splice a sub-ns glitch on one pair to a level on another)."""
+    best = 0.0
+    for i, a in enumerate(nets):
+        for b in nets[i + 1:]:
+            d = np.abs(v[a] - v[b])
+            if a != b and d.max() > best:      # a pair can hold no more than its peak
+                best = max(best, held(t, d, hold_s))
+    return best
 
 
 def report(t, v, sizing, hold_s):
     """{instance: (peak, held)} over one transient."""
-    return {n: (float(envelope(t, v, nets).max()), held(t, envelope(t, v, nets), hold_s))
+    return {n: (float(envelope(t, v, nets).max()), held_pairs(t, v, nets, hold_s))
             for n, nets in terminals(sizing).items()}

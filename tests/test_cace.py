@@ -1,62 +1,65 @@
-"""CACE on the schematic: the short form (settling, pedestal, droop/hold_window in one CACE call)
-passes with finite values inside the spec.yaml limits, and planted faults run through the same
-benches fail: CB cut to a tenth fails settling, CH shrunk to about 21 fF fails pedestal.
-About three minutes on 2 cores."""
+"""CACE on the schematic: the short form of every bench at tt/1.8 V/27 C, ss/1.62 V/85 C and
+ff/1.98 V/-20 C (droop also ff/1.98 V/85 C) plus a 5-seed Monte Carlo passes the spec check, and
+each planted fault, run through the same benches on a faulty copy of the schematic in build/,
+fails the rows it must. A few minutes on 2 cores."""
 import math
 
+import pytest
 import yaml
 
-from scrim import cace_run, spec
-
-# variable -> spec.yaml row, and whether the value is signed (|value| <= limit)
-VARIABLES = {"settling": ("settling", False), "pedestal": ("pedestal", True),
-             "droop": ("droop", False), "hold_window": ("hold_window", False)}
+from scrim import benches, cace_run, spec, summary
 
 
-def _values(res, var):
-    return [row[var] for runs in res.values() for _, _, row in runs if var in row]
-
-
-def test_cace_short_form_and_planted_faults():
-    # The committed datasheet is what spec.yaml generates (no figure typed twice).
+def test_committed_datasheet_and_templates_are_generated():
     assert yaml.safe_load(cace_run.DATASHEET.read_text()) == cace_run.datasheet()
-    rows = spec.load()["rows"]
+    assert benches.stale() == []
 
+
+def _variables(run_dir):
+    return [(p, c, v) for p, runs in cace_run.results(run_dir).items() for _, c, v in runs]
+
+
+def test_short_form_passes_every_row():
     rc, run_dir, log = cace_run.short(jobs=2)
     assert rc == 0 and run_dir, log
-    summary = (run_dir / "summary.md").read_text()
-    expected = {cace_run.short_name(p, *pvt): p for p in cace_run.SHORT_PARAMS
-                for pvt in cace_run.short_pvt(p)}
-    n_specs = sum(len(cace_run.datasheet()["parameters"][p]["spec"]) for p in expected.values())
-    assert summary.count("Pass") == n_specs and "Fail" not in summary, summary
-    res = cace_run.results(run_dir)
-    assert set(res) == set(expected), res
-    n_conds = {"settling": 2, "pedestal": 5, "droop": 2}
-    for pname, runs in res.items():
-        assert len(runs) == n_conds[expected[pname]], (pname, runs)
-    assert any(cond["temperature"] == "85" and cond["corner"] in ("ff", "ss")
-               for runs in (res[k] for k, p in expected.items() if p == "droop")
-               for _, cond, _ in runs)                            # droop seen hot
-    for var, (row, signed) in VARIABLES.items():
-        limit = rows[row]["limit"]
-        vals = _values(res, var)
-        assert vals, var
-        for v in vals:
-            assert isinstance(v, float) and math.isfinite(v), (var, vals)
-            assert (abs(v) if signed else v) <= limit and (signed or v >= 0), (var, vals)
+    lines, ok, entries, st = summary.check(run_dir, cace_run.PENDING)
+    assert ok, "\n".join(lines)
+    rows = spec.load()["rows"]
+    # every spec row but the pending one was measured, with the conditions the issue asks for
+    text = "\n".join(lines)
+    for row in rows:
+        assert any(line.startswith(f"{row} ") and (" PASS " in line or row in cace_run.PENDING and "PENDING" in line)
+                   for line in lines), (row, text)
+    got = _variables(run_dir)
+    for p, c, vals in got:
+        for var, x in vals.items():
+            assert x is not None and math.isfinite(x), (p, c, var)
+    seen = {(c.get("corner"), c.get("vdd"), c.get("temperature")) for _, c, _ in got}
+    assert {("tt", "1.8", "27"), ("ss", "1.62", "85"), ("ff", "1.98", "-20")} <= seen
+    # every transient bench reported the three invariants
+    for p, c, vals in got:
+        if not p.startswith("sleep"):
+            assert {"stress", "hold_inv", "sleep_inv"} <= set(vals), p
+    # Monte Carlo: 5 fixed seeds, different draws, all within the pedestal limit
+    assert st and st["n"] == cace_run.MC_SEEDS_SHORT and st["sigma"] > 0 and st["pass"]
+    # noise agrees with kT/C of the measured hold-node capacitance (within 10 %)
+    for p, c, vals in got:
+        if "noise_ratio" in vals:
+            assert 0.9 < vals["noise_ratio"] < 1.1, vals
 
-    # settling on the CB fault
-    rc, run_dir, log = cace_run.short(jobs=2, fault=True)
-    assert rc == 2, log                                            # CACE: a spec failed
-    bad = _values(cace_run.results(run_dir), "settling")
-    assert max(bad) > rows["settling"]["limit"], bad
 
-    # pedestal on the CH fault (hold capacitor about 21 fF instead of about 390 fF)
-    text = (cace_run.ch_fault_schematic(cace_run.OUT / "check_ch") / "th_boot.sch").read_text()
-    assert "name=CH model=cap_mim_m3_1 W=3.1 L=3.1" in text
-    rc, run_dir, log = cace_run.short(jobs=2, fault="ch")
-    assert rc == 2, log
-    res = cace_run.results(run_dir)
-    assert set(res) == {cace_run.short_name("pedestal", *pvt) for pvt in cace_run.SHORT_PVT}
-    bad = _values(res, "pedestal")
-    assert max(abs(v) for v in bad) > rows["pedestal"]["limit"], bad
+@pytest.mark.parametrize("key", sorted(cace_run.FAULTS))
+def test_planted_fault_fails(key):
+    """cb: CB / 10 fails settling and SFDR; ch: CH 20 fF fails pedestal (its noise, 0.94 kT/C,
+    stays under 250 uV); chmin: CH 9 fF fails noise; bypass: MOFF on the boosted gate fails the
+    stress invariant; ms: main switch L x 20 fails settling."""
+    rc, run_dir, log = cace_run.short(jobs=2, fault=key)
+    assert run_dir, log
+    lines, ok, entries, st = summary.check(run_dir, cace_run.PENDING)
+    assert not ok
+    meas = summary.measured(entries)
+    s = spec.load()
+    for var in cace_run.FAULTS[key][3]:
+        row = var if var in s["rows"] else None
+        assert row and row in meas, (key, var, lines)
+        assert not spec.passes(s, row, meas[row][0]), (key, row, meas[row], "\n".join(lines))

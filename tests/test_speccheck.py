@@ -27,3 +27,12 @@ def test_planted_failure_and_missing_row():
     s, m = good()
     m["sfdr"] = (45.0, "ss 1.62V 85C")  # a min-bound row below its limit
     assert not speccheck.lines(s, m)[1]
+
+
+def test_pending_row_is_not_a_pass_and_only_it_may_be_absent():
+    s, m = good()
+    del m["area"]
+    text, ok = speccheck.lines(s, m, pending=("area",))
+    assert ok and any(t.startswith("area") and "PENDING" in t and "PASS" not in t for t in text)
+    del m["noise"]
+    assert not speccheck.lines(s, m, pending=("area",))[1]

@@ -5,71 +5,79 @@ K {}
 V {}
 S {}
 E {}
-T {th_boot settling bench (CACE template). trk tracks for t_track every 1/f_sample from 100 ns on;
-vin sits at vin_from for two cycles, steps to the other end of the range in the middle of the
-second hold, and the error |vhold - vin| is read at the end of the third track window.} 0 -360 0 0 0.3 0.3 {}
+T {th_boot settling bench. trk tracks for t_track every 1/f_sample from 100 ns on; vin sits at
+vin_min for two windows, steps to vin_max in the middle of the hold before the third window
+and back to vin_min before the fourth; the error |vhold - vin| is read at the end of
+both windows (up and down step); settling is the larger.
+(CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
 C {th_boot.sym} 0 0 0 0 {name=x1}
 N -120 -40 -180 -40 {lab=vin}
-C {devices/lab_pin.sym} -180 -40 0 0 {name=l1 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -180 -40 0 0 {name=p0 sig_type=std_logic lab=vin}
 N -120 0 -180 0 {lab=trk}
-C {devices/lab_pin.sym} -180 0 0 0 {name=l2 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} -180 0 0 0 {name=p1 sig_type=std_logic lab=trk}
 N -120 40 -180 40 {lab=slp}
-C {devices/lab_pin.sym} -180 40 0 0 {name=l3 sig_type=std_logic lab=slp}
+C {devices/lab_pin.sym} -180 40 0 0 {name=p2 sig_type=std_logic lab=slp}
 N 120 0 180 0 {lab=vhold}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l4 sig_type=std_logic lab=vhold}
+C {devices/lab_pin.sym} 180 0 0 1 {name=p3 sig_type=std_logic lab=vhold}
 N 0 -100 0 -160 {lab=vdd}
-C {devices/lab_pin.sym} 0 -160 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=p4 sig_type=std_logic lab=vdd}
 N 0 100 0 160 {lab=vss}
-C {devices/lab_pin.sym} 0 160 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {devices/vsource.sym} 400 0 0 0 {name=Vdd value=CACE\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 0 160 0 0 {name=p5 sig_type=std_logic lab=vss}
+C {devices/vsource.sym} 400 0 0 0 {name=Vdd
+value="CACE\{vdd\}"
+savecurrent=false}
 N 400 -30 400 -60 {lab=vdd}
-C {devices/lab_pin.sym} 400 -60 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
 N 400 30 400 60 {lab=GND}
-C {devices/gnd.sym} 400 60 0 0 {name=l8 lab=GND}
-C {devices/vsource.sym} 520 0 0 0 {name=Vss value=0 savecurrent=false}
+C {devices/gnd.sym} 400 60 0 0 {name=l11 lab=GND}
+C {devices/vsource.sym} 520 0 0 0 {name=Vss
+value="0"
+savecurrent=false}
 N 520 -30 520 -60 {lab=vss}
-C {devices/lab_pin.sym} 520 -60 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l12 sig_type=std_logic lab=vss}
 N 520 30 520 60 {lab=GND}
-C {devices/gnd.sym} 520 60 0 0 {name=l10 lab=GND}
-C {devices/vsource.sym} 640 0 0 0 {name=Vslp value=0 savecurrent=false}
+C {devices/gnd.sym} 520 60 0 0 {name=l13 lab=GND}
+C {devices/vsource.sym} 640 0 0 0 {name=Vslp
+value="pwl(0 0 CACE[1e-07 + (3) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9] 0 CACE[1e-07 + (3) / CACE\{f_sample\} + CACE\{t_track\} + 12e-9] CACE\{vdd\})"
+savecurrent=false}
 N 640 -30 640 -60 {lab=slp}
-C {devices/lab_pin.sym} 640 -60 0 0 {name=l11 sig_type=std_logic lab=slp}
+C {devices/lab_pin.sym} 640 -60 0 0 {name=l14 sig_type=std_logic lab=slp}
 N 640 30 640 60 {lab=GND}
-C {devices/gnd.sym} 640 60 0 0 {name=l12 lab=GND}
+C {devices/gnd.sym} 640 60 0 0 {name=l15 lab=GND}
 C {devices/vsource.sym} 760 0 0 0 {name=Vtrk
-value="pulse(0 CACE\{vdd\} 100n 1n 1n CACE[CACE\{t_track\} - 1e-9] CACE[1 / CACE\{f_sample\}])"
+value="pulse(0 CACE\{vdd\} 1e-07 1n 1n CACE[CACE\{t_track\} - 1e-9] CACE[1 / CACE\{f_sample\}])"
 savecurrent=false}
 N 760 -30 760 -60 {lab=trk}
-C {devices/lab_pin.sym} 760 -60 0 0 {name=l13 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 760 -60 0 0 {name=l16 sig_type=std_logic lab=trk}
 N 760 30 760 60 {lab=GND}
-C {devices/gnd.sym} 760 60 0 0 {name=l14 lab=GND}
+C {devices/gnd.sym} 760 60 0 0 {name=l17 lab=GND}
 C {devices/vsource.sym} 880 0 0 0 {name=Vin
-value="pwl(0 CACE\{vin_from\} CACE[100e-9 + 1.5 / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE\{vin_from\} CACE[101e-9 + 1.5 / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + CACE\{vin_max\} - CACE\{vin_from\}])"
+value="pwl(0 CACE\{vin_min\} CACE[1e-07 + (1 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE\{vin_min\} CACE[1e-07 + (1 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE\{vin_min\} CACE[1e-07 + (2 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE\{vin_min\} CACE[1e-07 + (2 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE\{vin_max\} CACE[1e-07 + (3 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE\{vin_max\} CACE[1e-07 + (3 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE\{vin_min\})"
 savecurrent=false}
 N 880 -30 880 -60 {lab=vin}
-C {devices/lab_pin.sym} 880 -60 0 0 {name=l15 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l18 sig_type=std_logic lab=vin}
 N 880 30 880 60 {lab=GND}
-C {devices/gnd.sym} 880 60 0 0 {name=l16 lab=GND}
+C {devices/gnd.sym} 880 60 0 0 {name=l19 lab=GND}
 C {devices/capa.sym} 1000 0 0 0 {name=Cl value=CACE\{c_load\} m=1}
 N 1000 -30 1000 -60 {lab=vhold}
-C {devices/lab_pin.sym} 1000 -60 0 0 {name=l17 sig_type=std_logic lab=vhold}
+C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
 N 1000 30 1000 60 {lab=GND}
-C {devices/gnd.sym} 1000 60 0 0 {name=l18 lab=GND}
+C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
 C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
+* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node
+.option gmin=CACE\{gmin\}
+* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
+.option method=gear
 .control
-* ngspice runs 2 OpenMP threads by default: with more threads than cores (CACE runs -j sims
-* at once) they spin and a 6 s run takes minutes. One thread per CACE job slot.
+* one OpenMP thread per CACE job slot (more threads than cores spin)
 set num_threads=CACE\{jobs\}
-tran 20p CACE[120e-9 + 2 / CACE\{f_sample\} + CACE\{t_track\}]
-* end of the third track window: trk starts to fall at 100 ns + 2 periods + t_track
-* meas rounds its result to 6 digits: measure the difference, not the two levels
-let d = v(vhold) - v(vin)
-meas tran dd find d at=CACE[100e-9 + 2 / CACE\{f_sample\} + CACE\{t_track\}]
-let err = abs(dd)
-echo $&err > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+tran 20p CACE[1e-07 + (3) / CACE\{f_sample\} + CACE\{t_track\} + 2.72e-07] 0 1e-10
+write CACE\{simpath\}/tran.raw
+* measurements and invariants in Python (scrim/post.py): see the module's docstring
+shell CACE\{root\}/.venv/bin/python CACE\{root\}/scrim/post.py settling CACE\{simpath\}/tran.raw CACE\{DUT_path\} CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vdd=CACE\{vdd\} f_sample=CACE\{f_sample\} t_track=CACE\{t_track\} temperature=CACE\{temperature\} 
 .endc
 "}

@@ -1,0 +1,85 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {th_boot Monte Carlo pedestal bench: the pedestal bench on the library's mc section (global
+process) with per-device mismatch switched on; run CACE\{seed\} of the fixed-seed series:
+setseed then mc_source before the transient (../shared/TOOLCHAIN.md).
+(CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
+C {th_boot.sym} 0 0 0 0 {name=x1}
+N -120 -40 -180 -40 {lab=vin}
+C {devices/lab_pin.sym} -180 -40 0 0 {name=p0 sig_type=std_logic lab=vin}
+N -120 0 -180 0 {lab=trk}
+C {devices/lab_pin.sym} -180 0 0 0 {name=p1 sig_type=std_logic lab=trk}
+N -120 40 -180 40 {lab=slp}
+C {devices/lab_pin.sym} -180 40 0 0 {name=p2 sig_type=std_logic lab=slp}
+N 120 0 180 0 {lab=vhold}
+C {devices/lab_pin.sym} 180 0 0 1 {name=p3 sig_type=std_logic lab=vhold}
+N 0 -100 0 -160 {lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=p4 sig_type=std_logic lab=vdd}
+N 0 100 0 160 {lab=vss}
+C {devices/lab_pin.sym} 0 160 0 0 {name=p5 sig_type=std_logic lab=vss}
+C {devices/vsource.sym} 400 0 0 0 {name=Vdd
+value="CACE\{vdd\}"
+savecurrent=false}
+N 400 -30 400 -60 {lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 400 30 400 60 {lab=GND}
+C {devices/gnd.sym} 400 60 0 0 {name=l11 lab=GND}
+C {devices/vsource.sym} 520 0 0 0 {name=Vss
+value="0"
+savecurrent=false}
+N 520 -30 520 -60 {lab=vss}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 520 30 520 60 {lab=GND}
+C {devices/gnd.sym} 520 60 0 0 {name=l13 lab=GND}
+C {devices/vsource.sym} 640 0 0 0 {name=Vslp
+value="pwl(0 0 CACE[1e-07 + (6) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9] 0 CACE[1e-07 + (6) / CACE\{f_sample\} + CACE\{t_track\} + 12e-9] CACE\{vdd\})"
+savecurrent=false}
+N 640 -30 640 -60 {lab=slp}
+C {devices/lab_pin.sym} 640 -60 0 0 {name=l14 sig_type=std_logic lab=slp}
+N 640 30 640 60 {lab=GND}
+C {devices/gnd.sym} 640 60 0 0 {name=l15 lab=GND}
+C {devices/vsource.sym} 760 0 0 0 {name=Vtrk
+value="pulse(0 CACE\{vdd\} 1e-07 1n 1n CACE[CACE\{t_track\} - 1e-9] CACE[1 / CACE\{f_sample\}])"
+savecurrent=false}
+N 760 -30 760 -60 {lab=trk}
+C {devices/lab_pin.sym} 760 -60 0 0 {name=l16 sig_type=std_logic lab=trk}
+N 760 30 760 60 {lab=GND}
+C {devices/gnd.sym} 760 60 0 0 {name=l17 lab=GND}
+C {devices/vsource.sym} 880 0 0 0 {name=Vin
+value="pwl(0 CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (1 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (1 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (2 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (2 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (3 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (3 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 1 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (4 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 1 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (4 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 2 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (5 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 2 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (5 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 3 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (6 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2] CACE[CACE\{vin_min\} + 3 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4] CACE[1e-07 + (6 - 0.5) / CACE\{f_sample\} + CACE\{t_track\} / 2 + 1e-9] CACE[CACE\{vin_min\} + 4 * (CACE\{vin_max\} - CACE\{vin_min\}) / 4])"
+savecurrent=false}
+N 880 -30 880 -60 {lab=vin}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l18 sig_type=std_logic lab=vin}
+N 880 30 880 60 {lab=GND}
+C {devices/gnd.sym} 880 60 0 0 {name=l19 lab=GND}
+C {devices/capa.sym} 1000 0 0 0 {name=Cl value=CACE\{c_load\} m=1}
+N 1000 -30 1000 -60 {lab=vhold}
+C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
+N 1000 30 1000 60 {lab=GND}
+C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
+C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
+* combined sky130 library, Monte Carlo section: process (MC_PR_SWITCH) and mismatch
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice mc
+.param MC_MM_SWITCH=1
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node
+.option gmin=CACE\{gmin\}
+* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
+.option method=gear
+.control
+* one OpenMP thread per CACE job slot (more threads than cores spin)
+set num_threads=CACE\{jobs\}
+setseed CACE\{seed\}
+mc_source
+tran 20p CACE[1e-07 + (6) / CACE\{f_sample\} + CACE\{t_track\} + 2.72e-07] 0 1e-10
+write CACE\{simpath\}/tran.raw
+* measurements and invariants in Python (scrim/post.py): see the module's docstring
+shell CACE\{root\}/.venv/bin/python CACE\{root\}/scrim/post.py pedestal CACE\{simpath\}/tran.raw CACE\{DUT_path\} CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vdd=CACE\{vdd\} f_sample=CACE\{f_sample\} t_track=CACE\{t_track\} temperature=CACE\{temperature\} n_levels=5
+.endc
+"}

@@ -1,0 +1,99 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {th_boot sampled-noise bench. trk: track, 100 ns hold (boost capacitor charges), track to 400 ns, hold, sleep tail.
+The transient gives the boosted gate's level in track; .op/.noise/.ac then run in track (trk at vdd at t=0) with
+that level held on x1.gb by a 1e+09 ohm bench resistor (a capacitor alone has no DC level). noise = .noise at vhold
+integrated 1 kHz..1 THz; c_hold from the .ac admittance at vhold at 1 MHz; ktc_noise = sqrt(kT/c_hold).
+(CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
+C {th_boot.sym} 0 0 0 0 {name=x1}
+N -120 -40 -180 -40 {lab=vin}
+C {devices/lab_pin.sym} -180 -40 0 0 {name=p0 sig_type=std_logic lab=vin}
+N -120 0 -180 0 {lab=trk}
+C {devices/lab_pin.sym} -180 0 0 0 {name=p1 sig_type=std_logic lab=trk}
+N -120 40 -180 40 {lab=slp}
+C {devices/lab_pin.sym} -180 40 0 0 {name=p2 sig_type=std_logic lab=slp}
+N 120 0 180 0 {lab=vhold}
+C {devices/lab_pin.sym} 180 0 0 1 {name=p3 sig_type=std_logic lab=vhold}
+N 0 -100 0 -160 {lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=p4 sig_type=std_logic lab=vdd}
+N 0 100 0 160 {lab=vss}
+C {devices/lab_pin.sym} 0 160 0 0 {name=p5 sig_type=std_logic lab=vss}
+C {devices/vsource.sym} 400 0 0 0 {name=Vdd
+value="CACE\{vdd\}"
+savecurrent=false}
+N 400 -30 400 -60 {lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 400 30 400 60 {lab=GND}
+C {devices/gnd.sym} 400 60 0 0 {name=l11 lab=GND}
+C {devices/vsource.sym} 520 0 0 0 {name=Vss
+value="0"
+savecurrent=false}
+N 520 -30 520 -60 {lab=vss}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 520 30 520 60 {lab=GND}
+C {devices/gnd.sym} 520 60 0 0 {name=l13 lab=GND}
+C {devices/vsource.sym} 640 0 0 0 {name=Vslp
+value="pwl(0 0 CACE[4e-07 + 11e-9] 0 CACE[4e-07 + 12e-9] CACE\{vdd\})"
+savecurrent=false}
+N 640 -30 640 -60 {lab=slp}
+C {devices/lab_pin.sym} 640 -60 0 0 {name=l14 sig_type=std_logic lab=slp}
+N 640 30 640 60 {lab=GND}
+C {devices/gnd.sym} 640 60 0 0 {name=l15 lab=GND}
+C {devices/vsource.sym} 760 0 0 0 {name=Vtrk
+value="pwl(0 CACE\{vdd\} 50n CACE\{vdd\} 51n 0 151n 0 152n CACE\{vdd\} 4e-07 CACE\{vdd\} 4.01e-07 0)"
+savecurrent=false}
+N 760 -30 760 -60 {lab=trk}
+C {devices/lab_pin.sym} 760 -60 0 0 {name=l16 sig_type=std_logic lab=trk}
+N 760 30 760 60 {lab=GND}
+C {devices/gnd.sym} 760 60 0 0 {name=l17 lab=GND}
+C {devices/vsource.sym} 880 0 0 0 {name=Vin
+value="dc CACE\{vin\} ac 0"
+savecurrent=false}
+N 880 -30 880 -60 {lab=vin}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l18 sig_type=std_logic lab=vin}
+N 880 30 880 60 {lab=GND}
+C {devices/gnd.sym} 880 60 0 0 {name=l19 lab=GND}
+C {devices/capa.sym} 1000 0 0 0 {name=Cl value=CACE\{c_load\} m=1}
+N 1000 -30 1000 -60 {lab=vhold}
+C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
+N 1000 30 1000 60 {lab=GND}
+C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
+C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
+* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node
+.option gmin=CACE\{gmin\}
+* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
+.option method=gear
+* bench only: DC level of the boosted gate for .op (set from the transient)
+* 1e15 ohm (open) during the transient, NOISE_BIAS_R for .op/.noise/.ac
+Rgbias x1.gb gbias 1e15
+Vgbias gbias 0 0
+* bench only: 1 A ac test current into vhold for the capacitance
+Iac 0 vhold dc 0 ac 1
+.control
+* one OpenMP thread per CACE job slot (more threads than cores spin)
+set num_threads=CACE\{jobs\}
+tran 50p CACE[4e-07 + 2.72e-07] 0 1e-10
+meas tran vgb find v(x1.gb) at=3.98e-07
+write CACE\{simpath\}/tran.raw
+alter vgbias dc = vgb
+alter rgbias = 1e+09
+noise v(vhold) vin dec 20 1e3 1e12
+setplot noise2
+echo noise $&onoise_total > CACE\{simpath\}/noise.txt
+* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w
+ac lin 1 1e+06 1e+06
+let ch = imag(1 / v(vhold)) / (2 * 3.14159265358979 * 1e+06)
+echo c_hold $&ch >> CACE\{simpath\}/noise.txt
+* measurements and invariants in Python (scrim/post.py): see the module's docstring
+shell CACE\{root\}/.venv/bin/python CACE\{root\}/scrim/post.py noise CACE\{simpath\}/tran.raw CACE\{DUT_path\} CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vdd=CACE\{vdd\} f_sample=CACE\{f_sample\} t_track=CACE\{t_track\} temperature=CACE\{temperature\} 
+.endc
+"}

@@ -1,0 +1,85 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {th_boot SFDR and supply-current bench. trk samples at f_sample (t_track each) from 100 ns; vin a
+vin_min..vin_max sine on bin fft_bin of a fft_points-point record; after two warm-up
+samples, vhold is read 20 ns after each hold edge; numpy FFT, no window (coherent).
+supply_current = average vdd current over the fft_points sampling periods.
+(CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
+C {th_boot.sym} 0 0 0 0 {name=x1}
+N -120 -40 -180 -40 {lab=vin}
+C {devices/lab_pin.sym} -180 -40 0 0 {name=p0 sig_type=std_logic lab=vin}
+N -120 0 -180 0 {lab=trk}
+C {devices/lab_pin.sym} -180 0 0 0 {name=p1 sig_type=std_logic lab=trk}
+N -120 40 -180 40 {lab=slp}
+C {devices/lab_pin.sym} -180 40 0 0 {name=p2 sig_type=std_logic lab=slp}
+N 120 0 180 0 {lab=vhold}
+C {devices/lab_pin.sym} 180 0 0 1 {name=p3 sig_type=std_logic lab=vhold}
+N 0 -100 0 -160 {lab=vdd}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=p4 sig_type=std_logic lab=vdd}
+N 0 100 0 160 {lab=vss}
+C {devices/lab_pin.sym} 0 160 0 0 {name=p5 sig_type=std_logic lab=vss}
+C {devices/vsource.sym} 400 0 0 0 {name=Vdd
+value="CACE\{vdd\}"
+savecurrent=false}
+N 400 -30 400 -60 {lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 400 30 400 60 {lab=GND}
+C {devices/gnd.sym} 400 60 0 0 {name=l11 lab=GND}
+C {devices/vsource.sym} 520 0 0 0 {name=Vss
+value="0"
+savecurrent=false}
+N 520 -30 520 -60 {lab=vss}
+C {devices/lab_pin.sym} 520 -60 0 0 {name=l12 sig_type=std_logic lab=vss}
+N 520 30 520 60 {lab=GND}
+C {devices/gnd.sym} 520 60 0 0 {name=l13 lab=GND}
+C {devices/vsource.sym} 640 0 0 0 {name=Vslp
+value="pwl(0 0 CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9] 0 CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 12e-9] CACE\{vdd\})"
+savecurrent=false}
+N 640 -30 640 -60 {lab=slp}
+C {devices/lab_pin.sym} 640 -60 0 0 {name=l14 sig_type=std_logic lab=slp}
+N 640 30 640 60 {lab=GND}
+C {devices/gnd.sym} 640 60 0 0 {name=l15 lab=GND}
+C {devices/vsource.sym} 760 0 0 0 {name=Vtrk
+value="pulse(0 CACE\{vdd\} 1e-07 1n 1n CACE[CACE\{t_track\} - 1e-9] CACE[1 / CACE\{f_sample\}])"
+savecurrent=false}
+N 760 -30 760 -60 {lab=trk}
+C {devices/lab_pin.sym} 760 -60 0 0 {name=l16 sig_type=std_logic lab=trk}
+N 760 30 760 60 {lab=GND}
+C {devices/gnd.sym} 760 60 0 0 {name=l17 lab=GND}
+C {devices/vsource.sym} 880 0 0 0 {name=Vin
+value="0"
+savecurrent=false}
+N 880 -30 880 -60 {lab=vin}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l18 sig_type=std_logic lab=vin}
+N 880 30 880 60 {lab=vsine}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l19 sig_type=std_logic lab=vsine}
+C {devices/capa.sym} 1000 0 0 0 {name=Cl value=CACE\{c_load\} m=1}
+N 1000 -30 1000 -60 {lab=vhold}
+C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
+N 1000 30 1000 60 {lab=GND}
+C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
+C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
+* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}
+* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node
+.option gmin=CACE\{gmin\}
+* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
+.option method=gear
+* bench sine, frozen where the sleep tail starts (a moving input is not sleep)
+Bsine vsine 0 V = CACE[(CACE\{vin_min\} + CACE\{vin_max\}) / 2] + CACE[(CACE\{vin_max\} - CACE\{vin_min\}) / 2] * sin(6.283185307179586 * CACE[CACE\{fft_bin\} * CACE\{f_sample\} / CACE\{fft_points\}] * min(time, CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9]))
+.control
+* one OpenMP thread per CACE job slot (more threads than cores spin)
+set num_threads=CACE\{jobs\}
+tran 0.2n CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 2.72e-07]
+write CACE\{simpath\}/tran.raw
+* measurements and invariants in Python (scrim/post.py): see the module's docstring
+shell CACE\{root\}/.venv/bin/python CACE\{root\}/scrim/post.py sfdr CACE\{simpath\}/tran.raw CACE\{DUT_path\} CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vdd=CACE\{vdd\} f_sample=CACE\{f_sample\} t_track=CACE\{t_track\} temperature=CACE\{temperature\} fft_points=CACE\{fft_points\} fft_bin=CACE\{fft_bin\}
+.endc
+"}

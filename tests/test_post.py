@@ -1,0 +1,67 @@
+"""The invariants scrim/post.py asserts on every transient, on planted waveforms: a quiet hold,
+a clean sleep tail and a device inside its limit read as such; a drooping hold, a static current
+in sleep and an overvoltage held for 2 ns are caught."""
+import numpy as np
+
+from scrim import post
+
+VDD = 1.8
+NETLIST = """* planted DUT
+.subckt dut vin trk slp vhold vdd vss
+XM1 vin g vhold vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
++ nf=1
+XC1 vhold vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+"""
+
+
+def waves(droop=0.0, i_sleep=0.0, glitch=None):
+    t = np.arange(0, 1200e-9, 0.1e-9)
+    trk = np.where((t > 100e-9) & (t < 150e-9), VDD, 0.0)        # one track window
+    slp = np.where(t > 600e-9, VDD, 0.0)                          # sleep tail of 600 ns
+    vhold = np.full_like(t, 0.9) + np.where(t > 170e-9, droop * (t - 170e-9) / 400e-9, 0.0)
+    vhold = np.where(t > 570e-9, vhold[np.searchsorted(t, 570e-9)], vhold)
+    g = np.where(trk > 0, 1.9, 0.0)
+    if glitch:
+        a, b, v = glitch
+        g = np.where((t > a) & (t < b), v, g)
+    return {"time": t, "trk": trk, "slp": slp, "vhold": vhold, "vin": np.full_like(t, 0.9),
+            "vdd": np.full_like(t, VDD), "vss": 0 * t, "x1.g": g,
+            "i(vdd)": -np.where(t > 600e-9, i_sleep, 1e-13), "i(vin)": 0 * t, "i(vtrk)": 0 * t,
+            "i(vslp)": 0 * t}
+
+
+def test_hold_invariant():
+    assert post.hold_invariant(waves(), VDD) == (0.0, 1)
+    got, n = post.hold_invariant(waves(droop=5e-3), VDD)
+    assert n == 1 and abs(got - 5e-3) < 1e-4
+
+
+def test_sleep_invariant():
+    assert post.sleep_invariant(waves(), VDD) < 1e-12
+    assert abs(post.sleep_invariant(waves(i_sleep=1e-9), VDD) - 1.8e-9) < 1e-12
+
+
+def test_stress_monitor(tmp_path):
+    dut = tmp_path / "dut.spice"
+    dut.write_text(NETLIST)
+    pins, devs = post.dut_devices(dut)
+    assert pins == ["vin", "trk", "slp", "vhold", "vdd", "vss"]
+    assert devs == {"XM1": ["vin", "g", "vhold", "vss"], "XC1": ["vhold", "vss"]}
+    worst, d = post.stress_monitor(waves(), dut)
+    assert abs(worst - 1.9) < 1e-9 and d["device"] == "XM1"
+    # 2.5 V for 0.5 ns is an edge glitch; 2.5 V for 2 ns is held
+    assert post.stress_monitor(waves(glitch=(300e-9, 300.5e-9, 2.5)), dut)[0] < 1.91
+    assert post.stress_monitor(waves(glitch=(300e-9, 302e-9, 2.5)), dut)[0] > 2.4
+
+
+def test_stress_is_held_per_pair(tmp_path):
+    # a 0.6 ns glitch on gate-source followed by 0.6 ns at the same level on gate-drain: no single
+    # pair holds it for 1 ns, so it is an edge glitch; the envelope over pairs would splice them
+    dut = tmp_path / "dut.spice"
+    dut.write_text(NETLIST)
+    w = waves()
+    t = w["time"]
+    w["x1.g"] = np.where((t > 300e-9) & (t < 300.6e-9), 2.5, w["x1.g"])
+    w["vin"] = np.where((t > 300.6e-9) & (t < 301.2e-9), 2.5, w["vin"])
+    assert post.stress_monitor(w, dut)[0] < 1.91

@@ -16,20 +16,27 @@ The first runs the main job: it creates the project venv (`.venv`, Python packag
 and that `$PDK_ROOT/$PDK` holds sky130A (one line naming what is missing otherwise), then
 produces the cell's datasheet: device characterization in ngspice, the least-area sizing (table
 printed and written to `cells/th_boot/sizing.yaml`, report `docs/milestone1.md`), the xschem
-schematic drawn from the sizing table, and the CACE datasheet (`cells/th_boot/cace/th_boot.yaml`)
-over all 45 PVT points for the benches that exist so far (settling, pedestal, droop and hold
-window; the other rows come with issue 3). About 8 minutes on 8 cores, four times that on 2.
+schematic drawn from the sizing table, and the CACE datasheet (`cells/th_boot/cace/th_boot.yaml`,
+benches in `cells/th_boot/cace/templates/`) over all 45 PVT points with a 30-seed Monte Carlo,
+then the spec check: one line per spec row with the worst value and condition, the limit and the
+brief's figure, written with the plots to `docs/datasheet_schematic.md` and `docs/plots/`. It
+exits non-zero on any failing row. The area row stays PENDING until the layout exists.
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.
 
 Everything generated goes to `build/` (git-ignored). Needs `python3` (3.11), GNU make and the
-EDA tools named above; the Python packages named in the brief (cace, spicelib, numpy, PyYAML,
-pytest, matplotlib) are all served by PyPI here, none is substituted.
+EDA tools named above. Python packages from PyPI: cace, numpy, PyYAML, pytest, matplotlib, as the
+brief names them. spicelib, also named, is not installed: the project does not import it. Its
+RawRead needed 5.6 GB of memory for one 71 MB ngspice raw file (eight parallel benches were
+killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (20 lines).
 
 ## Layout of the repository
 
 - `scrim/` — the Python package: machine checks (`env`), ngspice runner (`spice`), device
-  characterization (`characterize`), sizing (`sizing`), spec table (`spec`), reports (`report`).
+  characterization (`characterize`), sizing (`sizing`), spec table (`spec`), reports (`report`),
+  schematic generator (`schematic`), CACE bench templates (`benches`), post-processing of every
+  transient with the invariants (`post`, `stress`), CACE runs and planted faults (`cace_run`),
+  spec check, plots and datasheet summary (`summary`, `speccheck`).
 - `cells/th_boot/` — the cell in the CACE convention: `spec.yaml` (the spec table, frozen at
   milestone 1), `design_inputs.yaml` (topology, fixed sizes, assumptions), `sizing.yaml`
   (generated sizing table that schematic and layout read), `data/` (device characterization

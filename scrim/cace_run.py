@@ -285,24 +285,24 @@ def _cap(text, device, new):
 
 
 def _fault_cb(text):
-    # boost capacitor area cut to a tenth (W and L / sqrt(10))
+    """boost capacitor CB area cut to a tenth (W and L / sqrt(10)), run at ss/1.62 V/85 C"""
     return _cap(text, "CB", lambda w: f"{w / math.sqrt(10):.4g}")
 
 
 def _fault_ch(text):
-    # hold capacitor 20 fF: 2 fF/um2 * (W + 0.15)^2 = 20 fF -> W = L = 3.01 um (the library's MIM
-    # model; kT/C of 20 fF + the 50 fF load is 257 uV at 85 C)
+    """hold capacitor CH 20 fF (3.01 x 3.01 um), ss/1.62 V/85 C: .noise gives 0.94 kT/C of the 70 fF
+    hold node, 248 uV, inside 250 uV; the pedestal row catches it"""
     return _cap(text, "CH", lambda w: "3.01")
 
 
 def _fault_chmin(text):
-    # hold capacitor at the MIM generator's smallest side (2 um: about 9 fF)
+    """hold capacitor CH at the MIM generator's smallest side (2 x 2 um, about 9 fF), ss/1.62 V/85 C"""
     return _cap(text, "CH", lambda w: "2")
 
 
 def _fault_bypass(text):
-    # protection device MPR bypassed: MOFF's drain wired to the boosted gate gb instead of yp, so
-    # MOFF pulls the gate down directly and faces the whole boosted voltage in track
+    """protection device MPR bypassed: MOFF's drain wired to the boosted gate gb instead of yp, so
+    MOFF faces the whole boosted voltage in track (tt/1.8 V/27 C)"""
     i = text.index("name=MOFF")
     j = text.index("C {sky130_fd_pr/", i)
     block = text[i:j]
@@ -311,8 +311,8 @@ def _fault_bypass(text):
 
 
 def _fault_ms(text):
-    # main switch mis-sized: L x 20 (0.15 -> 3 um). The issue's example, W / 20, is 0.021 um,
-    # outside every model bin (W >= 0.36 um): the simulator would refuse it, not measure it.
+    """main switch MS mis-sized: L x 20 (0.15 -> 3 um), tt/1.8 V/27 C. (The issue's example, W / 20,
+    is 0.021 um, outside every model bin: the simulator would refuse it, not measure it.)"""
     new, n = re.subn(r"(name=MS\nW=[\d.]+\nL=)([\d.]+)", lambda m: f"{m[1]}{float(m[2]) * 20:g}", text)
     assert n == 1
     return new
@@ -438,7 +438,14 @@ def main(argv=None):
     folder = PLOTS if a.full else OUT / "plots" / (f"fault_{a.fault}" if a.fault else "short")
     made = summary.plots(entries, st, folder)
     if a.full:
-        summary.document(lines, ok, entries, run_dir, wall, made, DOC, PENDING)
+        faults = {}
+        for key in FAULTS:   # the planted faults, so that the datasheet shows its checks bite
+            frc, fdir, flog = short(a.jobs, fault=key)
+            spec = spec_mod.load()
+            meas = summary.measured(summary.collect(fdir)) if fdir else {}
+            faults[key] = (FAULTS[key][0].__doc__ or key,
+                           [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])
+        summary.document(lines, ok, entries, run_dir, wall, made, DOC, PENDING, faults)
         print(f"scrim: wrote {DOC.relative_to(paths.ROOT)}")
     print(f"scrim: run {run_dir} ({len(entries)} simulations, {wall:.0f} s); plots in {folder}")
     print(f"scrim: spec check {'PASS' if ok else 'FAIL'}; CACE exit {rc}")

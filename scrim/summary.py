@@ -206,7 +206,36 @@ def plots(entries, st, folder):
     return made
 
 
-def document(lines, ok, entries, run_dir, wall, plot_files, doc, pending):
+NOTES = [
+    "Bench notes:",
+    "- settling: vin steps vin_min -> vin_max -> vin_min between track windows; error |vhold - vin| at "
+    "the end of each 50 ns window (vin is the settled value: no DC current flows through the switch).",
+    "- pedestal: 5 input levels in one transient, vhold 20 ns after the hold edge minus vhold at its start.",
+    "- droop / hold_window: vin moved to the other end of its range during the 2 us hold, gmin 1e-15.",
+    "- noise: .noise at vhold in track, integrated 1 kHz..1 THz; the operating point holds the boosted "
+    "gate at the level the transient reached (bench resistor 1 Gohm to x1.gb, open during the transient: "
+    "a capacitor has no DC level of its own); c_hold from the .ac admittance at vhold at 1 MHz. "
+    "BSIM4 channel noise gives 0.92..0.94 of kT/C.",
+    "- SFDR: 64 held samples (20 ns after each hold edge) of a vin_min..vin_max sine on bin 29, 3 MHz "
+    "sampling, numpy FFT without window; supply current averaged over the same 64 periods.",
+    "- sleep: .op with slp high, trk low and high, power summed over vdd, vin, trk and slp.",
+    "- Monte Carlo: library section mc (process) with MC_MM_SWITCH=1 (mismatch), setseed N then "
+    "mc_source per run; repeatable run to run (tested).",
+    "- stress: the limit is judged at the row's 2 mV resolution (spec.yaml, revised at milestone 1); "
+    "at vdd 1.98 V every gate holds 1.98 V plus the solver's residual.",
+]
+
+
+def fault_lines(faults):
+    """faults: {key: (description, [(row, value, result)])} -> text lines."""
+    out = ["Planted faults (python -m scrim.cace_run --fault KEY, on a faulty copy of the schematic in build/):"]
+    for key, (desc, rows) in faults.items():
+        failed = ", ".join(f"{r} {v:.4g} FAIL" for r, v, good in rows if not good) or "nothing failed"
+        out.append(f"- {key}: {' '.join(desc.split())} -> {failed}")
+    return out
+
+
+def document(lines, ok, entries, run_dir, wall, plot_files, doc, pending, faults=None):
     n_sims = len(entries)
     rel = [Path(p).relative_to(Path(doc).parent) for p in plot_files]
     body = [
@@ -232,6 +261,9 @@ def document(lines, ok, entries, run_dir, wall, plot_files, doc, pending):
         "261 ns sleep tail) are measured on every transient of every bench by scrim/post.py and "
         "enter the stress, hold_window and sleep_power rows.",
         "",
+        *NOTES,
+        "",
+        *(fault_lines(faults) + [""] if faults else []),
         *[f"![{p.stem}]({p})" for p in rel],
         "",
     ]

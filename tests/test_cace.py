@@ -42,6 +42,10 @@ def test_short_form_passes_every_row():
             assert {"stress", "hold_inv", "sleep_inv"} <= set(vals), p
     # Monte Carlo: 5 fixed seeds, different draws, all within the pedestal limit
     assert st and st["n"] == cace_run.MC_SEEDS_SHORT and st["sigma"] > 0 and st["pass"]
+    # repeatable: the same seeds give the same draws in a second run
+    rc2, run2, log2 = cace_run.short(jobs=2, params=("mc",))
+    again = summary.mc_stats(summary.collect(run2), spec.load())
+    assert rc2 == 0 and sorted(again["values"]) == sorted(st["values"]), (again, st)
     # noise agrees with kT/C of the measured hold-node capacitance (within 10 %)
     for p, c, vals in got:
         if "noise_ratio" in vals:

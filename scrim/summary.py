@@ -149,12 +149,16 @@ def plots(entries, st, folder):
     ron = [(p, c, d["ron_curve"]) for p, _, c, _, d in entries if "ron_curve" in d]
     if ron:
         fig, ax = plt.subplots(figsize=(6, 3.6))
+        hi = max(ron, key=lambda r: max(r[2]["ron"]))
+        lo = min(ron, key=lambda r: min(r[2]["ron"]))
         for p, c, cur in ron:
-            ax.plot(cur["vin"], np.array(cur["ron"]) / 1e3, lw=0.8,
-                    label=f"{c.get('corner')} {c.get('vdd')} V {c.get('temperature')} C")
-        ax.set(xlabel="vin (V)", ylabel="Ron (kohm)", title="Switch on-resistance in track")
-        if len(ron) <= 12:
-            ax.legend(fontsize=6)
+            extreme = (p, c) in ((hi[0], hi[1]), (lo[0], lo[1]))
+            ax.plot(cur["vin"], np.array(cur["ron"]) / 1e3, lw=1.5 if extreme else 0.5,
+                    color=None if extreme else "0.6",
+                    label=f"{c.get('corner')} {c.get('vdd')} V {c.get('temperature')} C" if extreme else None)
+        ax.set(xlabel="vin (V)", ylabel="Ron (kohm)",
+               title=f"Switch on-resistance in track, {len(ron)} PVT points (extremes labelled)")
+        ax.legend(fontsize=7)
         ax.grid(alpha=0.3)
         save(fig, "ron_vs_vin.png")
 
@@ -197,10 +201,10 @@ def plots(entries, st, folder):
     if st:
         fig, ax = plt.subplots(figsize=(6, 3.6))
         ax.hist(np.array(st["values"]) * 1e3, bins=min(15, max(5, st["n"] // 2)))
-        ax.set(xlabel="pedestal (mV)", ylabel="runs",
-               title=f"Monte Carlo pedestal, {st['n']} seeds: mean {st['mean'] * 1e3:.3f} mV, "
-                     f"sigma {st['sigma'] * 1e3:.4f} mV")
-        ax.axvline(-st["limit"] * 1e3, color="r", lw=0.8)
+        ax.set(xlabel="pedestal (mV)", ylabel="runs")
+        ax.set_title(f"Monte Carlo pedestal, {st['n']} fixed seeds (process + mismatch)\n"
+                     f"mean {st['mean'] * 1e3:.3f} mV, sigma {st['sigma'] * 1e3:.4f} mV, worst "
+                     f"{st['worst'] * 1e3:.3f} mV; limit +-{st['limit'] * 1e3:g} mV", fontsize=9)
         ax.grid(alpha=0.3)
         save(fig, "mc_pedestal.png")
     return made

@@ -45,8 +45,13 @@ def _tail_after(t_hold_edge):
             f"CACE[{t_hold_edge} + {11e-9 + TAIL:.4g}]")
 
 
-def _post(bench, conds=""):
-    return ("write CACE{simpath}/tran.raw\n"
+WRITE_RAW = "write CACE{simpath}/tran.raw\n"
+
+
+def _post(bench, conds="", write=True):
+    """The .control lines that hand the transient's raw file to scrim/post.py (write=False when
+    the bench wrote it earlier, before other analyses replaced the current plot)."""
+    return ((WRITE_RAW if write else "") +
             "* measurements and invariants in Python (scrim/post.py): see the module's docstring\n"
             f"shell CACE{{root}}/.venv/bin/python CACE{{root}}/scrim/post.py {bench} CACE{{simpath}}/tran.raw "
             "CACE{DUT_path} CACE{simpath}/CACE{filename}_CACE{N}.data "
@@ -158,7 +163,8 @@ def benches():
                "Iac 0 vhold dc 0 ac 1\n"),
         control=(f"tran 50p {stop_n} 0 {TMAX:g}\n"
                  f"meas tran vgb find v(x1.gb) at={tn - 2e-9:g}\n"
-                 + _post_noise_first() +
+                 + "* the transient's raw file, before .noise/.ac replace the current plot\n"
+                 + WRITE_RAW +
                  "alter vgbias dc = vgb\n"
                  f"alter rgbias = {NOISE_BIAS_R:g}\n"
                  "noise v(vhold) vin dec 20 1e3 1e12\n"
@@ -168,7 +174,7 @@ def benches():
                  f"ac lin 1 {NOISE_C_FREQ:g} {NOISE_C_FREQ:g}\n"
                  f"let ch = imag(1 / v(vhold)) / (2 * 3.14159265358979 * {NOISE_C_FREQ:g})\n"
                  "echo c_hold $&ch >> CACE{simpath}/noise.txt\n"
-                 + _post("noise").replace("write CACE{simpath}/tran.raw\n", "")))
+                 + _post("noise", write=False)))
 
     n_last = "CACE{fft_points} + 1"
     slp_s, stop_s = _tail_after(_edge(n_last))
@@ -209,11 +215,6 @@ def _itest_pwl():
         pts += [(t + 0.1e-9, i), (t + r["t_itest"], i)]
     pts.append((r["t_ramp1"] + 0.1e-9, 0.0))
     return " ".join(f"{t:.5g} {i:g}" for t, i in pts)
-
-
-def _post_noise_first():
-    # the transient's raw file is written before .noise/.ac replace the current plot
-    return "write CACE{simpath}/tran.raw\n"
 
 
 def _esc(s):

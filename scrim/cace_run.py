@@ -360,11 +360,12 @@ def results(run_dir):
     """{parameter: [(run folder, conditions, {variable: value})]} read from the raw .data files
     (one line per run, one column per variable of the parameter's ngspice tool, in volts)."""
     run_dir = Path(run_dir)
+    tools = [p["tool"]["ngspice"] for p in datasheet()["parameters"].values() if isinstance(p["tool"], dict)]
     out = {}
     for pdir in sorted((run_dir / "parameters").iterdir()):
         if not any(pdir.glob("run_*")):   # parameters without simulations (area)
             continue
-        tool = _tool(pdir)
+        tool = _tool(pdir, tools)
         stem = Path(tool["template"]).stem
         vals = []
         for rdir in sorted(pdir.glob("run_*")):
@@ -379,12 +380,11 @@ def results(run_dir):
     return out
 
 
-def _tool(pdir):
+def _tool(pdir, tools):
     """ngspice tool block of the parameter run in `pdir`, found by the template CACE copied there."""
-    for p in datasheet()["parameters"].values():
-        t = p["tool"]
-        if isinstance(t, dict) and (pdir / t["ngspice"]["template"]).exists():
-            return t["ngspice"]
+    for t in tools:
+        if (pdir / t["template"]).exists():
+            return t
     raise KeyError(f"no known ngspice template in {pdir}")
 
 
@@ -438,10 +438,9 @@ def main(argv=None):
     folder = PLOTS if a.full else OUT / "plots" / (f"fault_{a.fault}" if a.fault else "short")
     made = summary.plots(entries, st, folder)
     if a.full:
-        faults = {}
+        faults, spec = {}, spec_mod.load()
         for key in FAULTS:   # the planted faults, so that the datasheet shows its checks bite
             frc, fdir, flog = short(a.jobs, fault=key)
-            spec = spec_mod.load()
             meas = summary.measured(summary.collect(fdir)) if fdir else {}
             faults[key] = (FAULTS[key][0].__doc__ or key,
                            [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])

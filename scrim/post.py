@@ -43,7 +43,6 @@ SOURCES = {"vdd": "vdd", "vin": "vin", "vtrk": "trk", "vslp": "slp", "vss": "vss
 VARIABLES = {
     "settling": ["settling"],
     "pedestal": ["pedestal"],
-    "mc": ["pedestal"],
     "droop": ["droop", "hold_window"],
     "ron": ["ron_max", "ron_ratio", "ron_min"],
     "noise": ["noise", "ktc_noise", "noise_ratio", "c_hold"],
@@ -184,7 +183,7 @@ def measure(bench, w, c, simpath):
         extra["per_step"] = {"up": err[0], "down": err[1]}
         extra["worst_at"] = "step " + ("up" if err[0] >= err[1] else "down")
         return {"settling": max(err)}, extra
-    if bench in ("pedestal", "mc"):
+    if bench == "pedestal":            # also the Monte Carlo bench
         # one sample per input level in windows 2 .. n_levels + 1
         peds, vins = [], []
         for k in range(2, int(c["n_levels"]) + 2):

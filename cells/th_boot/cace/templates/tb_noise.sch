@@ -83,6 +83,7 @@ Iac 0 vhold dc 0 ac 1
 set num_threads=CACE\{jobs\}
 tran 50p CACE[4e-07 + 2.72e-07] 0 1e-10
 meas tran vgb find v(x1.gb) at=3.98e-07
+* the transient's raw file, before .noise/.ac replace the current plot
 write CACE\{simpath\}/tran.raw
 alter vgbias dc = vgb
 alter rgbias = 1e+09

@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell sha1sum requirements.txt | cut -c1-12)
 REFS    := ../shared/refs
 
-.PHONY: all datasheet test check-env characterize sizing schematic cace refs clean
+.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff cace refs clean
 
 all: datasheet
 
@@ -28,6 +28,28 @@ sizing: check-env
 schematic: check-env
 	$(PY) -m scrim.schematic --netlist
 
+# Layout: Python computes floorplan and routing, writes the Magic Tcl, Magic draws the cell into
+# build/layout/ok (.mag, .gds; never committed).
+layout: check-env
+	$(PY) -m scrim.layout
+
+# DRC on Magic's full deck and the kit's KLayout deck (feol, beol, offgrid); non-zero on any error.
+drc: layout
+	$(PY) -m scrim.drc
+
+# LVS: Magic extraction against the xschem netlist with netgen; non-zero unless a unique match
+# without property errors.
+lvs: layout schematic
+	$(PY) -m scrim.lvs
+
+# Guard ring and hold-node shield check on the GDS.
+shield: layout
+	$(PY) -m scrim.shieldcheck
+
+# All of the above plus every planted layout fault; writes docs/layout.md, docs/plots/layout.png.
+signoff: schematic
+	$(PY) -m scrim.signoff
+
 # CACE datasheet on the schematic: bench templates and datasheet written from the spec table,
 # then every bench at all 45 PVT points and the 30-seed Monte Carlo on every core (runs in
 # build/cace/runs/full); the spec check prints one line per row and writes
@@ -38,8 +60,9 @@ cace: check-env
 	$(PY) -m scrim.cace_run --full -j $(shell nproc)
 
 # Main job: characterize, size (table printed, docs/milestone1.md), draw the schematic, then the
-# full CACE datasheet of the schematic with its spec check, summary and plots.
-datasheet: characterize sizing schematic cace
+# layout sign-off, then the full CACE datasheet of the schematic (area from the layout) with its
+# spec check, summary and plots.
+datasheet: characterize sizing schematic signoff cace
 
 test: check-env
 	$(PY) -m pytest -q tests

@@ -10,7 +10,7 @@ cannot pick PVT triples from a Cartesian product, so the short copy makes one pa
 triple, each with its own single-valued conditions. `--fault KEY` runs the parameters of a
 planted fault (FAULTS) on a faulty copy of the schematic in build/cace/fault_KEY/.
 Parameters: ron, settling, pedestal, droop (droop, hold_window), noise, sfdr (sfdr,
-supply_current), sleep, mc, area (pending until the layout exists); every transient bench also
+supply_current), sleep, mc, area (CACE magic_area on the layout, -s layout); every transient bench also
 reports the invariants stress, hold_inv and sleep_inv (scrim/post.py). After the run,
 scrim.summary holds every row against the spec table.
 All CACE output (netlists, runs/) goes under build/cace/.
@@ -69,6 +69,9 @@ def datasheet(spec=None, yaml_dir=CACE_DIR, variant="full", schematic="cells/th_
             "templates": "cells/th_boot/cace/templates",
             "netlist": f"{build}/netlist",
             "runs": f"build/cace/runs/{variant}",
+            # the layout is generated into build/ (scrim.layout); CACE's magic_area reads the .mag
+            "magic": "build/layout/ok",
+            "layout": "build/layout/ok",
             # no 'documentation' path: CACE would write markdown into the cell folder
         },
         "pins": {p: {"description": d} for p, d in [
@@ -403,7 +406,36 @@ def short(jobs=2, fault=None, params=SHORT_PARAMS):
     return run(y, jobs)
 
 
-PENDING = ("area",)     # no layout until issue 4: the area row prints PENDING, never PASS
+def area(timeout=600):
+    """The area row: CACE's magic_area (-s layout -p area) on the layout in build/layout/ok, built
+    first if it is missing. Returns {"area": (um2, condition)}; the figure is read from the
+    Magic output CACE parsed (its regex), in um2."""
+    from . import layout
+    mag = layout.OUT / "ok" / f"{paths.CELL_NAME}.mag"
+    if not mag.is_file():
+        layout.build("ok")
+    runs = paths.BUILD / "cace" / "runs" / "full"
+    before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
+    cmd = [str(CACE_BIN), str(DATASHEET), "--no-progress-bar", "-s", "layout", "-p", "area", "--no-plot"]
+    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=paths.ROOT)
+    new = sorted(set(runs.glob("RUN_*")) - before)
+    out = new[-1] / "parameters" / "area" / "magic_stdout.out" if new else None
+    if r.returncode not in (0, 2) or not out or not out.is_file():
+        last = ((r.stdout + r.stderr).strip().splitlines() or ["no output"])[-1]
+        raise env.EnvError(f"CACE magic_area did not run (exit {r.returncode}): {last}")
+    m = re.search(r"microns:\s+([0-9.]+)\s*x\s*([0-9.]+)\s+.*\s+([0-9.]+)\s*$", out.read_text(), re.M)
+    if not m:
+        raise env.EnvError(f"no area in {out}")
+    w, h, a = (float(v) for v in m.groups())
+    return {"area": (a, f"magic_area: {w:.2f} x {h:.2f} um, layout build/layout/ok (guard ring included)")}
+
+
+def check(run_dir):
+    """The spec check of a CACE run with the area row from the layout."""
+    from . import summary
+    return summary.check(run_dir, extra=area())
+
+
 DOC = paths.ROOT / "docs" / "datasheet_schematic.md"
 PLOTS = paths.ROOT / "docs" / "plots"
 
@@ -433,7 +465,7 @@ def main(argv=None):
     if not run_dir:
         print("scrim: CACE left no run folder", file=sys.stderr)
         return 1
-    lines, ok, entries, st = summary.check(run_dir, PENDING)
+    lines, ok, entries, st = check(run_dir)
     print("\n".join(lines))
     folder = PLOTS if a.full else OUT / "plots" / (f"fault_{a.fault}" if a.fault else "short")
     made = summary.plots(entries, st, folder)
@@ -444,7 +476,7 @@ def main(argv=None):
             meas = summary.measured(summary.collect(fdir)) if fdir else {}
             faults[key] = (FAULTS[key][0].__doc__ or key,
                            [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])
-        summary.document(lines, ok, entries, run_dir, wall, made, DOC, PENDING, faults)
+        summary.document(lines, ok, entries, run_dir, wall, made, DOC, (), faults)
         print(f"scrim: wrote {DOC.relative_to(paths.ROOT)}")
     print(f"scrim: run {run_dir} ({len(entries)} simulations, {wall:.0f} s); plots in {folder}")
     print(f"scrim: spec check {'PASS' if ok else 'FAIL'}; CACE exit {rc}")

@@ -36,6 +36,7 @@ PORTS = ["vin", "trk", "slp", "vhold", "vdd", "vss"]
 # Nets that move at the clock edges: the logic phases and the bootstrap's gate-drive nodes
 # (trk, the internal phases, the boosted gate and the nodes that switch with it).
 CLOCK_NETS = ("trk", "slp", "trkb", "trki", "n2", "holdi", "holdb", "gb", "xg", "bt", "yp")
+HAND_ROUTED = ("vhold",)    # drawn by Floorplan.hold (stack and shielded met4), not by the router
 TAP_W = 290          # guard-ring tap width
 VIA_STACK = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 # half-size of the contact as Magic paints it, and the half-sizes (x, y) of the pads below and
@@ -52,6 +53,8 @@ VARIANTS = {
     "short": "vhold shorted to the boosted gate gb on met1 (LVS must fail)",
     "missize": "the switch MS drawn at W = 2 x its schematic width (LVS must report a property error)",
     "mimspace": "CB moved to 0.5 um from CH, under the capm spacing rule (both DRC decks must fail)",
+    "clocknear": "a met2 spur of the boosted gate gb run to 0.5 um from the vhold stack (the shield check must fail)",
+    "floatplate": "CH's bottom plate left without its tie to vss (the shield check must fail)",
 }
 
 
@@ -208,7 +211,7 @@ class Floorplan:
             self.d.add("metal1", pad, net)
             if net == rail_net:
                 self.d.add("metal1", (pad[0], min(pad[1], rail[1]), pad[2], max(pad[3], rail[3])), net)
-            else:
+            elif net not in HAND_ROUTED:
                 self.pin_via(net, x, yc)
         # gate pin: strap from the gate pad to a via on the chosen column, beyond the pads
         gcol = xr if self.fp.get("gate_column", {}).get(inst) == "right" else xl
@@ -305,7 +308,21 @@ class Floorplan:
         # rows of nfets: rail on the guard ring's bottom side
         self.rail(rn["rail"], TAP_W, W - TAP_W, y_rail_n)
         self.io_pins(W, ygate_n, yg_p, y_rail_p, yg_i)
+        self.net_labels()
         return self
+
+    def net_labels(self):
+        """A (non-port) label on every internal net: extraction and the shield check name the
+        nets by them. Put on a pin via's met2 pad, or on the net's rail."""
+        named = {t for t, *_ in self.d.labels}
+        for (x, y), net in sorted(self.pin_vias.items()):
+            if net not in named:
+                self.d.labels.append((net, "metal2", (x - 50, y - 50, x + 50, y + 50), None))
+                named.add(net)
+        for net, r in self.rails.items():
+            if net not in named:
+                self.d.labels.append((net, "metal1", r, None))
+                named.add(net)
 
     def rail(self, net, x0, x1, y):
         """A met1 rail (drawn by the caller) is one terminal of `net`: any node on it will do."""
@@ -360,6 +377,7 @@ class Floorplan:
         hw = 250
         route = (xs - hw, ys - hw, xs + hw, top4[1] + 100)
         d.add("metal4", route, "vhold")
+        d.add("metal4", top4, "vhold")       # the top plate's met4 in this cell too, under the pin label
         d.labels.append(("vhold", "metal4", grow(top4, -1000), PORTS.index("vhold") + 1))
         keep = nm(fp["shield_keep"])
         # nothing else on met1/met2 near the stack; no clock net within shield_keep of it
@@ -390,9 +408,10 @@ class Floorplan:
         vx = self.up(plate[2] + 400 + 250)
         vy = self.up(plate[1] + 250)
         d.add("metal4", (plate[2] - 400, vy - 190, vx + 190, vy + 190), "vss")
-        for kind in ("via3", "via2"):
-            d.via(kind, vx, vy, "vss", pad=STACK_M3)
-        self.term("vss", [(router.M2, vx, vy)])
+        if self.variant != "floatplate":
+            for kind in ("via3", "via2"):
+                d.via(kind, vx, vy, "vss", pad=STACK_M3)
+            self.term("vss", [(router.M2, vx, vy)])
         self.keepouts.append((plate, None))          # nothing routes under the hold capacitor
         self.ch["shield"] = ring_out if self.variant != "noshield" else plate
         self.right_extent = plate[2]
@@ -430,8 +449,9 @@ class Floorplan:
         cby = y_rail + 250 + 1340 + 100 - cb.capm[1]
         self.d.instances.append((b["cap"], cb.cell, cbx, cby))
         plate, top4 = shift(cb.bottom, cbx, cby), shift(cb.top_m4, cbx, cby)
-        d.add("metal1", (bbox(r for r, _ in rings)[0], y_rail - 150, max(sx + 130, rings[-1][1][2]),
-                         y_rail + 150), b["rail"])
+        rail_b = (bbox(r for r, _ in rings)[0], y_rail - 150, max(sx + 130, rings[-1][1][2]), y_rail + 150)
+        d.add("metal1", rail_b, b["rail"])
+        self.rails[b["rail"]] = rail_b
         if self.variant != "open_boost":
             # bt: rail -> via1/2/3 -> met4 up into CB's top plate
             for kind in ("via1", "via2", "via3"):
@@ -500,6 +520,12 @@ class Floorplan:
 
     # -- faults drawn after routing --------------------------------------------------------------
     def faults(self):
+        if self.variant == "clocknear":
+            # the switch's gate pad (gb) drawn out on met1 towards the vhold stack
+            xs, ys = self.stack
+            inst = self.fp["hold"]["switch"]
+            gate = shift(self.g[inst].gate, *self.place[inst])
+            self.d.add("metal1", (xs + 250 + 500, gate[1], gate[2], gate[3]), "gb")
         if self.variant == "short":
             # bridge the vhold stack's met1 to the nearest gb pin column on met1
             xs, ys = self.stack

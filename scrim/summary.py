@@ -117,11 +117,13 @@ def extra_lines(entries, spec):
     return out, ok, st
 
 
-def check(run_dir, pending=(), spec=None):
-    """(text lines, ok, entries, mc stats). ok is False on any FAIL, missing row or missing result."""
+def check(run_dir, pending=(), spec=None, extra=None):
+    """(text lines, ok, entries, mc stats). ok is False on any FAIL, missing row or missing result.
+    extra: rows measured outside the simulation benches ({"area": (value, condition)})."""
     spec = spec or spec_mod.load()
     entries = collect(run_dir)
     meas = measured(entries)
+    meas.update(extra or {})
     text, ok_rows = speccheck.lines(spec, meas, pending=pending)
     extra, ok_extra, st = extra_lines(entries, spec)
     miss = missing_simulations(entries)

@@ -22,14 +22,13 @@ def _variables(run_dir):
 def test_short_form_passes_every_row():
     rc, run_dir, log = cace_run.short(jobs=2)
     assert rc == 0 and run_dir, log
-    lines, ok, entries, st = summary.check(run_dir, cace_run.PENDING)
+    lines, ok, entries, st = cace_run.check(run_dir)
     assert ok, "\n".join(lines)
     rows = spec.load()["rows"]
-    # every spec row but the pending one was measured, with the conditions the issue asks for
+    # every spec row was measured (area by CACE's magic_area on the layout), with the conditions the issue asks for
     text = "\n".join(lines)
     for row in rows:
-        assert any(line.startswith(f"{row} ") and (" PASS " in line or row in cace_run.PENDING and "PENDING" in line)
-                   for line in lines), (row, text)
+        assert any(line.startswith(f"{row} ") and " PASS " in line for line in lines), (row, text)
     got = _variables(run_dir)
     for p, c, vals in got:
         for var, x in vals.items():
@@ -59,7 +58,7 @@ def test_planted_fault_fails(key):
     stress invariant; ms: main switch L x 20 fails settling."""
     rc, run_dir, log = cace_run.short(jobs=2, fault=key)
     assert run_dir, log
-    lines, ok, entries, st = summary.check(run_dir, cace_run.PENDING)
+    lines, ok, entries, st = cace_run.check(run_dir)
     assert not ok
     meas = summary.measured(entries)
     s = spec.load()

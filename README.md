@@ -16,17 +16,26 @@ The first runs the main job: it creates the project venv (`.venv`, Python packag
 and that `$PDK_ROOT/$PDK` holds sky130A (one line naming what is missing otherwise), then
 produces the cell's datasheet: device characterization in ngspice, the least-area sizing (table
 printed and written to `cells/th_boot/sizing.yaml`, report `docs/milestone1.md`), the xschem
-schematic drawn from the sizing table, and the CACE datasheet (`cells/th_boot/cace/th_boot.yaml`,
-benches in `cells/th_boot/cace/templates/`) over all 45 PVT points with a 30-seed Monte Carlo,
-then the spec check: one line per spec row with the worst value and condition, the limit and the
-brief's figure, written with the plots to `docs/datasheet_schematic.md` and `docs/plots/`. It
-exits non-zero on any failing row. The area row stays PENDING until the layout exists.
+schematic drawn from the sizing table, the layout and its sign-off, and the CACE datasheet
+(`cells/th_boot/cace/th_boot.yaml`, benches in `cells/th_boot/cace/templates/`) over all 45 PVT
+points with a 30-seed Monte Carlo, then the spec check: one line per spec row with the worst
+value and condition, the limit and the brief's figure, written with the plots to
+`docs/datasheet_schematic.md` and `docs/plots/`. It exits non-zero on any failing row.
+
+The layout (`make layout`, `make signoff`): `scrim.layout` computes the floorplan and the routing
+(its own grid router on met1/met2) in Python and writes one Magic Tcl script; Magic draws the
+cell with the kit's device generators into `build/layout/ok/` (.mag and .gds, never committed).
+`make drc` runs Magic's full deck and the kit's KLayout deck, `make lvs` netgen against the
+xschem netlist, `make shield` the guard-ring and hold-node shield check; `make signoff` runs all
+three and every planted layout fault and writes `docs/layout.md` with `docs/plots/layout.png`.
+The datasheet's area row is CACE's magic_area on that layout.
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.
 
 Everything generated goes to `build/` (git-ignored). Needs `python3` (3.11), GNU make and the
 EDA tools named above. Python packages from PyPI: cace, numpy, PyYAML, pytest, matplotlib, as the
-brief names them. spicelib, also named, is not installed: the project does not import it. Its
+brief names them, and klayout (the KLayout Python module: the shield check reads the GDS with
+net names through it, and the layout picture is rendered with it). spicelib, also named, is not installed: the project does not import it. Its
 RawRead needed 5.6 GB of memory for one 71 MB ngspice raw file (eight parallel benches were
 killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (20 lines).
 
@@ -36,7 +45,9 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   characterization (`characterize`), sizing (`sizing`), spec table (`spec`), reports (`report`),
   schematic generator (`schematic`), CACE bench templates (`benches`), post-processing of every
   transient with the invariants (`post`, `stress`), CACE runs and planted faults (`cace_run`),
-  spec check, plots and datasheet summary (`summary`, `speccheck`).
+  spec check, plots and datasheet summary (`summary`, `speccheck`); layout: device generators
+  (`devices`), router (`router`), floorplan and Magic script (`layout`, `magic`), checks (`drc`,
+  `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`).
 - `cells/th_boot/` — the cell in the CACE convention: `spec.yaml` (the spec table, frozen at
   milestone 1), `design_inputs.yaml` (topology, fixed sizes, assumptions), `sizing.yaml`
   (generated sizing table that schematic and layout read), `data/` (device characterization

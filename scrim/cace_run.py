@@ -343,14 +343,14 @@ def fault_schematic(folder, key):
     return folder
 
 
-def run(yaml_path, jobs=2, timeout=3600):
+def run(yaml_path, jobs=2, timeout=3600, source="schematic"):
     """Run CACE on a datasheet (schematic source). Returns (exit code, run dir, log)."""
     env.check(("ngspice", "xschem"))   # also checks PDK_ROOT: CACE dies with a KeyError without it
     yaml_path = Path(yaml_path).resolve()
     ds = yaml.safe_load(yaml_path.read_text())
     runs = (yaml_path.parent / ds["paths"]["root"] / ds["paths"]["runs"]).resolve()
     before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
-    cmd = [str(CACE_BIN), str(yaml_path), "--no-progress-bar", "-s", "schematic", "-j", str(jobs),
+    cmd = [str(CACE_BIN), str(yaml_path), "--no-progress-bar", "-s", source, "-j", str(jobs),
            "--max-runs", "5", "--no-plot"]
     t0 = time.time()
     r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=paths.ROOT)
@@ -391,7 +391,7 @@ def _tool(pdir, tools):
     raise KeyError(f"no known ngspice template in {pdir}")
 
 
-def short(jobs=2, fault=None, params=SHORT_PARAMS):
+def short(jobs=2, fault=None, params=SHORT_PARAMS, source="schematic"):
     """The short form (all simulated parameters in one CACE call), or with fault=KEY the
     parameters of that planted fault on a faulty copy of the schematic."""
     variant, schematic, pvt = "short", "cells/th_boot/xschem", None
@@ -403,7 +403,7 @@ def short(jobs=2, fault=None, params=SHORT_PARAMS):
     folder = OUT / variant
     y = dump(short_datasheet(folder, variant, schematic, params=params, pvt=pvt),
              folder / f"{paths.CELL_NAME}.yaml")
-    return run(y, jobs)
+    return run(y, jobs, source=source)
 
 
 def area(timeout=600):

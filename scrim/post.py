@@ -75,25 +75,41 @@ def read_raw(path):
 
 def dut_devices(dut_path):
     """(subckt pins, {instance: [terminal nets]}) of the DUT netlist: d g s b of each FET, both
-    plates of each capacitor (any device of the kit's sky130_fd_pr library)."""
+    plates of each capacitor (any device of the kit's sky130_fd_pr library). The DUT is the last
+    subckt of the file; an instance of another subckt of the file (an extracted netlist keeps
+    each generated device in its own subckt) is followed down to its devices, whose terminals
+    are mapped to the DUT's nets; the extra substrate port such a subckt carries is no terminal
+    of the device model and is left out."""
     text = Path(dut_path).read_text()
     text = re.sub(r"\n\+", " ", text)
-    pins, devs, inside = [], {}, False
+    subckts, order, cur = {}, [], None
     for line in text.splitlines():
         tok = line.split()
         if not tok or tok[0].startswith("*"):
             continue
         if tok[0].lower() == ".subckt":
-            pins, inside = [p.lower() for p in tok[2:] if "=" not in p], True
-            continue
-        if tok[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and tok[0][0] in "xX":
-            model = next((i for i, t in enumerate(tok) if t.startswith("sky130_fd_pr__")), None)
-            if model:
-                devs[tok[0]] = [t.lower() for t in tok[1:model]]
-    return pins, devs
+            cur = tok[1].lower()
+            subckts[cur] = ([p.lower() for p in tok[2:] if "=" not in p], [])
+            order.append(cur)
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur and tok[0][0] in "xX":
+            i = next((k for k, s in enumerate(tok) if "=" in s), len(tok))
+            subckts[cur][1].append((tok[0], [s.lower() for s in tok[1:i - 1]], tok[i - 1].lower()))
+
+    def devices(name, nets_of, prefix):
+        ports, lines = subckts[name]
+        out = {}
+        for inst, nets, model in lines:
+            mapped = [nets_of.get(n, n) for n in nets]
+            if model in subckts:
+                out.update(devices(model, dict(zip(subckts[model][0], mapped)), f"{prefix}{inst}/"))
+            elif model.startswith("sky130_fd_pr__"):
+                out[prefix + inst] = mapped
+        return out
+
+    top = order[-1]
+    return subckts[top][0], devices(top, {}, "")
 
 
 def node(w, net, pins, inst="x1"):

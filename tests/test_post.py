@@ -1,6 +1,8 @@
 """The invariants scrim/post.py asserts on every transient, on planted waveforms: a quiet hold,
 a clean sleep tail and a device inside its limit read as such; a drooping hold, a static current
 in sleep and an overvoltage held for 2 ns are caught."""
+from pathlib import Path
+
 import numpy as np
 
 from scrim import post
@@ -65,3 +67,12 @@ def test_stress_is_held_per_pair(tmp_path):
     w["x1.g"] = np.where((t > 300e-9) & (t < 300.6e-9), 2.5, w["x1.g"])
     w["vin"] = np.where((t > 300.6e-9) & (t < 301.2e-9), 2.5, w["vin"])
     assert post.stress_monitor(w, dut)[0] < 1.91
+
+
+def test_dut_devices_follows_extracted_subckts_to_the_cell_nets():
+    """An extracted netlist keeps each device in its own subckt: the stress monitor must see the
+    device's four terminals on the cell's nets, not the subckt's local names, and not the
+    substrate port Magic adds (no terminal of the model)."""
+    pins, devs = post.dut_devices(Path(__file__).parent / "cases" / "extracted_hier.spice")
+    assert pins == ["vin", "trk", "slp", "vhold", "vdd", "vss"]
+    assert devs == {"XMS/X0": ["vin", "gb", "vhold", "bb"], "XCB/X0": ["bt", "bb"]}

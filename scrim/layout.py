@@ -44,6 +44,7 @@ VIA_STACK = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3":
 # and met3 +0.025 (met3.4), via3 0.32 with met4 +0.005 (via3.4)
 VIA_SIZE = {"via1": (130, ((130, 160), (130, 160))), "via2": (140, ((190, 190), (190, 190))),
             "via3": (160, ((190, 190), (190, 190)))}
+SHIELD_GAP, SHIELD_W = 450, 400   # met4 shield off the hold node (wide-metal spacing 0.4, met4.5a/b), its width
 STACK_M3 = (250, 250)     # met3 pad of a via stack: met3 minimum area 0.24 um2 (met3.6)
 VARIANTS = {
     "ok": "the cell as designed",
@@ -266,23 +267,27 @@ class Floorplan:
         ri = rows["iso"]
         yg_i = y_rail_p + ri["channel_below"] * P
         din, dout = nm(fp["dnwell_inside"]), nm(fp["dnwell_outside"])
-        stack_gap = nm(fp["vhold_stack_gap"])
-        # the vhold stack sits left of the switch: reserve its room inside the deep n-well
-        x = x_in + dout + din + 400 + 260 + stack_gap
+        # the vhold stack stands left of the deep n-well, over the p-substrate (vss): over the
+        # switch's p-well (bb) its wires would couple to bb, which falls by vin at the hold edge
+        self.stack_x = x_in + STACK_M3[0] + SHIELD_GAP + SHIELD_W     # room for the met4 rails
+        hole_x0 = self.stack_x + STACK_M3[0] + nm(fp["vhold_stack_gap"]) + dout + din
+        x = hole_x0 + nm(fp["iso_hole_margin"])
         i_rings, i_wells = [], []
         for inst in ri["devices"]:
             ring, well, rail, _ = self.fet(inst, x, yg_i, ri["rail"], anchor="gate")
             x = ring[2] + gap
             i_rings.append((inst, ring, rail)), i_wells.append(well)
-        y_rail_i = self.up(max(r[3] for _, _, r in i_rings) + 150)
+        iso_core = bbox([r for _, r, _ in i_rings])
+        # the p-well (bb) is kept to the devices and their margin: its junction to the deep
+        # n-well loads bb; the bb rail runs above it, over the n-well ring
+        hole = grow(iso_core, nm(fp["iso_hole_margin"]))
+        hole = (hole_x0, hole[1], hole[2], hole[3])
+        y_rail_i = self.up(hole[3] + 150 + 100)
         for _, ring, rail in i_rings:
             d.add("metal1", (rail[0], rail[1], rail[2], y_rail_i + 150), ri["rail"])
-        iso_core = bbox([r for _, r, _ in i_rings])
         rail_i = (iso_core[0], y_rail_i - 150, iso_core[2], y_rail_i + 150)
         d.add("metal1", rail_i, ri["rail"])
         self.rail(ri["rail"], iso_core[0], iso_core[2], y_rail_i)
-        hole = grow(bbox([iso_core, rail_i]), 400)
-        hole = (x_in + dout + din, hole[1], hole[2], hole[3])
         dnw = grow(hole, din)
         nw_out = grow(dnw, dout)
         d.add("dnwell", dnw)
@@ -363,9 +368,10 @@ class Floorplan:
         ch, ms = self.g[fp["hold"]["cap"]], fp["hold"]["switch"]
         g, (ox, oy) = self.g[ms], self.place[ms]
         ys = oy + (g.left[1] + g.left[3]) // 2            # pad row of the switch
-        xs = ox + g.ring[0] - nm(fp["vhold_stack_gap"]) - 130
+        xs = self.stack_x
         pad = shift(g.left, ox, oy)
-        d.add("metal1", (xs - 130, ys - 160, pad[2], ys + 160), "vhold")   # source out, away from gb
+        self.stub = (xs - 130, ys - 160, pad[2], ys + 160)
+        d.add("metal1", self.stub, "vhold")   # source out, away from gb
         for kind in ("via1", "via2", "via3"):
             d.via(kind, xs, ys, "vhold", pad=STACK_M3 if kind != "via1" else None)
         # CH: bottom plate's lower edge above the deep n-well's ring
@@ -375,10 +381,11 @@ class Floorplan:
         plate, top4, capm = shift(ch.bottom, cx, cy), shift(ch.top_m4, cx, cy), shift(ch.capm, cx, cy)
         self.ch = {"plate": plate, "top": top4, "capm": capm}
         hw = 250
-        route = (xs - hw, ys - hw, xs + hw, top4[1] + 100)
+        route = self.vhold_route = (xs - hw, ys - hw, xs + hw, top4[1] + 100)
         d.add("metal4", route, "vhold")
-        d.add("metal4", top4, "vhold")       # the top plate's met4 in this cell too, under the pin label
-        d.labels.append(("vhold", "metal4", grow(top4, -1000), PORTS.index("vhold") + 1))
+        # the pin label sits on the route (paint of this cell under it); a copy of the top plate's
+        # met4 in this cell would carry a substrate capacitance that the subcell's met3 hides
+        d.labels.append(("vhold", "metal4", route, PORTS.index("vhold") + 1))
         keep = nm(fp["shield_keep"])
         # nothing else on met1/met2 near the stack; no clock net within shield_keep of it
         self.keepouts.append((grow((xs, ys, xs, ys), 160 + 140 + 300), None))
@@ -389,7 +396,7 @@ class Floorplan:
             for r in minus(floor, grow((xs, ys, xs, ys), STACK_M3[0] + 300)):
                 d.add("metal3", r, "vss")
             # met4 ring around the top plate, open where the route leaves, rails down the route
-            g1, w = 450, 400      # met4 next to a wide (> 3 um) plate keeps 0.4 (met4.5a/b)
+            g1, w = SHIELD_GAP, SHIELD_W
             ring_in = grow(top4, g1)
             ring_out = grow(ring_in, w)
             ring_out = (ring_out[0], ring_out[1], max(ring_out[2], plate[2]), ring_out[3])  # over CH's via3 strip: tied to the plate

@@ -117,9 +117,11 @@ def document(r, faults):
         "How the layout breaks it:",
         "- CH's bottom plate (met3) is vss and lies under the whole top plate: everything below met3 sees "
         "the shield, not the hold node.",
-        "- The switch's source leaves on met1 to the side away from its gate (gb), climbs a via stack to met4 "
-        "0.6 um outside the switch's ring, and runs on met4 straight into CH's top plate (about 4 um of "
-        "hold-node routing).",
+        "- The switch's source leaves on met1 to the side away from its gate (gb) and out of the deep "
+        "n-well, climbs a via stack to met4 over the p-substrate (over the switch's p-well its wires "
+        "would couple to bb, which falls by vin at the hold edge), and runs on met4 straight into CH's top "
+        f"plate: {(fl.vhold_route[3] - fl.vhold_route[1]) / 1000:.1f} um of met4 and "
+        f"{(fl.stub[2] - fl.stub[0]) / 1000:.1f} um of met1.",
         "- A vss met4 ring surrounds the top plate 0.45 um off its edge and continues as two rails along the "
         "met4 route and round the stack; CH's met3 bottom plate continues under the route as a floor (a hole "
         "only round the stack's own pad). Lateral fringe from the route and the plate ends on vss.",

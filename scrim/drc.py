@@ -6,7 +6,6 @@ checked on a cell (they belong to a finished tile). Nothing is waived.
 
 Prints one line per rule with the count and exits non-zero on any error of either deck.
 """
-import argparse
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -95,19 +94,12 @@ def run(folder):
 
 def main(argv=None):
     from . import layout
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--variant", default="ok", choices=sorted(layout.VARIANTS))
-    a = ap.parse_args(argv)
-    try:
-        folder = layout.OUT / a.variant
-        if not (folder / f"{CELL}.gds").is_file():
-            layout.build(a.variant)
+
+    def check(folder):
         m, k = run(folder)
-    except env.EnvError as e:
-        print(f"scrim: {e}", file=sys.stderr)
-        return 2
-    print("\n".join(report("Magic drc(full)", m) + report("KLayout sky130A_mr.drc (feol beol offgrid)", k)))
-    return 1 if count(m) or count(k) else 0
+        text = "\n".join(report("Magic drc(full)", m) + report("KLayout sky130A_mr.drc (feol beol offgrid)", k))
+        return not (count(m) or count(k)), text
+    return layout.check_cli(__doc__, argv, check)
 
 
 if __name__ == "__main__":

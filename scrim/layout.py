@@ -580,6 +580,24 @@ def build(variant="ok", out=None):
     return fl
 
 
+def check_cli(doc, argv, check):
+    """Command line of a layout check: --variant NAME (built first if its GDS is missing);
+    check(folder) returns (passed, text). Exit 0 on a pass, 1 on a fail, 2 when a tool fails."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--variant", default="ok", choices=sorted(VARIANTS))
+    a = ap.parse_args(argv)
+    try:
+        folder = OUT / a.variant
+        if not (folder / f"{CELL}.gds").is_file():
+            build(a.variant)
+        passed, text = check(folder)
+    except (env.EnvError, router.RoutingError) as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    print(text)
+    return 0 if passed else 1
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--variant", default="ok", choices=sorted(VARIANTS))

@@ -6,8 +6,6 @@ with the kit's sky130A setup. netgen always exits 0, so its report is read here:
 
 Exit 0 on a clean match, 1 on anything else (with the reason).
 """
-import argparse
-import json
 import re
 import subprocess
 import sys
@@ -72,17 +70,6 @@ def verdict(report_text, log_text=""):
     return (not reasons), reasons
 
 
-def property_errors(report_text):
-    """Lines of netgen's property-error section (device, property, values)."""
-    out, on = [], False
-    for ln in report_text.splitlines():
-        if "Property errors" in ln or "property" in ln.lower() and "mismatch" in ln.lower():
-            on = True
-        if on and ln.strip():
-            out.append(ln.rstrip())
-    return out[:40]
-
-
 def run(folder):
     """Extract the layout in `folder` and compare it with the schematic. Returns
     (ok, reasons, report path)."""
@@ -95,19 +82,11 @@ def run(folder):
 
 def main(argv=None):
     from . import layout
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--variant", default="ok", choices=sorted(layout.VARIANTS))
-    a = ap.parse_args(argv)
-    try:
-        folder = layout.OUT / a.variant
-        if not (folder / f"{CELL}.mag").is_file():
-            layout.build(a.variant)
+
+    def check(folder):
         ok, reasons, out = run(folder)
-    except env.EnvError as e:
-        print(f"scrim: {e}", file=sys.stderr)
-        return 2
-    print(f"scrim: LVS {'match' if ok else 'FAIL'} ({out})" + "".join(f"\n  {r}" for r in reasons))
-    return 0 if ok else 1
+        return ok, f"scrim: LVS {'match' if ok else 'FAIL'} ({out})" + "".join(f"\n  {r}" for r in reasons)
+    return layout.check_cli(__doc__, argv, check)
 
 
 if __name__ == "__main__":

@@ -19,12 +19,11 @@ on C_hold as an extra pedestal or as hold-time noise):
 
     python -m scrim.shieldcheck [--variant ok]      # exit 1 if anything is missing
 """
-import argparse
 import sys
 
 import yaml
 
-from . import env, paths
+from . import paths
 
 L = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18), "poly": (66, 20),
      "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
@@ -150,20 +149,11 @@ def check(gds, keep=None, clock_nets=None):
 
 def main(argv=None):
     from . import layout
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--variant", default="ok", choices=sorted(layout.VARIANTS))
-    a = ap.parse_args(argv)
-    try:
-        folder = layout.OUT / a.variant
-        gds = folder / f"{paths.CELL_NAME}.gds"
-        if not gds.is_file():
-            layout.build(a.variant)
-        ok, findings = check(gds)
-    except env.EnvError as e:
-        print(f"scrim: {e}", file=sys.stderr)
-        return 2
-    print(f"scrim: ring and shield {'OK' if ok else 'FAIL'}" + "".join(f"\n  {f}" for f in findings))
-    return 0 if ok else 1
+
+    def run(folder):
+        ok, findings = check(folder / f"{paths.CELL_NAME}.gds")
+        return ok, f"scrim: ring and shield {'OK' if ok else 'FAIL'}" + "".join(f"\n  {f}" for f in findings)
+    return layout.check_cli(__doc__, argv, run)
 
 
 if __name__ == "__main__":

@@ -312,7 +312,7 @@ class Floorplan:
         self.guard_ring(W, H, y_rail_n)
         # rows of nfets: rail on the guard ring's bottom side
         self.rail(rn["rail"], TAP_W, W - TAP_W, y_rail_n)
-        self.io_pins(W, ygate_n, yg_p, y_rail_p, yg_i)
+        self.io_pins(ygate_n, y_rail_p)
         self.net_labels()
         return self
 
@@ -353,7 +353,7 @@ class Floorplan:
         vr = self.rails["vdd"]
         self.d.labels.append(("vdd", "metal1", vr, PORTS.index("vdd") + 1))
 
-    def io_pins(self, W, ygate_n, yg_p, y_rail_p, yg_i):
+    def io_pins(self, ygate_n, y_rail_p):
         """vin, trk, slp enter on met2 at the left edge."""
         P = self.P
         rows = {"trk": ygate_n + 3 * P, "slp": ygate_n + 5 * P, "vin": y_rail_p + 4 * P}
@@ -364,7 +364,7 @@ class Floorplan:
 
     # -- hold capacitor, vhold route and its shield ---------------------------------------------
     def hold(self, nw_out, x_in):
-        fp, d, P = self.fp, self.d, self.P
+        fp, d = self.fp, self.d
         ch, ms = self.g[fp["hold"]["cap"]], fp["hold"]["switch"]
         g, (ox, oy) = self.g[ms], self.place[ms]
         ys = oy + (g.left[1] + g.left[3]) // 2            # pad row of the switch
@@ -428,11 +428,12 @@ class Floorplan:
 
     # -- boost pfets under CB ---------------------------------------------------------------------
     def boost(self, nw_out):
-        fp, d, P = self.fp, self.d, self.P
+        fp, d = self.fp, self.d
         b = fp["boost"]
         cb = self.g[b["cap"]]
-        margin = nm(fp["guard_margin"])
         x0 = self.ch_right + 1000
+        # gate pins 1.4 um above the n-well's lowest point allowed: the pfets' n-well reaches
+        # 0.64 um below their gate pins (nwell.7, 4.5 um to the deep n-well: Magic's deck checks it)
         y_gate = self.up(self.dnwell[3] + nm(fp["dnwell_to_nwell"]) + 1400)
         x, rings, wells = x0, [], []
         for inst in b["devices"]:
@@ -486,7 +487,7 @@ class Floorplan:
         for inst, (ox, oy) in self.place.items():
             g = self.g[inst]
             for r in g.rects.get("metal1", []) + g.rects.get("viali", []):
-                grid.block_rect(router.M1, shift(r, ox, oy), self._dev_net(inst, shift(r, ox, oy)), 140)
+                grid.block_rect(router.M1, shift(r, ox, oy), None, 140)   # pins are reopened below
         for rect, nets in self.keepouts:
             if nets is None:
                 for l in (router.M1, router.M2):
@@ -520,10 +521,6 @@ class Floorplan:
                 self.d.add(layer, rect, net)
         self.paths = paths
         return self
-
-    def _dev_net(self, inst, r):
-        """Net of a device's met1 shape, by the pad it belongs to (None: unknown, keep clear)."""
-        return None
 
     # -- faults drawn after routing --------------------------------------------------------------
     def faults(self):

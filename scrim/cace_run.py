@@ -414,9 +414,14 @@ def area(timeout=600):
     mag = layout.OUT / "ok" / f"{paths.CELL_NAME}.mag"
     if not mag.is_file():
         layout.build("ok")
-    runs = paths.BUILD / "cace" / "runs" / "full"
+    # a copy of the datasheet with its own runs folder: a datasheet run going on beside this one
+    # must not mistake the area run for its own
+    ds = datasheet(yaml_dir=OUT / "area", variant="area")
+    ds["parameters"] = {"area": ds["parameters"]["area"]}
+    y = dump(ds, OUT / "area" / f"{paths.CELL_NAME}.yaml")
+    runs = paths.BUILD / "cace" / "runs" / "area"
     before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
-    cmd = [str(CACE_BIN), str(DATASHEET), "--no-progress-bar", "-s", "layout", "-p", "area", "--no-plot"]
+    cmd = [str(CACE_BIN), str(y), "--no-progress-bar", "-s", "layout", "-p", "area", "--no-plot"]
     r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=paths.ROOT)
     new = sorted(set(runs.glob("RUN_*")) - before)
     out = new[-1] / "parameters" / "area" / "magic_stdout.out" if new else None

@@ -54,7 +54,7 @@ VARIANTS = {
     "short": "vhold shorted to the boosted gate gb on met1 (LVS must fail)",
     "missize": "the switch MS drawn at W = 2 x its schematic width (LVS must report a property error)",
     "mimspace": "CB moved to 0.5 um from CH, under the capm spacing rule (both DRC decks must fail)",
-    "clocknear": "a met2 spur of the boosted gate gb run to 0.5 um from the vhold stack (the shield check must fail)",
+    "clocknear": "a met1 spur of the boosted gate gb run to 0.5 um from the vhold stack (the shield check must fail)",
     "floatplate": "CH's bottom plate left without its tie to vss (the shield check must fail)",
 }
 

@@ -302,7 +302,7 @@ class Floorplan:
         # hold capacitor above the switch group, vhold stack between them
         self.hold(nw_out, x_in)
         # boost pfets and CB to the right of CH, 4.5 um above the deep n-well
-        self.boost(nw_out)
+        self.boost()
 
         # cell outline and the guard ring
         right = max(row_n_right, row_p_right, nw_out[2], self.right_extent) + margin
@@ -427,7 +427,7 @@ class Floorplan:
         self.stack = (xs, ys)
 
     # -- boost pfets under CB ---------------------------------------------------------------------
-    def boost(self, nw_out):
+    def boost(self):
         fp, d = self.fp, self.d
         b = fp["boost"]
         cb = self.g[b["cap"]]

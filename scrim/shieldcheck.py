@@ -90,8 +90,6 @@ def check(gds, keep=None, clock_nets=None):
     if ring is None:
         out.append("ring: no closed tap ring in the layout")
     else:
-        inside = db.Region(db.Polygon(ring.bbox())) - db.Region(ring)
-        hull = db.Region(ring.bbox()) - db.Region(db.Polygon([p for p in ring.each_point_hull()]))
         inside = db.Region(db.Polygon([p for p in ring.each_point_hull()])) - db.Region(ring)
         stuff = (lay["diff"] + lay["poly"] + lay["nwell"] + lay["dnwell"] + (lay["tap"] - db.Region(ring)))
         outside = stuff - inside

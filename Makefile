@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell sha1sum requirements.txt | cut -c1-12)
 REFS    := ../shared/refs
 
-.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff cace refs clean
+.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model refs clean
 
 all: datasheet
 
@@ -50,6 +50,12 @@ shield: layout
 signoff: schematic
 	$(PY) -m scrim.signoff
 
+# Parasitic extraction: flat R+C netlist of the layout (Magic extresist, coupling caps above
+# 0.01 fF) in build/extract/ok/, and the check that the sizing's parasitic assumptions are the
+# layout's (non-zero exit when one is more than 30 % off).
+extract: layout
+	$(PY) -m scrim.extract
+
 # CACE datasheet on the schematic: bench templates and datasheet written from the spec table,
 # then every bench at all 45 PVT points and the 30-seed Monte Carlo on every core (runs in
 # build/cace/runs/full); the spec check prints one line per row and writes
@@ -59,10 +65,28 @@ cace: check-env
 	$(PY) -m scrim.cace_run --write
 	$(PY) -m scrim.cace_run --full -j $(shell nproc)
 
+# The same datasheet on the extracted netlist (all 45 points, 30 seeds, runs in
+# build/cace/runs/rcx); writes docs/datasheet_extracted.md with the row-by-row comparison against
+# the schematic datasheet and the plots in docs/plots/extracted/. Non-zero exit on any FAIL or an
+# unexplained shift.
+cace-extracted: extract
+	$(PY) -m scrim.cace_run --full -s rcx -j $(shell nproc)
+
+# Shelf views: the LEF abstract written by Magic from the layout (cells/th_boot/lef/th_boot.lef,
+# checked against the symbol's pins and the layout's size).
+views: layout
+	$(PY) -m scrim.views
+
+# Verilog-A model: compiled by OpenVAF, fitted to the extracted datasheet run and checked against
+# it with the same benches at tt and the two extreme corners; writes docs/model_check.md.
+model: check-env
+	$(PY) -m scrim.vamodel --variant rcx --pvt tt/1.8/27 ss/1.62/85 ff/1.98/-20 --report
+
 # Main job: characterize, size (table printed, docs/milestone1.md), draw the schematic, then the
-# layout sign-off, then the full CACE datasheet of the schematic (area from the layout) with its
-# spec check, summary and plots.
-datasheet: characterize sizing schematic signoff cace
+# layout sign-off, the full CACE datasheet of the schematic (area from the layout), the
+# extraction and the same datasheet on the extracted netlist, each with its spec check (the
+# brief's figure beside every row), summary and plots.
+datasheet: characterize sizing schematic signoff cace cace-extracted views model
 
 test: check-env
 	$(PY) -m pytest -q tests

@@ -25,6 +25,14 @@ RON["t_ramp1"] = RON["t_ramp0"] + RON["steps"] * 2 * RON["t_itest"]
 NOISE_TRACK_END = 400e-9      # noise bench: end of the long track the .noise bias is read from
 NOISE_C_FREQ = 1e6            # .ac frequency of the hold-capacitance reading (wRonC << 1)
 NOISE_BIAS_R = 1e9            # bench resistor that holds the boosted gate's DC level for .op
+# .noise upper limit in units of the sampling pole 1/(2 pi Ron C): the held charge on the hold
+# node follows the switch current, so only noise inside the switch's band is sampled (a one-pole
+# kT/C spectrum integrated to 100x its pole keeps 99.4 % of its power). Above it, series
+# resistance in CH's bottom-plate path (30 ohm in the extraction) puts kT/C of the 50 fF load on
+# vhold at ~100 GHz: it is on the node but it is not in the sample (after the switch opens the
+# charge redistributes between the load and CH in picoseconds), and integrating it to 1 THz read
+# 2.4 kT/C.
+NOISE_BAND = 100.0
 
 LIB = ("* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)\n"
        ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}\n")
@@ -151,8 +159,9 @@ def benches():
              f"{tn * 1e9:g} ns, hold, sleep tail.\nThe transient gives the boosted gate's level in "
              "track; .op/.noise/.ac then run in track (trk at vdd at t=0) with\nthat level held on "
              f"x1.gb by a {NOISE_BIAS_R:g} ohm bench resistor (a capacitor alone has no DC level). "
-             "noise = .noise at vhold\nintegrated 1 kHz..1 THz; c_hold from the .ac admittance at vhold "
-             "at 1 MHz; ktc_noise = sqrt(kT/c_hold).",
+             "c_hold and ron from the .ac admittance at vhold at 1 MHz;\nnoise = .noise at vhold "
+             f"integrated 1 kHz..{NOISE_BAND:g}/(2 pi ron c_hold), the band of the sample; "
+             "ktc_noise = sqrt(kT/c_hold).",
         trk=f"pwl(0 CACE{{vdd}} 50n CACE{{vdd}} 51n 0 151n 0 152n CACE{{vdd}} {tn:g} CACE{{vdd}} "
             f"{tn + 1e-9:g} 0)",
         slp=slp_n, vin="dc CACE{vin} ac 0",
@@ -167,13 +176,17 @@ def benches():
                  + WRITE_RAW +
                  "alter vgbias dc = vgb\n"
                  f"alter rgbias = {NOISE_BIAS_R:g}\n"
-                 "noise v(vhold) vin dec 20 1e3 1e12\n"
-                 "setplot noise2\n"
-                 "echo noise $&onoise_total > CACE{simpath}/noise.txt\n"
-                 "* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w\n"
+                 "* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w, Ron = 1/real(1/Z)\n"
                  f"ac lin 1 {NOISE_C_FREQ:g} {NOISE_C_FREQ:g}\n"
                  f"let ch = imag(1 / v(vhold)) / (2 * 3.14159265358979 * {NOISE_C_FREQ:g})\n"
-                 "echo c_hold $&ch >> CACE{simpath}/noise.txt\n"
+                 "let ron = 1 / real(1 / v(vhold))\n"
+                 f"let fmax = {NOISE_BAND:g} / (2 * 3.14159265358979 * ron * ch)\n"
+                 "echo c_hold $&ch > CACE{simpath}/noise.txt\n"
+                 "echo ron $&ron >> CACE{simpath}/noise.txt\n"
+                 "echo fmax $&fmax >> CACE{simpath}/noise.txt\n"
+                 "noise v(vhold) vin dec 20 1e3 $&fmax\n"
+                 "setplot noise2\n"
+                 "echo noise $&onoise_total >> CACE{simpath}/noise.txt\n"
                  + _post("noise", write=False)))
 
     n_last = "CACE{fft_points} + 1"

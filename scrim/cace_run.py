@@ -20,6 +20,7 @@ import copy
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -391,10 +392,44 @@ def _tool(pdir, tools):
     raise KeyError(f"no known ngspice template in {pdir}")
 
 
+SOURCES = ("schematic", "rcx")   # rcx: the flat R+C extraction of the layout (scrim.extract)
+
+
+def _rvhold(text):
+    """extracted netlist with the vhold route's first resistor (switch to the via stack) raised to
+    1 Mohm: an open-ish hold-node wire that only the R of the extraction carries"""
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.startswith("R") and ln.split()[1].startswith("vhold."))
+    tok = lines[i].split()
+    lines[i] = " ".join(tok[:3] + ["1e6"] + tok[4:])
+    return "\n".join(lines) + "\n"
+
+
+# planted faults on the extracted netlist: edit, parameters, PVT, variables that must fail
+RCX_FAULTS = {"rvhold": (_rvhold, ("settling",), [("tt", 1.8, 27)], ("settling",))}
+
+
+def _extracted(variant, fault=None):
+    """Extract the layout (build/layout/ok, built if missing) and put the netlist where the CACE
+    variant reads its rcx source (with planted fault `fault` of RCX_FAULTS applied)."""
+    from . import extract
+    for dst in extract.install(extract.extract("ok"), [variant]):
+        if fault:
+            dst.write_text(RCX_FAULTS[fault][0](dst.read_text()))
+
+
 def short(jobs=2, fault=None, params=SHORT_PARAMS, source="schematic"):
     """The short form (all simulated parameters in one CACE call), or with fault=KEY the
-    parameters of that planted fault on a faulty copy of the schematic."""
-    variant, schematic, pvt = "short", "cells/th_boot/xschem", None
+    parameters of that planted fault on a faulty copy of the schematic (FAULTS) or, with
+    source="rcx", of the extracted netlist (RCX_FAULTS). source="rcx" runs on the extracted
+    netlist, in its own folders (build/cace/short_rcx, runs/short_rcx; faults fault_KEY)."""
+    variant, schematic, pvt = ("short" if source == "schematic" else f"short_{source}"), "cells/th_boot/xschem", None
+    if source != "schematic":
+        if fault:
+            _, params, pvt, _ = RCX_FAULTS[fault]
+            variant = f"fault_{fault}"
+        _extracted(variant, fault)
+        fault = None
     if fault:
         _, params, pvt, _ = FAULTS[fault]
         variant = f"fault_{fault}"
@@ -435,14 +470,45 @@ def area(timeout=600):
     return {"area": (a, f"magic_area: {w:.2f} x {h:.2f} um, layout build/layout/ok (guard ring included)")}
 
 
+def full(jobs, source="schematic"):
+    """The committed datasheet (45 PVT points, 30 seeds) on the schematic, or on the extracted
+    netlist through a copy with its own netlist and runs folders (build/cace/rcx,
+    build/cace/runs/rcx). Returns run()'s (exit code, run dir, log)."""
+    if source == "schematic":
+        return run(DATASHEET, jobs)
+    folder = OUT / source
+    ds = datasheet(yaml_dir=folder, variant=source)
+    # CACE's own datasheet document (markdown, symbol and schematic SVG, layout PNG), written
+    # when every parameter passes; copied to docs/cace/ by the caller
+    ds["paths"]["documentation"] = os.path.relpath(CACE_DOC_BUILD, paths.ROOT)
+    shutil.rmtree(CACE_DOC_BUILD, ignore_errors=True)
+    CACE_DOC_BUILD.mkdir(parents=True)
+    y = dump(ds, folder / f"{paths.CELL_NAME}.yaml")
+    _extracted(source)
+    return run(y, jobs, source=source)
+
+
+def copy_cace_doc():
+    """CACE's document of the extracted run into docs/cace/ (a small view); False if CACE
+    wrote none (it writes it only when every parameter passed)."""
+    if not (CACE_DOC_BUILD / f"{paths.CELL_NAME}.md").is_file():
+        return False
+    shutil.rmtree(CACE_DOC, ignore_errors=True)
+    shutil.copytree(CACE_DOC_BUILD, CACE_DOC)
+    return True
+
+
 def check(run_dir):
     """The spec check of a CACE run with the area row from the layout."""
     from . import summary
     return summary.check(run_dir, extra=area())
 
 
-DOC = paths.ROOT / "docs" / "datasheet_schematic.md"
-PLOTS = paths.ROOT / "docs" / "plots"
+CACE_DOC_BUILD = OUT / "rcx" / "doc"
+CACE_DOC = paths.ROOT / "docs" / "cace"
+DOCS = {"schematic": paths.ROOT / "docs" / "datasheet_schematic.md",
+        "rcx": paths.ROOT / "docs" / "datasheet_extracted.md"}
+PLOT_DIRS = {"schematic": paths.ROOT / "docs" / "plots", "rcx": paths.ROOT / "docs" / "plots" / "extracted"}
 
 
 def main(argv=None):
@@ -451,18 +517,28 @@ def main(argv=None):
     ap.add_argument("--write", action="store_true", help="regenerate cells/th_boot/cace/th_boot.yaml")
     ap.add_argument("--full", action="store_true",
                     help="all 45 PVT points and 30 MC seeds; writes docs/datasheet_schematic.md and docs/plots/")
-    ap.add_argument("--fault", choices=sorted(FAULTS), help="short form on a planted fault")
+    ap.add_argument("--fault", choices=sorted(FAULTS) + sorted(RCX_FAULTS),
+                    help="short form on a planted fault (RCX_FAULTS with -s rcx)")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("-p", "--params", nargs="+", default=list(SHORT_PARAMS), choices=SHORT_PARAMS,
                     help="short form: only these parameters")
+    ap.add_argument("-s", "--source", choices=SOURCES, default="schematic",
+                    help="netlist: the schematic, or rcx, the flat R+C extraction of the layout "
+                         "(full: writes docs/datasheet_extracted.md with the comparison)")
+    ap.add_argument("--from-run", metavar="RUN_DIR",
+                    help="with --full: no simulation, the report of an existing run folder")
     a = ap.parse_args(argv)
     try:
         if a.write:
             print(f"scrim: wrote {write().relative_to(paths.ROOT)}")
             return 0
         t0 = time.time()
-        rc, run_dir, log = run(DATASHEET, a.jobs) if a.full else short(a.jobs, a.fault, tuple(a.params))
-        wall = time.time() - t0
+        if a.from_run:
+            rc, run_dir, log = 0, Path(a.from_run), f"report of {a.from_run}"
+        else:
+            rc, run_dir, log = (full(a.jobs, a.source) if a.full
+                                else short(a.jobs, a.fault, tuple(a.params), a.source))
+        wall = None if a.from_run else time.time() - t0
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
@@ -472,18 +548,33 @@ def main(argv=None):
         return 1
     lines, ok, entries, st = check(run_dir)
     print("\n".join(lines))
-    folder = PLOTS if a.full else OUT / "plots" / (f"fault_{a.fault}" if a.fault else "short")
+    folder = (PLOT_DIRS[a.source] if a.full
+              else OUT / "plots" / (f"fault_{a.fault}" if a.fault else f"short_{a.source}"))
     made = summary.plots(entries, st, folder)
     if a.full:
-        faults, spec = {}, spec_mod.load()
-        for key in FAULTS:   # the planted faults, so that the datasheet shows its checks bite
-            frc, fdir, flog = short(a.jobs, fault=key)
-            meas = summary.measured(summary.collect(fdir)) if fdir else {}
-            faults[key] = (FAULTS[key][0].__doc__ or key,
-                           [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])
-        summary.document(lines, ok, entries, run_dir, wall, made, DOC, (), faults)
-        print(f"scrim: wrote {DOC.relative_to(paths.ROOT)}")
-    print(f"scrim: run {run_dir} ({len(entries)} simulations, {wall:.0f} s); plots in {folder}")
+        doc, faults, spec = DOCS[a.source], {}, spec_mod.load()
+        if a.source == "schematic" and not a.from_run:
+            for key in FAULTS:   # the planted faults, so that the datasheet shows its checks bite
+                frc, fdir, flog = short(a.jobs, fault=key)
+                meas = summary.measured(summary.collect(fdir)) if fdir else {}
+                faults[key] = (FAULTS[key][0].__doc__ or key,
+                               [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])
+        worst = summary.worst_table(entries, extra=area())
+        if a.from_run and doc.with_suffix(".json").is_file():   # keep the run's own wall time
+            wall = summary.read_worst(doc.with_suffix(".json"))[1]
+        summary.write_worst(worst, doc.with_suffix(".json"), wall)
+        compare = None
+        if a.source != "schematic":
+            from . import compare as cmp
+            compare = cmp.lines(summary.read_worst(DOCS["schematic"].with_suffix(".json"))[0], worst, spec)
+            ok &= compare[1]
+        summary.document(lines, ok, entries, run_dir, wall, made, doc, (), faults, a.source,
+                         compare[0] if compare else None)
+        print(f"scrim: wrote {doc.relative_to(paths.ROOT)}")
+        if a.source != "schematic":
+            print("scrim: CACE's document " + ("copied to docs/cace/" if copy_cace_doc()
+                                                else "not written (CACE writes it only on a pass)"))
+    print(f"scrim: run {run_dir} ({len(entries)} simulations{f', {wall:.0f} s' if wall else ''}); plots in {folder}")
     print(f"scrim: spec check {'PASS' if ok else 'FAIL'}; CACE exit {rc}")
     return 0 if ok and rc == 0 else 1
 

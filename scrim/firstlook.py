@@ -5,7 +5,7 @@ import numpy as np
 
 from . import env, netlist, paths, spice, stress
 
-NETS_INTERNAL = ("gb", "bt", "bb", "xg", "yp", "trkb", "trki", "holdi", "holdb", "n2")
+NETS_INTERNAL = ("gb", "bt", "bb", "xg", "yp", "trkb", "trki", "holdi", "holdb", "holdb_pd", "n2")
 
 
 def deck(spec, sizing, vdd, corner="tt", temp=27, edge=1e-9):

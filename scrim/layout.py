@@ -35,7 +35,7 @@ CELL = paths.CELL_NAME
 PORTS = ["vin", "trk", "slp", "vhold", "vdd", "vss"]
 # Nets that move at the clock edges: the logic phases and the bootstrap's gate-drive nodes
 # (trk, the internal phases, the boosted gate and the nodes that switch with it).
-CLOCK_NETS = ("trk", "slp", "trkb", "trki", "n2", "holdi", "holdb", "gb", "xg", "bt", "yp")
+CLOCK_NETS = ("trk", "slp", "trkb", "trki", "n2", "holdi", "holdb", "holdb_pd", "gb", "xg", "bt", "yp")
 HAND_ROUTED = ("vhold",)    # drawn by Floorplan.hold (stack and shielded met4), not by the router
 TAP_W = 290          # guard-ring tap width
 VIA_STACK = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
@@ -211,7 +211,10 @@ class Floorplan:
             self.d.add("metal1", (min(pad[0], x - 130), yc - 160, max(pad[2], x + 130), yc + 160), net)
             self.d.add("metal1", pad, net)
             if net == rail_net:
-                self.d.add("metal1", (pad[0], min(pad[1], rail[1]), pad[2], max(pad[3], rail[3])), net)
+                # the tie as wide as the pad's strap: a narrower one leaves notches (same-net
+                # met1 spacing, m1.2 in the KLayout deck) where the strap nearly meets the rail
+                self.d.add("metal1", (min(pad[0], x - 130), min(pad[1], rail[1]),
+                                      max(pad[2], x + 130), max(pad[3], rail[3])), net)
             elif net not in HAND_ROUTED:
                 self.pin_via(net, x, yc)
         # gate pin: strap from the gate pad to a via on the chosen column, beyond the pads
@@ -420,6 +423,7 @@ class Floorplan:
                 d.via(kind, vx, vy, "vss", pad=STACK_M3)
             self.term("vss", [(router.M2, vx, vy)])
         self.keepouts.append((plate, None))          # nothing routes under the hold capacitor
+        self.keepouts.append((grow(plate, keep + 200), CLOCK_NETS))   # nor a clock net beside it
         self.ch["shield"] = ring_out if self.variant != "noshield" else plate
         self.right_extent = plate[2]
         self.top_extent = max(plate[3], ring_out[3] if self.variant != "noshield" else plate[3])
@@ -540,6 +544,27 @@ class Floorplan:
         return self
 
 
+NOTCH = {"metal1": 140, "metal2": 140}     # nm, m1.2 / m2.2 spacing
+
+
+def fill_notches(shapes):
+    """Same-net fill between two shapes of one layer that face each other closer than the
+    layer's spacing: Magic merges them silently, the KLayout deck flags the notch (m1.2)."""
+    fills = []
+    for layer, sp in NOTCH.items():
+        rs = [(r, n) for lyr, r, n in shapes if lyr == layer and n]
+        for i, (a, na) in enumerate(rs):
+            for b, nb in rs[i + 1:]:
+                if na != nb:
+                    continue
+                x0, x1, y0, y1 = max(a[0], b[0]), min(a[2], b[2]), max(a[1], b[1]), min(a[3], b[3])
+                if x1 > x0 and 0 < y0 - y1 < sp:        # one above the other
+                    fills.append((layer, (x0, y1, x1, y0), na))
+                elif y1 > y0 and 0 < x0 - x1 < sp:      # side by side
+                    fills.append((layer, (x1, y0, x0, y1), na))
+    return fills
+
+
 def tcl(fl):
     """The Magic script that draws the cell."""
     um = lambda v: f"{v / 1000:.3f}um"
@@ -549,8 +574,9 @@ def tcl(fl):
         out += [f"getcell {cell} child 0 0 parent {um(x)} {um(y)}", f"identify {inst}", "select clear"]
     order = ["dnwell", "nwell", "psubdiff", "psubdiffcont", "locali", "viali", "metal1", "metal2", "metal3",
              "metal4", "via1", "via2", "via3"]
+    shapes = fl.d.shapes + fill_notches(fl.d.shapes)
     for layer in order:
-        for lyr, r, _ in fl.d.shapes:
+        for lyr, r, _ in shapes:
             if lyr == layer:
                 out += [box(r), f"paint {layer}"]
     for text, layer, r, port in fl.d.labels:

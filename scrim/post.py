@@ -234,12 +234,14 @@ def measure(bench, w, c, simpath):
         return {"ron_max": float(ron.max()), "ron_ratio": float(ron.max() / ron.min()),
                 "ron_min": float(ron.min())}, extra
     if bench == "noise":
-        # written by the bench after its .noise and .ac: integrated output noise (V rms) and the
-        # hold-node capacitance seen from vhold in track (F)
+        # written by the bench after its .ac and .noise: the hold-node capacitance and switch
+        # resistance seen from vhold in track (F, ohm), the .noise band's top (Hz) and the
+        # integrated output noise (V rms)
         tok = (Path(simpath) / "noise.txt").read_text().split()
         vals = dict(zip(tok[::2], tok[1::2]))
         noise, ch = float(vals["noise"]), float(vals["c_hold"])
         ktc = float(np.sqrt(1.380649e-23 * (c["temperature"] + 273.15) / ch))
+        extra["noise_band"] = {"ron": float(vals["ron"]), "fmax": float(vals["fmax"])}
         return {"noise": noise, "ktc_noise": ktc, "noise_ratio": noise / ktc, "c_hold": ch}, extra
     if bench == "sfdr":
         n, k = int(c["fft_points"]), int(c["fft_bin"])

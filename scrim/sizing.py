@@ -8,6 +8,7 @@ keeps every estimate within `design_fraction` of its limit; writes
 cells/th_boot/sizing.yaml, which schematic and layout read.
 """
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -42,6 +43,11 @@ class Char:
         logr = [np.interp(vgs, self.vgs, np.log(e["ron"][f"{v:g}"])) for v in self.vsb]
         return float(np.exp(np.interp(vsb, self.vsb, logr)))
 
+    def ron_table(self, typ, w, l, corner, temp):
+        """(vgs grid, vsb grid, log Ron[vsb][vgs]) for fast scalar look-ups in a time loop."""
+        e = self.entry(typ, w, l, corner, temp)
+        return list(self.vgs), self.vsb, [list(np.log(e["ron"][f"{v:g}"])) for v in self.vsb]
+
     def qch(self, typ, w, l, corner, temp, vgs):
         return float(np.interp(vgs, self.vgs, self.entry(typ, w, l, corner, temp)["qch"]))
 
@@ -67,6 +73,17 @@ class Char:
         f = self.t["mim"][corner][str(temp)]
         a, b = f["ca_per_um2"], 4 * f["cp_per_um"]
         return (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
+
+
+def _bilinear(xs, ys, z, x, y):
+    """z[i][j] at (xs[i], ys[j]), interpolated at (x, y) inside the grid (scalar, no numpy)."""
+    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
+    fx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    fy = (y - ys[j]) / (ys[j + 1] - ys[j])
+    a = z[i][j] + (z[i][j + 1] - z[i][j]) * fy
+    b = z[i + 1][j] + (z[i + 1][j + 1] - z[i + 1][j]) * fy
+    return a + (b - a) * fx
 
 
 def load_inputs():
@@ -121,7 +138,8 @@ class TH:
         return self._caps[corner, temp]
 
     def _boost_caps(self, corner, temp):
-        cbt, cfix, cmov = self.a["c_nwell_bt"], self.a["c_route_boost"] + self.a["c_nwell_bt"], 0.0
+        cbt, cfix = self.a["c_nwell_bt"], self.a["c_route_boost"] + self.a["c_nwell_bt"]
+        cmov = self.a["c_boost_moving"]
         for name, d in self.devs.items():
             e = self._d(name, corner, temp)
             nfet_on = d["type"].startswith("nfet") and d["g"] in BOOSTED  # on in track, channel at vin
@@ -155,7 +173,8 @@ class TH:
     def vboost(self, vdd, vin, corner, temp):
         """Gate-source voltage of the main switch in track after charge sharing."""
         cbt, cfix, cmov = self.boost_caps(corner, temp)
-        return (vdd * (self.cb + cbt) - cfix * vin) / (self.cb + cfix + cmov)
+        cb = self.cb + self.a["c_cb_fringe"]
+        return (vdd * (cb + cbt) - cfix * vin) / (cb + cfix + cmov)
 
     # ---- hold node -----------------------------------------------------------------
     def c_hold(self, corner, temp):
@@ -173,7 +192,8 @@ class TH:
         vb = self.vboost(vdd, vin, corner, temp)
         q = (self.a["injection_split"] * self.c.qch(ms["type"], ms["w"], ms["l"], corner, temp, vb)
              + e["cov"] * (vin + e["vth"])
-             + self.c.qj(ms["type"], ms["w"], ms["l"], corner, temp, vin))
+             + self.c.qj(ms["type"], ms["w"], ms["l"], corner, temp, vin)
+             + self.a["c_vhold_bb"] * vin)   # wiring: bb falls from vin to vss at the hold edge
         return -q / self.c_hold(corner, temp)
 
     def tau(self, vin, vdd, corner, temp):
@@ -184,11 +204,47 @@ class TH:
         return self.c.ron(ms["type"], ms["w"], ms["l"], corner, temp, vb) * self.c_hold(corner, temp)
 
     def settling(self, vdd, corner, temp):
-        """Error after the track window for full-scale steps both ways (worst)."""
+        """Error after the track window for full-scale steps both ways (worst), from the
+        transient of two coupled nodes (track_step)."""
         c = self.cond
-        t = c["t_track"] - self.a["t_on"]
-        step = c["vin_max"] - c["vin_min"]
-        return max(step * math.exp(-t / self.tau(v, vdd, corner, temp)) for v in (c["vin_min"], c["vin_max"]))
+        up = self.track_step(c["vin_min"], c["vin_max"], vdd, corner, temp)
+        down = self.track_step(c["vin_max"], c["vin_min"], vdd, corner, temp)
+        return max(up, down)
+
+    def c_bb(self, corner, temp):
+        """The bb/bt/gb node (they move together in track) to fixed nets."""
+        _, cfix, _ = self.boost_caps(corner, temp)
+        return cfix + self.a["c_pwell_bb"] + sum(
+            self._d(n, corner, temp)["cj"][0] for n, d in self.devs.items()
+            for t in ("d", "s") if d[t] == "bb" and d["b"] != "bb") + sum(
+            self._d(n, corner, temp)["cgg_on"] for n, d in self.devs.items()
+            if d["g"] == "bb" and d["b"] != "bb")      # MCB, the drawn load of bb
+
+    def track_step(self, v_old, vin, vdd, corner, temp, dt=0.2e-9):
+        """|vhold - vin| at the end of the track window, vhold starting at v_old.
+
+        In hold MBOT leaves the bottom plate bb at vss, so every track starts with bb at 0: MIN
+        (Vgs = Vb) charges bb towards vin with tau_b = Ron(MIN) * C_bb and the boosted gate
+        rides at bb + Vb. The switch's Vgs is bb + Vb - min(vin, vhold), its source-body bias
+        min(vin, vhold) - bb: while bb is low the switch is weak (extraction found this: 15 fF
+        on bb put 49 mV of settling error at ss/1.62 V/85 C with MIN at L = 8)."""
+        mn, ms = self.devs["MIN"], self.ms
+        vb = self.vboost(vdd, vin, corner, temp)
+        tb = self.c.ron(mn["type"], mn["w"], mn["l"], corner, temp, vb) * self.c_bb(corner, temp)
+        ch = self.c_hold(corner, temp)
+        xg, xs, logr = self.c.ron_table(ms["type"], ms["w"], ms["l"], corner, temp)
+        bb, vh = 0.0, v_old
+        kb = 1.0 - math.exp(-dt / tb)
+        for _ in range(int(round((self.cond["t_track"] - self.a["t_on"]) / dt))):
+            src = min(vin, vh)
+            vgs, vsb = bb + vb - src, min(max(src - bb, xs[0]), xs[-1])
+            if vgs > 0:
+                g = 1.0 / math.exp(_bilinear(xs, xg, logr, vsb, min(max(vgs, xg[0]), xg[-1])))
+                vh += (vin - vh) * (1.0 - math.exp(-g * dt / ch))
+            bb += (vin - bb) * kb
+            if abs(vh - vin) < 1e-7 and abs(bb - vin) < 1e-7:
+                break    # settled: the error only shrinks from here
+        return abs(vh - vin)
 
     def droop(self, vdd, corner, temp):
         c, ms = self.cond, self.ms
@@ -223,12 +279,14 @@ class TH:
         v = {"vdd": vdd, "vss": 0.0, "vin": vin, "vhold": vhold, "slp": 0.0}
         if state == "track":
             vb = self.vboost(vdd, vin, corner, temp)
-            v.update(trk=vdd, trkb=0.0, trki=vdd, holdi=0.0, holdb=0.0, n2=vdd, gb=vin + vb, bt=vin + vb,
+            v.update(trk=vdd, trkb=0.0, trki=vdd, holdi=0.0, holdb=0.0, holdb_pd=0.0, n2=vdd, gb=vin + vb, bt=vin + vb,
                      bb=vin, xg=vin, yp=vdd, vhold=vin)  # yp clamped at vdd by MYC
         else:
             sleep = state == "sleep"
             trk = 0.0 if trk is None else trk
-            v.update(trk=trk, trkb=vdd - trk, trki=0.0, holdi=vdd, holdb=vdd, gb=0.0, bt=vdd, bb=0.0, xg=vdd,
+            v.update(trk=trk, trkb=vdd - trk, trki=0.0, holdi=vdd, holdb=vdd, gb=0.0,
+                     bt=vdd, bb=0.0, xg=vdd,
+                     holdb_pd=vdd,  # MI4N off: charged through MI4S towards vdd (at most)
                      yp=0.0, slp=vdd if sleep else 0.0,
                      n2=vdd)  # in sleep n2 is at vdd or floats below it: vdd is the worst for MP2B
         return v
@@ -251,10 +309,7 @@ class TH:
         vdd, step = max(c["vdd"]), c["vin_max"] - self.a["vhold_after_sleep"]
         vb = self.vboost(vdd, c["vin_max"], corner, temp)
         mn, ms = self.devs["MIN"], self.ms
-        _, cfix, _ = self.boost_caps(corner, temp)
-        c_bb = cfix + self.a["c_pwell_bb"] + sum(
-            self._d(n, corner, temp)["cj"][0] for n, d in self.devs.items()
-            for t in ("d", "s") if d[t] == "bb" and d["b"] != "bb")
+        c_bb = self.c_bb(corner, temp)
         tb = self.c.ron(mn["type"], mn["w"], mn["l"], corner, temp, vb) * c_bb
         th = self.c.ron(ms["type"], ms["w"], ms["l"], corner, temp, vb) * self.c_hold(corner, temp)
         if abs(tb - th) < 1e-6 * th:
@@ -321,7 +376,7 @@ class TH:
                 cap += sum(e["cj"][0] for t in ("d", "s") if d[t] == node)
             return cap
         q = self.cb * (vdd - vb_min) + node_cap("xg") * (vdd - c["vin_min"])
-        q += sum(node_cap(n) for n in ("trkb", "trki", "holdi", "holdb", "n2")) * vdd
+        q += sum(node_cap(n) for n in ("trkb", "trki", "holdi", "holdb", "holdb_pd", "n2")) * vdd
         q += self.a["c_nwell_bt"] * vdd
         return q * c["f_sample"]
 
@@ -393,6 +448,7 @@ def check(spec, design, ests):
 # the search screens the hold-node rows at every corner at the supply and temperature
 # extremes; the final check runs all 45 points and steps the hold capacitor up if needed
 EXTREMES = [(k, v, t) for k in ("tt", "ss", "ff", "sf", "fs") for v in (1.62, 1.98) for t in (-20, 85)]
+SLOW = [(k, 1.62, t) for k in ("ss", "fs") for t in (-20, 85)]     # weakest switch: settling
 
 
 def search(spec, design, char, verbose=False):
@@ -413,7 +469,7 @@ def search(spec, design, char, verbose=False):
                 e = th_at(cb, ch).estimates(hold_rows, points)
                 return all(within(spec, design, r, v) for r, (v, _) in e.items())
             for i_cb, cb in enumerate(caps):
-                if not ok_hold(cb, caps[-1]):
+                if sides[i_cb] < design.get("cb_side_min", 0.0) or not ok_hold(cb, caps[-1]):
                     continue
                 a, b = 0, len(caps) - 1
                 while a < b:  # smallest hold cap meeting the hold rows: bisection
@@ -425,6 +481,10 @@ def search(spec, design, char, verbose=False):
                 if th.area() > design["area_model"]["area_fraction"] * spec["rows"]["area"]["limit"] or \
                         (best is not None and th.area() >= best["area"]):
                     break  # area only grows with the boost capacitor from here on
+                # screen on the slow-switch corners first: the full 45-point settling transient
+                # is the costly row
+                if not all(check(spec, design, th.estimates(["settling"], SLOW)).values()):
+                    continue
                 ests = th.estimates()
                 if all(check(spec, design, ests).values()):
                     if verbose:

@@ -7,8 +7,8 @@ S {}
 E {}
 T {th_boot sampled-noise bench. trk: track, 100 ns hold (boost capacitor charges), track to 400 ns, hold, sleep tail.
 The transient gives the boosted gate's level in track; .op/.noise/.ac then run in track (trk at vdd at t=0) with
-that level held on x1.gb by a 1e+09 ohm bench resistor (a capacitor alone has no DC level). noise = .noise at vhold
-integrated 1 kHz..1 THz; c_hold from the .ac admittance at vhold at 1 MHz; ktc_noise = sqrt(kT/c_hold).
+that level held on x1.gb by a 1e+09 ohm bench resistor (a capacitor alone has no DC level). c_hold and ron from the .ac admittance at vhold at 1 MHz;
+noise = .noise at vhold integrated 1 kHz..100/(2 pi ron c_hold), the band of the sample; ktc_noise = sqrt(kT/c_hold).
 (CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
 C {th_boot.sym} 0 0 0 0 {name=x1}
 N -120 -40 -180 -40 {lab=vin}
@@ -87,13 +87,17 @@ meas tran vgb find v(x1.gb) at=3.98e-07
 write CACE\{simpath\}/tran.raw
 alter vgbias dc = vgb
 alter rgbias = 1e+09
-noise v(vhold) vin dec 20 1e3 1e12
-setplot noise2
-echo noise $&onoise_total > CACE\{simpath\}/noise.txt
-* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w
+* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w, Ron = 1/real(1/Z)
 ac lin 1 1e+06 1e+06
 let ch = imag(1 / v(vhold)) / (2 * 3.14159265358979 * 1e+06)
-echo c_hold $&ch >> CACE\{simpath\}/noise.txt
+let ron = 1 / real(1 / v(vhold))
+let fmax = 100 / (2 * 3.14159265358979 * ron * ch)
+echo c_hold $&ch > CACE\{simpath\}/noise.txt
+echo ron $&ron >> CACE\{simpath\}/noise.txt
+echo fmax $&fmax >> CACE\{simpath\}/noise.txt
+noise v(vhold) vin dec 20 1e3 $&fmax
+setplot noise2
+echo noise $&onoise_total >> CACE\{simpath\}/noise.txt
 * measurements and invariants in Python (scrim/post.py): see the module's docstring
 shell CACE\{root\}/.venv/bin/python CACE\{root\}/scrim/post.py noise CACE\{simpath\}/tran.raw CACE\{DUT_path\} CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data vdd=CACE\{vdd\} f_sample=CACE\{f_sample\} t_track=CACE\{t_track\} temperature=CACE\{temperature\} 
 .endc

@@ -1,0 +1,263 @@
+"""Verilog-A model of th_boot (cells/th_boot/veriloga/th_boot.va): compiled by OpenVAF, its
+parameters taken from a datasheet run on the extracted netlist, and checked against that run.
+
+    python -m scrim.vamodel [--run RUN_DIR | --variant rcx] [--pvt tt/1.8/27 ...]
+                            [--perturb NAME=FACTOR] [--report]
+
+params(): for one PVT point of the run, Ron(vin) (quadratic fit of the ron bench's curve), the
+hold-node capacitance (noise bench, .ac), the pedestal per input level (quadratic fit of the
+pedestal bench's five levels), the hold leakage (droop bench), the charge per cycle (the SFDR
+bench's average supply current over f_sample), the sleep current (sleep bench) and the delay from
+trk to the first movement of vhold (settling bench's waveform).
+check(): the same CACE-generated benches (settling, pedestal, droop, SFDR with its 64-point FFT
+and average current) of that PVT point, run again with the model in place of the extracted
+netlist; the figures must agree within TOLERANCES. --perturb scales one model parameter to show
+that the check fails on a wrong model.
+"""
+import argparse
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cace_run, env, paths
+
+VA = paths.CELL / "veriloga" / f"{paths.CELL_NAME}.va"
+OUT = paths.BUILD / "veriloga"
+OSDI = OUT / f"{paths.CELL_NAME}.osdi"
+BENCHES = ("settling", "pedestal", "droop", "sfdr")
+# model against extracted netlist, same bench and PVT point: (kind, tolerance)
+TOLERANCES = {
+    "settling": ("abs", 0.5e-3),        # V, error at the end of the track window
+    "pedestal": ("abs", 0.5e-3),        # V, signed, at the level of largest |pedestal|
+    "droop": ("abs", 0.5e-3),           # V over the 2 us hold
+    "samples": ("abs", 0.5e-3),         # V rms, the 64 held samples of the FFT bench
+    "sfdr": ("abs", 6.0),               # dB
+    "supply_current": ("rel", 0.10),    # average vdd current at 3 MHz
+}
+
+
+def compile_model(out=OSDI):
+    env.check(("openvaf",))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
+    if r.returncode != 0 or not out.is_file():
+        raise env.EnvError(f"openvaf failed on {VA}:\n{r.stdout}{r.stderr}")
+    return out
+
+
+def _runs(run_dir, bench, pvt):
+    """[(run folder, conditions, values)] of `bench` at PVT (corner, vdd, temp) in the run (full
+    datasheet names the parameter after the bench, the short form bench_corner[_temp])."""
+    corner, vdd, temp = pvt
+    out = []
+    for pname, runs in cace_run.results(run_dir).items():
+        if pname != bench and not pname.startswith(bench + "_"):
+            continue
+        for rname, c, vals in runs:
+            if (c.get("corner"), float(c.get("vdd", 0)), float(c.get("temperature", 1e9))) == \
+                    (corner, float(vdd), float(temp)):
+                out.append((Path(run_dir).resolve() / "parameters" / pname / rname, c, vals))
+    if not out:
+        raise KeyError(f"no {bench} run at {corner}/{vdd}/{temp} in {run_dir}")
+    return out
+
+
+def _detail(folder):
+    js = list(Path(folder).glob("*.data.json"))
+    return json.loads(js[0].read_text()) if js else {}
+
+
+def params(run_dir, pvt):
+    """Model parameters at one PVT point, from the run's results (none typed by hand)."""
+    ds = cace_run.datasheet()["default_conditions"]
+    vmid = (ds["vin_min"]["typical"] + ds["vin_max"]["typical"]) / 2
+    c_load, f = ds["c_load"]["typical"], ds["f_sample"]["typical"]
+    p = {"vmid": vmid}
+    ron = _detail(_runs(run_dir, "ron", pvt)[0][0])["ron_curve"]
+    r = np.polyfit(np.array(ron["vin"]) - vmid, ron["ron"], 2)
+    p.update(r2=r[0], r1=r[1], r0=r[2])
+    c_hold = float(np.mean([v["c_hold"] for _, _, v in _runs(run_dir, "noise", pvt)]))
+    p.update(c_int=c_hold - c_load, c_ref=c_hold)
+    lev = _detail(_runs(run_dir, "pedestal", pvt)[0][0])["per_level"]
+    q = np.polyfit(np.array(lev["vin"]) - vmid, lev["pedestal"], 2)
+    p.update(p2=q[0], p1=q[1], p0=q[2])
+    # droop: the hold node loses droop * C over the window at the held level
+    g = []
+    for folder, c, v in _runs(run_dir, "droop", pvt):
+        g.append(v["droop"] * c_hold / (ds["t_hold_window"]["typical"] * float(c["vin_from"])))
+    p["g_leak"] = max(max(g), 1e-15)
+    p["q_cycle"] = _runs(run_dir, "sfdr", pvt)[0][2]["supply_current"] / f
+    p["i_sleep"] = max(max(v["sleep_trk_low"], v["sleep_trk_high"]) for _, _, v in _runs(run_dir, "sleep", pvt)) / pvt[1]
+    p["t_on"] = _t_on(_runs(run_dir, "settling", pvt)[0][0], f)
+    p["t_off"] = _t_off(_runs(run_dir, "sfdr", pvt)[0][0], p, f, ds["t_track"]["typical"])
+    return p
+
+
+def _t_off(folder, p, f, t_track):
+    """Aperture delay: the shift of the input sine that best explains the SFDR bench's held
+    samples (less their pedestal), from the falling trk edge's midpoint, plus the lag of a
+    first-order track (Ron C) that the model has of its own."""
+    src = next(Path(folder).glob("tb_*.spice")).read_text()
+    m = re.search(r"V = ([\d.e+-]+) \+ ([\d.e+-]+) \* sin\(([\d.e+-]+) \* ([\d.e+-]+) \*", src)
+    mid, amp, w = float(m[1]), float(m[2]), float(m[3]) * float(m[4])
+    held = np.array(_detail(folder)["spectrum"]["samples"])
+    k = np.arange(len(held)) + 2                        # post.py: windows 2 .. n + 1
+    t_mid = 100e-9 + k / f + t_track + 0.5e-9           # post.T0; 1 ns edges
+    def resid(d):
+        v = mid + amp * np.sin(w * (t_mid + d))
+        x = v - p["vmid"]
+        return np.sqrt(np.mean((held - v - (p["p0"] + p["p1"] * x + p["p2"] * x * x)) ** 2))
+    grid = np.arange(-10e-9, 5e-9, 0.01e-9)
+    shift = grid[int(np.argmin([resid(d) for d in grid]))]
+    return float(max(shift + p["r0"] * p["c_ref"], 0.01e-9))
+
+
+def _t_on(folder, f):
+    """trk's rising edge at the step up to vhold's first mV of movement (settling waveform)."""
+    w = _detail(folder)["waves"]
+    t, vh = np.array(w["t"]), np.array(w["vhold"])
+    t_edge = 100e-9 + 2 / f          # post.T0 + 2 periods: the window of the step up
+    i0 = np.searchsorted(t, t_edge)
+    moved = np.nonzero(np.abs(vh[i0:] - vh[i0]) > 1e-3)[0]
+    return float(t[i0 + moved[0]] - t_edge) if len(moved) else 1e-9
+
+
+def wrapper(p, path):
+    """The DUT netlist the benches include: the model under the cell's subckt name."""
+    args = " ".join(f"{k}={v:.6g}" for k, v in p.items())
+    Path(path).write_text(f"* th_boot: Verilog-A model ({VA.name}), parameters from scrim.vamodel\n"
+                          f".subckt {paths.CELL_NAME} vin trk slp vhold vdd vss\n"
+                          f"N1 vin trk slp vhold vdd vss th_boot_va_fit\n"
+                          f".ends\n.model th_boot_va_fit th_boot_va {args}\n")
+    return Path(path)
+
+
+def run_bench(folder, dut, osdi, out):
+    """Re-run the CACE bench in `folder` with `dut` in place of its netlist; returns
+    (values, post json)."""
+    src = next(Path(folder).glob("tb_*.spice"))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for old in out.glob("*.data*"):
+        old.unlink()
+    s = src.read_text()
+    inc = re.search(r"^\.include (\S+)$", s, re.M).group(1)
+    s = s.replace(inc, str(dut)).replace(str(folder), str(out))
+    s = s.replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
+    (out / src.name).write_text(s)
+    subprocess.run(["ngspice", "-b", src.name], cwd=out, capture_output=True, text=True, timeout=600)
+    data = list(out.glob("*.data"))
+    if not data:
+        raise RuntimeError(f"the model bench {out / src.name} wrote no result; see its log")
+    return [float(x) for x in data[0].read_text().split()], _detail(out)
+
+
+def compare(run_dir, pvt, osdi, p, out):
+    """[(figure, extracted, model, difference, tolerance, ok)] at one PVT point."""
+    Path(out).mkdir(parents=True, exist_ok=True)
+    dut = wrapper(p, Path(out) / "th_boot_model.spice")
+    rows = []
+
+    def add(name, ref, got):
+        kind, tol = TOLERANCES[name]
+        diff = abs(got - ref) if kind == "abs" else abs(got - ref) / abs(ref)
+        rows.append((name, ref, got, diff, tol, diff <= tol))
+
+    for bench in BENCHES:
+        runs = _runs(run_dir, bench, pvt)
+        for folder, c, ref in runs:
+            tag = f"{bench}_{folder.name}"
+            vals, det = run_bench(folder, dut, osdi, Path(out) / tag)
+            got = dict(zip(_variables(bench), vals))
+            if bench == "sfdr":
+                ref_s = np.array(_detail(folder)["spectrum"]["samples"])
+                got_s = np.array(det["spectrum"]["samples"])
+                add("samples", 0.0, float(np.sqrt(np.mean((got_s - ref_s) ** 2))))
+                add("sfdr", ref["sfdr"], got["sfdr"])
+                add("supply_current", ref["supply_current"], got["supply_current"])
+            else:
+                add(bench, ref[bench], got[bench])
+    return rows
+
+
+def _variables(bench):
+    from . import post
+    return post.VARIABLES[bench] + post.INVARIANTS
+
+
+def latest_run(variant="short_rcx"):
+    runs = sorted((paths.BUILD / "cace" / "runs" / variant).glob("RUN_*"))
+    if not runs:
+        raise env.EnvError(f"no run in build/cace/runs/{variant}: run the extracted short form first "
+                           "(python -m scrim.cace_run -s rcx)")
+    return runs[-1]
+
+
+def check(run_dir, pvts, perturb=None, out=OUT / "check"):
+    """{pvt: (params, rows)}; perturb = (name, factor) scales one parameter after extraction."""
+    osdi = compile_model()
+    res = {}
+    for pvt in pvts:
+        p = params(run_dir, pvt)
+        if perturb:
+            p[perturb[0]] *= perturb[1]
+        res[pvt] = (p, compare(run_dir, pvt, osdi, p, Path(out) / "_".join(str(x) for x in pvt)))
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", help="CACE run folder on the extracted netlist")
+    ap.add_argument("--variant", default="short_rcx",
+                    help="without --run: the newest run of build/cace/runs/VARIANT (rcx: the full datasheet)")
+    ap.add_argument("--pvt", nargs="+", default=["tt/1.8/27"], help="corner/vdd/temp")
+    ap.add_argument("--perturb", help="NAME=FACTOR: scale one model parameter (the check must fail)")
+    ap.add_argument("--report", nargs="?", const=str(REPORT), help=f"write the comparison (default {REPORT.relative_to(paths.ROOT)})")
+    a = ap.parse_args(argv)
+    try:
+        run_dir = Path(a.run) if a.run else latest_run(a.variant)
+        pvts = [(c, float(v), float(t)) for c, v, t in (x.split("/") for x in a.pvt)]
+        pert = (a.perturb.split("=")[0], float(a.perturb.split("=")[1])) if a.perturb else None
+        res = check(run_dir, pvts, pert)
+    except (env.EnvError, KeyError, RuntimeError) as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    lines, ok = report_lines(res)
+    print("\n".join(lines))
+    print(f"scrim: model against extracted netlist {'AGREES' if ok else 'DISAGREES'} ({run_dir})")
+    if a.report:
+        Path(a.report).write_text("\n".join([
+            "# th_boot: Verilog-A model against the extracted netlist", "",
+            f"Generated by `make model` (python -m scrim.vamodel --report) from {Path(run_dir).relative_to(paths.ROOT)}: "
+            "cells/th_boot/veriloga/th_boot.va compiled by OpenVAF, parameters fitted to that run's "
+            "results at each PVT point, then the same CACE benches (settling, pedestal, droop, "
+            "SFDR with its 64 held samples and the average supply current) run on the model. "
+            "Tolerances: " + ", ".join(f"{k} {v[1]:g}{' relative' if v[0] == 'rel' else ''}"
+                                         for k, v in TOLERANCES.items()) + " (V, dB).", "",
+            f"Result: {'the model agrees at every point' if ok else 'DISAGREES'}", "", "```", *lines, "```", ""]))
+        print(f"scrim: wrote {a.report}")
+    return 0 if ok else 1
+
+
+REPORT = paths.DOCS / "model_check.md"
+
+
+def report_lines(res):
+    lines, ok = [], True
+    for pvt, (p, rows) in res.items():
+        lines.append(f"{'/'.join(f'{x:g}' if isinstance(x, float) else x for x in pvt)}: "
+                     + " ".join(f"{k}={v:.4g}" for k, v in p.items()))
+        for name, ref, got, diff, tol, good in rows:
+            ok &= good
+            lines.append(f"  {name:15s} extracted {ref:11.4g} model {got:11.4g} diff {diff:9.3g} "
+                         f"(tolerance {tol:g}{'' if TOLERANCES[name][0] == 'abs' else ' relative'}) "
+                         f"{'ok' if good else 'FAIL'}")
+    return lines, ok
+
+
+if __name__ == "__main__":
+    sys.exit(main())

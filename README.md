@@ -20,7 +20,10 @@ schematic drawn from the sizing table, the layout and its sign-off, and the CACE
 (`cells/th_boot/cace/th_boot.yaml`, benches in `cells/th_boot/cace/templates/`) over all 45 PVT
 points with a 30-seed Monte Carlo, then the spec check: one line per spec row with the worst
 value and condition, the limit and the brief's figure, written with the plots to
-`docs/datasheet_schematic.md` and `docs/plots/`. It exits non-zero on any failing row.
+`docs/datasheet_schematic.md` and `docs/plots/`; then the parasitic extraction of the layout and
+the same datasheet on the extracted netlist, `docs/datasheet_extracted.md` (plots in
+`docs/plots/extracted/`) with the row-by-row comparison against the schematic. It exits non-zero
+on any failing row.
 
 The layout (`make layout`, `make signoff`): `scrim.layout` computes the floorplan and the routing
 (its own grid router on met1/met2) in Python and writes one Magic Tcl script; Magic draws the
@@ -29,6 +32,15 @@ cell with the kit's device generators into `build/layout/ok/` (.mag and .gds, ne
 xschem netlist, `make shield` the guard-ring and hold-node shield check; `make signoff` runs all
 three and every planted layout fault and writes `docs/layout.md` with `docs/plots/layout.png`.
 The datasheet's area row is CACE's magic_area on that layout.
+
+Extraction (`make extract`, `scrim.extract`): Magic flattens the cell, extracts resistance
+(extresist) and every coupling capacitance above 0.01 fF into `build/extract/ok/th_boot.spice`
+(the commands of CACE's `rcx` source, run by us so that one netlist feeds both the check and the
+CACE runs: it is copied where CACE's `-s rcx` looks, newer than the layout). Flat on purpose:
+CACE's hierarchical `pex` source gives the substrate capacitance of every top-level net to the
+isolated p-well net bb. The same step checks that the parasitic capacitances the sizing assumed
+(`design_inputs.yaml`, `assumptions`) are the layout's, within 30 %. `make cace-extracted` runs
+the full datasheet on that netlist (R and C: it runs in about the time of the schematic's).
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.
 
@@ -45,7 +57,8 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   characterization (`characterize`), sizing (`sizing`), spec table (`spec`), reports (`report`),
   schematic generator (`schematic`), CACE bench templates (`benches`), post-processing of every
   transient with the invariants (`post`, `stress`), CACE runs and planted faults (`cace_run`),
-  spec check, plots and datasheet summary (`summary`, `speccheck`); layout: device generators
+  spec check, plots and datasheet summary (`summary`, `speccheck`), schematic against extracted
+  (`compare`); extraction and the parasitic check (`extract`); layout: device generators
   (`devices`), router (`router`), floorplan and Magic script (`layout`, `magic`), checks (`drc`,
   `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`).
 - `cells/th_boot/` — the cell in the CACE convention: `spec.yaml` (the spec table, frozen at

@@ -40,7 +40,10 @@ HEAD = (".include CACE{DUT_path}\n.temp CACE{temperature}\n"
         "* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node\n"
         ".option gmin=CACE{gmin}\n"
         "* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)\n"
-        ".option method=gear\n")
+        ".option method=gear\n"
+        "* vhold starts at vss, as after a long sleep: the DC level of the floating hold node is\n"
+        "* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)\n"
+        ".ic v(vhold)=0\n")
 THREADS = ("* one OpenMP thread per CACE job slot (more threads than cores spin)\n"
            "set num_threads=CACE{jobs}\n")
 POST_CONDS = "vdd=CACE{vdd} f_sample=CACE{f_sample} t_track=CACE{t_track} temperature=CACE{temperature}"

@@ -36,9 +36,10 @@ def test_kt_over_c_follows_physics(inputs, best):
     assert t.noise("tt", 85) > t.noise("tt", -20)
 
 
-def test_20fF_hold_cap_fails_noise_at_85C(inputs, best):
+def test_no_hold_cap_fails_noise_at_85C(inputs, best):
+    """CH left out: the load and the hold node's wiring alone (about 76 fF) give 255 uV at 85 C."""
     spec = inputs[0]
-    t = th(inputs, best, ch=20e-15)
+    t = th(inputs, best, ch=0.0)
     hot = max(spec["conditions"]["temp"])
     worst = max(t.noise(k, hot) for k in spec["conditions"]["corners"])
     assert not specmod.passes(spec, "noise", worst), worst
@@ -111,3 +112,13 @@ def test_sizing_table_on_disk_is_current(inputs, best, tmp_path):
 def test_milestone_report_is_current(inputs, best):
     text = report.build(*inputs, best)
     assert (paths.DOCS / "milestone1.md").read_text() == text, "docs/milestone1.md is stale: run make datasheet"
+
+
+def test_slow_bottom_plate_fails_settling(inputs, best):
+    """The layout-blind point of milestone 1 (MIN L=8, CB 5.4 um, CH 13.6 um): with the extracted
+    wiring on the bottom plate, bb's ramp through MIN leaves tens of mV at the end of the window
+    (the extracted netlist measured 49 mV at ss/1.62 V/85 C); the sizing must see it."""
+    spec, design, char = inputs
+    t = th(inputs, best, l_bottom=8.0, cb=char.mim(5.4, 5.4), ch=char.mim(13.6, 13.6))
+    v, cond = t.estimates(["settling"])["settling"]
+    assert v > 0.01 and not specmod.passes(spec, "settling", v), (v, cond)

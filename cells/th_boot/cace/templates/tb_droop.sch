@@ -71,6 +71,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 .option gmin=CACE\{gmin\}
 * gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
 .option method=gear
+* vhold starts at vss, as after a long sleep: the DC level of the floating hold node is
+* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
+.ic v(vhold)=0
 .control
 * one OpenMP thread per CACE job slot (more threads than cores spin)
 set num_threads=CACE\{jobs\}

@@ -72,6 +72,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 .option gmin=CACE\{gmin\}
 * gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
 .option method=gear
+* vhold starts at vss, as after a long sleep: the DC level of the floating hold node is
+* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
+.ic v(vhold)=0
 * bench sine, frozen where the sleep tail starts (a moving input is not sleep)
 Bsine vsine 0 V = CACE[(CACE\{vin_min\} + CACE\{vin_max\}) / 2] + CACE[(CACE\{vin_max\} - CACE\{vin_min\}) / 2] * sin(6.283185307179586 * CACE[CACE\{fft_bin\} * CACE\{f_sample\} / CACE\{fft_points\}] * min(time, CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9]))
 .control

@@ -42,6 +42,16 @@ isolated p-well net bb. The same step checks that the parasitic capacitances the
 (`design_inputs.yaml`, `assumptions`) are the layout's, within 30 %. `make cace-extracted` runs
 the full datasheet on that netlist (R and C: it runs in about the time of the schematic's).
 
+Shelf views (`make views`, `make model`, both part of the main job): the xschem symbol
+`cells/th_boot/xschem/th_boot.sym` (drawn with the schematic; every bench instantiates it), the
+LEF abstract `cells/th_boot/lef/th_boot.lef` written by Magic from the layout (`scrim.views`:
+pins with their layers and shapes, obstructions on every routing layer used inside), the
+Verilog-A model `cells/th_boot/veriloga/th_boot.va` (`scrim.vamodel`: compiled by OpenVAF to OSDI
+and loaded in ngspice; its parameters are fitted to the extracted datasheet run, and the same
+benches run on the model and on the extracted netlist at tt and the two extreme corners must
+agree, `docs/model_check.md`), and CACE's own datasheet document of the extracted run in
+`docs/cace/`.
+
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.
 
 Everything generated goes to `build/` (git-ignored). Needs `python3` (3.11), GNU make and the
@@ -60,7 +70,8 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   spec check, plots and datasheet summary (`summary`, `speccheck`), schematic against extracted
   (`compare`); extraction and the parasitic check (`extract`); layout: device generators
   (`devices`), router (`router`), floorplan and Magic script (`layout`, `magic`), checks (`drc`,
-  `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`).
+  `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`); views: LEF
+  (`views`), Verilog-A model fit and check (`vamodel`).
 - `cells/th_boot/` — the cell in the CACE convention: `spec.yaml` (the spec table, frozen at
   milestone 1), `design_inputs.yaml` (topology, fixed sizes, assumptions), `sizing.yaml`
   (generated sizing table that schematic and layout read), `data/` (device characterization

@@ -86,7 +86,7 @@ model: check-env
 # layout sign-off, the full CACE datasheet of the schematic (area from the layout), the
 # extraction and the same datasheet on the extracted netlist, each with its spec check (the
 # brief's figure beside every row), summary and plots.
-datasheet: characterize sizing schematic signoff cace cace-extracted views model
+datasheet: characterize sizing schematic signoff cace cace-extracted views
 
 test: check-env
 	$(PY) -m pytest -q tests

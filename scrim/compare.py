@@ -14,8 +14,11 @@ NOTES = paths.CELL / "docs" / "extraction_notes.yaml"
 
 
 def _limit(spec, row):
+    """(limit as judged, bound, unit): a row's resolution (stress: 2 mV) widens its limit, as in
+    the spec check."""
     r = spec["rows"]["pedestal" if row == "mc_pedestal" else row]
-    return r["limit"], r["bound"], r["unit"]
+    res = r.get("resolution", 0.0)
+    return r["limit"] + (res if r["bound"] == "max" else -res), r["bound"], r["unit"]
 
 
 def lines(schematic, extracted, spec, notes_path=NOTES):

@@ -30,17 +30,17 @@ Schematic against extracted (worst over the same 45 points and 30 seeds; shift i
 
 ```
 row               schematic   extracted       shift of margin  extracted worst condition
-settling          4.339e-07   0.0009065   +0.000906      45% *           settling: corner=ss vdd=1.62 temperature=85 step up
+settling          5.214e-07   0.0009065   +0.000906      45% *           settling: corner=ss vdd=1.62 temperature=85 step up
 pedestal           0.001804     0.00248   +0.000677      57% *           pedestal: corner=fs vdd=1.98 temperature=85 vin=1.5
 droop             1.106e-06   1.125e-06   +1.89e-08       0%             droop: corner=sf vdd=1.62 temperature=85 vin_from=1.5
 hold_window       1.112e-06   0.0003662   +0.000365       9%             settling: corner=ss vdd=1.62 temperature=85 step up (hold_inv)
 noise              9.13e-05   0.0001088   +1.75e-05      11%             noise: corner=ff vdd=1.98 temperature=85 vin=1.5
-sfdr                  69.39       53.14       +16.2      84% *           sfdr: corner=fs vdd=1.62 temperature=-20
-supply_current    3.739e-07   6.997e-07   +3.26e-07       7%             sfdr: corner=ff vdd=1.98 temperature=85
-sleep_power       6.164e-10   8.923e-10   +2.76e-10      72% *           pedestal: corner=ff vdd=1.98 temperature=85 vin=1.5 (sleep_inv)
-stress                1.981       1.982   +0.000582      59% *           droop: corner=ss vdd=1.98 temperature=85 vin_from=1.5 device X10
+sfdr                  69.61       53.14       +16.5      84% *           sfdr: corner=fs vdd=1.62 temperature=-20
+supply_current    3.732e-07   6.997e-07   +3.26e-07       7%             sfdr: corner=ff vdd=1.98 temperature=85
+sleep_power       6.575e-10   8.923e-10   +2.35e-10      69% *           pedestal: corner=ff vdd=1.98 temperature=85 vin=1.5 (sleep_inv)
+stress                1.981       1.982   +0.000569      59% *           droop: corner=ss vdd=1.98 temperature=85 vin_from=1.5 device X10
 area                   1053        1053          +0       0%             magic_area: 28.16 x 37.40 um, layout build/layout/ok (guard ring included)
-mc_pedestal        0.001628    0.002324   +0.000695      51% *           mc: vdd=1.8 temperature=27 seed=6 vin=1.5
+mc_pedestal        0.001627    0.002324   +0.000697      51% *           mc: vdd=1.8 temperature=27 seed=6 vin=1.5
 ```
 
 Shifts above a fifth of the margin (*), explained:

@@ -498,10 +498,11 @@ def copy_cace_doc():
     return True
 
 
-def check(run_dir):
-    """The spec check of a CACE run with the area row from the layout."""
+def check(run_dir, area_row=None):
+    """The spec check of a CACE run with the area row from the layout (area_row: area()'s result,
+    measured here when not given)."""
     from . import summary
-    return summary.check(run_dir, extra=area())
+    return summary.check(run_dir, extra=area_row or area())
 
 
 CACE_DOC_BUILD = OUT / "rcx" / "doc"
@@ -546,7 +547,8 @@ def main(argv=None):
     if not run_dir:
         print("scrim: CACE left no run folder", file=sys.stderr)
         return 1
-    lines, ok, entries, st = check(run_dir)
+    area_row = area()      # one magic_area run serves the spec check and the worst table
+    lines, ok, entries, st = check(run_dir, area_row)
     print("\n".join(lines))
     folder = (PLOT_DIRS[a.source] if a.full
               else OUT / "plots" / (f"fault_{a.fault}" if a.fault else f"short_{a.source}"))
@@ -559,7 +561,7 @@ def main(argv=None):
                 meas = summary.measured(summary.collect(fdir)) if fdir else {}
                 faults[key] = (FAULTS[key][0].__doc__ or key,
                                [(r, v, spec_mod.passes(spec, r, v)) for r, (v, _) in meas.items()])
-        worst = summary.worst_table(entries, extra=area())
+        worst = summary.worst_table(entries, extra=area_row)
         if a.from_run and doc.with_suffix(".json").is_file():   # keep the run's own wall time
             wall = summary.read_worst(doc.with_suffix(".json"))[1]
         summary.write_worst(worst, doc.with_suffix(".json"), wall)

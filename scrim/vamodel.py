@@ -15,6 +15,7 @@ netlist; the figures must agree within TOLERANCES. --perturb scales one model pa
 that the check fails on a wrong model.
 """
 import argparse
+import functools
 import json
 import re
 import subprocess
@@ -49,12 +50,18 @@ def compile_model(out=OSDI):
     return out
 
 
+@functools.lru_cache(maxsize=4)
+def _results(run_dir):
+    """cace_run.results of a run folder, read once (params() asks it for every bench)."""
+    return cace_run.results(run_dir)
+
+
 def _runs(run_dir, bench, pvt):
     """[(run folder, conditions, values)] of `bench` at PVT (corner, vdd, temp) in the run (full
     datasheet names the parameter after the bench, the short form bench_corner[_temp])."""
     corner, vdd, temp = pvt
     out = []
-    for pname, runs in cace_run.results(run_dir).items():
+    for pname, runs in _results(str(run_dir)).items():
         if pname != bench and not pname.startswith(bench + "_"):
             continue
         for rname, c, vals in runs:

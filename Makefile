@@ -85,8 +85,8 @@ model: check-env
 # Main job: characterize, size (table printed, docs/milestone1.md), draw the schematic, then the
 # layout sign-off, the full CACE datasheet of the schematic (area from the layout), the
 # extraction and the same datasheet on the extracted netlist, each with its spec check (the
-# brief's figure beside every row), summary and plots.
-datasheet: characterize sizing schematic signoff cace cace-extracted views
+# brief's figure beside every row), summary and plots; then the shelf views (LEF, model check).
+datasheet: characterize sizing schematic signoff cace cace-extracted views model
 
 test: check-env
 	$(PY) -m pytest -q tests

@@ -5,14 +5,15 @@ parameters taken from a datasheet run on the extracted netlist, and checked agai
                             [--perturb NAME=FACTOR] [--report]
 
 params(): for one PVT point of the run, Ron(vin) (quadratic fit of the ron bench's curve), the
-hold-node capacitance (noise bench, .ac), the pedestal per input level (quadratic fit of the
-pedestal bench's five levels), the hold leakage (droop bench), the charge per cycle (the SFDR
-bench's average supply current over f_sample), the sleep current (sleep bench) and the delay from
-trk to the first movement of vhold (settling bench's waveform).
+hold-node capacitance (noise bench, .ac) and the noise's excess over kT/C, the pedestal per input
+level (quadratic fit of the pedestal bench's five levels), the hold leakage (droop bench), the
+charge per cycle (the SFDR bench's average supply current over f_sample), the sleep current
+(sleep bench, trk low and high), the delay from trk to the first movement of vhold and the
+bottom-plate ramp (v_ov, tau_bb: the settling bench's waveform).
 check(): the same CACE-generated benches (settling, pedestal, droop, SFDR with its 64-point FFT
-and average current) of that PVT point, run again with the model in place of the extracted
-netlist; the figures must agree within TOLERANCES. --perturb scales one model parameter to show
-that the check fails on a wrong model.
+and average current, noise, sleep) of that PVT point, run again with the model in place of the
+extracted netlist; the figures must agree within TOLERANCES. --perturb scales one model parameter
+to show that the check fails on a wrong model.
 """
 import argparse
 import functools
@@ -29,7 +30,7 @@ from . import cace_run, env, paths
 VA = paths.CELL / "veriloga" / f"{paths.CELL_NAME}.va"
 OUT = paths.BUILD / "veriloga"
 OSDI = OUT / f"{paths.CELL_NAME}.osdi"
-BENCHES = ("settling", "pedestal", "droop", "sfdr")
+BENCHES = ("settling", "pedestal", "droop", "sfdr", "noise", "sleep")
 # model against extracted netlist, same bench and PVT point: (kind, tolerance)
 TOLERANCES = {
     "settling": ("abs", 0.5e-3),        # V, error at the end of the track window
@@ -38,6 +39,8 @@ TOLERANCES = {
     "samples": ("abs", 0.5e-3),         # V rms, the 64 held samples of the FFT bench
     "sfdr": ("abs", 6.0),               # dB
     "supply_current": ("rel", 0.10),    # average vdd current at 3 MHz
+    "noise": ("rel", 0.10),             # integrated .noise on vhold in track (sampled kT/C)
+    "sleep": ("rel", 0.10),             # power drawn in sleep, trk low and high
 }
 
 
@@ -89,6 +92,8 @@ def params(run_dir, pvt):
     p.update(r2=r[0], r1=r[1], r0=r[2])
     c_hold = float(np.mean([v["c_hold"] for _, _, v in _runs(run_dir, "noise", pvt)]))
     p.update(c_int=c_hold - c_load, c_ref=c_hold)
+    # channel noise above the resistor's 4kT/R (excess of the MOS channel), mean over input levels
+    p["k_noise"] = float(np.mean([v["noise_ratio"] ** 2 for _, _, v in _runs(run_dir, "noise", pvt)]))
     lev = _detail(_runs(run_dir, "pedestal", pvt)[0][0])["per_level"]
     q = np.polyfit(np.array(lev["vin"]) - vmid, lev["pedestal"], 2)
     p.update(p2=q[0], p1=q[1], p0=q[2])
@@ -98,8 +103,13 @@ def params(run_dir, pvt):
         g.append(v["droop"] * c_hold / (ds["t_hold_window"]["typical"] * float(c["vin_from"])))
     p["g_leak"] = max(max(g), 1e-15)
     p["q_cycle"] = _runs(run_dir, "sfdr", pvt)[0][2]["supply_current"] / f
-    p["i_sleep"] = max(max(v["sleep_trk_low"], v["sleep_trk_high"]) for _, _, v in _runs(run_dir, "sleep", pvt)) / pvt[1]
+    lo, hi = cace_run.SLEEP_VARIABLES
+    sleep = _runs(run_dir, "sleep", pvt)
+    p["i_sleep"] = max(v[lo] for _, _, v in sleep) / pvt[1]
+    p["i_sleep_trk"] = max(v[hi] for _, _, v in sleep) / pvt[1]
     p["t_on"] = _t_on(_runs(run_dir, "settling", pvt)[0][0], f)
+    p["v_sp"] = V_SMOOTH
+    p.update(_fit_bb(_runs(run_dir, "settling", pvt)[0][0], p, f, ds["t_track"]["typical"]))
     p["t_off"] = _t_off(_runs(run_dir, "sfdr", pvt)[0][0], p, f, ds["t_track"]["typical"])
     return p
 
@@ -121,6 +131,53 @@ def _t_off(folder, p, f, t_track):
     grid = np.arange(-10e-9, 5e-9, 0.01e-9)
     shift = grid[int(np.argmin([resid(d) for d in grid]))]
     return float(max(shift + p["r0"] * p["c_ref"], 0.01e-9))
+
+
+V_SMOOTH = 0.05      # V, the model's softplus width (numerical, not fitted; passed to the .model card)
+
+
+def _softplus(x):
+    return V_SMOOTH * np.logaddexp(0.0, x / V_SMOOTH)
+
+
+def _track_model(p, vin, vh0, tau, v_ov, t_end, dt=0.02e-9):
+    """vhold of the model's track phase from the switch turning on (the .va's equations, forward
+    Euler, on = 1, bb from vss): for arrays tau, v_ov of candidate parameters at once."""
+    x = vin - p["vmid"]
+    ron = p["r0"] + p["r1"] * x + p["r2"] * x * x
+    vh, bb = np.full(tau.shape, vh0), np.zeros(tau.shape)
+    ov_b = _softplus(v_ov)
+    n = int(t_end / dt)
+    out = np.empty((n,) + tau.shape)
+    for i in range(n):
+        ov_d = _softplus(bb + v_ov - vin)
+        vh = vh + dt * (_softplus(bb + v_ov - vh) ** 2 - ov_d ** 2) / (2 * ron * v_ov * p["c_ref"])
+        bb = bb + dt * (ov_b ** 2 - ov_d ** 2) / (2 * v_ov * tau)
+        out[i] = vh
+    return np.arange(1, n + 1) * dt, out
+
+
+def _fit_bb(folder, p, f, t_track):
+    """Switch overdrive v_ov and bb's time constant tau_bb: the pair whose track phase best matches
+    the settling bench's step-up waveform (rms over the window in units of 10 mV, plus the rms
+    log ratio of the remaining error over its second half, where the settling figure is read)."""
+    w = _detail(folder)["waves"]
+    t, vh = np.array(w["t"]), np.array(w["vhold"])
+    t_edge = 100e-9 + 2 / f
+    m = (t >= t_edge) & (t <= t_edge + t_track)
+    tt, ref = t[m] - t_edge, vh[m]
+    vin = float(np.array(w["vin"])[m][-1])
+    tau, v_ov = np.meshgrid(np.geomspace(0.5e-9, 60e-9, 60), np.linspace(0.1, 1.5, 57))
+    ts, sim = _track_model(p, vin, ref[0], tau, v_ov, t_track - p["t_on"])
+    ts = ts + p["t_on"]
+    sim = sim.reshape(len(ts), -1)
+    mod = np.stack([np.interp(tt, ts, sim[:, k], left=ref[0]) for k in range(sim.shape[1])])
+    lin = np.sqrt(np.mean((mod - ref) ** 2, axis=1))
+    late = tt > t_track / 2
+    e_ref = np.maximum(np.abs(vin - ref[late]), 1e-7)
+    e_mod = np.maximum(np.abs(vin - mod[:, late]), 1e-7)
+    k = int(np.argmin(lin / 0.01 + np.sqrt(np.mean(np.log(e_mod / e_ref) ** 2, axis=1))))
+    return {"v_ov": float(v_ov.ravel()[k]), "tau_bb": float(tau.ravel()[k])}
 
 
 def _t_on(folder, f):
@@ -176,6 +233,12 @@ def compare(run_dir, pvt, osdi, p, out):
 
     for bench in BENCHES:
         runs = _runs(run_dir, bench, pvt)
+        if bench == "sleep":        # the model's sleep current has no vin term: the worst level
+            got = [dict(zip(_variables(bench), run_bench(f, dut, osdi, Path(out) / f"sleep_{f.name}")[0]))
+                   for f, _, _ in runs]
+            for v in cace_run.SLEEP_VARIABLES:
+                add("sleep", max(r[v] for _, _, r in runs), max(g[v] for g in got))
+            continue
         for folder, c, ref in runs:
             tag = f"{bench}_{folder.name}"
             vals, det = run_bench(folder, dut, osdi, Path(out) / tag)
@@ -193,6 +256,8 @@ def compare(run_dir, pvt, osdi, p, out):
 
 def _variables(bench):
     from . import post
+    if bench == "sleep":        # the sleep bench writes its two .op powers itself, no post step
+        return list(cace_run.SLEEP_VARIABLES)
     return post.VARIABLES[bench] + post.INVARIANTS
 
 
@@ -242,7 +307,11 @@ def main(argv=None):
             f"Generated by `make model` (python -m scrim.vamodel --report) from {Path(run_dir).relative_to(paths.ROOT)}: "
             "cells/th_boot/veriloga/th_boot.va compiled by OpenVAF, parameters fitted to that run's "
             "results at each PVT point, then the same CACE benches (settling, pedestal, droop, "
-            "SFDR with its 64 held samples and the average supply current) run on the model. "
+            "SFDR with its 64 held samples and the average supply current, sampled noise, sleep "
+            "power) run on the model. The model's track phase is a square-law switch whose gate "
+            "rides on the boost capacitor's bottom plate bb, charged from vss at every track start "
+            "(v_ov, tau_bb fitted to the settling waveform): at ss/1.62 V/85 C that ramp, not "
+            "Ron C, sets the settling error. "
             "Tolerances: " + ", ".join(f"{k} {v[1]:g}{' relative' if v[0] == 'rel' else ''}"
                                          for k, v in TOLERANCES.items()) + " (V, dB).", "",
             f"Result: {'the model agrees at every point' if ok else 'DISAGREES'}", "", "```", *lines, "```", ""]))

@@ -42,15 +42,16 @@ isolated p-well net bb. The same step checks that the parasitic capacitances the
 (`design_inputs.yaml`, `assumptions`) are the layout's, within 30 %. `make cace-extracted` runs
 the full datasheet on that netlist (R and C: it runs in about the time of the schematic's).
 
-Shelf views (`make views`, part of the main job; `make model` after it): the xschem symbol
+Shelf views (`make views` and `make model`, both part of the main job): the xschem symbol
 `cells/th_boot/xschem/th_boot.sym` (drawn with the schematic; every bench instantiates it), the
 LEF abstract `cells/th_boot/lef/th_boot.lef` written by Magic from the layout (`scrim.views`:
 pins with their layers and shapes, obstructions on every routing layer used inside), the
 Verilog-A model `cells/th_boot/veriloga/th_boot.va` (`scrim.vamodel`: compiled by OpenVAF to OSDI
 and loaded in ngspice; its parameters are fitted to the extracted datasheet run, and the same
-benches run on the model and on the extracted netlist at tt and the two extreme corners must
-agree, `docs/model_check.md`; it does at tt and ff/1.98 V/-20 C, not yet at ss/1.62 V/85 C, where
-the model lacks the bottom plate's ramp), and CACE's own datasheet document of the extracted run in
+benches (settling, pedestal, droop, the 64-point FFT with its held samples, average current,
+sampled noise, sleep power) run on the model and on the extracted netlist at tt and the two
+extreme corners must agree within the tolerances stated in `docs/model_check.md`), and CACE's own
+datasheet document of the extracted run in
 `docs/cace/`.
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.

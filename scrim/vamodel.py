@@ -277,7 +277,7 @@ def check(run_dir, pvts, perturb=None, out=OUT / "check"):
         p = params(run_dir, pvt)
         if perturb:
             p[perturb[0]] *= perturb[1]
-        res[pvt] = (p, compare(run_dir, pvt, osdi, p, Path(out) / "_".join(str(x) for x in pvt)))
+        res[pvt] = (p, compare(run_dir, pvt, osdi, p, _check_dir(pvt, out)))
     return res
 
 
@@ -311,15 +311,56 @@ def main(argv=None):
             "power) run on the model. The model's track phase is a square-law switch whose gate "
             "rides on the boost capacitor's bottom plate bb, charged from vss at every track start "
             "(v_ov, tau_bb fitted to the settling waveform): at ss/1.62 V/85 C that ramp, not "
-            "Ron C, sets the settling error. "
+            "Ron C, sets the settling error (plots/model_settling.png). "
             "Tolerances: " + ", ".join(f"{k} {v[1]:g}{' relative' if v[0] == 'rel' else ''}"
                                          for k, v in TOLERANCES.items()) + " (V, dB).", "",
             f"Result: {'the model agrees at every point' if ok else 'DISAGREES'}", "", "```", *lines, "```", ""]))
         print(f"scrim: wrote {a.report}")
+        print(f"scrim: wrote {plot_settling(run_dir, pvts)}")
     return 0 if ok else 1
 
 
 REPORT = paths.DOCS / "model_check.md"
+PLOT = paths.DOCS / "plots" / "model_settling.png"
+
+
+def _check_dir(pvt, out=OUT / "check"):
+    return Path(out) / "_".join(str(x) for x in pvt)
+
+
+def plot_settling(run_dir, pvts, path=PLOT):
+    """The settling bench's step up, extracted netlist against the model, at each PVT point of
+    the last check (waveforms from the runs' post-processing)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = cace_run.datasheet()["default_conditions"]["f_sample"]["typical"]
+    t_edge = 100e-9 + 2 / f
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for pvt, color in zip(pvts, ("C0", "C1", "C2", "C3")):
+        folder = _runs(run_dir, "settling", pvt)[0][0]
+        for det, style, who in ((_detail(folder), "-", "extracted"),
+                                (_detail(_check_dir(pvt) / f"settling_{folder.name}"), "--", "model")):
+            w = det["waves"]
+            t = (np.array(w["t"]) - t_edge) * 1e9
+            m = (t > -5) & (t < 60)
+            vin = np.array(w["vin"])[m][np.searchsorted(t[m], 49)]
+            label = f"{'/'.join(f'{x:g}' if isinstance(x, float) else x for x in pvt)} {who}"
+            a1.plot(t[m], np.array(w["vhold"])[m], style, color=color, lw=1, label=label)
+            a2.semilogy(t[m], np.maximum(np.abs(np.array(w["vhold"])[m] - vin), 1e-7) * 1e3,
+                        style, color=color, lw=1)
+    a1.set(ylabel="vhold (V)", title="Settling step up: extracted (solid), Verilog-A model (dashed)")
+    a1.legend(fontsize=6)
+    a2.axhline(2.0, color="k", lw=0.5)
+    a2.axvline(50, color="k", lw=0.5)
+    a2.set(xlabel="time from the track edge (ns)", ylabel="|vhold - vin| (mV)", ylim=(1e-4, 2e3))
+    for ax in (a1, a2):
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path
 
 
 def report_lines(res):

@@ -107,9 +107,10 @@ def params(run_dir, pvt):
     sleep = _runs(run_dir, "sleep", pvt)
     p["i_sleep"] = max(v[lo] for _, _, v in sleep) / pvt[1]
     p["i_sleep_trk"] = max(v[hi] for _, _, v in sleep) / pvt[1]
-    p["t_on"] = _t_on(_runs(run_dir, "settling", pvt)[0][0], f)
+    step = _runs(run_dir, "settling", pvt)[0][0]
+    p["t_on"] = _t_on(step, f)
     p["v_sp"] = V_SMOOTH
-    p.update(_fit_bb(_runs(run_dir, "settling", pvt)[0][0], p, f, ds["t_track"]["typical"]))
+    p.update(_fit_bb(step, p, f, ds["t_track"]["typical"]))
     p["t_off"] = _t_off(_runs(run_dir, "sfdr", pvt)[0][0], p, f, ds["t_track"]["typical"])
     return p
 
@@ -118,12 +119,13 @@ def _t_off(folder, p, f, t_track):
     """Aperture delay: the shift of the input sine that best explains the SFDR bench's held
     samples (less their pedestal), from the falling trk edge's midpoint, plus the lag of a
     first-order track (Ron C) that the model has of its own."""
+    from . import post
     src = next(Path(folder).glob("tb_*.spice")).read_text()
     m = re.search(r"V = ([\d.e+-]+) \+ ([\d.e+-]+) \* sin\(([\d.e+-]+) \* ([\d.e+-]+) \*", src)
     mid, amp, w = float(m[1]), float(m[2]), float(m[3]) * float(m[4])
     held = np.array(_detail(folder)["spectrum"]["samples"])
     k = np.arange(len(held)) + 2                        # post.py: windows 2 .. n + 1
-    t_mid = 100e-9 + k / f + t_track + 0.5e-9           # post.T0; 1 ns edges
+    t_mid = post.T0 + k / f + t_track + 0.5e-9          # 1 ns edges
     def resid(d):
         v = mid + amp * np.sin(w * (t_mid + d))
         x = v - p["vmid"]
@@ -163,7 +165,7 @@ def _fit_bb(folder, p, f, t_track):
     log ratio of the remaining error over its second half, where the settling figure is read)."""
     w = _detail(folder)["waves"]
     t, vh = np.array(w["t"]), np.array(w["vhold"])
-    t_edge = 100e-9 + 2 / f
+    t_edge = _step_edge(f)
     m = (t >= t_edge) & (t <= t_edge + t_track)
     tt, ref = t[m] - t_edge, vh[m]
     vin = float(np.array(w["vin"])[m][-1])
@@ -180,11 +182,21 @@ def _fit_bb(folder, p, f, t_track):
     return {"v_ov": float(v_ov.ravel()[k]), "tau_bb": float(tau.ravel()[k])}
 
 
+def _step_edge(f):
+    """Track edge of the settling bench's step up: post.T0 plus two sample periods."""
+    from . import post
+    return post.T0 + 2 / f
+
+
+def _pvt_name(pvt):
+    return "/".join(f"{x:g}" if isinstance(x, float) else x for x in pvt)
+
+
 def _t_on(folder, f):
     """trk's rising edge at the step up to vhold's first mV of movement (settling waveform)."""
     w = _detail(folder)["waves"]
     t, vh = np.array(w["t"]), np.array(w["vhold"])
-    t_edge = 100e-9 + 2 / f          # post.T0 + 2 periods: the window of the step up
+    t_edge = _step_edge(f)
     i0 = np.searchsorted(t, t_edge)
     moved = np.nonzero(np.abs(vh[i0:] - vh[i0]) > 1e-3)[0]
     return float(t[i0 + moved[0]] - t_edge) if len(moved) else 1e-9
@@ -334,8 +346,10 @@ def plot_settling(run_dir, pvts, path=PLOT):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    f = cace_run.datasheet()["default_conditions"]["f_sample"]["typical"]
-    t_edge = 100e-9 + 2 / f
+    from . import spec
+    ds = cace_run.datasheet()["default_conditions"]
+    f, t_track = ds["f_sample"]["typical"], ds["t_track"]["typical"]
+    t_edge = _step_edge(f)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for pvt, color in zip(pvts, ("C0", "C1", "C2", "C3")):
         folder = _runs(run_dir, "settling", pvt)[0][0]
@@ -344,15 +358,15 @@ def plot_settling(run_dir, pvts, path=PLOT):
             w = det["waves"]
             t = (np.array(w["t"]) - t_edge) * 1e9
             m = (t > -5) & (t < 60)
-            vin = np.array(w["vin"])[m][np.searchsorted(t[m], 49)]
-            label = f"{'/'.join(f'{x:g}' if isinstance(x, float) else x for x in pvt)} {who}"
+            vin = np.array(w["vin"])[m][np.searchsorted(t[m], t_track * 1e9 - 1)]
+            label = f"{_pvt_name(pvt)} {who}"
             a1.plot(t[m], np.array(w["vhold"])[m], style, color=color, lw=1, label=label)
             a2.semilogy(t[m], np.maximum(np.abs(np.array(w["vhold"])[m] - vin), 1e-7) * 1e3,
                         style, color=color, lw=1)
     a1.set(ylabel="vhold (V)", title="Settling step up: extracted (solid), Verilog-A model (dashed)")
     a1.legend(fontsize=6)
-    a2.axhline(2.0, color="k", lw=0.5)
-    a2.axvline(50, color="k", lw=0.5)
+    a2.axhline(spec.limits(spec.load())["settling"][0] * 1e3, color="k", lw=0.5)
+    a2.axvline(t_track * 1e9, color="k", lw=0.5)
     a2.set(xlabel="time from the track edge (ns)", ylabel="|vhold - vin| (mV)", ylim=(1e-4, 2e3))
     for ax in (a1, a2):
         ax.grid(alpha=0.3)
@@ -366,7 +380,7 @@ def plot_settling(run_dir, pvts, path=PLOT):
 def report_lines(res):
     lines, ok = [], True
     for pvt, (p, rows) in res.items():
-        lines.append(f"{'/'.join(f'{x:g}' if isinstance(x, float) else x for x in pvt)}: "
+        lines.append(f"{_pvt_name(pvt)}: "
                      + " ".join(f"{k}={v:.4g}" for k, v in p.items()))
         for name, ref, got, diff, tol, good in rows:
             ok &= good

@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell sha1sum requirements.txt | cut -c1-12)
 REFS    := ../shared/refs
 
-.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model refs clean
+.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model unmet release refs clean
 
 all: datasheet
 
@@ -90,6 +90,15 @@ datasheet: characterize sizing schematic signoff cace cace-extracted views model
 
 test: check-env
 	$(PY) -m pytest -q tests
+
+# The one list of figures not yet met (docs/unmet.yaml), as a table.
+unmet: $(STAMP)
+	@$(PY) -m scrim.unmet
+
+# Each cell's views and datasheets under build/release/; refused, one line per row, while the
+# unmet list holds any row.
+release: $(STAMP)
+	$(PY) -m scrim.release
 
 # Reference papers copied verbatim from ../shared/refs (committed copies).
 refs:

@@ -44,8 +44,9 @@ HEAD = (".include CACE{DUT_path}\n.temp CACE{temperature}\n"
         "* vhold starts at vss, as after a long sleep: the DC level of the floating hold node is\n"
         "* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)\n"
         ".ic v(vhold)=0\n")
-THREADS = ("* one OpenMP thread per CACE job slot (more threads than cores spin)\n"
-           "set num_threads=CACE{jobs}\n")
+THREADS = ("* one thread per ngspice run: CACE runs the simulations in parallel, each in its own\n"
+           "* run folder (-j); more threads than cores spin\n"
+           "set num_threads=1\n")
 POST_CONDS = "vdd=CACE{vdd} f_sample=CACE{f_sample} t_track=CACE{t_track} temperature=CACE{temperature}"
 
 

@@ -122,8 +122,14 @@ def _inv_specs(rows):
 
 
 INV_VARS = ["stress", "hold_inv", "sleep_inv"]
-MC_SEEDS = 30          # full Monte Carlo; the short form runs MC_SEEDS_SHORT
-MC_SEEDS_SHORT = 5
+MC_SEEDS_SHORT = 5     # the short form's Monte Carlo: the spec's first seeds only
+
+
+def mc_seeds(s, n=None):
+    """The Monte Carlo seeds of the spec table (conditions.monte_carlo), the first n of them."""
+    mc = s["conditions"]["monte_carlo"]
+    return list(range(mc["first_seed"], mc["first_seed"] + (n or mc["seeds"])))
+
 FFT_BIN = 29           # prime, near Nyquist: the input moves most between samples
 
 
@@ -133,6 +139,7 @@ def parameters(s, c):
     for r in (st, pe, dr, hw):
         assert r["bound"] == "max" and r["unit"] == "V"
     inv = _inv_specs(rows)
+    mc = c["monte_carlo"]
     vin_ends = {"display": "Input", "unit": "V", "enumerate": [c["vin_min"], c["vin_max"]]}
     ped_spec = {"minimum": {"value": -_mv(pe["limit"])}, "maximum": {"value": _mv(pe["limit"])}}
     p = {
@@ -199,7 +206,9 @@ def parameters(s, c):
                             f"({rows['supply_current']['brief']}). " + INV_DOC),
             "unit": "dB",
             "spec": {"sfdr": {"minimum": {"value": rows["sfdr"]["limit"]}},
-                     "supply_current": {"maximum": {"value": rows["supply_current"]["limit"]}}, **inv},
+                     # own unit: the parameter's dB would label the current's limit
+                     "supply_current": {"unit": "A",
+                                        "maximum": {"value": rows["supply_current"]["limit"]}}, **inv},
             "tool": _ngspice("tb_sfdr.sch", ["sfdr", "supply_current"] + INV_VARS),
             "conditions": {"fft_points": {"display": "FFT points", "typical": c["fft_points"]},
                            "fft_bin": {"display": "Input bin", "description": "prime",
@@ -217,7 +226,7 @@ def parameters(s, c):
         },
         "mc": {
             "display": "Monte Carlo pedestal",
-            "description": (f"pedestal over {MC_SEEDS} fixed seeds (process and mismatch, combined "
+            "description": (f"pedestal over {mc['seeds']} fixed seeds (process and mismatch, combined "
                             "library section mc with MC_MM_SWITCH=1), the pedestal bench (5 input "
                             "levels, the largest |pedestal|); histogram, mean and sigma in the "
                             "summary. " + INV_DOC),
@@ -225,9 +234,9 @@ def parameters(s, c):
             "spec": {"pedestal": ped_spec, **inv},
             "tool": _ngspice("tb_mc.sch", ["pedestal"] + INV_VARS),
             "conditions": {
-                "corner": {"enumerate": ["mc"]}, "vdd": {"enumerate": [1.8]},
-                "temperature": {"enumerate": [27]},
-                "seed": {"display": "Seed", "enumerate": list(range(1, MC_SEEDS + 1))}},
+                "corner": {"enumerate": [mc["corner"]]}, "vdd": {"enumerate": [mc["vdd"]]},
+                "temperature": {"enumerate": [mc["temp"]]},
+                "seed": {"display": "Seed", "enumerate": mc_seeds(s)}},
         },
         # No layout yet: magic_area is skipped (not failed) on schematic runs, so the row
         # stands in the summary as "Skip" until the layout exists; then add paths.layout.
@@ -261,7 +270,7 @@ def short_datasheet(yaml_dir, variant="short", schematic="cells/th_boot/xschem",
         base = full[name]
         if name == "mc":     # one typical point already; fewer seeds
             p = copy.deepcopy(base)
-            p["conditions"]["seed"]["enumerate"] = list(range(1, MC_SEEDS_SHORT + 1))
+            p["conditions"]["seed"]["enumerate"] = mc_seeds(spec or spec_mod.load(), MC_SEEDS_SHORT)
             ds["parameters"]["mc"] = p
             continue
         for corner, vdd, temp in (pvt or short_pvt(name)):
@@ -347,7 +356,7 @@ def fault_schematic(folder, key):
     return folder
 
 
-def run(yaml_path, jobs=2, timeout=3600, source="schematic"):
+def run(yaml_path, jobs=2, source="schematic"):
     """Run CACE on a datasheet (schematic source). Returns (exit code, run dir, log)."""
     env.check(("ngspice", "xschem"))   # also checks PDK_ROOT: CACE dies with a KeyError without it
     yaml_path = Path(yaml_path).resolve()
@@ -357,16 +366,57 @@ def run(yaml_path, jobs=2, timeout=3600, source="schematic"):
     cmd = [str(CACE_BIN), str(yaml_path), "--no-progress-bar", "-s", source, "-j", str(jobs),
            "--max-runs", "5", "--no-plot"]
     t0 = time.time()
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=paths.ROOT)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.ROOT)
     new = sorted(set(runs.glob("RUN_*")) - before)
     log = f"$ {' '.join(cmd)}\n{r.stdout}{r.stderr}\n(wall {time.time() - t0:.1f} s)\n"
+    if new:
+        mark_complete(new[-1], r.returncode)
     return r.returncode, (new[-1] if new else None), log
+
+
+COMPLETE = "scrim_complete.yaml"
+
+
+class IncompleteRun(env.EnvError):
+    """A run folder that CACE did not finish (killed, crashed, or still running)."""
+
+
+def mark_complete(run_dir, returncode):
+    """Written once CACE has returned: a run folder without it (a run killed halfway) is never
+    read as a result. CACE exits 0 on a pass and 2 on a failed spec; anything else is a crash."""
+    sims = list(Path(run_dir).glob("parameters/*/run_*"))
+    (Path(run_dir) / COMPLETE).write_text(yaml.safe_dump(
+        {"cace_exit": returncode, "simulations": len(sims), "finished": returncode in (0, 2)}))
+
+
+def check_complete(run_dir):
+    """Raise IncompleteRun unless CACE finished the run folder."""
+    mark = Path(run_dir) / COMPLETE
+    if not mark.is_file():
+        raise IncompleteRun(f"run {run_dir} has no completion mark ({COMPLETE}): it was killed or is "
+                            "still running; run the datasheet again")
+    m = yaml.safe_load(mark.read_text())
+    if not m.get("finished"):
+        raise IncompleteRun(f"run {run_dir}: CACE ended with exit {m.get('cace_exit')}; run it again")
+
+
+def latest_complete(runs_folder):
+    """The newest finished run folder in a CACE runs folder, or None."""
+    done = [d for d in sorted(Path(runs_folder).glob("RUN_*")) if (d / COMPLETE).is_file()]
+    for d in reversed(done):
+        try:
+            check_complete(d)
+            return d
+        except IncompleteRun:
+            continue
+    return None
 
 
 def results(run_dir):
     """{parameter: [(run folder, conditions, {variable: value})]} read from the raw .data files
     (one line per run, one column per variable of the parameter's ngspice tool, in volts)."""
     run_dir = Path(run_dir)
+    check_complete(run_dir)
     tools = [p["tool"]["ngspice"] for p in datasheet()["parameters"].values() if isinstance(p["tool"], dict)]
     out = {}
     for pdir in sorted((run_dir / "parameters").iterdir()):
@@ -444,7 +494,7 @@ def short(jobs=2, fault=None, params=SHORT_PARAMS, source="schematic"):
     return run(y, jobs, source=source)
 
 
-def area(timeout=600):
+def area():
     """The area row: CACE's magic_area (-s layout -p area) on the layout in build/layout/ok, built
     first if it is missing. Returns {"area": (um2, condition)}; the figure is read from the
     Magic output CACE parsed (its regex), in um2."""
@@ -460,7 +510,7 @@ def area(timeout=600):
     runs = paths.BUILD / "cace" / "runs" / "area"
     before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
     cmd = [str(CACE_BIN), str(y), "--no-progress-bar", "-s", "layout", "-p", "area", "--no-plot"]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=paths.ROOT)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.ROOT)
     new = sorted(set(runs.glob("RUN_*")) - before)
     out = new[-1] / "parameters" / "area" / "magic_stdout.out" if new else None
     if r.returncode not in (0, 2) or not out or not out.is_file():
@@ -543,6 +593,8 @@ def main(argv=None):
             rc, run_dir, log = (full(a.jobs, a.source) if a.full
                                 else short(a.jobs, a.fault, tuple(a.params), a.source))
         wall = None if a.from_run else time.time() - t0
+        if run_dir:
+            check_complete(run_dir)      # a run killed halfway is never reported
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2

@@ -73,7 +73,7 @@ def corner_deck(corner, temps, design, outdir):
     lines.append(f".save {cur} {q} {caps} " + " ".join(f"i(vc{j})" for j in range(len(ch['mim_sides']))))
     g0, g1, gs = ch["vgs"]
     o0, o1, os_ = ch["vds_off"]
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    ctl = [".control", spice.ONE_THREAD, "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for t in temps:
         tag = f"{corner}_{t}"
         ctl.append(f"option temp={t}")

@@ -42,7 +42,7 @@ def klayout_drc(folder, cell=CELL):
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={folder / (cell + '.gds')}",
            "-rd", f"top_cell={cell}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=900)
+    r = subprocess.run(cmd, capture_output=True, text=True, )
     (folder / "drc_klayout.log").write_text(r.stdout + r.stderr)
     if not report.is_file():
         raise env.EnvError(f"klayout DRC wrote no report (exit {r.returncode}); see {folder / 'drc_klayout.log'}")

@@ -25,9 +25,12 @@ def pdk_path():
     if unset:
         raise EnvError(f"environment variable {' and '.join('$' + u for u in unset)} not set "
                        "(expected $PDK_ROOT/$PDK to hold sky130A)")
-    if pdk != "sky130A":
-        raise EnvError(f"$PDK is {pdk!r}; this cell is drawn for sky130A")
     path = Path(root) / pdk
+    if not path.is_dir():
+        raise EnvError(f"kit {pdk} ($PDK) not found: no folder {path} under $PDK_ROOT "
+                       "(the shelf is drawn for sky130A)")
+    if pdk != "sky130A":
+        raise EnvError(f"$PDK is {pdk!r}; the shelf is drawn for sky130A")
     if not (path / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
         raise EnvError(f"{path} does not hold sky130A (libs.tech/combined/sky130.lib.spice missing)")
     return path

@@ -31,7 +31,7 @@ def deck(spec, sizing, vdd, corner="tt", temp=27, edge=1e-9):
         f"Cl vhold 0 {c['c_load']}",
         "X1 " + " ".join(netlist.PINS) + " th_boot",
         f".option temp={temp}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
+        ".control", spice.ONE_THREAD, "set wr_singlescale", "set wr_vecnames",
         f"tran 20p {t0 + 3 * per:.6g}",
         "wrdata first.txt " + " ".join(nodes),
         "quit", ".endc", ".end", ""])

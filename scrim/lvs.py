@@ -40,7 +40,7 @@ def netgen(layout_spice, schem_spice, folder, cell=CELL):
     out.unlink(missing_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{layout_spice} {cell}", f"{schem_spice} {cell}",
            str(setup), str(out), "-json"]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=600, cwd=folder)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=folder)
     (folder / "netgen.log").write_text(r.stdout + r.stderr)
     if not out.is_file():
         raise env.EnvError(f"netgen wrote no report; see {folder / 'netgen.log'}")

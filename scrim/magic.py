@@ -16,7 +16,7 @@ def rcfile():
     return env.pdk_path() / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
-def run(tcl: str, workdir, name="script", timeout=600):
+def run(tcl: str, workdir, name="script"):
     """Run `tcl` in Magic (no display) with the kit's rc, in workdir. Returns the log."""
     env.check(("magic",))
     workdir = Path(workdir)
@@ -24,7 +24,7 @@ def run(tcl: str, workdir, name="script", timeout=600):
     script = workdir / f"{name}.tcl"
     script.write_text(tcl + f'\nputs "{DONE}"\nquit -noprompt\n')
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
-                       cwd=workdir, capture_output=True, text=True, timeout=timeout)
+                       cwd=workdir, capture_output=True, text=True)
     log = r.stdout + r.stderr
     (workdir / f"{name}.log").write_text(log)
     if DONE not in log:

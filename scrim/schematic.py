@@ -146,7 +146,7 @@ def netlist(sch, outdir=OUT, lvs=False):
            "-o", str(outdir), "--tcl", tcl, str(sch)]
     out = outdir / (sch.stem + ".spice")
     out.unlink(missing_ok=True)  # a stale file must not pass for a fresh one
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    r = subprocess.run(cmd, capture_output=True, text=True, )
     if r.returncode != 0 or not out.is_file():
         raise env.EnvError(f"xschem could not netlist {sch} (exit {r.returncode}): "
                            + (r.stderr.strip().splitlines() or ["no output"])[-1])

@@ -1,4 +1,5 @@
 """Batch ngspice: run a deck in a folder, read `wrdata` tables back."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -9,16 +10,29 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> str:
+# every deck runs one ngspice thread: parallelism only across runs, each in its own folder
+ONE_THREAD = "set num_threads=1"
+
+
+def one_thread(deck: str) -> bool:
+    """The deck's .control sets one thread (as its own line)."""
+    return re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", deck, re.M) is not None
+
+
+def run(deck: str, workdir: Path, name: str = "deck") -> str:
     """Write `deck` to workdir/name.spice, run `ngspice -b`, return its log.
 
-    ngspice exits 0 on many model errors, so the log is scanned too.
+    ngspice exits 0 on many model errors, so the log is scanned too. No wall-clock limit: every
+    solve is bounded by ngspice's own iteration counts (itl1, itl2, itl4 at their defaults) and
+    every transient by its stop time and minimum step.
     """
+    if not one_thread(deck):
+        raise SpiceError(f"deck {name} does not set `{ONE_THREAD}` in its .control")
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True)
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     bad = [ln for ln in log.splitlines()

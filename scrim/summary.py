@@ -6,8 +6,10 @@ writes docs/datasheet_schematic.md. Exit status 1 on any FAIL or missing row.
     python -m scrim.summary RUN_DIR [--doc docs/datasheet_schematic.md] [--plots DIR]
                             [--pending area] [--wall S]
 
-A row named in --pending (area, until the layout exists) prints PENDING and is not a pass; it
-does not fail the exit status. Every figure is read from the run folder: the .data line CACE
+A row named in --pending (area, until the layout exists) prints PENDING and is never a pass; it
+fails the exit status unless the row stands on the unmet list (docs/unmet.yaml). A run folder
+that CACE did not finish (no completion mark: killed halfway) is refused. Every figure is read
+from the run folder: the .data line CACE
 read and the .json that scrim/post.py wrote beside it.
 """
 import argparse
@@ -20,18 +22,6 @@ import numpy as np
 
 from . import cace_run, paths, spec as spec_mod, speccheck
 
-# spec row -> (variables that count for it, how the worst is taken)
-ROWS = {
-    "settling": (["settling"], "max"),
-    "pedestal": (["pedestal"], "absmax"),
-    "droop": (["droop"], "max"),
-    "hold_window": (["hold_window", "hold_inv"], "max"),
-    "noise": (["noise"], "max"),
-    "sfdr": (["sfdr"], "min"),
-    "supply_current": (["supply_current"], "max"),
-    "sleep_power": (["sleep_trk_low", "sleep_trk_high", "sleep_inv"], "max"),
-    "stress": (["stress"], "max"),
-}
 COND_KEYS = ("corner", "vdd", "temperature", "vin", "vin_from", "seed")
 
 
@@ -52,11 +42,14 @@ def collect(run_dir):
     return out
 
 
-def measured(entries, mc=False):
-    """{row: (worst value, condition text)} over the entries; mc=False leaves the Monte Carlo
-    runs out of the corner rows (they have their own line)."""
+def measured(entries, mc=False, spec=None):
+    """{row: (worst value, condition text)} over the entries, each row judged on the datasheet
+    variables its spec row names; mc=False leaves the Monte Carlo runs out of the corner rows
+    (they have their own line)."""
+    spec = spec or spec_mod.load()
     m = {}
-    for row, (vars_, how) in ROWS.items():
+    for row in spec["rows"]:
+        vars_, how = spec_mod.variables(spec, row), spec_mod.worst_of(spec, row)
         best = None
         for pname, rname, cond, vals, detail in entries:
             if (pname == "mc") != mc and row == "pedestal":
@@ -122,7 +115,7 @@ def check(run_dir, pending=(), spec=None, extra=None):
     extra: rows measured outside the simulation benches ({"area": (value, condition)})."""
     spec = spec or spec_mod.load()
     entries = collect(run_dir)
-    meas = measured(entries)
+    meas = measured(entries, spec=spec)
     meas.update(extra or {})
     text, ok_rows = speccheck.lines(spec, meas, pending=pending)
     extra, ok_extra, st = extra_lines(entries, spec)
@@ -322,7 +315,11 @@ def main(argv=None):
     ap.add_argument("--pending", nargs="*", default=[])
     ap.add_argument("--wall", type=float)
     a = ap.parse_args(argv)
-    lines, ok, entries, st = check(a.run_dir, a.pending)
+    try:
+        lines, ok, entries, st = check(a.run_dir, a.pending)
+    except cace_run.IncompleteRun as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
     print("\n".join(lines))
     made = plots(entries, st, a.plots) if a.plots else []
     if a.doc:

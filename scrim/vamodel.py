@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cace_run, env, paths
+from . import cace_run, env, paths, spice
 
 VA = paths.CELL / "veriloga" / f"{paths.CELL_NAME}.va"
 OUT = paths.BUILD / "veriloga"
@@ -225,7 +225,9 @@ def run_bench(folder, dut, osdi, out):
     s = s.replace(inc, str(dut)).replace(str(folder), str(out))
     s = s.replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
     (out / src.name).write_text(s)
-    subprocess.run(["ngspice", "-b", src.name], cwd=out, capture_output=True, text=True, timeout=600)
+    if not spice.one_thread(s):
+        raise RuntimeError(f"the bench {src} does not run ngspice on one thread")
+    subprocess.run(["ngspice", "-b", src.name], cwd=out, capture_output=True, text=True)
     data = list(out.glob("*.data"))
     if not data:
         raise RuntimeError(f"the model bench {out / src.name} wrote no result; see its log")
@@ -274,11 +276,11 @@ def _variables(bench):
 
 
 def latest_run(variant="short_rcx"):
-    runs = sorted((paths.BUILD / "cace" / "runs" / variant).glob("RUN_*"))
-    if not runs:
-        raise env.EnvError(f"no run in build/cace/runs/{variant}: run the extracted short form first "
-                           "(python -m scrim.cace_run -s rcx)")
-    return runs[-1]
+    run = cace_run.latest_complete(paths.BUILD / "cace" / "runs" / variant)
+    if run is None:
+        raise env.EnvError(f"no finished run in build/cace/runs/{variant}: run the extracted short form "
+                           "first (python -m scrim.cace_run -s rcx)")
+    return run
 
 
 def check(run_dir, pvts, perturb=None, out=OUT / "check"):

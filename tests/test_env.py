@@ -11,7 +11,7 @@ from scrim import env, paths
 
 def run(mod, environ):
     return subprocess.run([sys.executable, "-m", mod], cwd=paths.ROOT, env=environ,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("mod", ["scrim.env", "scrim.sizing", "scrim.characterize"])

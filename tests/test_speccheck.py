@@ -1,4 +1,6 @@
 """The spec check fails on any row outside its limit and on any missing row."""
+import pytest
+
 from scrim import spec, speccheck
 
 
@@ -29,10 +31,35 @@ def test_planted_failure_and_missing_row():
     assert not speccheck.lines(s, m)[1]
 
 
-def test_pending_row_is_not_a_pass_and_only_it_may_be_absent():
+def test_pending_row_passes_only_while_on_the_unmet_list():
     s, m = good()
     del m["area"]
-    text, ok = speccheck.lines(s, m, pending=("area",))
+    text, ok = speccheck.lines(s, m, pending=("area",), unmet={"area"})
     assert ok and any(t.startswith("area") and "PENDING" in t and "PASS" not in t for t in text)
-    del m["noise"]
+    text, ok = speccheck.lines(s, m, pending=("area",), unmet={"stress_peak"})
+    assert not ok and any(t.startswith("area") and "NOT on the unmet list" in t for t in text)
+    # the committed list holds no area row today: a pending area fails against it
     assert not speccheck.lines(s, m, pending=("area",))[1]
+    del m["noise"]
+    assert not speccheck.lines(s, m, pending=("area",), unmet={"area"})[1]
+
+
+def test_failing_row_on_the_unmet_list_still_fails():
+    s, m = good()
+    m["sfdr"] = (49.9, "fs 1.62V -20C")
+    assert not speccheck.lines(s, m, unmet={"sfdr"})[1]
+
+
+@pytest.mark.parametrize("row", sorted(spec.load()["rows"]))
+def test_every_row_just_inside_passes_and_just_past_fails(row):
+    """Each row through the spec check: 1e-4 of the limit inside passes, 1e-4 past fails (a row
+    judged at a resolution: 1e-4 of its unit either side of limit + resolution)."""
+    s = spec.load()
+    r = s["rows"][row]
+    sign = 1 if r["bound"] == "max" else -1
+    edge = r["limit"] + sign * r.get("resolution", 0.0)
+    step = 1e-4 if r.get("resolution") else abs(r["limit"]) * 1e-4
+    for v, want in ((edge - sign * step, True), (edge + sign * step, False)):
+        m = dict(good()[1])
+        m[row] = (v, "planted")
+        assert speccheck.lines(s, m)[1] is want, (row, v)

@@ -82,8 +82,9 @@ Vgbias gbias 0 0
 * bench only: 1 A ac test current into vhold for the capacitance
 Iac 0 vhold dc 0 ac 1
 .control
-* one OpenMP thread per CACE job slot (more threads than cores spin)
-set num_threads=CACE\{jobs\}
+* one thread per ngspice run: CACE runs the simulations in parallel, each in its own
+* run folder (-j); more threads than cores spin
+set num_threads=1
 tran 50p CACE[4e-07 + 2.72e-07] 0 1e-10
 meas tran vgb find v(x1.gb) at=3.98e-07
 * the transient's raw file, before .noise/.ac replace the current plot

@@ -77,8 +77,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * bench test current drawn from vhold (square wave)
 Itest vhold 0 pwl(0 0 2e-07 0 2.001e-07 -1e-06 2.5e-07 -1e-06 2.501e-07 1e-06 3e-07 1e-06 3.001e-07 -1e-06 3.5e-07 -1e-06 3.501e-07 1e-06 4e-07 1e-06 4.001e-07 -1e-06 4.5e-07 -1e-06 4.501e-07 1e-06 5e-07 1e-06 5.001e-07 -1e-06 5.5e-07 -1e-06 5.501e-07 1e-06 6e-07 1e-06 6.001e-07 -1e-06 6.5e-07 -1e-06 6.501e-07 1e-06 7e-07 1e-06 7.001e-07 -1e-06 7.5e-07 -1e-06 7.501e-07 1e-06 8e-07 1e-06 8.001e-07 -1e-06 8.5e-07 -1e-06 8.501e-07 1e-06 9e-07 1e-06 9.001e-07 -1e-06 9.5e-07 -1e-06 9.501e-07 1e-06 1e-06 1e-06 1.0001e-06 -1e-06 1.05e-06 -1e-06 1.0501e-06 1e-06 1.1e-06 1e-06 1.1001e-06 -1e-06 1.15e-06 -1e-06 1.1501e-06 1e-06 1.2e-06 1e-06 1.2001e-06 -1e-06 1.25e-06 -1e-06 1.2501e-06 1e-06 1.3e-06 1e-06 1.3001e-06 -1e-06 1.35e-06 -1e-06 1.3501e-06 1e-06 1.4e-06 1e-06 1.4001e-06 -1e-06 1.45e-06 -1e-06 1.4501e-06 1e-06 1.5e-06 1e-06 1.5001e-06 -1e-06 1.55e-06 -1e-06 1.5501e-06 1e-06 1.6e-06 1e-06 1.6001e-06 -1e-06 1.65e-06 -1e-06 1.6501e-06 1e-06 1.7e-06 1e-06 1.7001e-06 -1e-06 1.75e-06 -1e-06 1.7501e-06 1e-06 1.8e-06 1e-06 1.8001e-06 -1e-06 1.85e-06 -1e-06 1.8501e-06 1e-06 1.9e-06 1e-06 1.9001e-06 -1e-06 1.95e-06 -1e-06 1.9501e-06 1e-06 2e-06 1e-06 2.0001e-06 -1e-06 2.05e-06 -1e-06 2.0501e-06 1e-06 2.1e-06 1e-06 2.1001e-06 -1e-06 2.15e-06 -1e-06 2.1501e-06 1e-06 2.2e-06 1e-06 2.2001e-06 -1e-06 2.25e-06 -1e-06 2.2501e-06 1e-06 2.3e-06 1e-06 2.3001e-06 -1e-06 2.35e-06 -1e-06 2.3501e-06 1e-06 2.4e-06 1e-06 2.4001e-06 -1e-06 2.45e-06 -1e-06 2.4501e-06 1e-06 2.5e-06 1e-06 2.5001e-06 -1e-06 2.55e-06 -1e-06 2.5501e-06 1e-06 2.6e-06 1e-06 2.6001e-06 0)
 .control
-* one OpenMP thread per CACE job slot (more threads than cores spin)
-set num_threads=CACE\{jobs\}
+* one thread per ngspice run: CACE runs the simulations in parallel, each in its own
+* run folder (-j); more threads than cores spin
+set num_threads=1
 tran 50p CACE[2.6e-06 + 2.72e-07] 0 1e-10
 write CACE\{simpath\}/tran.raw
 * measurements and invariants in Python (scrim/post.py): see the module's docstring

@@ -76,8 +76,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
 .ic v(vhold)=0
 .control
-* one OpenMP thread per CACE job slot (more threads than cores spin)
-set num_threads=CACE\{jobs\}
+* one thread per ngspice run: CACE runs the simulations in parallel, each in its own
+* run folder (-j); more threads than cores spin
+set num_threads=1
 tran 20p CACE[1e-07 + (3) / CACE\{f_sample\} + CACE\{t_track\} + 2.72e-07] 0 1e-10
 write CACE\{simpath\}/tran.raw
 * measurements and invariants in Python (scrim/post.py): see the module's docstring

@@ -78,8 +78,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * bench sine, frozen where the sleep tail starts (a moving input is not sleep)
 Bsine vsine 0 V = CACE[(CACE\{vin_min\} + CACE\{vin_max\}) / 2] + CACE[(CACE\{vin_max\} - CACE\{vin_min\}) / 2] * sin(6.283185307179586 * CACE[CACE\{fft_bin\} * CACE\{f_sample\} / CACE\{fft_points\}] * min(time, CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 11e-9]))
 .control
-* one OpenMP thread per CACE job slot (more threads than cores spin)
-set num_threads=CACE\{jobs\}
+* one thread per ngspice run: CACE runs the simulations in parallel, each in its own
+* run folder (-j); more threads than cores spin
+set num_threads=1
 tran 0.2n CACE[1e-07 + (CACE\{fft_points\} + 1) / CACE\{f_sample\} + CACE\{t_track\} + 2.72e-07]
 write CACE\{simpath\}/tran.raw
 * measurements and invariants in Python (scrim/post.py): see the module's docstring

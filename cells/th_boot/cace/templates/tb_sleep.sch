@@ -74,8 +74,9 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
 .ic v(vhold)=0
 .control
-* one OpenMP thread per CACE job slot (more threads than cores spin)
-set num_threads=CACE\{jobs\}
+* one thread per ngspice run: CACE runs the simulations in parallel, each in its own
+* run folder (-j); more threads than cores spin
+set num_threads=1
 op
 let p0 = -(v(vdd) * i(vdd) + v(vin) * i(vin) + v(trk) * i(vtrk) + v(slp) * i(vslp))
 * a shell variable: the next op starts a new plot and p0 goes with the old one

@@ -54,7 +54,26 @@ extreme corners must agree within the tolerances stated in `docs/model_check.md`
 datasheet document of the extracted run in
 `docs/cace/`.
 
-The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it.
+The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it
+after installing the Debian packages the scripts call when they are missing (make, python3-venv,
+coreutils; `apt-get update` first) and checking the EDA tools and the kit (one line naming what is
+missing), and it ends, green or red, by printing the unmet list.
+
+**The unmet list** (`docs/unmet.yaml`, `make unmet`): every figure the shelf owes and does not
+meet yet, with its measured value and condition, the target and where the target comes from.
+`make release` (each cell's views and datasheets under `build/release/`) refuses, one line per
+row, while it holds any. A spec row may stay unmeasured (PENDING) only while it is on the list;
+nothing is skipped or xfailed (the tests' conftest fails a run that skips).
+
+**Runs.** Every ngspice run is one thread (`set num_threads=1` in every deck and bench
+template); parallelism is across runs only (CACE `-j`), each in its own run folder. No result
+depends on seconds: no wall-clock limit anywhere, each solve is bounded by ngspice's iteration
+counts. The only random draws are the Monte Carlo's, seeded per run with `setseed N` from the
+spec table (`conditions.monte_carlo`: seeds 1..30, the short form the first 5). A CACE run folder
+gets its completion mark (`scrim_complete.yaml`) only once CACE has returned; a run killed
+halfway is never read as a result. The datasheet is checked against the spec table field by
+field (`scrim.dscheck`: limits, bounds, units, corners, vdd, temperatures, input range, load,
+bench timing, FFT points, gmin, seeds).
 
 Everything generated goes to `build/` (git-ignored). Needs `python3` (3.11), GNU make and the
 EDA tools named above. Python packages from PyPI: cace, numpy, PyYAML, pytest, matplotlib, as the
@@ -70,7 +89,8 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   schematic generator (`schematic`), CACE bench templates (`benches`), post-processing of every
   transient with the invariants (`post`, `stress`), CACE runs and planted faults (`cace_run`),
   spec check, plots and datasheet summary (`summary`, `speccheck`), schematic against extracted
-  (`compare`); extraction and the parasitic check (`extract`); layout: device generators
+  (`compare`), the datasheet against the spec (`dscheck`), the unmet list and the release
+  (`unmet`, `release`); extraction and the parasitic check (`extract`); layout: device generators
   (`devices`), router (`router`), floorplan and Magic script (`layout`, `magic`), checks (`drc`,
   `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`); views: LEF
   (`views`), Verilog-A model fit and check (`vamodel`).
@@ -80,5 +100,5 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   table), and `cace/`, `xschem/`, `lef/`, `veriloga/`, `docs/` as the later issues fill them.
 - `tests/` — pytest; `tests/cases/` inputs the project writes itself (the frozen spec copy),
   `tests/fixtures/` files taken from elsewhere.
-- `docs/` — milestone reports; `docs/refs/` the reference papers, copied verbatim from
+- `docs/` — milestone reports, the unmet list `docs/unmet.yaml`; `docs/refs/` the reference papers, copied verbatim from
   `../shared/refs` by the Makefile's `refs` target.

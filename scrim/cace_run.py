@@ -8,7 +8,9 @@ also ff/1.98 V/85 C, where leakage is worst) and 5 Monte Carlo seeds; `--full` r
 datasheet over all 45 PVT points and 30 seeds and writes docs/datasheet_schematic.md. CACE
 cannot pick PVT triples from a Cartesian product, so the short copy makes one parameter per
 triple, each with its own single-valued conditions. `--fault KEY` runs the parameters of a
-planted fault (FAULTS) on a faulty copy of the schematic in build/cace/fault_KEY/.
+planted fault (FAULTS) on a faulty copy of the schematic in build/cace/fault_KEY/; `--bisect KEY`
+finds the least change of brief fault KEY (cb, ch, ms) that still fails its row (BISECT, at
+most BISECT_STEPS runs; the faults cb_edge, ch_edge, ms_edge record what it found).
 Parameters: ron, settling, pedestal, droop (droop, hold_window), noise, sfdr (sfdr,
 supply_current), sleep, mc, area (CACE magic_area on the layout, -s layout); every transient bench also
 reports the invariants stress, hold_inv and sleep_inv (scrim/post.py). After the run,
@@ -306,14 +308,10 @@ def _fault_cb(text):
 
 
 def _fault_ch(text):
-    """hold capacitor CH 20 fF (3.01 x 3.01 um), ss/1.62 V/85 C: .noise gives 0.94 kT/C of the 70 fF
-    hold node, 248 uV, inside 250 uV; the pedestal row catches it"""
+    """hold capacitor CH 20 fF (3.01 x 3.01 um), ss/1.62 V/85 C: .noise gives 0.93 kT/C of the
+    70.5 fF hold node (CH, the 50 fF load, 0.5 fF of switch junction and overlap), 247.0 uV,
+    inside 250 uV; the pedestal row catches it"""
     return _cap(text, "CH", lambda w: "3.01")
-
-
-def _fault_chmin(text):
-    """hold capacitor CH at the MIM generator's smallest side (2 x 2 um, about 9 fF), ss/1.62 V/85 C"""
-    return _cap(text, "CH", lambda w: "2")
 
 
 def _fault_bypass(text):
@@ -326,24 +324,70 @@ def _fault_bypass(text):
     return text[:i] + block.replace("lab=yp}", "lab=gb}") + text[j:]
 
 
-def _fault_ms(text):
-    """main switch MS mis-sized: L x 20 (0.15 -> 3 um), tt/1.8 V/27 C. (The issue's example, W / 20,
-    is 0.021 um, outside every model bin: the simulator would refuse it, not measure it.)"""
-    new, n = re.subn(r"(name=MS\nW=[\d.]+\nL=)([\d.]+)", lambda m: f"{m[1]}{float(m[2]) * 20:g}", text)
+def _cb_side(text, side):
+    """CB with W = L = side (um)"""
+    return _cap(text, "CB", lambda w: f"{side:.4g}")
+
+
+def _ch_side(text, side):
+    """CH with W = L = side (um)"""
+    return _cap(text, "CH", lambda w: f"{side:.4g}")
+
+
+def _ms_length(text, length):
+    """MS with L = length (um)"""
+    new, n = re.subn(r"(name=MS\nW=[\d.]+\nL=)([\d.]+)", lambda m: f"{m[1]}{length:.4g}", text)
     assert n == 1
     return new
+
+
+# Faults at their edge, found by bisect() (python -m scrim.cace_run --bisect KEY) at the short
+# form's worst corner for the row, ss/1.62 V/85 C: the least change of the brief's fault that
+# still fails its row. Each must fail that row by less than EDGE_MARGIN of the limit
+# (tests/test_cace.py::test_planted_fault_fails).
+EDGE_MARGIN = 0.10
+CB_EDGE = 2.84        # um, CB side (W = L): 17.9 fF of the 52.0 fF CB (4.95 um)
+CH_EDGE = 2.868       # um, CH side (W = L): 18.2 fF
+MS_EDGE = 0.4422      # um, MS length (0.15 in the sizing)
+
+
+def _fault_cb_edge(text):
+    """boost capacitor CB at its edge (--bisect cb): 2.84 x 2.84 um, 17.9 fF, a third of the
+    52.0 fF CB (its area x 0.329), ss/1.62 V/85 C: settling 2.014 mV against 2 mV (fails by
+    0.7 % of the limit; SFDR 56.4 dB still passes); 2.886 um (18.4 fF) settles to 1.519 mV"""
+    return _cb_side(text, CB_EDGE)
+
+
+def _fault_ch_edge(text):
+    """hold capacitor CH at its edge (--bisect ch): 2.868 x 2.868 um, 18.2 fF, ss/1.62 V/85 C:
+    noise 250.08 uV against 250 uV (fails by 0.03 % of the limit; hold node 68.71 fF, 0.932 of
+    kT/C); 2.875 um (18.3 fF) gives 249.92 uV. The brief's 20 fF passes (247.0 uV): the hold
+    node is CH plus the 50 fF load plus 0.5 fF of switch junction and overlap, 70.5 fF"""
+    return _ch_side(text, CH_EDGE)
+
+
+def _fault_ms_edge(text):
+    """main switch MS at its edge (--bisect ms): L 0.4422 um (x 2.95 of 0.15), ss/1.62 V/85 C:
+    settling 2.0105 mV against 2 mV (fails by 0.5 % of the limit); L 0.4416 um settles to
+    1.9885 mV"""
+    return _ms_length(text, MS_EDGE)
 
 
 # planted faults: edit of a copy of th_boot.sch, parameters run on it (short-form names), the
 # variables that must fail there
 FAULTS = {
+    # far from the edge: CB / 10 fails SFDR as well as settling (at the edge only settling fails)
     "cb": (_fault_cb, ("settling", "sfdr"), [("ss", 1.62, 85)], ("settling", "sfdr")),
-    # CH 20 fF: .noise gives 0.94 kT/C, 248 uV at 85 C, inside 250 uV: the pedestal row catches it
+    # CH 20 fF: .noise gives 0.93 kT/C, 247.0 uV at 85 C, inside 250 uV: the pedestal row catches it
     "ch": (_fault_ch, ("noise", "pedestal"), [("ss", 1.62, 85)], ("pedestal",)),
-    "chmin": (_fault_chmin, ("noise",), [("ss", 1.62, 85)], ("noise",)),
     "bypass": (_fault_bypass, ("pedestal",), [("tt", 1.8, 27)], ("stress",)),
-    "ms": (_fault_ms, ("settling",), [("tt", 1.8, 27)], ("settling",)),
+    # at their edge (bisect()): each fails its row by less than EDGE_MARGIN of the limit. They
+    # replace chmin (CH 9 fF, noise) and ms (MS L x 20 at tt, settling): the same rows, far off.
+    "cb_edge": (_fault_cb_edge, ("settling", "sfdr"), [("ss", 1.62, 85)], ("settling",)),
+    "ch_edge": (_fault_ch_edge, ("noise",), [("ss", 1.62, 85)], ("noise",)),
+    "ms_edge": (_fault_ms_edge, ("settling",), [("ss", 1.62, 85)], ("settling",)),
 }
+EDGE_FAULTS = {"cb": "cb_edge", "ch": "ch_edge", "ms": "ms_edge"}     # BISECT key -> its fault
 
 
 def fault_schematic(folder, key):
@@ -354,6 +398,119 @@ def fault_schematic(folder, key):
     (folder / "th_boot.sch").write_text(FAULTS[key][0]((src / "th_boot.sch").read_text()))
     (folder / "th_boot.sym").write_text((src / "th_boot.sym").read_text())
     return folder
+
+
+# bisect(): brief fault -> (edit(text, x), x passing, x failing, parameters, PVT point, rows of
+# which any failing counts, what x is, scale). The search runs on the scale u(x) on which the
+# log of the figure is nearest a straight line: log x, or 1/x for a settling error that is
+# exp(-t / (Ron C)) with Ron in proportion to L.
+SCALES = {"log": (math.log, math.exp), "inverse": (lambda x: 1 / x, lambda u: 1 / u)}
+BISECT = {
+    "cb": (_cb_side, 4.95, 4.95 / math.sqrt(10), ("settling", "sfdr"), ("ss", 1.62, 85),
+           ("settling", "sfdr"), "CB side W = L (um)", "log"),
+    "ch": (_ch_side, 3.01, 2.0, ("noise",), ("ss", 1.62, 85), ("noise",), "CH side W = L (um)", "log"),
+    "ms": (_ms_length, 0.15, 3.0, ("settling",), ("ss", 1.62, 85), ("settling",), "MS length L (um)",
+           "inverse"),
+}
+BISECT_STEPS = 8        # CACE runs per fault, the two ends included
+BISECT_AIM = 0.005      # each step aims at a value failing by 0.5 % of the limit (then at the limit)
+BISECT_STOP = 0.01      # done once a failing point fails by less than 1 % of the limit ...
+BISECT_WIDTH = 0.02     # ... and the passing and failing sizes are within 2 % of each other
+
+
+def excess(spec, row, value):
+    """How far a value is past its row's limit as judged (spec.passes: with the row's
+    resolution), as a share of the limit: > 0 fails, <= 0 passes."""
+    r = spec["rows"][row]
+    res = r.get("resolution", 0.0)
+    if r["bound"] == "max":
+        return (value - (r["limit"] + res)) / abs(r["limit"])
+    return ((r["limit"] - res) - value) / abs(r["limit"])
+
+
+def _probe(key, x, jobs):
+    """One bisection step: the brief fault `key` at size x, its parameters at its PVT point in
+    one CACE short-form run on a planted copy of the schematic in build/cace/fault_KEY_edge/.
+    Returns ({row: worst value}, run dir)."""
+    from . import summary
+    edit, _, _, params, pvt, rows, _, _ = BISECT[key]
+    variant = f"fault_{key}_edge"
+    folder = OUT / variant
+    shutil.rmtree(folder / "netlist", ignore_errors=True)     # netlisted again from the new copy
+    fs = folder / "xschem"
+    fs.mkdir(parents=True, exist_ok=True)
+    src = paths.CELL / "xschem"
+    (fs / "th_boot.sch").write_text(edit((src / "th_boot.sch").read_text(), x))
+    (fs / "th_boot.sym").write_text((src / "th_boot.sym").read_text())
+    y = dump(short_datasheet(folder, variant, os.path.relpath(fs, paths.ROOT), params=params, pvt=[pvt]),
+             folder / f"{paths.CELL_NAME}.yaml")
+    rc, run_dir, log = run(y, jobs)
+    if not run_dir:
+        raise env.EnvError(f"bisect {key}: CACE left no run folder\n{log}")
+    check_complete(run_dir)
+    meas = summary.measured(summary.collect(run_dir))
+    missing = [r for r in rows if r not in meas]
+    if missing:
+        raise env.EnvError(f"bisect {key} at {x:g}: no {', '.join(missing)} in {run_dir}\n{log}")
+    return {r: meas[r][0] for r in rows}, run_dir
+
+
+def bisect(key, jobs=1, steps=BISECT_STEPS, spec=None, bracket=None):
+    """The least change of brief fault `key` (BISECT) that still fails one of its rows: a
+    bracketing search between a passing and a failing size, at most `steps` CACE runs (both ends
+    included; `bracket` = (passing, failing) sizes instead of BISECT's, to resume a search). Each
+    new size is interpolated, row by row, on the fault's scale (SCALES: log(size) or 1/size)
+    against log(1 + excess) towards a value failing by BISECT_AIM of the limit (once one fails by
+    less than BISECT_STOP: the limit itself, to draw the passing end in); the row that would
+    fail first (nearest the passing size) sets it, kept within 5..95 % of the bracket, and after
+    two steps on the same side the other end's figure is halved towards the aim (Illinois). It
+    stops once a failing size fails by less than BISECT_STOP of the limit with the passing size
+    within BISECT_WIDTH of it, or the sizes meet at the schematic's 4 significant digits.
+    Returns (x passing, x failing, [(x, {row: value}, excess, run dir)])."""
+    spec = spec or spec_mod.load()
+    _, x_pass, x_fail, _, pvt, rows, what, scale = BISECT[key]
+    x_pass, x_fail = bracket or (x_pass, x_fail)
+    u, inv = SCALES[scale]
+    hist, seen = [], {}
+
+    def probe(x):
+        vals, run_dir = _probe(key, x, jobs)
+        e = max(excess(spec, r, v) for r, v in vals.items())
+        hist.append((x, vals, e, run_dir))
+        seen[x] = {r: excess(spec, r, v) for r, v in vals.items()}
+        print(f"scrim: bisect {key}: {what} {x:.4g} -> "
+              + ", ".join(f"{r} {v:.4g} ({excess(spec, r, v):+.1%} of the limit)" for r, v in vals.items())
+              + f" {'FAIL' if e > 0 else 'pass'}  [{len(hist)}/{steps}]", flush=True)
+        return e
+
+    g = lambda e: math.log(max(1 + e, 1e-12))   # log of value / limit (min rows: limit / value)
+    e_p, e_f = probe(x_pass), probe(x_fail)
+    if e_p > 0 or e_f <= 0:
+        raise env.EnvError(f"bisect {key}: the bracket {x_pass:g} (must pass) .. {x_fail:g} (must fail) "
+                           "does not bracket the limit")
+    g_p = {r: g(e) for r, e in seen[x_pass].items()}
+    g_f = {r: g(e) for r, e in seen[x_fail].items()}
+    side = None
+    while len(hist) < steps and (e_f >= BISECT_STOP or abs(math.log(x_fail / x_pass)) > math.log1p(BISECT_WIDTH)):
+        # first a size that fails by a little, then the passing end drawn in towards it
+        aim = math.log1p(BISECT_AIM) if e_f >= BISECT_STOP else 0.0
+        ts = [(aim - g_p[r]) / (g_f[r] - g_p[r]) for r in rows if seen[x_fail][r] > 0 and g_f[r] > g_p[r]]
+        t = min(max(min(ts), 0.05), 0.95) if ts else 0.5
+        x = float(f"{inv(u(x_pass) + t * (u(x_fail) - u(x_pass))):.4g}")
+        if x in (x_pass, x_fail):
+            break
+        e = probe(x)
+        new = "fail" if e > 0 else "pass"
+        if new == side:      # the other end is stale: halve its distance from the aim (Illinois)
+            stale = g_p if new == "fail" else g_f
+            for r in stale:
+                stale[r] = aim + (stale[r] - aim) / 2
+        if new == "fail":
+            x_fail, e_f, g_f = x, e, {r: g(v) for r, v in seen[x].items()}
+        else:
+            x_pass, e_p, g_p = x, e, {r: g(v) for r, v in seen[x].items()}
+        side = new
+    return x_pass, x_fail, hist
 
 
 def run(yaml_path, jobs=2, source="schematic"):
@@ -579,6 +736,12 @@ def main(argv=None):
     ap.add_argument("-s", "--source", choices=SOURCES, default="schematic",
                     help="netlist: the schematic, or rcx, the flat R+C extraction of the layout "
                          "(full: writes docs/datasheet_extracted.md with the comparison)")
+    ap.add_argument("--bisect", choices=sorted(BISECT), metavar="KEY",
+                    help=f"the least change of brief fault KEY ({', '.join(sorted(BISECT))}) that still "
+                         f"fails its row, at most {BISECT_STEPS} short-form runs")
+    ap.add_argument("--bracket", nargs=2, type=float, metavar=("PASS", "FAIL"),
+                    help="with --bisect: start from these passing and failing sizes")
+    ap.add_argument("--steps", type=int, default=BISECT_STEPS, help="with --bisect: at most this many runs")
     ap.add_argument("--from-run", metavar="RUN_DIR",
                     help="with --full: no simulation, the report of an existing run folder")
     a = ap.parse_args(argv)
@@ -586,6 +749,12 @@ def main(argv=None):
         if a.write:
             print(f"scrim: wrote {write().relative_to(paths.ROOT)}")
             return 0
+        if a.bisect:
+            lo, hi, hist = bisect(a.bisect, a.jobs, a.steps, bracket=a.bracket)
+            e = next(h[2] for h in hist if h[0] == hi)
+            print(f"scrim: bisect {a.bisect}: {BISECT[a.bisect][6]} passes at {lo:.4g}, fails at {hi:.4g} "
+                  f"by {e:.1%} of the limit ({len(hist)} runs)")
+            return 0 if e < EDGE_MARGIN else 1
         t0 = time.time()
         if a.from_run:
             rc, run_dir, log = 0, Path(a.from_run), f"report of {a.from_run}"

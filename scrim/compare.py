@@ -21,6 +21,17 @@ def _limit(spec, row):
     return r["limit"] + (res if r["bound"] == "max" else -res), r["bound"], r["unit"]
 
 
+def shift(s, e, lim, bound):
+    """The gate on one row: (shift, share of the schematic's margin, flagged). The shift is the
+    extracted worst value e less the schematic's s, + towards the limit lim; its size either way
+    is taken as a share of the schematic's margin, flagged above FLAG (the limit itself is not
+    flagged). A schematic value without margin flags any shift."""
+    worse = (e - s) if bound == "max" else (s - e)
+    margin = (lim - s) if bound == "max" else (s - lim)
+    share = abs(worse) / margin if margin > 0 else float("inf")
+    return worse, share, share > FLAG
+
+
 def lines(schematic, extracted, spec, notes_path=NOTES):
     """(text lines, ok) from two {row: [worst, condition]} tables."""
     notes = yaml.safe_load(Path(notes_path).read_text()) if Path(notes_path).is_file() else {}
@@ -36,10 +47,7 @@ def lines(schematic, extracted, spec, notes_path=NOTES):
             continue
         s = schematic[row][0]
         lim, bound, unit = _limit(spec, row)
-        worse = (e - s) if bound == "max" else (s - e)
-        margin = (lim - s) if bound == "max" else (s - lim)
-        share = abs(worse) / margin if margin > 0 else float("inf")
-        flag = share > FLAG
+        worse, share, flag = shift(s, e, lim, bound)
         good = (e <= lim) if bound == "max" else (e >= lim)
         ok &= good
         mark = "" if not flag else (" *" if row in notes else " UNEXPLAINED")

@@ -113,6 +113,18 @@ def couplings(netlist):
 TOL, TOL_ABS = 0.30, 0.3e-15
 
 
+def tolerance(assumed):
+    """How far a group may lie from its assumption (F): TOL of it, at least TOL_ABS (the floor
+    governs assumptions under 1 fF)."""
+    return max(TOL * assumed, TOL_ABS)
+
+
+def within(extracted, assumed):
+    """The gate on one group: the extracted sum within tolerance(assumed) of the assumption,
+    above or below (the limit itself is inside)."""
+    return abs(extracted - assumed) <= tolerance(assumed)
+
+
 def check(netlist, assumptions=None):
     """[(assumption, extracted F, assumed F, ok)] for every group."""
     a = assumptions or yaml.safe_load(paths.DESIGN_INPUTS.read_text())["assumptions"]
@@ -120,7 +132,7 @@ def check(netlist, assumptions=None):
     rows = []
     for name, pairs in GROUPS.items():
         total = sum(caps.get(tuple(sorted(p)), 0.0) for p in set(pairs))
-        rows.append((name, total, a[name], abs(total - a[name]) <= max(TOL * a[name], TOL_ABS)))
+        rows.append((name, total, a[name], within(total, a[name])))
     return rows
 
 

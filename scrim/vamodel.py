@@ -44,6 +44,15 @@ TOLERANCES = {
 }
 
 
+def agrees(name, ref, got):
+    """The gate on one figure: (difference, ok) of the model's `got` against the extracted `ref`
+    under TOLERANCES[name]: |got - ref| for an abs kind, |got - ref| / |ref| for a rel kind, either
+    sign; ok up to the tolerance itself."""
+    kind, tol = TOLERANCES[name]
+    diff = abs(got - ref) if kind == "abs" else abs(got - ref) / abs(ref)
+    return diff, diff <= tol
+
+
 def compile_model(out=OSDI):
     env.check(("openvaf",))
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -241,9 +250,8 @@ def compare(run_dir, pvt, osdi, p, out):
     rows = []
 
     def add(name, ref, got):
-        kind, tol = TOLERANCES[name]
-        diff = abs(got - ref) if kind == "abs" else abs(got - ref) / abs(ref)
-        rows.append((name, ref, got, diff, tol, diff <= tol))
+        diff, ok = agrees(name, ref, got)
+        rows.append((name, ref, got, diff, TOLERANCES[name][1], ok))
 
     for bench in BENCHES:
         runs = _runs(run_dir, bench, pvt)

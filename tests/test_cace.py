@@ -53,9 +53,11 @@ def test_short_form_passes_every_row():
 
 @pytest.mark.parametrize("key", sorted(cace_run.FAULTS))
 def test_planted_fault_fails(key):
-    """cb: CB / 10 fails settling and SFDR; ch: CH 20 fF fails pedestal (its noise, 0.94 kT/C,
-    stays under 250 uV); chmin: CH 9 fF fails noise; bypass: MOFF on the boosted gate fails the
-    stress invariant; ms: main switch L x 20 fails settling."""
+    """cb: CB / 10 fails settling and SFDR; ch: CH 20 fF fails pedestal (its noise, 0.93 kT/C of
+    the 70.5 fF hold node, stays under 250 uV); bypass: MOFF on the boosted gate fails the stress
+    invariant. At their edge (found by cace_run.bisect at ss/1.62 V/85 C), each failing its row
+    by less than EDGE_MARGIN (10 %) of the limit: cb_edge, CB 17.9 fF, settling 2.014 mV;
+    ch_edge, CH 18.2 fF, noise 250.08 uV; ms_edge, MS L 0.4422 um, settling 2.0105 mV."""
     rc, run_dir, log = cace_run.short(jobs=2, fault=key)
     assert run_dir, log
     lines, ok, entries, st = cace_run.check(run_dir)
@@ -66,3 +68,37 @@ def test_planted_fault_fails(key):
         row = var if var in s["rows"] else None
         assert row and row in meas, (key, var, lines)
         assert not spec.passes(s, row, meas[row][0]), (key, row, meas[row], "\n".join(lines))
+        if key in cace_run.EDGE_FAULTS.values():
+            e = cace_run.excess(s, row, meas[row][0])
+            assert 0 < e < cace_run.EDGE_MARGIN, (key, row, meas[row], f"fails by {e:.1%} of the limit")
+
+
+def test_edge_faults_are_the_brief_faults_at_their_bisected_edge():
+    """Each brief fault with a size has its edge version, planted at the PVT point it was
+    bisected at, with the rows the bisection judged."""
+    for key, edge in cace_run.EDGE_FAULTS.items():
+        _, _, _, params, pvt, rows, _, _ = cace_run.BISECT[key]
+        _, fparams, fpvt, fvars = cace_run.FAULTS[edge]
+        assert fpvt == [pvt] and set(fparams) <= set(params) and set(fvars) <= set(rows), (key, edge)
+
+
+def test_bisect_is_bounded_and_finds_the_edge(monkeypatch):
+    """The bisection on a stand-in for the CACE run: a settling error exp(-k / L) that crosses
+    2 mV at L = 0.44 um. It brackets the edge, never runs more than its count of steps, and its
+    failing size fails by less than BISECT_STOP of the limit."""
+    import math
+    s = spec.load()
+    lim = s["rows"]["settling"]["limit"]
+    calls = []
+
+    def probe(key, x, jobs):
+        calls.append(x)
+        return {"settling": lim * math.exp(3.0 * (1 / 0.44 - 1 / x))}, None
+
+    monkeypatch.setattr(cace_run, "_probe", probe)
+    for steps in (3, cace_run.BISECT_STEPS):
+        calls.clear()
+        lo, hi, hist = cace_run.bisect("ms", steps=steps, spec=s)
+        assert len(calls) == len(hist) <= steps
+        assert lo < 0.44 < hi
+    assert cace_run.excess(s, "settling", hist[[h[0] for h in hist].index(hi)][1]["settling"]) < cace_run.BISECT_STOP

@@ -212,6 +212,11 @@ def benches():
         text="sleep-power bench (.op, gmin 1e-15). slp high; trk low, then trk high; power = sum over\n"
              "vdd, vin, trk and slp of V * I delivered into the cell.",
         trk="dc 0", slp="dc CACE{vdd}", vin="CACE{vin}",
+        extra=("* the floating hold node's first guess for .op: Newton and gmin/source stepping fail\n"
+               "* on the extracted netlist and the pseudo-transient fallback stopped with vhold at\n"
+               "* -0.288 V, short of its leakage equilibrium (+0.089 V, where the trk-high .op\n"
+               "* lands too): a forward-biased junction read as 1.29 nW. From vss it ends there.\n"
+               ".nodeset v(vhold)=0\n"),
         control=("op\n"
                  "let p0 = -(v(vdd) * i(vdd) + v(vin) * i(vin) + v(trk) * i(vtrk) + v(slp) * i(vslp))\n"                 "* a shell variable: the next op starts a new plot and p0 goes with the old one\n"
                  "set p0s = $&p0\n"

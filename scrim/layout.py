@@ -14,7 +14,12 @@ What is drawn (floorplan in design_inputs.yaml `layout:`, sizes from sizing.yaml
   stack to met4 and runs into CH's top plate. The shield: CH's met3 bottom plate (vss) is
   extended under the whole met4 route (floor), and a vss met4 ring surrounds the top plate and
   continues as two rails along the route and around the stack. No clock net comes within
-  `shield_keep` of any hold-node shape (router keep-out);
+  `shield_keep` of any hold-node shape (router keep-outs round the route, the stub with the
+  source pad, and the plate; the input vin is kept off the stub beside the device too);
+- the switch's gate (gb) leaves its device on li: MS is generated with its poly contact on li
+  only and no li on the gate side of its guard ring (switch_gen), and its li runs out of the
+  device along the drain column to a met1/via1 pin `switch_gate_drop` rows further out, so that
+  gb's met1 and met2 keep `shield_keep` from the source (vhold) as the shield check asks;
 - a p-tap guard ring (vss) around the whole cell, its bottom side the vss rail;
 - routing by scrim.router on met1/met2, pins labelled as in the schematic, internal nets too.
 
@@ -46,15 +51,21 @@ VIA_SIZE = {"via1": (130, ((130, 160), (130, 160))), "via2": (140, ((190, 190), 
             "via3": (160, ((190, 190), (190, 190)))}
 SHIELD_GAP, SHIELD_W = 450, 400   # met4 shield off the hold node (wide-metal spacing 0.4, met4.5a/b), its width
 STACK_M3 = (250, 250)     # met3 pad of a via stack: met3 minimum area 0.24 um2 (met3.6)
+CAPM_11 = 1340            # MIM top plate to another capacitor's (unrelated) met3: Magic's capm.11
+STEP = 5                  # manufacturing grid
 VARIANTS = {
     "ok": "the cell as designed",
     "noring": "no guard ring around the cell (the ring and shield check must fail)",
     "noshield": "no met3 floor and no met4 ring/rails around the hold node (the shield check must fail)",
     "open_boost": "the boost net bt opened between CB's top plate and the boost pfets (LVS must fail)",
-    "short": "vhold shorted to the boosted gate gb on met1 (LVS must fail)",
+    "short": "vhold shorted to the boosted gate gb on li, the switch's source contact to its gate contact (LVS must fail)",
     "missize": "the switch MS drawn at W = 2 x its schematic width (LVS must report a property error)",
-    "mimspace": "CB moved to 0.5 um from CH, under the capm spacing rule (both DRC decks must fail)",
-    "clocknear": "a met1 spur of the boosted gate gb run to 0.5 um from the vhold stack (the shield check must fail)",
+    "mimspace": "CB alone moved towards CH until its top plate is 1.335 um from CH's bottom plate, one grid step "
+                "under capm.11, the capacitor-to-capacitor spacing that binds here (Magic must flag it; "
+                "KLayout's deck has no such rule)",
+    "mimstack": "CB alone moved down until its top plate is 1.335 um from the bt via stack's met3 pad, one grid "
+                "step under Magic's capm.11 and KLayout's capm.2b_a (1.195 um from its bottom plate): both decks must flag it",
+    "clocknear": "a met1 spur of the boosted gate gb run from its pin to 0.5 um from the switch's source pad, vhold (the shield check must fail)",
     "floatplate": "CH's bottom plate left without its tie to vss (the shield check must fail)",
 }
 
@@ -220,14 +231,31 @@ class Floorplan:
         # gate pin: strap from the gate pad to a via on the chosen column, beyond the pads
         gcol = xr if self.fp.get("gate_column", {}).get(inst) == "right" else xl
         yg = yc + dg if face == "up" else yc - dg
-        if face == "up":
-            strap = (min(gate[0], gcol - 130), gate[1], max(gate[2], gcol + 130), yg + 160)
+        if inst == self.fp["hold"]["switch"]:
+            self.switch_gate(dv["g"], gate, gcol, yg, face)
         else:
-            strap = (min(gate[0], gcol - 130), yg - 160, max(gate[2], gcol + 130), gate[3])
-        self.d.add("metal1", strap, dv["g"])
-        self.pin_via(dv["g"], gcol, yg)
+            if face == "up":
+                strap = (min(gate[0], gcol - 130), gate[1], max(gate[2], gcol + 130), yg + 160)
+            else:
+                strap = (min(gate[0], gcol - 130), yg - 160, max(gate[2], gcol + 130), gate[3])
+            self.d.add("metal1", strap, dv["g"])
+            self.pin_via(dv["g"], gcol, yg)
         self.d.add("metal1", rail, dv["b"] if rail_net is None else rail_net)
         return A(g.ring), A(g.well), rail, yg
+
+    def switch_gate(self, net, head, gcol, yg, face):
+        """The main switch's gate leaves its device on li: its poly contact (li only, no met1 in
+        the device: switch_gen) runs on li along the gate column, across the guard ring's open
+        side, to an mcon/met1/via1 pin `switch_gate_drop` grid rows beyond the usual gate pin
+        row. The gate's met1 and met2 then keep shield_keep from the switch's source (vhold)."""
+        drop = self.fp["switch_gate_drop"] * self.P
+        yp = yg - drop if face == "down" else yg + drop
+        x0, x1 = gcol - 85, gcol + 85
+        self.d.add("locali", (min(head[0], x0), head[1], max(head[2], x1), head[3]), net)
+        self.d.add("locali", (x0, yp - 85, x1, head[3]) if face == "down" else (x0, head[1], x1, yp + 85), net)
+        self.d.add("viali", (x0, yp - 85, x1, yp + 85), net)
+        self.pin_via(net, gcol, yp)
+        self.switch_pin = (gcol, yp)
 
     # -- the cell ------------------------------------------------------------------------------
     def build(self):
@@ -393,6 +421,13 @@ class Floorplan:
         # nothing else on met1/met2 near the stack; no clock net within shield_keep of it
         self.keepouts.append((grow((xs, ys, xs, ys), 160 + 140 + 300), None))
         self.keepouts.append((grow(route, keep + 200), CLOCK_NETS))
+        # nor of the met1 stub and the switch's source pad (a routed wire's half width and pad
+        # fit in the 0.2 um beyond shield_keep)
+        self.keepouts.append((grow(bbox([self.stub, pad]), keep + 200), CLOCK_NETS))
+        # and the input, which moves in hold, off the stub beside the device (its pin is the
+        # switch's drain, right of the source pad)
+        self.keepouts.append(((self.stub[0] - keep - 200, self.stub[1] - keep - 200, pad[0],
+                               self.stub[3] + keep + 200), ("vin",)))
         if self.variant != "noshield":
             # met3 floor: the bottom plate continued under the route, a hole around the stack
             floor = (route[0] - 600, route[1] - 600, route[2] + 600, plate[1] + 10)
@@ -454,12 +489,17 @@ class Floorplan:
         # keeps 0.4 um to CB's metal
         cbx = max((nwb[0] + nwb[2]) // 2 - (cb.bottom[0] + cb.bottom[2]) // 2,
                   self.ch["plate"][2] + 1440 - cb.capm[0], self.ch["shield"][2] + 500 - cb.bottom[0])
-        if self.variant == "mimspace":
-            cbx = self.ch["capm"][2] + 500 - cb.capm[0]
         # the bt stack sits under CB's left part: its met3 pad keeps 1.34 um from capm (capm.11)
         sx = self.up(cbx + cb.top_m4[0] + 450)
         cby = y_rail + 250 + 1340 + 100 - cb.capm[1]
-        self.d.instances.append((b["cap"], cb.cell, cbx, cby))
+        # planted faults mimspace, mimstack: CB alone moved one grid step inside a MIM spacing rule;
+        # everything else stays where the design has it
+        self.cb_move = (0, 0)
+        if self.variant == "mimspace":      # towards CH: its top plate to CH's bottom plate
+            self.cb_move = (self.ch["plate"][2] + CAPM_11 - STEP - (cbx + cb.capm[0]), 0)
+        if self.variant == "mimstack":      # down: its top plate to the bt stack's met3 pad
+            self.cb_move = (0, y_rail + STACK_M3[1] + CAPM_11 - STEP - (cby + cb.capm[1]))
+        self.d.instances.append((b["cap"], cb.cell, cbx + self.cb_move[0], cby + self.cb_move[1]))
         plate, top4 = shift(cb.bottom, cbx, cby), shift(cb.top_m4, cbx, cby)
         rail_b = (bbox(r for r, _ in rings)[0], y_rail - 150, max(sx + 130, rings[-1][1][2]), y_rail + 150)
         d.add("metal1", rail_b, b["rail"])
@@ -528,19 +568,17 @@ class Floorplan:
 
     # -- faults drawn after routing --------------------------------------------------------------
     def faults(self):
+        inst = self.fp["hold"]["switch"]
+        g, (ox, oy) = self.g[inst], self.place[inst]
+        src = shift(g.left, ox, oy)            # the switch's source pad (vhold)
         if self.variant == "clocknear":
-            # the switch's gate pad (gb) drawn out on met1 towards the vhold stack
-            xs, ys = self.stack
-            inst = self.fp["hold"]["switch"]
-            gate = shift(self.g[inst].gate, *self.place[inst])
-            self.d.add("metal1", (xs + 250 + 500, gate[1], gate[2], gate[3]), "gb")
+            # the switch's gate pin (gb) drawn out on met1 along its column towards the source
+            x, y = self.switch_pin
+            self.d.add("metal1", (x - 130, y, x + 130, src[1] - 500), "gb")
         if self.variant == "short":
-            # bridge the vhold stack's met1 to the nearest gb pin column on met1
-            xs, ys = self.stack
-            g, (ox, oy) = self.g[self.fp["hold"]["switch"]], self.place[self.fp["hold"]["switch"]]
-            gate = shift(g.gate, ox, oy)
-            self.d.add("metal1", (xs - 130, gate[1], gate[2], gate[3]), "short")
-            self.d.add("metal1", (xs - 130, gate[1], xs + 130, ys), "short")
+            # the switch's source contact joined to its gate contact on li, inside the device
+            head, cx = shift(g.gate, ox, oy), (src[0] + src[2]) // 2
+            self.d.add("locali", (cx - 85, head[1], cx + 85, src[1] + 50), "short")
         return self
 
 
@@ -588,6 +626,43 @@ def tcl(fl):
     return "\n".join(out)
 
 
+def switch_gen(face):
+    """Generator parameters of the main switch beyond devices.gencell_args: its poly contact
+    on li only (no mcon and met1 in the device, viagate 0), and no li or contacts on the side
+    of its guard ring that faces the gate contact (full_metal 0, gbc/gtc 0), so that the gate
+    leaves the device on li (Floorplan.switch_gate)."""
+    return f"viagate 0 full_metal 0 {'gtc' if face == 'up' else 'gbc'} 0"
+
+
+def switch_device(spec, out, taken):
+    """Generate the main switch (spec as device_specs gives it) in its own scratch folder, copy
+    its cell into `out` and return its devices.FetGeom; the gate is the li of its poly contact."""
+    kind, typ, d, face = spec
+    work = Path(out) / "switch_gen"
+    work.mkdir()
+    args = devices.gencell_args(kind, d, face) + " " + switch_gen(face)
+    log = magic.run("\n".join([
+        "drc off", "cellname rename (UNNAMED) scratch", "load scratch", "box 0 0 0 0",
+        f"magic::gencell sky130::sky130_fd_pr__{typ} SW {args}", "load scratch",
+        'puts "CELLOF SW [instance list celldef SW]"', "writeall force"]), work, "devices")
+    cell = [ln.split()[2] for ln in log.splitlines() if ln.startswith("CELLOF SW ")][0]
+    if cell in taken:
+        raise env.EnvError(f"generated switch cell {cell} has the name of another device cell")
+    shutil.copyfile(work / f"{cell}.mag", Path(out) / f"{cell}.mag")
+    r = magic.read_mag(work / f"{cell}.mag")
+    pads = devices.components(r.get("metal1", []) + r.get("viali", []))
+    diff = devices.rect_union_bbox(r.get("ndiff", []) + r.get("pdiff", []))
+    sd = sorted((p for p in pads if diff[1] <= (p[1] + p[3]) / 2 <= diff[3]), key=lambda p: p[0] + p[2])
+    rail = [p for p in pads if p[0] < diff[0] and p[2] > diff[2]]
+    heads = [c for c in devices.components(r.get("locali", []) + r["polycont"])
+             if any(devices.touching(c, pc) for pc in r["polycont"])]
+    assert len(sd) == 2 and len(rail) == 1 and len(heads) == 1, (cell, pads, heads)
+    ring = devices.rect_union_bbox(sum((r.get(k, []) for k in ("psubdiff", "nsubdiff", "psubdiffcont",
+                                                                 "nsubdiffcont")), []))
+    well = devices.rect_union_bbox(r.get("pwell", []) + r.get("nwell", []))
+    return devices.FetGeom(cell, face, sd[0], sd[1], heads[0], rail[0], ring, well, diff, r)
+
+
 def build(variant="ok", out=None):
     """Generate the devices, place, route and draw; returns the Floorplan (with .dir)."""
     env.check(("magic",))
@@ -596,7 +671,10 @@ def build(variant="ok", out=None):
     if out.exists():
         shutil.rmtree(out)              # Magic would re-read stale .mag files
     out.mkdir(parents=True)
-    geoms = devices.generate(device_specs(sizing, fp, variant), out)
+    specs = device_specs(sizing, fp, variant)
+    sw = fp["hold"]["switch"]
+    geoms = devices.generate({k: v for k, v in specs.items() if k != sw}, out)
+    geoms[sw] = switch_device(specs[sw], out, set(g.cell for g in geoms.values()))
     fl = Floorplan(sizing, fp, geoms, variant).build().route().faults()
     magic.run(tcl(fl), out, "draw")
     fl.dir = out

@@ -9,19 +9,40 @@ Shield (the coupling path it guards against: a clock edge on trk, the internal p
 bootstrap's gate-drive nodes couples charge into the hold node through the fringe and overlap
 capacitance between their wires and vhold's wires or CH's top plate; Q = C_couple x dV lands
 on C_hold as an extra pedestal or as hold-time noise):
-  1. keep-off: no clock-net shape on any conductor (diffusion, poly, li, met1-met4) within
-     `shield_keep` of the hold node's routing (vhold on met2-met4 and CH's top plate);
+  1. keep-off: no clock-net shape (layout.CLOCK_NETS) on any conductor (diffusion, tap, poly,
+     licon, li, mcon, met1, via, met2, via2, met3, via3, met4, capm) comes within `shield_keep`
+     (design_inputs.yaml layout.shield_keep) of any shape of the hold node on any layer it uses
+     (its diffusion, li, met1 stub, via stack, met4 route and CH's top plate: every conductor
+     layer that carries vhold in the GDS). Distances are Euclidean, in the plane, across layers;
+     an overlap or a touch counts as 0;
   2. CH's top plate (capm on vhold) lies wholly over met3 at vss (the bottom plate faces the
      substrate and everything below);
   3. collar: the band 0.5-0.8 um around vhold's met4 (top plate and route) is vss met4, so the
      lateral fringe of the route and of the plate ends on the shield;
   4. floor: under vhold's met4 route there is vss met3 everywhere but the via stack's own hole.
 
+The one exemption from 1 (GATE_EXEMPT): the main switch's own gate against its own source.
+Exempt shapes: those of the switch's gate net (gb) on poly, licon and li that lie inside the
+switch instance's bounding box, and only those; exempt means they are left out of the clock
+shapes measured (clipped at the box edge). The instance is the one named layout.hold.switch
+(MS), found by the instance name Magic writes into the GDS (property 61); its box is the kit
+generator's cell as placed (2.0 x 2.1 um for MS: the implant round its tap ring). What lies in
+it: MS's poly gate over its diffusion, the poly end cap with its poly contact (licon), and the
+li of that contact up to the box edge. Why: vhold is MS's source diffusion, 0.06 um from that
+gate poly by construction, and the source contact and any conductor leaving it pass within
+1 um of the gate electrode and its contact inside a device 2 um wide; that coupling is the
+transistor's own gate-source capacitance (overlap, fringe to its contacts), which the device
+model and the extracted netlist carry and the pedestal figures include. Not exempt: gb outside
+the box (its li runner too, where it leaves the box), gb's mcon, met1, vias and met2 anywhere
+(the gate pad and its routing keep shield_keep from every vhold shape, MS's source contact
+included: the layout generator takes the gate out on li for that), every other clock net
+everywhere (inside the box too), and no vhold shape is ever exempt (source contact, met1 stub,
+stack, route and plate are all measured). Without an instance of that name nothing is exempt.
+
     python -m scrim.shieldcheck [--variant ok]      # exit 1 if anything is missing
 """
+import re
 import sys
-
-import yaml
 
 from . import paths
 
@@ -32,6 +53,12 @@ L = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18), "
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 COLLAR = (0.5, 0.8)     # um
 STACK_HOLE = 0.35       # um around the vhold met3 pad of the via stack
+# conductor layers as extracted (sd: diffusion outside poly; via3 split at the MIM top plate)
+CONDUCTORS = ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
+              "met3", "via3_m3", "via3_cap", "met4", "capm")
+SHOWN = {"sd": "diff", "via3_m3": "via3", "via3_cap": "via3"}
+GATE_EXEMPT = ("poly", "licon", "li")    # the switch's gate net, inside the switch's bbox only
+INSTANCE_NAME = 61                        # GDS property Magic writes the instance name into
 
 
 def _extract(gds):
@@ -39,6 +66,11 @@ def _extract(gds):
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
+    boxes = {}
+    for inst in top.each_inst():
+        name = inst.property(INSTANCE_NAME)
+        if name:
+            boxes.setdefault(str(name), []).append(inst.bbox())
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     raw = {k: l2n.make_layer(ly.layer(*v), k) for k, v in L.items()}
@@ -48,9 +80,7 @@ def _extract(gds):
     for name, reg in (("sd", sd), ("via3_cap", via3_cap), ("via3_m3", via3_m3)):
         l2n.register(reg, name)
     lay = dict(raw, sd=sd, via3_cap=via3_cap, via3_m3=via3_m3)
-    conductors = ["sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
-                  "met3", "via3_m3", "via3_cap", "met4", "capm"]
-    for c in conductors:
+    for c in CONDUCTORS:
         l2n.connect(lay[c])
     for a, b in (("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
                  ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
@@ -62,15 +92,101 @@ def _extract(gds):
         l2n.connect(lay[k], t)
     l2n.extract_netlist()
     circ = l2n.netlist().circuit_by_name(top.name)
-    return db, ly, top, l2n, circ, lay
+    return db, ly, top, l2n, circ, lay, boxes
 
 
-def check(gds, keep=None, clock_nets=None):
-    """Returns (ok, [findings]) for the ring and the shield of the layout in `gds`."""
+def design():
+    """(shield_keep um, switch instance, its gate net) from the design inputs and sizing."""
     from . import layout
-    keep = keep if keep is not None else yaml.safe_load(paths.DESIGN_INPUTS.read_text())["layout"]["shield_keep"]
+    sizing, fp = layout.load()
+    sw = fp["hold"]["switch"]
+    return fp["shield_keep"], sw, sizing["devices"][sw]["g"]
+
+
+def keep_off(ex, keep, clock_nets, switch, gate_net):
+    """Findings of rule 1 (keep-off) on an extracted layout `ex` (_extract's result)."""
+    db, ly, top, l2n, circ, lay, boxes = ex
+    dbu = ly.dbu
+    out = []
+    vh_net = circ.net_by_name("vhold")
+    if vh_net is None:
+        return ["shield: no net named vhold in the layout"]
+    vh = {c: l2n.shapes_of_net(vh_net, lay[c], True).merged() for c in CONDUCTORS}
+    vh = {c: r for c, r in vh.items() if not r.is_empty()}
+    hold = db.Region()
+    for r in vh.values():
+        hold += r
+    hold.merge()
+    exempt = db.Region()
+    for b in boxes.get(switch, []) if switch else []:
+        exempt.insert(b)
+    names = {n.name for n in circ.each_net() if n.name}
+    d = int(round(keep / dbu))
+    for name in clock_nets:
+        if name not in names:
+            out.append(f"shield: no net named {name} (unlabelled, or merged with another net: "
+                       + ", ".join(sorted(n for n in names if name in n.split(","))) + ")")
+            continue
+        net = circ.net_by_name(name)
+        for layer in CONDUCTORS:
+            r = l2n.shapes_of_net(net, lay[layer], True).merged()
+            if name == gate_net and layer in GATE_EXEMPT and not exempt.is_empty():
+                r = r - exempt
+            if r.is_empty():
+                continue
+            dist, where, victim = _nearest(db, r, hold, vh, d)
+            if dist is not None:
+                out.append(f"shield: clock net {name} on {SHOWN.get(layer, layer)} {dist * dbu:.3f} um from "
+                           f"the hold node's {SHOWN.get(victim, victim)} (keep {keep} um) at "
+                           f"({where[0] * dbu:.2f}, {where[1] * dbu:.2f})")
+    return out
+
+
+def nearest_clock(gds, reach=3.0):
+    """The closest approach of any clock-net shape (the exemption applied) to the hold node,
+    as rule 1 measures it: (um, finding text), or (None, None) beyond `reach` um."""
+    from . import layout
+    _, switch, gate_net = design()
+    found = []
+    for f in keep_off(_extract(gds), reach, layout.CLOCK_NETS, switch, gate_net):
+        m = re.search(r" on \S+ ([0-9.]+) um from", f)
+        if m:
+            found.append((float(m.group(1)), f.split("shield: clock net ", 1)[1].split(" (keep")[0]))
+    return min(found) if found else (None, None)
+
+
+def _nearest(db, r, hold, vh, d):
+    """(distance, point, vhold layer) of the closest approach of region r to the hold node
+    under d (dbu, Euclidean; overlap or touch is 0), or (None, None, None)."""
+    if not r.interacting(hold).is_empty():
+        for c, v in vh.items():
+            hit = r.interacting(v)
+            if not hit.is_empty():
+                b = (hit & v).bbox() if not (hit & v).is_empty() else hit.bbox()
+                return 0, (b.left, b.bottom), c
+    best = (None, None, None)
+    if r.separation_check(hold, d, False, db.Metrics.Euclidian).is_empty():
+        return best
+    for c, v in vh.items():
+        for ep in r.separation_check(v, d, False, db.Metrics.Euclidian).each():
+            if best[0] is None or ep.distance() < best[0]:
+                p = ep.first.p1
+                best = (ep.distance(), (p.x, p.y), c)
+    return best
+
+
+def check(gds, keep=None, clock_nets=None, switch=None, gate_net=None):
+    """Returns (ok, [findings]) for the ring and the shield of the layout in `gds`. keep,
+    clock_nets, switch and gate_net default to the design's (shield_keep, layout.CLOCK_NETS,
+    the hold switch MS and its gate net gb)."""
+    from . import layout
+    d_keep, d_switch, d_gate = design()
+    keep = keep if keep is not None else d_keep
     clock_nets = clock_nets or layout.CLOCK_NETS
-    db, ly, top, l2n, circ, lay = _extract(gds)
+    switch = switch if switch is not None else d_switch
+    gate_net = gate_net if gate_net is not None else d_gate
+    ex = _extract(gds)
+    db, ly, top, l2n, circ, lay, boxes = ex
     dbu = ly.dbu
     um = lambda v: int(round(v / dbu))
     out = []
@@ -104,28 +220,11 @@ def check(gds, keep=None, clock_nets=None):
             out.append(f"ring: its net is {net.name if net else 'none'}, not vss")
 
     # --- shield ---------------------------------------------------------------------------
-    vh = {k: net_region("vhold", k) for k in ("met2", "met3", "met4", "capm")}
+    out += keep_off(ex, keep, clock_nets, switch, gate_net)
+    vh = {k: net_region("vhold", k) for k in ("met3", "met4", "capm")}
     if any(v is None for v in vh.values()):
-        out.append("shield: no net named vhold in the layout")
         return not out, out
     vss = {k: net_region("vss", k) for k in ("met3", "met4")}
-    routing = vh["met2"] + vh["met3"] + vh["met4"] + vh["capm"]
-    halo = routing.sized(um(keep))
-    names = {n.name for n in circ.each_net() if n.name}
-    for name in clock_nets:
-        if name not in names:
-            out.append(f"shield: no net named {name} (unlabelled, or merged with another net: "
-                       + ", ".join(sorted(n for n in names if name in n.split(","))) + ")")
-            continue
-        for layer in ("sd", "poly", "li", "met1", "met2", "met3", "met4"):
-            r = net_region(name, layer)
-            if r is None:
-                continue
-            hit = r & halo
-            if not hit.is_empty():
-                b = hit.bbox()
-                out.append(f"shield: clock net {name} on {layer} within {keep} um of the hold node "
-                           f"at ({b.left * dbu:.2f}, {b.bottom * dbu:.2f})")
     if vh["capm"].is_empty():
         out.append("shield: no MIM top plate on vhold")
     elif not (vh["capm"] - (vss["met3"] or db.Region())).is_empty():

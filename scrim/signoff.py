@@ -14,12 +14,29 @@ from . import drc, env, layout, lvs, paths, render, shieldcheck, spec as spec_mo
 DOC = paths.DOCS / "layout.md"
 PNG = paths.DOCS / "plots" / "layout.png"
 # planted fault -> the check that must catch it
-FAULT_CHECK = {"open_boost": "lvs", "short": "lvs", "missize": "lvs_property", "mimspace": "drc_capm",
-               "noring": "ring", "noshield": "shield", "clocknear": "shield", "floatplate": "shield"}
+# drc_capm: both decks flag a MIM spacing rule and nothing else; drc_capm_magic: Magic flags a
+# MIM spacing rule and nothing else, KLayout nothing but a MIM spacing rule (its deck has no
+# rule for a MIM top plate 1.34 um from another capacitor's bottom plate: see layout.VARIANTS)
+FAULT_CHECK = {"open_boost": "lvs", "short": "lvs", "missize": "lvs_property", "mimspace": "drc_capm_magic",
+               "mimstack": "drc_capm", "noring": "ring", "noshield": "shield", "clocknear": "shield",
+               "floatplate": "shield"}
+# the MIM spacing rules: Magic's why-text ends with the rule name, KLayout names the category
+CAPM_SPACING = ("capm.2a", "capm.2b", "capm.2b_a", "capm.11")
 
 
+CHECK_NAMES = {"lvs": "LVS (netgen)", "lvs_property": "LVS property check (netgen)",
+               "drc_capm": "DRC, both decks: the MIM spacing rule only",
+               "drc_capm_magic": "DRC, Magic: the MIM spacing rule only (no such rule in KLayout's deck)",
+               "ring": "ring check", "shield": "shield check"}
 CHECKS = ("drc", "lvs", "shield")
-NEEDS = {"lvs": "lvs", "lvs_property": "lvs", "drc_capm": "drc", "ring": "shield", "shield": "shield"}
+NEEDS = {"lvs": "lvs", "lvs_property": "lvs", "drc_capm": "drc", "drc_capm_magic": "drc", "ring": "shield",
+         "shield": "shield"}
+
+
+def capm_spacing(rule):
+    """Is this DRC rule (Magic why-text or KLayout category) a MIM spacing rule?"""
+    rule = rule.strip()
+    return rule in CAPM_SPACING or any(rule.endswith(f"({r})") for r in CAPM_SPACING)
 
 
 def design(variant="ok", checks=CHECKS):
@@ -50,10 +67,12 @@ def caught(key, r):
         return (not r["lvs_ok"]) and "property errors were found" not in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
     if how == "lvs_property":
         return "property errors were found" in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
-    if how == "drc_capm":
-        m = [w for w in r["magic"] if "capm.2" in w]
-        kk = [w for w in r["klayout"] if w.startswith("capm.2")]
-        return bool(m and kk), f"Magic: {', '.join(m) or 'none'}; KLayout: {', '.join(kk) or 'none'}"
+    if how in ("drc_capm", "drc_capm_magic"):
+        m, k = r["magic"], r["klayout"]
+        said = "; ".join(f"{deck}: " + (", ".join(f"{len(v)} x {w}" for w, v in sorted(res.items())) or "nothing")
+                         for deck, res in (("Magic", m), ("KLayout", k)))
+        pure = all(capm_spacing(w) for w in list(m) + list(k))
+        return bool(m) and pure and (bool(k) or how == "drc_capm_magic"), said
     want = "ring:" if how == "ring" else "shield:"
     hits = [f for f in r["shield"] if f.startswith(want)]
     return bool(hits), "; ".join(hits)
@@ -66,6 +85,8 @@ def clean(r):
 def document(r, faults):
     fl = r["fl"]
     s = spec_mod.load()
+    keep = layout.load()[1]["shield_keep"]
+    near = shieldcheck.nearest_clock(fl.dir / f"{paths.CELL_NAME}.gds")
     area = fl.W * fl.H / 1e6
     lim = s["rows"]["area"]
     lines = [
@@ -87,9 +108,11 @@ def document(r, faults):
         "",
         "## Checks",
         "",
-        f"- DRC, Magic drc(full), euclidean: **{drc.count(r['magic'])} errors**.",
+        f"- DRC, Magic drc(full), euclidean: **{drc.count(r['magic'])} errors** (the run is read only if "
+        "it printed drc(full), euclidean and its total count, nil exactly when nothing is listed).",
         f"- DRC, KLayout sky130A_mr.drc with feol, beol and offgrid: **{drc.count(r['klayout'])} errors** "
-        "(density and fill belong to a finished tile, not to a cell).",
+        f"(density and fill belong to a finished tile, not to a cell; the report is read only if it holds "
+        f"all {len(drc.deck_categories())} rule categories the deck defines for the three sections).",
         f"- LVS, netgen with sky130A_setup.tcl against the xschem netlist: "
         f"**{'Circuits match uniquely, no property errors, all pins matched' if r['lvs_ok'] else 'FAIL: ' + '; '.join(r['lvs_reasons'])}** "
         "(W, L, nf, multiplier of every FET and W, L of both MIM capacitors compared).",
@@ -125,23 +148,31 @@ def document(r, faults):
         "- A vss met4 ring surrounds the top plate 0.45 um off its edge and continues as two rails along the "
         "met4 route and round the stack; CH's met3 bottom plate continues under the route as a floor (a hole "
         "only round the stack's own pad). Lateral fringe from the route and the plate ends on vss.",
-        "- No clock net comes within "
-        f"{layout.load()[1]['shield_keep']} um of any hold-node shape on met2-met4 or of the top plate "
-        "(router keep-out), and nothing at all is routed under CH.",
-        "- The boosted gate gb leaves the switch on the vin side (its gate pin on the drain column) and runs "
-        "down into the routing channel, away from the hold node.",
+        "- No clock-net shape on any conductor comes within "
+        f"{keep} um of any hold-node shape on any layer vhold uses (the switch's source diffusion and "
+        "contact, the met1 stub, the stack, the met4 route, the top plate), but for the one exemption of "
+        "the check: the switch's own gate (gb on poly, licon and li inside MS's device box). Router "
+        "keep-outs for the clock nets round the route, the stub with the source pad and the plate; nothing "
+        f"at all is routed under CH. Closest clock-net shape: {near[1] if near[0] is not None else 'none within 3 um'}.",
+        "- The boosted gate gb leaves the switch on li: the kit generator draws MS's poly contact without "
+        "mcon and met1 and leaves the gate side of MS's guard ring without li, and gb's li runs down the "
+        "drain column, across that side and out of the device, to its mcon/met1/via1 pin "
+        f"{fl.fp['switch_gate_drop']} grid rows below the other gate pins; the input vin is kept off the stub "
+        "beside the device (router keep-out).",
         "",
         "The check (scrim/shieldcheck.py) reads the GDS with net names and asserts: a closed p-tap ring at "
-        "vss around every device; no clock-net shape on any conductor within the keep-off distance of the "
-        "hold node's routing; CH's top plate wholly over vss met3; vss met4 over the whole 0.5-0.8 um collar "
-        "of vhold's met4; vss met3 under vhold's met4 but for the stack's hole.",
+        "vss around every device; no clock-net shape on any conductor within the keep-off distance "
+        "(Euclidean, in the plane, across layers) of any shape of the hold node on any layer it uses, the "
+        "switch's own gate inside its device box exempt (the module docstring says which shapes and why); "
+        "CH's top plate wholly over vss met3; vss met4 over the whole 0.5-0.8 um collar of vhold's met4; "
+        "vss met3 under vhold's met4 but for the stack's hole.",
         "",
     ]
     if faults:
         lines += ["## Planted faults (each on a copy in build/layout/<fault>/)", "",
                   "| fault | what was planted | caught by | caught | what it said |", "|---|---|---|---|---|"]
         for key, (ok, said) in faults.items():
-            lines.append(f"| {key} | {layout.VARIANTS[key]} | {FAULT_CHECK[key]} | {'yes' if ok else 'NO'} | "
+            lines.append(f"| {key} | {layout.VARIANTS[key]} | {CHECK_NAMES[FAULT_CHECK[key]]} | {'yes' if ok else 'NO'} | "
                          f"{said.replace('|', '/')[:300]} |")
         lines.append("")
     DOC.write_text("\n".join(lines))

@@ -1,7 +1,8 @@
 """Layout sign-off: the generated layout is clean on both DRC decks, matches the schematic in
 LVS with no property error, has its guard ring and hold-node shield, and its area (CACE's
 magic_area) is under the spec limit; every planted layout fault is caught by the check that
-must catch it. About a minute on 2 cores."""
+must catch it; the MIM spacing faults are pure cuts (KLayout XOR against the design with CB
+moved). About a minute and a half on 2 cores."""
 import pytest
 
 from scrim import cace_run, drc, layout, router, signoff, spec
@@ -55,3 +56,73 @@ def test_router_never_stacks_vias_vertically():
                 if u[0] != v[0]:
                     vias[(u[1], u[2])] = net
     assert all((i, j + 1) not in vias for i, j in vias), vias
+
+
+@pytest.fixture(scope="module")
+def ok_gds(tmp_path_factory):
+    return layout.build("ok", out=tmp_path_factory.mktemp("ok") / "ok").dir / f"{layout.CELL}.gds"
+
+
+def _flat(gds, move=None):
+    """({(layer, datatype): merged Region}, {(layer, datatype, text, x, y)}, {layer of the
+    instance `move` names}) of a GDS flattened; `move` = (instance name, dx nm, dy nm) shifts
+    that instance first."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    own = set()
+    if move:
+        name, dx, dy = move
+        insts = [i for i in top.each_inst() if i.property(61) == name]
+        assert len(insts) == 1, name
+        own = {(ly.get_info(li).layer, ly.get_info(li).datatype) for li in ly.layer_indexes()
+               if not insts[0].cell.shapes(li).is_empty()}
+        insts[0].transform(db.DTrans(db.DVector(dx / 1000, dy / 1000)))
+    top.flatten(-1, True)
+    regions, texts = {}, set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        regions[(info.layer, info.datatype)] = db.Region(top.shapes(li)).merged()
+        for sh in top.shapes(li).each():
+            if sh.is_text():
+                texts.add((info.layer, info.datatype, sh.text.string, sh.text.x, sh.text.y))
+    return regions, texts, own
+
+
+@pytest.mark.parametrize("key, magic_rules, klayout_rules", [
+    ("mimspace", {"MiM cap spacing to unrelated metal3 < 1.34um (capm.11)"}, set()),
+    ("mimstack", {"MiM cap spacing to unrelated metal3 < 1.34um (capm.11)"}, {"capm.2b_a"}),
+])
+def test_mim_spacing_faults_move_one_capacitor_one_grid_step_too_close(ok_gds, tmp_path, key, magic_rules,
+                                                                       klayout_rules):
+    """The MIM spacing faults are pure cuts: the GDS, layer by layer (KLayout XOR of the
+    flattened cells), is the design's with CB moved 0.105 um and nothing else; CB's top plate
+    then stands 1.335 um from the nearest unrelated met3, 5 nm inside the rule; the decks flag
+    that MIM spacing rule and nothing else. mimspace: CB towards CH, under Magic's capm.11
+    (1.34 um from a MIM top plate to another capacitor's bottom plate, the capacitor spacing that
+    binds here); KLayout's deck has no such rule and its own capacitor spacings hold (capm.2a,
+    0.84 um between top plates: 3.0 um; capm.2b, 1.2 um between bottom plates: 2.7 um).
+    mimstack: CB down towards the bt via stack's met3 pad, under Magic's capm.11 and, 1.195 um
+    from CB's bottom plate, KLayout's capm.2b_a (1.2 um)."""
+    import klayout.db as db
+    fl = layout.build(key, out=tmp_path / key)
+    dx, dy = fl.cb_move
+    assert (abs(dx), abs(dy)) in ((105, 0), (0, 105)), fl.cb_move
+    bad = fl.dir / f"{layout.CELL}.gds"
+    moved, t_moved, cb_layers = _flat(ok_gds, ("CB", dx, dy))
+    b, tb, _ = _flat(bad)
+    assert set(moved) == set(b) and t_moved == tb
+    for lyr in moved:
+        assert (moved[lyr] ^ b[lyr]).is_empty(), (key, lyr)      # = the design with CB moved
+    o, to, _ = _flat(ok_gds)
+    changed = {lyr for lyr in o if not (o[lyr] ^ b[lyr]).is_empty()}
+    assert changed and changed <= cb_layers and to == tb, (changed, cb_layers)
+    # the spacing that is cut, measured on the fault's GDS: CB's top plate is the smaller one
+    cb = db.Region(min(b[(89, 44)].each(), key=lambda q: q.area()))
+    m3 = b[(70, 20)]
+    near = cb.separation_check(m3 - m3.interacting(cb), 1400, False, db.Metrics.Euclidian)
+    assert min(e.distance() for e in near.each()) * 0.001 == pytest.approx(1.335, abs=1e-9)
+    m, k = drc.magic_drc(fl.dir), drc.klayout_drc(fl.dir)
+    assert set(m) == magic_rules and set(k) == klayout_rules, (m, k)
+    assert signoff.caught(key, {"magic": m, "klayout": k})[0]

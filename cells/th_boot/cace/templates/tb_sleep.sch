@@ -73,6 +73,11 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 * vhold starts at vss, as after a long sleep: the DC level of the floating hold node is
 * otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
 .ic v(vhold)=0
+* the floating hold node's first guess for .op: Newton and gmin/source stepping fail
+* on the extracted netlist and the pseudo-transient fallback stopped with vhold at
+* -0.288 V, short of its leakage equilibrium (+0.089 V, where the trk-high .op
+* lands too): a forward-biased junction read as 1.29 nW. From vss it ends there.
+.nodeset v(vhold)=0
 .control
 * one thread per ngspice run: CACE runs the simulations in parallel, each in its own
 * run folder (-j); more threads than cores spin

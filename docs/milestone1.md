@@ -153,29 +153,29 @@ Peak: largest |V(a)-V(b)| over terminal pairs at any instant. Held: the largest 
 
 | device | peak (V) | held >= 1 ns (V) | held within limit |
 |---|---|---|---|
-| MBOT | 2.471 | 1.9800 | yes |
+| MBOT | 2.471 | 1.9801 | yes |
 | MI4S | 2.471 | 1.9800 | yes |
-| MXU | 2.090 | 1.9800 | yes |
-| MPR | 2.078 | 1.9800 | yes |
+| MXU | 2.090 | 1.9801 | yes |
+| MPR | 2.078 | 1.9801 | yes |
 | MOFF | 2.057 | 1.9802 | yes |
 | MCHG | 2.045 | 1.9801 | yes |
 | MP | 2.045 | 1.9801 | yes |
 | MYC | 2.034 | 1.9802 | yes |
-| MI3N | 2.022 | 1.9805 | yes |
-| MI3P | 2.012 | 1.9805 | yes |
+| MI3N | 2.022 | 1.9806 | yes |
+| MI3P | 2.012 | 1.9806 | yes |
 | MI4P | 2.012 | 1.9800 | yes |
-| MP2B | 2.012 | 1.9805 | yes |
-| MK | 2.012 | 1.9805 | yes |
-| MI4N | 2.005 | 1.9805 | yes |
-| MN2A | 2.005 | 1.9805 | yes |
-| MN2B | 2.005 | 1.9805 | yes |
+| MP2B | 2.012 | 1.9806 | yes |
+| MK | 2.012 | 1.9806 | yes |
+| MI4N | 2.005 | 1.9806 | yes |
+| MN2A | 2.005 | 1.9806 | yes |
+| MN2B | 2.005 | 1.9806 | yes |
 | MI1N | 1.989 | 1.9800 | yes |
-| MXN | 1.987 | 1.9800 | yes |
+| MXN | 1.987 | 1.9801 | yes |
 | MI1P | 1.982 | 1.9800 | yes |
 | MP2A | 1.982 | 1.9803 | yes |
 | CB | 1.980 | 1.9801 | yes |
-| MIN | 1.815 | 1.7001 | yes |
-| MS | 1.815 | 1.7001 | yes |
+| MIN | 1.815 | 1.7002 | yes |
+| MS | 1.815 | 1.7002 | yes |
 | MCB | 1.500 | 1.5000 | yes |
 | CH | 1.500 | 1.5000 | yes |
 

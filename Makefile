@@ -1,9 +1,17 @@
 # scrim: SKY130 analog cell shelf. Everything generated goes to build/ (git-ignored).
+#   make datasheet               every cell's main job (each cell in its own make run)
+#   make datasheet CELL=name     one cell; any step target takes CELL= too
+#   make test                    the tests of the flow and of every cell
 PY      := .venv/bin/python
 STAMP   := .venv/.installed-$(shell sha1sum requirements.txt | cut -c1-12)
 REFS    := ../shared/refs
+# cells found by convention: every cells/<name>/manifest.yaml ('_' folders are templates)
+CELLS   := $(patsubst cells/%/manifest.yaml,%,$(filter-out cells/_%,$(wildcard cells/*/manifest.yaml)))
+CELL    ?=
+# the flow's current cell (scrim.cells); empty: the only cell on the shelf
+export SCRIM_CELL := $(CELL)
 
-.PHONY: all datasheet test check-env characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model unmet release refs clean
+.PHONY: all datasheet cell-datasheet test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model unmet release refs clean
 
 all: datasheet
 
@@ -16,20 +24,21 @@ $(STAMP): requirements.txt
 # One clear line and a non-zero exit when a tool or the kit is missing.
 check-env: $(STAMP)
 	@$(PY) -m scrim.env
+	@$(PY) -m scrim.cells $(CELL) >/dev/null
 
 characterize: check-env
 	$(PY) -m scrim.characterize
 
-# Sizing: prints the table, writes cells/th_boot/sizing.yaml and docs/milestone1.md.
+# Sizing (the cell's own sizing.py): prints the table, writes the cell's sizing.yaml and report.
 sizing: check-env
 	$(PY) -m scrim.sizing --report
 
-# xschem schematic and symbol drawn from sizing.yaml; netlists (sim, LVS) into build/xschem/.
+# xschem schematic and symbol drawn from sizing.yaml; netlists (sim, LVS) into build/<cell>/xschem/.
 schematic: check-env
 	$(PY) -m scrim.schematic --netlist
 
 # Layout: Python computes floorplan and routing, writes the Magic Tcl, Magic draws the cell into
-# build/layout/ok (.mag, .gds; never committed).
+# build/<cell>/layout/ok (.mag, .gds; never committed).
 layout: check-env
 	$(PY) -m scrim.layout
 
@@ -46,19 +55,20 @@ lvs: layout schematic
 shield: layout
 	$(PY) -m scrim.shieldcheck
 
-# All of the above plus every planted layout fault; writes docs/layout.md, docs/plots/layout.png.
+# All of the above plus every planted layout fault of the cell; writes the cell's docs/layout.md
+# and docs/plots/layout.png.
 signoff: schematic
 	$(PY) -m scrim.signoff
 
 # Parasitic extraction: flat R+C netlist of the layout (Magic extresist, coupling caps above
-# 0.01 fF) in build/extract/ok/, and the check that the sizing's parasitic assumptions are the
+# 0.01 fF) in build/<cell>/extract/ok/, and the check that the sizing's parasitic assumptions are the
 # layout's (non-zero exit when one is more than 30 % off).
 extract: layout
 	$(PY) -m scrim.extract
 
 # CACE datasheet on the schematic: bench templates and datasheet written from the spec table,
 # then every bench at all 45 PVT points and the 30-seed Monte Carlo on every core (runs in
-# build/cace/runs/full); the spec check prints one line per row and writes
+# build/<cell>/cace/runs/full); the spec check prints one line per row and writes the cell's
 # docs/datasheet_schematic.md with the plots in docs/plots/. Non-zero exit on any FAIL.
 cace: check-env
 	$(PY) -m scrim.benches --write
@@ -66,28 +76,41 @@ cace: check-env
 	$(PY) -m scrim.cace_run --full -j $(shell nproc)
 
 # The same datasheet on the extracted netlist (all 45 points, 30 seeds, runs in
-# build/cace/runs/rcx); writes docs/datasheet_extracted.md with the row-by-row comparison against
-# the schematic datasheet and the plots in docs/plots/extracted/. Non-zero exit on any FAIL or an
+# build/<cell>/cace/runs/rcx); writes the cell's docs/datasheet_extracted.md with the row-by-row
+# comparison against the schematic datasheet and the plots in docs/plots/extracted/. Non-zero exit on any FAIL or an
 # unexplained shift.
 cace-extracted: extract
 	$(PY) -m scrim.cace_run --full -s rcx -j $(shell nproc)
 
-# Shelf views: the LEF abstract written by Magic from the layout (cells/th_boot/lef/th_boot.lef,
+# Shelf views: the LEF abstract written by Magic from the layout (cells/<cell>/lef/<cell>.lef,
 # checked against the symbol's pins and the layout's size).
 views: layout
 	$(PY) -m scrim.views
 
-# Verilog-A model: compiled by OpenVAF, fitted to the extracted datasheet run and checked against
-# it with the same benches at tt and the two extreme corners; writes docs/model_check.md.
+# Behavioural model (the cell's model.py): compiled by OpenVAF, fitted to the extracted datasheet
+# run and checked against it with the same benches at the points the cell names; writes the
+# cell's docs/model_check.md.
 model: check-env
-	$(PY) -m scrim.vamodel --variant rcx --pvt tt/1.8/27 ss/1.62/85 ff/1.98/-20 --report
+	$(PY) -m scrim.vamodel --main-job
 
-# Main job: characterize, size (table printed, docs/milestone1.md), draw the schematic, then the
-# layout sign-off, the full CACE datasheet of the schematic (area from the layout), the
-# extraction and the same datasheet on the extracted netlist, each with its spec check (the
-# brief's figure beside every row), summary and plots; then the shelf views (LEF, model check).
-datasheet: characterize sizing schematic signoff cace cace-extracted views model
+# Main job of one cell: characterize, size (table printed, the cell's sizing report), draw the
+# schematic, then the layout sign-off, the full CACE datasheet of the schematic (area from the
+# layout), the extraction and the same datasheet on the extracted netlist, each with its spec
+# check (the brief's figure beside every row), summary and plots; then the shelf views (LEF,
+# model check). Without CELL: every cell, each in its own make run.
+ifeq ($(strip $(CELL)),)
+datasheet: $(STAMP)
+	@for c in $(CELLS); do echo "scrim: == $$c"; $(MAKE) --no-print-directory datasheet CELL=$$c || exit 1; done
+else
+datasheet: check-cell characterize sizing schematic signoff cace cace-extracted views model
+endif
 
+# One line naming an unknown cell (and the known ones) before anything runs.
+check-cell: $(STAMP)
+	@$(PY) -m scrim.cells $(CELL) >/dev/null
+
+# The flow's tests (synthetic inputs) and every cell's (tests/<cell>/, and the contract test over
+# every discovered cell).
 test: check-env
 	$(PY) -m pytest -q tests
 

@@ -1,242 +1,93 @@
-"""The CACE bench templates of th_boot (xschem .sch), written from one description.
+"""The CACE bench templates of a cell (xschem .sch), written from the cell's bench descriptions.
 
-`python -m scrim.benches --write` regenerates cells/th_boot/cace/templates/tb_*.sch; a test
+`python -m scrim.benches --write` regenerates cells/<cell>/cace/templates/tb_*.sch; a test
 checks that the committed templates are what this module writes. Every bench instantiates the
-cell's symbol with the same ideal sources (vdd, vss, trk, slp, vin) and the comparator load on
-vhold; only the stimulus and the .control differ. Figures of the spec table reach the benches as
-CACE conditions (CACE{t_track}, ...); the constants here belong to the bench method only.
+cell's symbol (x1) with an ideal source on every pin that is not an output (the supply at
+CACE{vdd}, ground at 0, each input from the bench's stimulus) and a load capacitor on every
+output; the library, the common header and the one-thread line are the flow's, the stimulus and
+the .control the cell's (cells/<cell>/benches.py: `benches()`, {bench: dict(text, <pin>: stimulus,
+control, and lib, extra, pre_control, <pin>_ref where needed)}; optional SOURCES, the order of the
+sources, and LOADS, {output pin: capacitance}).
 
-Every transient bench ends with a sleep tail (slp high 10 ns after a hold edge, 261 ns long,
-trk static) and hands its raw file to scrim/post.py, which measures the bench's figures and the
-invariants (stress, hold, sleep power) on that transient. See scrim/post.py.
+Every transient bench hands its raw file to scrim/post.py (`post_call`), which measures the
+bench's figures (the cell's measure.py) and the invariants (stress, hold, sleep power) on that
+transient. See scrim/post.py.
 """
 import argparse
+import re
 import sys
 
-from . import paths
+from . import cells, paths
 
-TEMPLATES = paths.CELL / "cace" / "templates"
-T0 = 100e-9                   # first trk rising edge (post.T0)
 TMAX = 0.1e-9                 # largest time step: 10 points a ns for the stress monitor's 1 ns hold
-N_LEVELS = 5                  # pedestal: input levels vin_min..vin_max
-TAIL = 261e-9                 # sleep tail: 200 ns to settle + the 100 ns window, trk static
-RON = {"i_test": 1e-6, "t_itest": 50e-9, "t_ramp0": 200e-9, "steps": 24}   # Ron bench method
-RON["t_ramp1"] = RON["t_ramp0"] + RON["steps"] * 2 * RON["t_itest"]
-NOISE_TRACK_END = 400e-9      # noise bench: end of the long track the .noise bias is read from
-NOISE_C_FREQ = 1e6            # .ac frequency of the hold-capacitance reading (wRonC << 1)
-NOISE_BIAS_R = 1e9            # bench resistor that holds the boosted gate's DC level for .op
-# .noise upper limit in units of the sampling pole 1/(2 pi Ron C): the held charge on the hold
-# node follows the switch current, so only noise inside the switch's band is sampled (a one-pole
-# kT/C spectrum integrated to 100x its pole keeps 99.4 % of its power). Above it, series
-# resistance in CH's bottom-plate path (30 ohm in the extraction) puts kT/C of the 50 fF load on
-# vhold at ~100 GHz: it is on the node but it is not in the sample (after the switch opens the
-# charge redistributes between the load and CH in picoseconds), and integrating it to 1 THz read
-# 2.4 kT/C.
-NOISE_BAND = 100.0
 
 LIB = ("* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)\n"
        ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}\n")
-HEAD = (".include CACE{DUT_path}\n.temp CACE{temperature}\n"
-        "* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node\n"
-        ".option gmin=CACE{gmin}\n"
-        "* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)\n"
-        ".option method=gear\n"
-        "* vhold starts at vss, as after a long sleep: the DC level of the floating hold node is\n"
-        "* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)\n"
-        ".ic v(vhold)=0\n")
 THREADS = ("* one thread per ngspice run: CACE runs the simulations in parallel, each in its own\n"
            "* run folder (-j); more threads than cores spin\n"
            "set num_threads=1\n")
-POST_CONDS = "vdd=CACE{vdd} f_sample=CACE{f_sample} t_track=CACE{t_track} temperature=CACE{temperature}"
-
-
-def _tail_after(t_hold_edge):
-    """(slp source, tstop) of a sleep tail starting 10 ns after the hold edge at t_hold_edge
-    (a bare expression; CACE[] does not nest)."""
-    return (f"pwl(0 0 CACE[{t_hold_edge} + 11e-9] 0 CACE[{t_hold_edge} + 12e-9] CACE{{vdd}})",
-            f"CACE[{t_hold_edge} + {11e-9 + TAIL:.4g}]")
-
-
 WRITE_RAW = "write CACE{simpath}/tran.raw\n"
+LOAD = "CACE{c_load}"         # an output's load unless the cell's LOADS names another
 
 
-def _post(bench, conds="", write=True):
-    """The .control lines that hand the transient's raw file to scrim/post.py (write=False when
-    the bench wrote it earlier, before other analyses replaced the current plot)."""
+def head(cell):
+    """The lines after the library: the DUT, temperature, gmin, integration method and, for a
+    cell with a hold node, its start at ground."""
+    text = (".include CACE{DUT_path}\n.temp CACE{temperature}\n"
+            "* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node\n"
+            ".option gmin=CACE{gmin}\n"
+            "* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)\n"
+            ".option method=gear\n")
+    hold = cell.nets("hold")
+    if hold:
+        gnd = cell.pins_of("ground")[0]
+        text += (f"* {hold} starts at {gnd}, as after a long sleep: the DC level of the floating hold node is\n"
+                 "* otherwise whatever the solver lands on (the extracted netlist once started at 40 V)\n"
+                 f".ic v({hold})=0\n")
+    return text
+
+
+def post_call(bench, conds="", write=True):
+    """The .control lines that hand the transient's raw file to scrim/post.py with the supply
+    and the bench's conditions `conds` (key=CACE{...} ...); write=False when the bench wrote the
+    raw file earlier, before other analyses replaced the current plot."""
     return ((WRITE_RAW if write else "") +
             "* measurements and invariants in Python (scrim/post.py): see the module's docstring\n"
             f"shell CACE{{root}}/.venv/bin/python CACE{{root}}/scrim/post.py {bench} CACE{{simpath}}/tran.raw "
             "CACE{DUT_path} CACE{simpath}/CACE{filename}_CACE{N}.data "
-            f"{POST_CONDS} {conds}\n").replace("  ", " ")
+            f"vdd=CACE{{vdd}} {conds}\n").replace("  ", " ")
 
 
-def _pulse_trk(period):
-    return f"pulse(0 CACE{{vdd}} {T0:g} 1n 1n CACE[CACE{{t_track}} - 1e-9] {period})"
+def source_name(pin):
+    """The bench source on a pin: Vdd on vdd, Vtrk on trk (ngspice reads its current as
+    i(vdd), i(vtrk))."""
+    return pin[0].upper() + pin[1:] if pin[0] in "vV" else f"V{pin}"
 
 
-def _pwl_levels(levels):
-    """vin: levels[k] during track window k; each step in the middle of the hold before it."""
-    pts = [f"0 {levels[0]}"]
-    for k in range(1, len(levels)):
-        mid = f"{T0:g} + ({k} - 0.5) / CACE{{f_sample}} + CACE{{t_track}} / 2"
-        pts += [f"CACE[{mid}] {levels[k - 1]}", f"CACE[{mid} + 1e-9] {levels[k]}"]
-    return f"pwl({' '.join(pts)})"
+def sources(cell):
+    """Pins that get a source, in the templates' order: the cell's SOURCES, else supplies,
+    grounds, then inputs in the manifest's order. Every pin but the outputs, once."""
+    want = [p for p in cell.pins if cell.direction(p) != "out"]
+    order = cell.hook("benches", "SOURCES")
+    if order is None:
+        order = cell.pins_of("power") + cell.pins_of("ground") + [
+            p for p in want if p not in cell.pins_of("power") + cell.pins_of("ground")]
+    if sorted(order) != sorted(want):
+        raise cells.CellError(f"cell {cell.name}: benches.SOURCES {list(order)} is not every pin but the outputs {want}")
+    return list(order)
 
 
-def _edge(k):
-    """Start of the k-th (0-based) track-to-hold edge of a pulse trk."""
-    return f"{T0:g} + ({k}) / CACE{{f_sample}} + CACE{{t_track}}"
+def symbol_pins(cell):
+    """[(pin, x, y)] of the symbol's pin boxes (centres), in the symbol's order."""
+    out = []
+    for m in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", cell.symbol.read_text(), re.M):
+        x1, y1, x2, y2 = (float(v) for v in m.groups()[:4])
+        out.append((m[5], (x1 + x2) / 2, (y1 + y2) / 2))
+    return out
 
 
-def benches():
-    """{name: dict(text, trk, vin, slp, extra, control)}."""
-    b = {}
-    vmid = "CACE[(CACE{vin_min} + CACE{vin_max}) / 2]"
-    other = "CACE[CACE{vin_min} + CACE{vin_max} - CACE{vin_from}]"
-
-    # settling: warm-up at vin_min, full-scale step up before window 2, down before window 3
-    slp, stop = _tail_after(_edge(3))
-    b["settling"] = dict(
-        text="settling bench. trk tracks for t_track every 1/f_sample from 100 ns on; vin sits at\n"
-             "vin_min for two windows, steps to vin_max in the middle of the hold before the third window\n"
-             "and back to vin_min before the fourth; the error |vhold - vin| is read at the end of\n"
-             "both windows (up and down step); settling is the larger.",
-        trk=_pulse_trk("CACE[1 / CACE{f_sample}]"), slp=slp,
-        vin=_pwl_levels(["CACE{vin_min}", "CACE{vin_min}", "CACE{vin_max}", "CACE{vin_min}"]),
-        control=f"tran 20p {stop} 0 {TMAX:g}\n" + _post("settling"))
-
-    # pedestal: two warm-up windows, then one sample at each of the N_LEVELS input levels
-    levels = [f"CACE[CACE{{vin_min}} + {k} * (CACE{{vin_max}} - CACE{{vin_min}}) / {N_LEVELS - 1}]"
-              for k in range(N_LEVELS)]
-    slp, stop = _tail_after(_edge(N_LEVELS + 1))
-    ped = dict(
-        trk=_pulse_trk("CACE[1 / CACE{f_sample}]"), slp=slp,
-        vin=_pwl_levels([levels[0]] * 2 + levels),
-        control=f"tran 20p {stop} 0 {TMAX:g}\n" + _post("pedestal", f"n_levels={N_LEVELS}"))
-    b["pedestal"] = dict(
-        text=f"pedestal bench. trk tracks for t_track every 1/f_sample from 100 ns on; after two warm-up\n"
-             f"windows at vin_min, vin steps through {N_LEVELS} levels vin_min..vin_max, one per window (the step\n"
-             "in the middle of the hold before it). pedestal_k = vhold 20 ns after the k-th sample's\n"
-             "track-to-hold edge minus vhold at the start of that edge; pedestal = the k of largest |.|.",
-        **ped)
-    b["mc"] = dict(
-        text="Monte Carlo pedestal bench: the pedestal bench on the library's mc section (global\n"
-             "process) with per-device mismatch switched on; run CACE{seed} of the fixed-seed series:\n"
-             "setseed then mc_source before the transient (../shared/TOOLCHAIN.md).",
-        lib=("* combined sky130 library, Monte Carlo section: process (MC_PR_SWITCH) and mismatch\n"
-             ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice mc\n"
-             ".param MC_MM_SWITCH=1\n"),
-        pre_control="setseed CACE{seed}\nmc_source\n", **ped)
-
-    hold_end = f"{T0:g} + CACE{{t_track}} + 1e-9 + CACE{{t_hold_window}}"
-    slp_d, stop_d = _tail_after(hold_end)
-    b["droop"] = dict(
-        text="droop bench. One sample of vin_from (trk high for t_track from 100 ns), then t_hold_window\n"
-             "of hold with vin moved to the other end of its range 1 ns after the hold edge.\n"
-             "droop = |vhold(end) - vhold(edge + 20 ns)|; hold_window = its largest excursion.",
-        trk=f"pulse(0 CACE{{vdd}} {T0:g} 1n 1n CACE[CACE{{t_track}} - 1e-9] 1)", slp=slp_d,
-        vin=(f"pwl(0 CACE{{vin_from}} CACE[{T0 + 2e-9:g} + CACE{{t_track}}] CACE{{vin_from}} "
-             f"CACE[{T0 + 3e-9:g} + CACE{{t_track}}] {other})"),
-        control=f"tran 50p {stop_d} 0 {TMAX:g}\n" + _post("droop", "t_hold_window=CACE{t_hold_window}"))
-
-    r = RON
-    slp_r, stop_r = _tail_after(f"{r['t_ramp1']:g}")
-    ron_conds = " ".join(f"{k}={r[k]:g}" for k in ("i_test", "t_itest", "t_ramp0", "t_ramp1"))
-    b["ron"] = dict(
-        text=f"Ron bench. One hold (boost capacitor charged), then trk high from 100 ns to "
-             f"{r['t_ramp1'] * 1e9:g} ns while vin ramps\n"
-             f"vin_min -> vin_max from {r['t_ramp0'] * 1e9:g} ns and a +-{r['i_test'] * 1e6:g} uA square "
-             f"wave ({r['t_itest'] * 1e9:g} ns halves) is drawn\nfrom vhold. Ron(vin) = change of "
-             "vin - vhold from half to half / (2 i_test).",
-        trk=f"pwl(0 0 {T0:g} 0 {T0 + 1e-9:g} CACE{{vdd}} {r['t_ramp1']:g} CACE{{vdd}} "
-            f"{r['t_ramp1'] + 1e-9:g} 0)",
-        slp=slp_r,
-        vin=f"pwl(0 CACE{{vin_min}} {r['t_ramp0']:g} CACE{{vin_min}} {r['t_ramp1']:g} CACE{{vin_max}})",
-        extra=(f"* bench test current drawn from vhold (square wave)\n"
-               f"Itest vhold 0 pwl({_itest_pwl()})\n"),
-        control=f"tran 50p {stop_r} 0 {TMAX:g}\n" + _post("ron", ron_conds + " vin_min=CACE{vin_min} vin_max=CACE{vin_max}"))
-
-    tn = NOISE_TRACK_END
-    slp_n, stop_n = _tail_after(f"{tn:g}")
-    b["noise"] = dict(
-        text="sampled-noise bench. trk: track, 100 ns hold (boost capacitor charges), track to "
-             f"{tn * 1e9:g} ns, hold, sleep tail.\nThe transient gives the boosted gate's level in "
-             "track; .op/.noise/.ac then run in track (trk at vdd at t=0) with\nthat level held on "
-             f"x1.gb by a {NOISE_BIAS_R:g} ohm bench resistor (a capacitor alone has no DC level). "
-             "c_hold and ron from the .ac admittance at vhold at 1 MHz;\nnoise = .noise at vhold "
-             f"integrated 1 kHz..{NOISE_BAND:g}/(2 pi ron c_hold), the band of the sample; "
-             "ktc_noise = sqrt(kT/c_hold).",
-        trk=f"pwl(0 CACE{{vdd}} 50n CACE{{vdd}} 51n 0 151n 0 152n CACE{{vdd}} {tn:g} CACE{{vdd}} "
-            f"{tn + 1e-9:g} 0)",
-        slp=slp_n, vin="dc CACE{vin} ac 0",
-        extra=(f"* bench only: DC level of the boosted gate for .op (set from the transient)\n"
-               "* 1e15 ohm (open) during the transient, NOISE_BIAS_R for .op/.noise/.ac\n"
-               "Rgbias x1.gb gbias 1e15\nVgbias gbias 0 0\n"
-               "* bench only: 1 A ac test current into vhold for the capacitance\n"
-               "Iac 0 vhold dc 0 ac 1\n"),
-        control=(f"tran 50p {stop_n} 0 {TMAX:g}\n"
-                 f"meas tran vgb find v(x1.gb) at={tn - 2e-9:g}\n"
-                 + "* the transient's raw file, before .noise/.ac replace the current plot\n"
-                 + WRITE_RAW +
-                 "alter vgbias dc = vgb\n"
-                 f"alter rgbias = {NOISE_BIAS_R:g}\n"
-                 "* vin is an ac ground: 1/Z(vhold) = 1/Ron + jwC, so C = imag(1/Z)/w, Ron = 1/real(1/Z)\n"
-                 f"ac lin 1 {NOISE_C_FREQ:g} {NOISE_C_FREQ:g}\n"
-                 f"let ch = imag(1 / v(vhold)) / (2 * 3.14159265358979 * {NOISE_C_FREQ:g})\n"
-                 "let ron = 1 / real(1 / v(vhold))\n"
-                 f"let fmax = {NOISE_BAND:g} / (2 * 3.14159265358979 * ron * ch)\n"
-                 "echo c_hold $&ch > CACE{simpath}/noise.txt\n"
-                 "echo ron $&ron >> CACE{simpath}/noise.txt\n"
-                 "echo fmax $&fmax >> CACE{simpath}/noise.txt\n"
-                 "noise v(vhold) vin dec 20 1e3 $&fmax\n"
-                 "setplot noise2\n"
-                 "echo noise $&onoise_total >> CACE{simpath}/noise.txt\n"
-                 + _post("noise", write=False)))
-
-    n_last = "CACE{fft_points} + 1"
-    slp_s, stop_s = _tail_after(_edge(n_last))
-    b["sfdr"] = dict(
-        text="SFDR and supply-current bench. trk samples at f_sample (t_track each) from 100 ns; vin a\n"
-             "vin_min..vin_max sine on bin fft_bin of a fft_points-point record; after two warm-up\n"
-             "samples, vhold is read 20 ns after each hold edge; numpy FFT, no window (coherent).\n"
-             "supply_current = average vdd current over the fft_points sampling periods.",
-        trk=_pulse_trk("CACE[1 / CACE{f_sample}]"), slp=slp_s,
-        vin="0", vin_ref="vsine",
-        extra=("* bench sine, frozen where the sleep tail starts (a moving input is not sleep)\n"
-               f"Bsine vsine 0 V = {vmid} + CACE[(CACE{{vin_max}} - CACE{{vin_min}}) / 2] * "
-               f"sin(6.283185307179586 * CACE[CACE{{fft_bin}} * CACE{{f_sample}} / CACE{{fft_points}}] "
-               f"* min(time, CACE[{_edge(n_last)} + 11e-9]))\n"),
-        control=f"tran 0.2n {stop_s}\n" + _post("sfdr", "fft_points=CACE{fft_points} fft_bin=CACE{fft_bin}"))
-
-    b["sleep"] = dict(
-        text="sleep-power bench (.op, gmin 1e-15). slp high; trk low, then trk high; power = sum over\n"
-             "vdd, vin, trk and slp of V * I delivered into the cell.",
-        trk="dc 0", slp="dc CACE{vdd}", vin="CACE{vin}",
-        extra=("* the floating hold node's first guess for .op: Newton and gmin/source stepping fail\n"
-               "* on the extracted netlist and the pseudo-transient fallback stopped with vhold at\n"
-               "* -0.288 V, short of its leakage equilibrium (+0.089 V, where the trk-high .op\n"
-               "* lands too): a forward-biased junction read as 1.29 nW. From vss it ends there.\n"
-               ".nodeset v(vhold)=0\n"),
-        control=("op\n"
-                 "let p0 = -(v(vdd) * i(vdd) + v(vin) * i(vin) + v(trk) * i(vtrk) + v(slp) * i(vslp))\n"                 "* a shell variable: the next op starts a new plot and p0 goes with the old one\n"
-                 "set p0s = $&p0\n"
-                 "alter vtrk dc = CACE{vdd}\n"
-                 "op\n"
-                 "let p1 = -(v(vdd) * i(vdd) + v(vin) * i(vin) + v(trk) * i(vtrk) + v(slp) * i(vslp))\n"
-                 "echo $p0s $&p1 > CACE{simpath}/CACE{filename}_CACE{N}.data\n"))
-    return b
-
-
-def _itest_pwl():
-    """+-i_test halves of t_itest from t_ramp0 to t_ramp1, zero outside (the switch is off there)."""
-    r = RON
-    pts = [(0.0, 0.0), (r["t_ramp0"], 0.0)]
-    for h in range(2 * r["steps"]):
-        t = r["t_ramp0"] + h * r["t_itest"]
-        i = r["i_test"] * (1 if h % 2 else -1)
-        pts += [(t + 0.1e-9, i), (t + r["t_itest"], i)]
-    pts.append((r["t_ramp1"] + 0.1e-9, 0.0))
-    return " ".join(f"{t:.5g} {i:g}" for t, i in pts)
+def _num(v):
+    return f"{v:g}"
 
 
 def _esc(s):
@@ -252,47 +103,66 @@ def _source(x, name, value, net, i, ref="GND"):
                f"C {{devices/lab_pin.sym}} {x} 60 0 0 {{name=l{i + 1} sig_type=std_logic lab={ref}}}\n"))
 
 
-def sch(name, d):
+def sch(name, d, cell=None):
+    """The template of bench `name` (description d) of the cell."""
+    cell = cell or cells.current()
     out = ["v {xschem version=3.4.7 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n",
-           f"T {{th_boot {_esc(d['text'])}\n(CACE template written by python -m scrim.benches)}} "
+           f"T {{{cell.name} {_esc(d['text'])}\n(CACE template written by python -m scrim.benches)}} "
            "0 -400 0 0 0.3 0.3 {}\n",
-           "C {th_boot.sym} 0 0 0 0 {name=x1}\n"]
-    pins = [("vin", -120, -40, -180, -40), ("trk", -120, 0, -180, 0), ("slp", -120, 40, -180, 40),
-            ("vhold", 120, 0, 180, 0), ("vdd", 0, -100, 0, -160), ("vss", 0, 100, 0, 160)]
-    for i, (net, x1, y1, x2, y2) in enumerate(pins):
-        flip = 1 if net == "vhold" else 0
+           f"C {{{cell.symbol.name}}} 0 0 0 0 {{name=x1}}\n"]
+    # a wire 60 out from each pin of the symbol, away from its body, and the pin's label
+    for i, (net, x, y) in enumerate(symbol_pins(cell)):
+        dx, dy = (60 if x > 0 else -60, 0) if abs(x) >= abs(y) else (0, 60 if y > 0 else -60)
+        flip = 1 if dx > 0 else 0
+        x1, y1, x2, y2 = (_num(v) for v in (x, y, x + dx, y + dy))
         out.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}\n"
                    f"C {{devices/lab_pin.sym}} {x2} {y2} 0 {flip} {{name=p{i} sig_type=std_logic lab={net}}}\n")
-    srcs = [("Vdd", "CACE{vdd}", "vdd"), ("Vss", "0", "vss"), ("Vslp", d["slp"], "slp"),
-            ("Vtrk", d["trk"], "trk"), ("Vin", d["vin"], "vin")]
-    for k, (n, v, net) in enumerate(srcs):
-        ref = d.get("vin_ref", "GND") if n == "Vin" else "GND"
-        out.append(_source(400 + 120 * k, n, v, net, 10 + 2 * k, ref))
-    out.append("C {devices/capa.sym} 1000 0 0 0 {name=Cl value=CACE\\{c_load\\} m=1}\n"
-               "N 1000 -30 1000 -60 {lab=vhold}\n"
-               "C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}\n"
-               "N 1000 30 1000 60 {lab=GND}\n"
-               "C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}\n")
-    code = (d.get("lib", LIB) + HEAD + d.get("extra", "") + ".control\n" + THREADS
+    srcs = sources(cell)
+    for k, pin in enumerate(srcs):
+        kind = cell.manifest["pins"][pin]["kind"]
+        value = "CACE{vdd}" if kind == "power" else "0" if kind == "ground" else d[pin]
+        out.append(_source(400 + 120 * k, source_name(pin), value, pin, 10 + 2 * k, d.get(f"{pin}_ref", "GND")))
+    loads = cell.hook("benches", "LOADS", {})
+    lab = max(30, 10 + 2 * len(srcs))
+    for i, pin in enumerate(p for p in cell.pins if cell.direction(p) == "out"):
+        x, n = 400 + 120 * (len(srcs) + i), lab + 2 * i
+        out.append(f"C {{devices/capa.sym}} {x} 0 0 0 {{name=Cl{i or ''} value={_esc(loads.get(pin, LOAD))} m=1}}\n"
+                   f"N {x} -30 {x} -60 {{lab={pin}}}\n"
+                   f"C {{devices/lab_pin.sym}} {x} -60 0 0 {{name=l{n} sig_type=std_logic lab={pin}}}\n"
+                   f"N {x} 30 {x} 60 {{lab=GND}}\n"
+                   f"C {{devices/gnd.sym}} {x} 60 0 0 {{name=l{n + 1} lab=GND}}\n")
+    code = (d.get("lib", LIB) + head(cell) + d.get("extra", "") + ".control\n" + THREADS
             + d.get("pre_control", "") + d["control"] + ".endc\n")
     assert '"' not in code
     out.append(f"C {{devices/code_shown.sym}} 0 240 0 0 {{name=sim only_toplevel=false value=\"\n{_esc(code)}\"}}\n")
     return "".join(out)
 
 
-def write(folder=TEMPLATES):
+def _benches(cell):
+    fn = cell.hook("benches", "benches")
+    if fn is None:
+        raise cells.CellError(f"cell {cell.name} has no benches.py with benches(): no datasheet benches")
+    return fn()
+
+
+def write(folder=None, cell=None):
+    """Write the cell's templates (default: the current cell's, into its cace/templates)."""
+    cell = cell or cells.current()
+    folder = folder or cell.templates
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, d in benches().items():
+    for name, d in _benches(cell).items():
         p = folder / f"tb_{name}.sch"
-        p.write_text(sch(name, d))
+        p.write_text(sch(name, d, cell))
         written.append(p)
     return written
 
 
-def stale(folder=TEMPLATES):
+def stale(folder=None, cell=None):
     """Templates that differ from what write() would produce (or are missing / extra)."""
-    want = {f"tb_{n}.sch": sch(n, d) for n, d in benches().items()}
+    cell = cell or cells.current()
+    folder = folder or cell.templates
+    want = {f"tb_{n}.sch": sch(n, d, cell) for n, d in _benches(cell).items()}
     have = {p.name: p.read_text() for p in folder.glob("tb_*.sch")}
     return sorted(n for n in set(want) | set(have) if want.get(n) != have.get(n))
 
@@ -301,11 +171,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--write", action="store_true")
     a = ap.parse_args(argv)
-    if a.write:
-        for p in write():
-            print(f"scrim: wrote {p.relative_to(paths.ROOT)}")
-        return 0
-    s = stale()
+    try:
+        if a.write:
+            for p in write():
+                print(f"scrim: wrote {p.relative_to(paths.ROOT)}")
+            return 0
+        s = stale()
+    except cells.CellError as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
     print("scrim: templates up to date" if not s else f"scrim: stale templates: {s}")
     return 1 if s else 0
 

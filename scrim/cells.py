@@ -12,13 +12,14 @@ CellError naming what is wrong and the known cells.
 """
 import importlib
 import os
+import sys
 from pathlib import Path
 
 import yaml
 
 from . import env, paths
 
-CELLS = paths.ROOT / "cells"
+CELLS = Path(os.environ.get("SCRIM_CELLS") or paths.ROOT / "cells")    # $SCRIM_CELLS: tests only
 MANIFEST = "manifest.yaml"
 REQUIRED = ("name", "description", "pins", "nets")
 DIRECTIONS = ("in", "out", "inout")
@@ -119,15 +120,15 @@ class Cell:
         return getattr(mod, attr, default) if mod is not None else default
 
 
-def discover(root=CELLS):
-    """{name: Cell} of every cell folder (manifest.yaml present; '_' folders are templates)."""
-    return {d.name: Cell(d) for d in sorted(Path(root).iterdir())
-            if d.is_dir() and not d.name.startswith("_") and (d / MANIFEST).is_file()}
-
-
-def names(root=CELLS):
-    return sorted(d.name for d in Path(root).iterdir()
+def names(root=None):
+    """Names of the cell folders (manifest.yaml present; '_' folders are templates)."""
+    return sorted(d.name for d in Path(root or CELLS).iterdir()
                   if d.is_dir() and not d.name.startswith("_") and (d / MANIFEST).is_file())
+
+
+def discover(root=None):
+    """{name: Cell} of every cell on the shelf (a malformed manifest raises CellError)."""
+    return {n: Cell(Path(root or CELLS) / n) for n in names(root)}
 
 
 _current = None
@@ -144,7 +145,10 @@ def get(name):
     known = names()
     if name not in known:
         raise CellError(f"no cell {name!r} on the shelf (known cells: {', '.join(known) or 'none'})")
-    return Cell(CELLS / name)
+    try:
+        return Cell(CELLS / name)
+    except CellError as e:
+        raise CellError(f"{e} (known cells: {', '.join(known)})") from None
 
 
 def current():
@@ -158,3 +162,40 @@ def current():
     if len(known) != 1:
         raise CellError(f"{len(known)} cells on the shelf ({', '.join(known)}): name one (CELL=... or $SCRIM_CELL)")
     return get(known[0])
+
+
+def run_hook(module, what, argv, args_for=None):
+    """A flow entry point that hands the command line to the current cell's module.main(argv);
+    one line and exit 2 when there is no current cell or it has no such module. `args_for`:
+    {argv: attribute of the module holding the arguments to use instead} (the main job's)."""
+    try:
+        cell = current()
+    except CellError as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    fn = cell.hook(module, "main")
+    if fn is None:
+        print(f"scrim: cell {cell.name} has no {what} (cells/{cell.name}/{module}.py with main(argv))",
+              file=sys.stderr)
+        return 2
+    attr = (args_for or {}).get(tuple(argv))
+    return fn(list(cell.hook(module, attr, [])) if attr else argv)
+
+
+def main(argv=None):
+    """`python -m scrim.cells [NAME ...]`: check the named cells (default: every cell) and print
+    their names, one line; exit 2 with one line naming what is wrong and the known cells."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        got = [get(n) for n in argv] if argv else list(discover().values())
+        if not got:
+            raise CellError(f"no cell on the shelf (no {CELLS}/*/{MANIFEST})")
+    except CellError as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    print(" ".join(c.name for c in got))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

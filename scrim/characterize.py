@@ -1,22 +1,24 @@
 """Device characterization of the sky130 1.8 V FETs and the MIM capacitor.
 
 One ngspice deck per process corner (run in parallel), temperatures looped
-inside it. Every instance of the grid in design_inputs.yaml sits in the same
-deck with its own drain ammeter; n- and p-devices are biased as mirror images
-so one sweep serves both. Results go to cells/th_boot/data/device_char.json:
-a small committed table the sizing reads. Nothing is assumed that the model
-can be asked.
+inside it. Every instance of the current cell's characterization grid (its
+design_inputs.yaml) sits in the same deck with its own drain ammeter; n- and
+p-devices are biased as mirror images so one sweep serves both. Results go to
+the cell's data/device_char.json: a small committed table the sizing reads
+(scrim.devchar). Runs go to build/<cell>/characterize/<corner>. Nothing is
+assumed that the model can be asked.
 """
 import argparse
 import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import yaml
 
-from . import env, paths, spice
+from . import cells, env, spice
 
 F_AC = 1e6              # Hz, MIM capacitance read-out frequency
 
@@ -148,10 +150,12 @@ def fit_mim(sides, caps):
     return {"ca_per_um2": float(ca), "cp_per_um": float(cp), "fit_worst_rel_err": float(worst)}
 
 
-def run(corners, temps, jobs=None):
+def run(corners, temps, jobs=None, cell=None):
+    """The table over `corners` x `temps` for the grid of the cell (default: the current one)."""
     env.check(("ngspice",))
-    design = load_yaml(paths.DESIGN_INPUTS)
-    base = paths.BUILD / "char"
+    cell = cell or cells.current()
+    design = load_yaml(cell.design_inputs)
+    base = cell.build / "characterize"
 
     def one(c):
         d = base / c
@@ -195,17 +199,22 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="*")
     ap.add_argument("--temps", nargs="*", type=float)
-    ap.add_argument("--out", default=str(paths.DEVICE_TABLE))
+    ap.add_argument("--out", help="default: the cell's data/device_char.json")
     a = ap.parse_args(argv)
-    spec = load_yaml(paths.SPEC)["conditions"]
+    try:
+        cell = cells.current()
+    except cells.CellError as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    spec = load_yaml(cell.spec)["conditions"]
     corners = a.corners or spec["corners"]
     temps = [int(t) if float(t).is_integer() else t for t in (a.temps or spec["temp"])]
     try:
-        table = run(corners, temps)
+        table = run(corners, temps, cell=cell)
     except (env.EnvError, spice.SpiceError) as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    out = paths.Path(a.out)
+    out = Path(a.out) if a.out else cell.device_table
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(round_floats(table), separators=(",", ":")))
     print(f"scrim: characterization of {len(table['devices'])} devices x {len(corners)} corners x "

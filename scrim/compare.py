@@ -1,22 +1,27 @@
 """Schematic against extracted datasheet, row by row: the worst value of each, the shift, the
 shift as a share of the schematic's margin, and, for a shift larger than FLAG of that margin,
-the designer's explanation from cells/th_boot/docs/extraction_notes.yaml. A flagged row without
+the designer's explanation from the cell's docs/extraction_notes.yaml. A flagged row without
 an explanation, or an extracted row that fails its limit, makes the comparison fail.
 """
 from pathlib import Path
 
 import yaml
 
-from . import paths
+from . import cells
 
 FLAG = 0.2
-NOTES = paths.CELL / "docs" / "extraction_notes.yaml"
+NOTES = "extraction_notes.yaml"     # in the cell's docs/
+
+
+def notes_file(cell=None):
+    """The cell's explanations of the shifts: docs/extraction_notes.yaml."""
+    return (cell or cells.current()).docs / NOTES
 
 
 def _limit(spec, row):
     """(limit as judged, bound, unit): a row's resolution (stress: 2 mV) widens its limit, as in
     the spec check."""
-    r = spec["rows"]["pedestal" if row == "mc_pedestal" else row]
+    r = spec["rows"][row if row in spec["rows"] else row.removeprefix("mc_")]   # mc_<row>: the Monte Carlo's
     res = r.get("resolution", 0.0)
     return r["limit"] + (res if r["bound"] == "max" else -res), r["bound"], r["unit"]
 
@@ -32,11 +37,15 @@ def shift(s, e, lim, bound):
     return worse, share, share > FLAG
 
 
-def lines(schematic, extracted, spec, notes_path=NOTES):
-    """(text lines, ok) from two {row: [worst, condition]} tables."""
-    notes = yaml.safe_load(Path(notes_path).read_text()) if Path(notes_path).is_file() else {}
-    notes = notes or {}
-    out = ["Schematic against extracted (worst over the same 45 points and 30 seeds; shift in the "
+def lines(schematic, extracted, spec, notes_path=None):
+    """(text lines, ok) from two {row: [worst, condition]} tables; notes_path: the explanations'
+    file (default: the current cell's docs/extraction_notes.yaml)."""
+    path = Path(notes_path or notes_file())
+    notes = (yaml.safe_load(path.read_text()) if path.is_file() else {}) or {}
+    c = spec["conditions"]
+    points = len(c["corners"]) * len(c["vdd"]) * len(c["temp"])
+    seeds = f" and {c['monte_carlo']['seeds']} seeds" if c.get("monte_carlo") else ""
+    out = [f"Schematic against extracted (worst over the same {points} points{seeds}; shift in the "
            f"row's unit, + = towards the limit; flagged when above {FLAG:.0%} of the schematic's margin):",
            "", "```",
            f"{'row':15s} {'schematic':>11s} {'extracted':>11s} {'shift':>11s} {'of margin':>9s}  "

@@ -1,17 +1,17 @@
-"""Single devices of th_boot drawn by the kit's Magic device generators, and what the layout
-needs to know of each: where its source/drain pads, gate pad and guard-ring rail are.
+"""Single devices drawn by the kit's Magic device generators, and what the layout needs to know
+of each: where its source/drain pads, gate pad and guard-ring rail are.
 
-The kit's generators (magic::gencell sky130::...) draw one transistor with its own guard ring
-(p-tap for an nfet, n-tap in n-well for a pfet) or one MIM capacitor. Pass 1 of the layout
+The kit's generators (magic::gencell, named by scrim.kit) draw one transistor with its own guard
+ring (p-tap for an nfet, n-tap in n-well for a pfet) or one MIM capacitor. Pass 1 of the layout
 generator runs them once in a scratch cell and reads the .mag files back; pass 2 places the same
 cells with getcell. Coordinates are integers in nm, relative to the device's origin.
 """
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import magic
-
-SD_LAYERS = ("metal1", "viali")
+from . import env, magic
+from .kit import sky130 as kit
 
 
 def rect_union_bbox(rects):
@@ -70,20 +70,19 @@ class CapGeom:
 
 def gencell_args(kind, d, face=None):
     """Parameters of magic::gencell for a FET (guard ring with its met1 rail on the side away
-    from the gate) or a MIM capacitor."""
-    if kind == "cap":
-        return f"w {d['w']} l {d['l']}"
-    up = face == "up"
-    return (f"w {d['w']} l {d['l']} nf {d['nf']} m {d['mult']} topc {int(up)} botc {int(not up)} "
-            f"viagb {100 if up else 0} viagt {0 if up else 100}")
+    from the gate) or a MIM capacitor: the kit's (scrim.kit)."""
+    return kit.gencell_params(kind, d, face)
+
+
+def _layers(rects, layers):
+    return sum((rects.get(k, []) for k in layers), [])
 
 
 def fet_geom(cell, face, rects):
-    pads = components(rects.get("metal1", []) + rects.get("viali", []))
-    diff = rect_union_bbox(rects.get("ndiff", []) + rects.get("pdiff", []))
-    ring = rect_union_bbox(rects.get("psubdiff", []) + rects.get("nsubdiff", []) +
-                           rects.get("psubdiffcont", []) + rects.get("nsubdiffcont", []))
-    well = rect_union_bbox(rects.get("pwell", []) + rects.get("nwell", []))
+    pads = components(_layers(rects, kit.PAD_LAYERS))
+    diff = rect_union_bbox(_layers(rects, kit.DIFF_LAYERS))
+    ring = rect_union_bbox(_layers(rects, kit.TAP_LAYERS))
+    well = rect_union_bbox(_layers(rects, kit.WELL_LAYERS))
     cy = lambda r: (r[1] + r[3]) / 2
     cx = lambda r: (r[0] + r[2]) / 2
     sd = [p for p in pads if diff[1] <= cy(p) <= diff[3]]
@@ -96,9 +95,10 @@ def fet_geom(cell, face, rects):
 
 
 def cap_geom(cell, rects):
-    return CapGeom(cell, rect_union_bbox(rects["mimcap"]), rect_union_bbox(rects["metal3"]),
-                   rect_union_bbox([r for r in rects["metal4"]
-                                    if touching(r, rect_union_bbox(rects["mimcapcontact"]))]),
+    mim = kit.MIM_LAYERS
+    return CapGeom(cell, rect_union_bbox(rects[mim["top"]]), rect_union_bbox(rects[mim["bottom"]]),
+                   rect_union_bbox([r for r in rects[mim["over"]]
+                                    if touching(r, rect_union_bbox(rects[mim["contact"]]))]),
                    rects)
 
 
@@ -115,7 +115,7 @@ def generate(specs, workdir):
     lines = ["drc off", "cellname rename (UNNAMED) scratch"]
     for k, inst in first.items():
         lines += ["load scratch", "box 0 0 0 0",
-                  f"magic::gencell sky130::sky130_fd_pr__{k[1]} {inst} {k[2]}",
+                  f"magic::gencell {kit.gencell(k[1])} {inst} {k[2]}",
                   "load scratch", f'puts "CELLOF {inst} [instance list celldef {inst}]"']
     lines.append("writeall force")
     log = magic.run("\n".join(lines), workdir, "devices")
@@ -126,3 +126,34 @@ def generate(specs, workdir):
         rects = magic.read_mag(Path(workdir) / f"{cell}.mag")
         out[inst] = cap_geom(cell, rects) if kind == "cap" else fet_geom(cell, face, rects)
     return out
+
+
+def li_gate_fet(inst, spec, out, taken):
+    """Generate the FET `inst` (spec as in `generate`) with its gate leaving the device on li
+    (kit.li_gate_params: its poly contact on li only, no li on the gate side of its guard ring)
+    in its own scratch folder, copy its cell into `out` and return its FetGeom; the gate is the
+    li of its poly contact. `taken`: the cell names of the other devices (a clash is an error:
+    this Magic process names its cell without knowing theirs)."""
+    kind, typ, d, face = spec
+    work = Path(out) / f"li_gate_{inst}"
+    work.mkdir()
+    args = gencell_args(kind, d, face) + " " + kit.li_gate_params(face)
+    log = magic.run("\n".join([
+        "drc off", "cellname rename (UNNAMED) scratch", "load scratch", "box 0 0 0 0",
+        f"magic::gencell {kit.gencell(typ)} SW {args}", "load scratch",
+        'puts "CELLOF SW [instance list celldef SW]"', "writeall force"]), work, "devices")
+    cell = [ln.split()[2] for ln in log.splitlines() if ln.startswith("CELLOF SW ")][0]
+    if cell in taken:
+        raise env.EnvError(f"generated li-gate cell {cell} of {inst} has the name of another device cell")
+    shutil.copyfile(work / f"{cell}.mag", Path(out) / f"{cell}.mag")
+    r = magic.read_mag(work / f"{cell}.mag")
+    pads = components(_layers(r, kit.PAD_LAYERS))
+    diff = rect_union_bbox(_layers(r, kit.DIFF_LAYERS))
+    sd = sorted((p for p in pads if diff[1] <= (p[1] + p[3]) / 2 <= diff[3]), key=lambda p: p[0] + p[2])
+    rail = [p for p in pads if p[0] < diff[0] and p[2] > diff[2]]
+    heads = [c for c in components(r.get(kit.LI, []) + r[kit.POLY_CONTACT])
+             if any(touching(c, pc) for pc in r[kit.POLY_CONTACT])]
+    assert len(sd) == 2 and len(rail) == 1 and len(heads) == 1, (cell, pads, heads)
+    ring = rect_union_bbox(_layers(r, kit.TAP_LAYERS))
+    well = rect_union_bbox(_layers(r, kit.WELL_LAYERS))
+    return FetGeom(cell, face, sd[0], sd[1], heads[0], rail[0], ring, well, diff, r)

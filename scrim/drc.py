@@ -22,13 +22,18 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from . import env, magic, paths
+from . import cells, env, layout, magic
+from .kit import sky130 as kit
 
-CELL = paths.CELL_NAME
-MAGIC_STYLE = "drc(full)"
-SECTIONS = ("feol", "beol", "offgrid")
+MAGIC_STYLE = kit.MAGIC_DRC_STYLE
+SECTIONS = kit.KLAYOUT_DRC_SECTIONS
 THREADS = 2          # the KLayout deck's own default is 4
-LIST_MARGIN = 20     # um round the cell that Magic checks and lists (widest rule: dnwell.2, 6.3 um)
+LIST_MARGIN = kit.DRC_LIST_MARGIN     # um round the cell that Magic checks and lists
+
+
+def _name(cell):
+    """The layout's cell name: `cell` as given, else the current cell's."""
+    return cell or cells.current().name
 
 
 class DrcRunError(env.EnvError):
@@ -36,8 +41,9 @@ class DrcRunError(env.EnvError):
 
 
 # --- Magic --------------------------------------------------------------------------------
-def magic_script(cell=CELL, style=MAGIC_STYLE):
+def magic_script(cell=None, style=MAGIC_STYLE):
     """The Magic DRC script; `style` other than drc(full) only to test the reader."""
+    cell = _name(cell)
     return "\n".join([
         # the box is the area checked and listed: the cell grown by more than any rule's reach
         # (an error box can lie outside the cell's bounding box: a width error on the cell's
@@ -76,15 +82,16 @@ def read_magic_log(log, where="magic DRC"):
     return out
 
 
-def magic_drc(folder, cell=CELL, style=MAGIC_STYLE):
+def magic_drc(folder, cell=None, style=MAGIC_STYLE):
     """{rule text: [(x0, y0, x1, y1) um]} from Magic's full deck on folder/cell.mag."""
+    cell = _name(cell)
     log = magic.run(magic_script(cell, style), folder, "drc_magic")
     return read_magic_log(log, f"magic DRC of {Path(folder) / cell}")
 
 
 # --- KLayout --------------------------------------------------------------------------------
 def deck():
-    return env.pdk_path() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    return kit.klayout_drc_deck()
 
 
 def deck_categories(sections=SECTIONS, path=None):
@@ -92,7 +99,7 @@ def deck_categories(sections=SECTIONS, path=None):
     seal, floating-metal off and the SRAM exclusion on, as the command line runs it. Read from
     the deck: a line-by-line walk over its if/else/end blocks."""
     flags = {"FEOL": "feol" in sections, "BEOL": "beol" in sections, "OFFGRID": "offgrid" in sections,
-             "SEAL": False, "FLOATING_MET": False, "SRAM_EXCLUDE": True, "backend_flow = AL": True}
+             **kit.KLAYOUT_DRC_FLAGS}
     stack, out = [], []
     for ln in Path(path or deck()).read_text().splitlines():
         s = ln.strip()
@@ -114,10 +121,11 @@ def deck_categories(sections=SECTIONS, path=None):
     return sorted(set(out))
 
 
-def klayout_drc(folder, cell=CELL, sections=SECTIONS, gds=None):
+def klayout_drc(folder, cell=None, sections=SECTIONS, gds=None):
     """{rule: [(x0, y0, x1, y1) um]} from the kit's KLayout deck (feol, beol, offgrid on) on
     folder/cell.gds; `sections` other than all three only to test the reader."""
     env.check(("klayout",))
+    cell = _name(cell)
     folder = Path(folder).resolve()          # KLayout resolves a relative report path elsewhere
     gds = Path(gds or folder / (cell + ".gds")).resolve()
     report = folder / "drc_klayout.lyrdb"
@@ -178,12 +186,12 @@ def report(name, result):
     return lines
 
 
-def run(folder, cell=CELL):
+def run(folder, cell=None):
     """Both decks on the layout in `folder`: (magic result, klayout result)."""
     return magic_drc(folder, cell), klayout_drc(folder, cell)
 
 
-def gate(folder, cell=CELL):
+def gate(folder, cell=None):
     """The DRC gate: (passed, text); passed only if both full decks ran and found nothing."""
     m, k = run(folder, cell)
     text = "\n".join(report("Magic drc(full)", m) + report("KLayout sky130A_mr.drc (feol beol offgrid)", k))
@@ -191,7 +199,6 @@ def gate(folder, cell=CELL):
 
 
 def main(argv=None):
-    from . import layout
     return layout.check_cli(__doc__, argv, gate)
 
 

@@ -10,25 +10,25 @@ finds with spec.yaml, and returns one line per disagreement:
   carries limit + resolution; every numeric limit in the datasheet is claimed by some row, and
   every row is judged by at least one limit;
 - the conditions: corners, vdd and temperature lists of every simulated parameter, the Monte
-  Carlo parameter's corner, vdd, temperature and seeds, the input range, the load, the bench
-  timing (f_sample, t_track, t_hold_window), FFT points and gmin, wherever the datasheet states
-  them (default conditions or a parameter's own), and every input level inside vin_min..vin_max
-  with both ends present.
+  Carlo parameter's corner, vdd, temperature and seeds, and every scalar condition of the spec
+  (input range, load, bench timing, FFT points, gmin: as the cell names them) wherever the
+  datasheet states them (default conditions or a parameter's own), and every input level
+  inside the spec's input range with both ends present.
+Which datasheet condition states which spec condition, and which conditions are input levels,
+the cell says (its datasheet.py: SPEC_CONDITIONS {spec condition: datasheet condition},
+INPUT_LEVELS {datasheet condition: (spec condition of the lower end, of the upper end)}).
 """
 import math
+
+from . import cells
 
 # CACE unit -> (scale to the spec's unit, the spec's unit)
 UNITS = {"V": (1.0, "V"), "mV": (1e-3, "V"), "uV": (1e-6, "V"), "µV": (1e-6, "V"),
          "A": (1.0, "A"), "uA": (1e-6, "A"), "µA": (1e-6, "A"), "W": (1.0, "W"), "nW": (1e-9, "W"),
          "dB": (1.0, "dB"), "µm²": (1.0, "um2"), "um2": (1.0, "um2"), "Ω": (1.0, "ohm"),
          "F": (1.0, "F"), "s": (1.0, "s"), "Hz": (1.0, "Hz")}
-# spec conditions -> the datasheet condition that states it (a single typical value)
-SCALARS = {"vin_min": "vin_min", "vin_max": "vin_max", "c_load": "c_load", "f_sample": "f_sample",
-           "t_track": "t_track", "t_hold_window": "t_hold_window", "fft_points": "fft_points",
-           "gmin_leakage": "gmin"}
 # spec condition lists -> the datasheet's enumerated condition
 LISTS = {"corners": "corner", "vdd": "vdd", "temp": "temperature"}
-INPUT_LEVELS = ("vin", "vin_from")      # conditions that are input voltages
 REL = 1e-9
 
 
@@ -109,7 +109,7 @@ def _mc_param(ds):
     return next((n for n, p in ds["parameters"].items() if "seed" in (p.get("conditions") or {})), None)
 
 
-def _condition_lines(spec, ds):
+def _condition_lines(spec, ds, scalars, levels):
     c = spec["conditions"]
     out = []
     defaults = ds.get("default_conditions") or {}
@@ -131,28 +131,32 @@ def _condition_lines(spec, ds):
             got = _values(eff.get(k))
             if not _same_list(got, v):
                 out.append(f"{where}: {k} {got} is not the spec's {v}")
-        for k, dk in SCALARS.items():
+        for k, dk in scalars.items():
             if k in c and dk in eff and not _same_list(_values(eff[dk]), [c[k]]):
                 out.append(f"{where}: {dk} {_values(eff[dk])} is not the spec's {c[k]}")
-        for k in INPUT_LEVELS:
+        for k, (lo_key, hi_key) in levels.items():
             got = _values(eff.get(k))
             if got is None:
                 continue
-            inside = all(c["vin_min"] - 1e-12 <= x <= c["vin_max"] + 1e-12 for x in got)
-            ends = any(_same(x, c["vin_min"]) for x in got) and any(_same(x, c["vin_max"]) for x in got)
+            lo, hi = c[lo_key], c[hi_key]
+            inside = all(lo - 1e-12 <= x <= hi + 1e-12 for x in got)
+            ends = any(_same(x, lo) for x in got) and any(_same(x, hi) for x in got)
             if not (inside and ends):
-                out.append(f"{where}: input levels {k} {got} do not span the spec's "
-                           f"{c['vin_min']}..{c['vin_max']} V")
-    for k, dk in SCALARS.items():       # every spec condition stated somewhere in the datasheet
+                out.append(f"{where}: input levels {k} {got} do not span the spec's {lo}..{hi} V")
+    for k, dk in scalars.items():       # every spec condition stated somewhere in the datasheet
         stated = [p.get("conditions", {}).get(dk) for p in ds["parameters"].values()] + [defaults.get(dk)]
         if k in c and not any(s is not None for s in stated):
             out.append(f"condition {k}: the datasheet states it nowhere")
     return out
 
 
-def mismatches(spec, ds):
-    """Every disagreement between the spec table and a CACE datasheet (empty when they agree)."""
+def mismatches(spec, ds, cell=None):
+    """Every disagreement between the spec table and a CACE datasheet (empty when they agree);
+    the cell (default: the current one) says where its spec conditions stand in the datasheet."""
+    cell = cell or cells.current()
+    scalars = cell.hook("datasheet", "SPEC_CONDITIONS", {})
+    levels = cell.hook("datasheet", "INPUT_LEVELS", {})
     out = []
     if ds.get("name") != spec.get("cell"):
         out.append(f"datasheet name {ds.get('name')!r} is not the spec's cell {spec.get('cell')!r}")
-    return out + _limit_lines(spec, ds) + _condition_lines(spec, ds)
+    return out + _limit_lines(spec, ds) + _condition_lines(spec, ds, scalars, levels)

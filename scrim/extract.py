@@ -1,23 +1,24 @@
-"""Parasitic extraction of the layout (R and C, flat) and the check that the sizing's parasitic
-assumptions cover it.
+"""Parasitic extraction of the current cell's layout (R and C, flat) and the check that the
+sizing's parasitic assumptions cover it.
 
     python -m scrim.extract [--variant ok] [--netlist FILE]
 
-Extraction: Magic flattens th_boot, extracts with resistance (extresist) and writes a flat
+Extraction: Magic flattens the cell, extracts with resistance (extresist) and writes a flat
 netlist with every coupling capacitance above 0.01 fF: the commands of CACE's own `rcx` source,
-run here so that one netlist (build/extract/<variant>/th_boot.spice) feeds both the check below
-and the CACE runs on the extracted netlist (install() puts it where CACE looks, newer than the
-layout, so CACE does not extract again). Flat on purpose: a hierarchical ext2spice (CACE's `pex`
-source) hands the substrate capacitance of every top-level net to the isolated p-well net bb,
-since the well is the first substrate region Magic meets in the device subcells (vhold-bb 4.1 fF
-and no vhold-vss at all, against 0.3 fF and 23 fF flat).
+run here so that one netlist (build/<cell>/extract/<variant>/<cell>.spice) feeds both the check
+below and the CACE runs on the extracted netlist (install() puts it where CACE looks, newer than
+the layout, so CACE does not extract again). Flat on purpose: a hierarchical ext2spice (CACE's
+`pex` source) hands the substrate capacitance of every top-level net to the first substrate
+region Magic meets in the device subcells, an isolated p-well's net if the cell has one (a few
+fF on the wrong net, and none to the real substrate).
 
-Check: the extracted capacitance is summed per group of the sizing's assumptions
-(design_inputs.yaml, `assumptions`: c_route_hold, c_route_boost, c_boost_moving, c_cb_fringe,
-c_pwell_bb, c_nwell_bt, c_vhold_bb) and must lie within TOL (30 %, or 0.3 fF for the small ones)
-of its assumption: each of them helps some rows and hurts others (more boost-node load slows the
-switch, more bottom-plate fringe raises the boost and the stress), so the sizing must have used
-the layout's own figures, not merely larger ones. Exit 1 when a group is off, 0 otherwise.
+Check: the extracted coupling capacitance is summed per group of the cell's parasitic
+assumptions (groups(): the cell's parasitics.py `groups(fixed)`, {assumption: [(net, net)]},
+given the manifest's `fixed` nets; the assumed values are design_inputs.yaml `assumptions`) and
+must lie within TOL (30 %, or 0.3 fF for the small ones) of its assumption: a parasitic helps
+some rows and hurts others, so the sizing must have used the layout's own figures, not merely
+larger ones. Exit 1 when a group is off, 0 otherwise. A cell without parasitics.py has no groups
+to check.
 """
 import argparse
 import collections
@@ -28,64 +29,70 @@ from pathlib import Path
 
 import yaml
 
-from . import env, magic, paths
-
-CELL = paths.CELL_NAME
-OUT = paths.BUILD / "extract"
-
-# assumption -> (pairs of nets whose coupling capacitance it covers). Nets at vin in track (bb,
-# xg, vin) move with the boosted pair gb/bt; the rest are fixed in track.
-FIXED = ("vdd", "vss", "yp", "trk", "trkb", "trki", "slp", "n2", "holdi", "holdb", "holdb_pd", "vhold")
-GROUPS = {
-    "c_route_hold": [("vhold", n) for n in FIXED if n != "vhold"],
-    "c_route_boost": [(a, n) for a in ("gb",) for n in FIXED if n != "vhold"]
-                     + [("bt", n) for n in FIXED if n not in ("vhold", "vss")],
-    "c_boost_moving": [(a, n) for a in ("gb", "bt") for n in ("bb", "xg", "vin")
-                       if (a, n) != ("bt", "bb")],
-    "c_cb_fringe": [("bt", "bb")],
-    "c_pwell_bb": [("bb", n) for n in FIXED if n != "vhold"],
-    "c_nwell_bt": [("bt", "vss")],
-    "c_vhold_bb": [("vhold", "bb")],
-}
+from . import cells, env, layout, magic
 
 
-def tcl(mag):
+def groups(cell=None):
+    """{assumption: [(net, net)]}: the pairs of nets whose coupling capacitance each of the
+    cell's parasitic assumptions covers (its parasitics.py `groups(fixed)`, called with the
+    manifest's `fixed` nets; {} for a cell without one)."""
+    cell = cell or cells.current()
+    make = cell.hook("parasitics", "groups")
+    return make(tuple(cell.nets("fixed") or ())) if make else {}
+
+
+def __getattr__(name):
+    """GROUPS: the current cell's groups() (kept for callers of the name; call groups())."""
+    if name == "GROUPS":
+        return groups()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def out_dir(variant="ok", cell=None):
+    """Where the extraction of a layout variant goes: build/<cell>/extract/<variant>."""
+    return (cell or cells.current()).build / "extract" / variant
+
+
+def tcl(mag, name):
     # CACE's rcx commands (cace_regenerate.regenerate_netlist), with our paths
     return "\n".join([
         f"path search +{mag.parent}",
-        f"load {CELL}",
+        f"load {name}",
         "select top cell", "expand",
-        f"flatten {CELL}_flat", f"load {CELL}_flat", "select top cell",
-        f"cellname delete {CELL}", f"cellname rename {CELL}_flat {CELL}",
+        f"flatten {name}_flat", f"load {name}_flat", "select top cell",
+        f"cellname delete {name}", f"cellname rename {name}_flat {name}",
         "extract path extfiles", "extract do unique", "extract do resistance", "extract all",
         "ext2spice lvs", "ext2spice cthresh 0.01", "ext2spice extresist on",
-        f"ext2spice -p extfiles -o {CELL}.spice",
+        f"ext2spice -p extfiles -o {name}.spice",
     ])
 
 
 def extract(variant="ok"):
-    """Flat R+C netlist of build/layout/<variant> (built first if missing). Returns its path."""
-    from . import layout
-    mag = layout.OUT / variant / f"{CELL}.mag"
+    """Flat R+C netlist of the current cell's layout variant (built first if missing) in
+    out_dir(variant). Returns its path."""
+    cell = cells.current()
+    name = cell.name
+    mag = layout.out_dir(variant, cell) / f"{name}.mag"
     if not mag.is_file():
         layout.build(variant)
-    folder = OUT / variant
+    folder = out_dir(variant, cell)
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "extfiles").mkdir(parents=True)
-    magic.run(tcl(mag), folder, "extract")
-    out = folder / f"{CELL}.spice"
-    if not out.is_file() or f".subckt {CELL} " not in out.read_text():
-        raise env.EnvError(f"magic wrote no {CELL} subckt into {out}; see {folder / 'extract.log'}")
+    magic.run(tcl(mag, name), folder, "extract")
+    out = folder / f"{name}.spice"
+    if not out.is_file() or f".subckt {name} " not in out.read_text():
+        raise env.EnvError(f"magic wrote no {name} subckt into {out}; see {folder / 'extract.log'}")
     return out
 
 
 def install(netlist, cace_variants):
-    """Copy the netlist to build/cace/<variant>/netlist/rcx/ for each CACE variant (full, short,
-    ...), where CACE's `-s rcx` reads it; copied after the layout was written, it is newer."""
+    """Copy the netlist to build/<cell>/cace/<variant>/netlist/rcx/ for each CACE variant (full,
+    short, ...), where CACE's `-s rcx` reads it; copied after the layout was written, it is newer."""
+    cell = cells.current()
     out = []
     for v in cace_variants:
-        dst = paths.BUILD / "cace" / v / "netlist" / "rcx" / f"{CELL}.spice"
+        dst = cell.build / "cace" / v / "netlist" / "rcx" / f"{cell.name}.spice"
         dst.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(netlist, dst)
         out.append(dst)
@@ -125,13 +132,19 @@ def within(extracted, assumed):
     return abs(extracted - assumed) <= tolerance(assumed)
 
 
-def check(netlist, assumptions=None):
-    """[(assumption, extracted F, assumed F, ok)] for every group."""
-    a = assumptions or yaml.safe_load(paths.DESIGN_INPUTS.read_text())["assumptions"]
+def check(netlist, assumptions=None, pairs_of=None):
+    """[(assumption, extracted F, assumed F, ok)] for every group of `pairs_of` (default: the
+    current cell's groups(); assumptions default to its design_inputs.yaml `assumptions`)."""
+    if assumptions is None or pairs_of is None:
+        cell = cells.current()
+        a = assumptions or yaml.safe_load(cell.design_inputs.read_text())["assumptions"]
+        pairs_of = groups(cell) if pairs_of is None else pairs_of
+    else:
+        a = assumptions
     caps = couplings(netlist)
     rows = []
-    for name, pairs in GROUPS.items():
-        total = sum(caps.get(tuple(sorted(p)), 0.0) for p in set(pairs))
+    for name, pairs in pairs_of.items():
+        total = sum(caps.get(p, 0.0) for p in {tuple(sorted(p)) for p in pairs})   # each pair once, either way round
         rows.append((name, total, a[name], within(total, a[name])))
     return rows
 

@@ -15,13 +15,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import env, magic, paths, schematic
+from . import cells, env, layout, magic, paths, schematic
+from .kit import sky130 as kit
 
-CELL = paths.CELL_NAME
 
-
-def extract(folder, cell=CELL):
-    """Layout netlist for LVS (build folder only)."""
+def extract(folder, cell=None):
+    """Layout netlist for LVS (build folder only) of the layout `cell` (default: the current
+    cell's name) in `folder`."""
+    cell = cell or cells.current().name
     tcl = "\n".join([f"load {cell}", "extract path extfiles", "extract all",
                      "ext2spice lvs", "ext2spice -p extfiles -o lvs_layout.spice"])
     (Path(folder) / "extfiles").mkdir(exist_ok=True)
@@ -32,15 +33,18 @@ def extract(folder, cell=CELL):
     return out
 
 
-def schematic_netlist():
-    return schematic.netlist(paths.CELL / "xschem" / f"{CELL}.sch", lvs=True)
+def schematic_netlist(cell=None):
+    """The cell's xschem schematic as an LVS netlist (a .subckt of the cell)."""
+    return schematic.netlist((cell or cells.current()).schematic, lvs=True)
 
 
-def netgen(layout_spice, schem_spice, folder, cell=CELL):
-    """Run netgen with the kit's setup in `folder`. Returns (report path, stdout+stderr); the
-    JSON report is written next to the report (report_json(report path))."""
+def netgen(layout_spice, schem_spice, folder, cell=None):
+    """Run netgen with the kit's setup in `folder` on the top cell `cell` (default: the current
+    cell's name). Returns (report path, stdout+stderr); the JSON report is written next to the
+    report (report_json(report path))."""
     env.check(("netgen",))
-    setup = env.pdk_path() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    cell = cell or cells.current().name
+    setup = kit.netgen_setup()
     folder = Path(folder)
     out = folder / "lvs.out"
     for old in (out, report_json(out)):
@@ -68,7 +72,7 @@ PROPERTY_ERRORS = "property errors were found"
 # placeholder cells (they have no .subckt), calls them black boxes and says they "contain no
 # devices" in every report, clean ones included. Magic's wrapper cells carry an upper-case
 # suffix (sky130_fd_pr__nfet_01v8_Q6PBMQ) and are our own: an empty one is a fault.
-KIT_DEVICE = re.compile(r"sky130_fd_pr__[a-z0-9_]+")
+KIT_DEVICE = kit.KIT_DEVICE
 
 
 def kit_device(name):
@@ -260,8 +264,6 @@ def write_fixtures():
 
 
 def main(argv=None):
-    from . import layout
-
     argv = sys.argv[1:] if argv is None else argv
     if argv == ["--write-fixtures"]:
         try:

@@ -7,13 +7,14 @@ import subprocess
 from pathlib import Path
 
 from . import env
+from .kit import sky130 as kit
 
 DONE = "SCRIM-MAGIC-DONE"
-UNIT_NM = 5          # .mag files are written at magscale 1 2: one unit is 5 nm
+UNIT_NM = kit.MAG_UNIT_NM     # nm per .mag unit
 
 
 def rcfile():
-    return env.pdk_path() / "libs.tech" / "magic" / "sky130A.magicrc"
+    return kit.magicrc()
 
 
 def run(tcl: str, workdir, name="script"):

@@ -1,17 +1,19 @@
-"""SPICE subcircuit of th_boot written from the sizing table (the schematic issue draws the
-same circuit in xschem; this netlist serves hand-analysis cross-checks and benches)."""
+"""SPICE subcircuit of a cell written from its sizing table (scrim.schematic draws the same
+circuit in xschem; this netlist serves hand-analysis cross-checks and benches). The pins, in
+the subcircuit's order, are the manifest's; the subcircuit is named after the cell."""
 import yaml
 
-from . import paths
-
-PINS = ["vin", "trk", "slp", "vhold", "vdd", "vss"]
+from . import cells
 
 
-def subckt(sizing=None, name="th_boot"):
-    s = sizing or yaml.safe_load(paths.SIZING_TABLE.read_text())
+def subckt(sizing=None, name=None, cell=None):
+    """.subckt text of `sizing` (default: the cell's sizing.yaml); cell defaults to the current one."""
+    cell = cell or cells.current()
+    name = name or cell.name
+    s = sizing or yaml.safe_load(cell.sizing_table.read_text())
     # source/drain extent: the same figure the characterization used (xschem's sky130 default)
-    ext = yaml.safe_load(paths.DESIGN_INPUTS.read_text())["characterization"]["diff_ext"]
-    out = [f".subckt {name} {' '.join(PINS)}"]
+    ext = yaml.safe_load(cell.design_inputs.read_text())["characterization"]["diff_ext"]
+    out = [f".subckt {name} {' '.join(cell.pins)}"]
     for n, d in s["devices"].items():
         w, l, nf = d["w"], d["l"], d["nf"]
         ad, pd = w * ext, 2 * (w + ext)

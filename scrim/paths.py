@@ -1,13 +1,6 @@
-"""Where things live: one place for every path the package uses."""
+"""Where the shelf's things live; a cell's own places are scrim.cells.Cell's properties."""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-CELL_NAME = "th_boot"
-CELL = ROOT / "cells" / CELL_NAME
-CELL_DATA = CELL / "data"
-SPEC = CELL / "spec.yaml"
-DESIGN_INPUTS = CELL / "design_inputs.yaml"
-DEVICE_TABLE = CELL_DATA / "device_char.json"
-SIZING_TABLE = CELL / "sizing.yaml"
-DOCS = ROOT / "docs"
+DOCS = ROOT / "docs"          # shelf documents: the unmet list, the reference papers

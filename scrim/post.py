@@ -3,20 +3,22 @@
     shell <root>/.venv/bin/python <root>/scrim/post.py BENCH RAW DUT OUT key=value ...
 
 It reads the bench's raw file (all node voltages and source currents), measures the bench's own
-figures and the three invariants the brief asserts on every transient, and writes OUT, the line
-CACE reads (one column per variable, in the order of VARIABLES[BENCH]), plus OUT.json (worst
-device of the stress monitor, curves for the plots). The raw file is deleted afterwards (tens of
-MB a run) unless SCRIM_KEEP_RAW is set.
+figures (the cell's measure.py: `measure(bench, waves, conditions, simpath)`, columns
+`VARIABLES[bench]`) and the three invariants the brief asserts on every transient, and writes OUT,
+the line CACE reads (one column per variable, the invariants last), plus OUT.json (worst device
+of the stress monitor, curves for the plots). The raw file is deleted afterwards (tens of MB a
+run) unless SCRIM_KEEP_RAW is set. The cell is the one named by a cell=NAME argument, else the
+cell whose name is the DUT's subcircuit, else the current cell (scrim.cells).
 
-Invariants (same on every transient):
+Invariants (same on every transient, on the nets the cell's manifest names):
 - stress: for every device of the DUT netlist, the largest |V(a)-V(b)| that one pair of its
   terminals holds for at least 1 ns, over every pair (spec row `stress`); the worst device is
   named in OUT.json.
-- hold_inv: in every hold interval that follows a track (trk and slp low), the largest change of
-  vhold from its value 20 ns after the hold edge up to the next edge.
-- sleep_inv: power drawn from every source (vdd, vin, trk, slp) averaged over the last 100 ns of
-  the bench's sleep tail (slp high, trk static, at least 200 ns after the slp edge).
-Measurement times come from the bench conditions (the same expressions the stimulus uses).
+- hold_inv: in every hold interval that follows a track (track net high, then low, sleep net
+  low), the largest change of the hold net from its value 20 ns after the hold edge up to the
+  next edge.
+- sleep_inv: power drawn from every source on the cell's pins averaged over the last 100 ns of
+  the bench's sleep tail (sleep net high, track net static, at least 200 ns after the sleep edge).
 """
 import json
 import os
@@ -27,27 +29,20 @@ from pathlib import Path
 import numpy as np
 
 if __package__ in (None, ""):          # run as a script by ngspice's `shell`
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from scrim import stress
+    # the repository root in place of the script's folder: scrim/cells.py would otherwise stand
+    # for the package cells/ of the cells' own modules
+    _here = Path(__file__).resolve().parent
+    sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != _here]
+    sys.path.insert(0, str(_here.parent))
+    from scrim import benches, cells, stress
 else:
-    from . import stress
+    from . import benches, cells, stress
 
-T0 = 100e-9            # first trk rising edge of every bench
-EDGE = 1e-9            # trk/slp edge time
+EDGE = 1e-9            # track/sleep edge time
 SETTLE_AFTER_EDGE = 20e-9
 HOLD_S = 1e-9          # stress: voltage held at least this long
 SLEEP_WINDOW = 100e-9
 SLEEP_MIN = 200e-9
-SOURCES = {"vdd": "vdd", "vin": "vin", "vtrk": "trk", "vslp": "slp", "vss": "vss"}
-
-VARIABLES = {
-    "settling": ["settling"],
-    "pedestal": ["pedestal"],
-    "droop": ["droop", "hold_window"],
-    "ron": ["ron_max", "ron_ratio", "ron_min"],
-    "noise": ["noise", "ktc_noise", "noise_ratio", "c_hold"],
-    "sfdr": ["sfdr", "supply_current"],
-}
 INVARIANTS = ["stress", "hold_inv", "sleep_inv"]
 
 
@@ -112,6 +107,21 @@ def dut_devices(dut_path):
     return subckts[top][0], devices(top, {}, "")
 
 
+def dut_name(dut_path):
+    """The DUT's subcircuit name (the last subckt of the netlist), lower case."""
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(dut_path).read_text(), re.M | re.I)
+    return names[-1].lower() if names else None
+
+
+def cell_of(dut_path, name=None):
+    """The cell a bench runs: `name` (a cell=NAME argument), else the cell named like the DUT's
+    subcircuit, else the current cell."""
+    if name:
+        return cells.get(name)
+    sub = dut_name(dut_path)
+    return cells.get(sub) if sub in cells.names() else cells.current()
+
+
 def node(w, net, pins, inst="x1"):
     """Waveform of DUT net `net` in the bench: pins are bench nets of the same name."""
     if net in ("0", "gnd"):
@@ -144,16 +154,17 @@ def crossings(t, x, level, rising):
                             [t[i], t[i + 1]] if rising else [t[i + 1], t[i]])) for i in idx]
 
 
-def hold_invariant(w, vdd):
-    """Largest |vhold(t) - vhold(hold edge + 20 ns)| over every hold interval that follows a track."""
-    t, vh = w["time"], w["vhold"]
+def hold_invariant(w, vdd, hold, track, sleep):
+    """Largest |hold(t) - hold(hold edge + 20 ns)| over every hold interval that follows a track
+    (nets: the hold node, the track (high) / hold input, the sleep input)."""
+    t, vh = w["time"], w[hold]
     half = vdd / 2
-    rises = crossings(t, w["trk"], half, True)
-    falls = crossings(t, w["trk"], half, False)
-    slp_up = crossings(t, w["slp"], half, True)
+    rises = crossings(t, w[track], half, True)
+    falls = crossings(t, w[track], half, False)
+    slp_up = crossings(t, w[sleep], half, True)
     worst, n = 0.0, 0
     for tf in falls:
-        if not any(tr < tf for tr in rises) or w["slp"][np.searchsorted(t, tf)] > half:
+        if not any(tr < tf for tr in rises) or w[sleep][np.searchsorted(t, tf)] > half:
             continue
         start = tf + SETTLE_AFTER_EDGE
         ends = [x for x in rises + slp_up if x > tf] + [t[-1] + EDGE]
@@ -168,116 +179,61 @@ def hold_invariant(w, vdd):
     return worst, n
 
 
-def sleep_invariant(w, vdd):
-    """Power from every source over the last 100 ns of the sleep tail (W)."""
+def supply_sources(cell):
+    """{bench source: pin} of every source on the cell's pins, in the order the sleep power sums
+    them: supplies, inputs (manifest order), grounds (scrim.benches names the sources)."""
+    pins = cell.pins_of("power") + [p for p in cell.pins if cell.direction(p) != "out" and
+                                    p not in cell.pins_of("power") + cell.pins_of("ground")]
+    return {benches.source_name(p).lower(): p for p in pins + cell.pins_of("ground")}
+
+
+def sleep_invariant(w, vdd, sources, track, sleep):
+    """Power from every source ({source: net}) over the last 100 ns of the sleep tail (W)."""
     t = w["time"]
-    up = crossings(t, w["slp"], vdd / 2, True)
+    up = crossings(t, w[sleep], vdd / 2, True)
     if not up or t[-1] - up[-1] < SLEEP_MIN:
         raise ValueError("bench has no sleep tail of at least 200 ns")
     a = t[-1] - SLEEP_WINDOW
     sel = t >= a
-    trk = w["trk"][sel]
+    trk = w[track][sel]
     if np.ptp(trk) > 1e-3 * vdd:
-        raise ValueError("trk moves inside the sleep window")
+        raise ValueError(f"{track} moves inside the sleep window")
     p = np.zeros(sel.sum())
-    for src, net in SOURCES.items():
+    for src, net in sources.items():
         if f"i({src})" in w:
             p -= w[net][sel] * w[f"i({src})"][sel]
     return float(np.trapezoid(p, t[sel]) / (t[sel][-1] - t[sel][0]))
 
 
-def at(w, name, tt):
-    return float(np.interp(tt, w["time"], w[name]))
-
-
-def measure(bench, w, c, simpath):
-    T, tt = 1.0 / c["f_sample"], c["t_track"]
-    extra = {}
-    if bench == "settling":
-        # ends of windows 2 (step up) and 3 (step down)
-        err = [abs(at(w, "vhold", tm) - at(w, "vin", tm)) for tm in (T0 + k * T + tt for k in (2, 3))]
-        extra["per_step"] = {"up": err[0], "down": err[1]}
-        extra["worst_at"] = "step " + ("up" if err[0] >= err[1] else "down")
-        return {"settling": max(err)}, extra
-    if bench == "pedestal":            # also the Monte Carlo bench
-        # one sample per input level in windows 2 .. n_levels + 1
-        peds, vins = [], []
-        for k in range(2, int(c["n_levels"]) + 2):
-            tm = T0 + k * T + tt
-            peds.append(at(w, "vhold", tm + EDGE + SETTLE_AFTER_EDGE) - at(w, "vhold", tm))
-            vins.append(at(w, "vin", tm))
-        i = int(np.argmax(np.abs(peds)))
-        extra["per_level"] = {"vin": vins, "pedestal": peds}
-        extra["worst_at"] = f"vin={vins[i]:.3g}"
-        return {"pedestal": peds[i]}, extra
-    if bench == "droop":
-        t0 = T0 + tt + EDGE + SETTLE_AFTER_EDGE
-        te = T0 + tt + EDGE + c["t_hold_window"]
-        t = w["time"]
-        sel = (t >= t0) & (t <= te)
-        ref = at(w, "vhold", t0)
-        return {"droop": abs(at(w, "vhold", te) - ref),
-                "hold_window": float(max(np.max(np.abs(w["vhold"][sel] - ref)),
-                                         abs(at(w, "vhold", te) - ref)))}, extra
-    if bench == "ron":
-        # vin ramps slowly in one long track while a +-i_test square wave is drawn from vhold;
-        # vin - vhold = Ron * (i_test + ramp current): the half-to-half difference is 2 Ron i_test
-        it, tp = c["i_test"], c["t_itest"]
-        ts = np.arange(c["t_ramp0"] + tp, c["t_ramp1"] + 1e-15, tp)
-        e = np.array([at(w, "vin", x) - at(w, "vhold", x) for x in ts])
-        vin = np.array([at(w, "vin", x) for x in ts])
-        ron = np.abs(np.diff(e)) / (2 * it)
-        vmid = (vin[1:] + vin[:-1]) / 2
-        keep = (vmid >= c["vin_min"] - 1e-6) & (vmid <= c["vin_max"] + 1e-6)
-        ron, vmid = ron[keep], vmid[keep]
-        extra["ron_curve"] = {"vin": vmid.tolist(), "ron": ron.tolist()}
-        return {"ron_max": float(ron.max()), "ron_ratio": float(ron.max() / ron.min()),
-                "ron_min": float(ron.min())}, extra
-    if bench == "noise":
-        # written by the bench after its .ac and .noise: the hold-node capacitance and switch
-        # resistance seen from vhold in track (F, ohm), the .noise band's top (Hz) and the
-        # integrated output noise (V rms)
-        tok = (Path(simpath) / "noise.txt").read_text().split()
-        vals = dict(zip(tok[::2], tok[1::2]))
-        noise, ch = float(vals["noise"]), float(vals["c_hold"])
-        ktc = float(np.sqrt(1.380649e-23 * (c["temperature"] + 273.15) / ch))
-        extra["noise_band"] = {"ron": float(vals["ron"]), "fmax": float(vals["fmax"])}
-        return {"noise": noise, "ktc_noise": ktc, "noise_ratio": noise / ktc, "c_hold": ch}, extra
-    if bench == "sfdr":
-        n, k = int(c["fft_points"]), int(c["fft_bin"])
-        tk = T0 + (np.arange(n) + 2) * T + tt + EDGE + SETTLE_AFTER_EDGE
-        x = np.array([at(w, "vhold", v) for v in tk])
-        spec = np.abs(np.fft.rfft(x)) ** 2
-        spur = max(spec[i] for i in range(1, len(spec)) if i != k)
-        t = w["time"]
-        a, b = T0 + 2 * T, T0 + (n + 2) * T
-        sel = (t >= a) & (t <= b)
-        i_avg = -float(np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-        db = 10 * np.log10(np.maximum(spec, 1e-30) / spec[k])
-        extra["spectrum"] = {"bin": list(range(len(spec))), "dbc": db.tolist(), "samples": x.tolist()}
-        return {"sfdr": float(10 * np.log10(spec[k] / spur)), "supply_current": i_avg}, extra
-    raise ValueError(f"unknown bench {bench}")
-
-
-def waves_for_plot(w, n=4000):
+def waves_for_plot(w, nets, n=4000):
     t = w["time"]
     tu = np.linspace(t[0], t[-1], n)
-    return {"t": tu.tolist(), **{k: np.interp(tu, t, w[k]).tolist()
-                                 for k in ("vin", "vhold", "trk", "slp") if k in w}}
+    return {"t": tu.tolist(), **{k: np.interp(tu, t, w[k]).tolist() for k in nets if k in w}}
+
+
+def variables(bench, cell=None):
+    """The columns a bench's post-processing writes: the cell's figures, then the invariants."""
+    cell = cell or cells.current()
+    return list(cell.module("measure").VARIABLES[bench]) + INVARIANTS
 
 
 def run(bench, raw, dut, out, conds):
+    cell = cell_of(dut, conds.pop("cell", None))
+    measure = cell.module("measure")
+    if measure is None:
+        raise cells.CellError(f"cell {cell.name} has no measure.py")
     c = {k: float(v) for k, v in conds.items()}
     w = read_raw(raw)
     vdd = c["vdd"]
-    vals, extra = measure(bench, w, c, Path(out).parent)
+    track, sleep = cell.nets("track"), cell.nets("sleep")
+    vals, extra = measure.measure(bench, w, c, Path(out).parent)
     st, st_detail = stress_monitor(w, dut)
-    hold, nhold = hold_invariant(w, vdd)
-    vals.update(stress=st, hold_inv=hold, sleep_inv=sleep_invariant(w, vdd))
-    cols = VARIABLES[bench] + INVARIANTS
+    hold, nhold = hold_invariant(w, vdd, cell.nets("hold"), track, sleep)
+    vals.update(stress=st, hold_inv=hold, sleep_inv=sleep_invariant(w, vdd, supply_sources(cell), track, sleep))
+    cols = variables(bench, cell)
     Path(out).write_text(" ".join(f"{vals[k]:.9e}" for k in cols) + "\n")
     detail = {"bench": bench, "values": vals, "stress_detail": st_detail, "hold_intervals": nhold,
-              "waves": waves_for_plot(w), **extra}
+              "waves": waves_for_plot(w, cell.pins_of("signal") + cell.pins_of("clock")), **extra}
     Path(str(out) + ".json").write_text(json.dumps(detail))
     if not os.environ.get("SCRIM_KEEP_RAW"):
         Path(raw).unlink()

@@ -1,42 +1,48 @@
 """`make release`: each cell's views and datasheets packaged under build/release/<cell>/.
 
 Refused, with one line per row, while the unmet list (docs/unmet.yaml) holds any row: a shelf
-release carries no figure that is not met. The GDS comes from the signed-off layout in
-build/layout/ok/ (never committed); the small views and datasheets from the repository.
+release carries no figure that is not met. The GDS comes from each cell's signed-off layout in
+build/<cell>/layout/ok/ (never committed); the small views and the datasheets (the cell's docs/)
+from the cell's folder.
 """
 import argparse
 import shutil
 import sys
 from pathlib import Path
 
-from . import env, paths, unmet
+from . import cells as shelf, env, paths, unmet
 
-# views of a cell folder that a top level uses, by glob inside cells/<cell>/
-VIEWS = ("spec.yaml", "cace/*.yaml", "xschem/*.sym", "lef/*.lef", "veriloga/*.va", "docs/*")
-# the shelf's datasheets (th_boot's; they move into the cell folders with the flow/cell split)
-SHELF_DOCS = ("docs/datasheet_*.md", "docs/layout.md", "docs/model_check.md", "docs/cace/*")
-
-
-def cells(root=paths.ROOT):
-    """Cells found by convention: every folder of cells/ with a spec table."""
-    return sorted(p.parent.name for p in (root / "cells").glob("*/spec.yaml"))
+# views of a cell folder that a top level uses, by glob inside cells/<cell>/; docs/ whole (the
+# datasheets with their plots, the layout and model reports, CACE's document)
+VIEWS = ("spec.yaml", "cace/*.yaml", "xschem/*.sym", "lef/*.lef", "veriloga/*.va", "docs/**/*")
 
 
-def package(out, root=paths.ROOT, gds_dir=None):
-    """Copy every cell's views, its GDS and the datasheets into out/<cell>/; the files written."""
+def cells(root=None):
+    """The cells on the shelf (scrim.cells: every folder of cells/ with a manifest)."""
+    return shelf.names(root)
+
+
+def _gds(cell, gds_dir):
+    if gds_dir:
+        return Path(gds_dir) / f"{cell.name}.gds"
+    from . import layout
+    return layout.out_dir("ok", cell) / f"{cell.name}.gds"
+
+
+def package(out, root=None, gds_dir=None):
+    """Copy every cell's views, its GDS and its docs into out/<cell>/; the files written.
+    root: the cells folder (default the shelf's); gds_dir: a folder of <cell>.gds instead of the
+    cells' layouts."""
     out = Path(out)
-    gds_dir = Path(gds_dir or paths.BUILD / "layout" / "ok")
     written = []
-    for cell in cells(root):
-        dst = out / cell
-        src = root / "cells" / cell
-        gds = gds_dir / f"{cell}.gds"
+    for name, cell in shelf.discover(root).items():
+        dst = out / name
+        gds = _gds(cell, gds_dir)
         if not gds.is_file():
-            raise env.EnvError(f"no signed-off GDS for {cell} ({gds}): run `make signoff` first")
-        files = [gds] + [f for g in VIEWS for f in sorted(src.glob(g)) if f.is_file()]
-        files += [f for g in SHELF_DOCS for f in sorted(root.glob(g)) if f.is_file()]
+            raise env.EnvError(f"no signed-off GDS for {name} ({gds}): run `make signoff` first")
+        files = [gds] + [f for g in VIEWS for f in sorted(cell.dir.glob(g)) if f.is_file()]
         for f in files:
-            rel = f.name if f == gds else (f.relative_to(src) if f.is_relative_to(src) else f.relative_to(root))
+            rel = f.name if f == gds else f.relative_to(cell.dir)
             (dst / rel).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(f, dst / rel)
             written.append(dst / rel)
@@ -47,7 +53,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--unmet", default=str(unmet.UNMET))
     ap.add_argument("--out", default=str(paths.BUILD / "release"))
-    ap.add_argument("--gds-dir", default=None)
+    ap.add_argument("--gds-dir", default=None, help="a folder of <cell>.gds instead of each cell's layout")
     a = ap.parse_args(argv)
     try:
         rows = unmet.load(a.unmet)

@@ -1,22 +1,22 @@
 """PNG of a GDS with the kit's KLayout layer colours (klayout.lay, no display needed).
 
-    python -m scrim.render build/layout/ok/th_boot.gds docs/plots/layout.png
+    python -m scrim.render build/<cell>/layout/ok/<cell>.gds cells/<cell>/docs/plots/layout.png
 """
 import argparse
 import sys
 from pathlib import Path
 
-from . import env
+from .kit import sky130 as kit
 
 
-def render(gds, png, width=1200, height=1600, hide=("pwell", "areaid", "pr", "nsdm", "psdm", "hvtp", "npc")):
+def render(gds, png, width=1200, height=1600, hide=kit.RENDER_HIDE):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(str(gds))
-    lyp = env.pdk_path() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    lyp = kit.klayout_lyp()
     if lyp.is_file():
         view.load_layer_props(str(lyp))
     it = view.begin_layers()

@@ -12,6 +12,8 @@ when a net fails, it moves to the front of the order and everything is routed ag
 import heapq
 import itertools
 
+from .kit import sky130 as kit
+
 M1, M2 = 0, 1
 COST = {(M1, "h"): 1, (M1, "v"): 3, (M2, "v"): 1, (M2, "h"): 3}
 VIA_COST = 4
@@ -43,7 +45,7 @@ class Grid:
     def block_rect(self, layer, rect, net=None, clearance=0):
         """No node whose pad (0.26 x 0.32) comes within `clearance` of rect, except for `net`."""
         x0, y0, x1, y1 = rect
-        hx, hy = 130 + clearance, 160 + clearance
+        hx, hy = kit.VIA1_PAD[0] + clearance, kit.VIA1_PAD[1] + clearance
         i0 = max(0, -(-(x0 - hx - self.x0) // self.p))
         i1 = min(self.nx - 1, (x1 + hx - self.x0) // self.p)
         j0 = max(0, -(-(y0 - hy - self.y0) // self.p))
@@ -192,7 +194,7 @@ def _astar(grid, net, sources, targets, occ, vias):
     return None
 
 
-def shapes(grid, paths, w1=170, w2=140):
+def shapes(grid, paths, w1=kit.ROUTE_WIDTH["metal1"], w2=kit.ROUTE_WIDTH["metal2"]):
     """Rectangles [(layer name, rect)] of the routed paths: wire runs and via1 stacks."""
     out = []
     for path in paths:
@@ -225,6 +227,7 @@ def _run(grid, run, w1, w2):
 
 def via1(x, y):
     """A via1 at (x, y): the contact (0.26 square as Magic draws it) and 0.26 x 0.32 pads."""
-    return [("via1", (x - 130, y - 130, x + 130, y + 130)),
-            ("metal1", (x - 130, y - 160, x + 130, y + 160)),
-            ("metal2", (x - 130, y - 160, x + 130, y + 160))]
+    c, ((px, py), (qx, qy)) = kit.VIA_SIZE["via1"]
+    return [("via1", (x - c, y - c, x + c, y + c)),
+            ("metal1", (x - px, y - py, x + px, y + py)),
+            ("metal2", (x - qx, y - qy, x + qx, y + qy))]

@@ -1,62 +1,62 @@
 """Guard-ring and hold-node shield check on the GDS (klayout.db, net-aware through
-LayoutToNetlist and the net labels the generator writes).
+LayoutToNetlist and the net labels the layout flow writes). Nets and devices are the current
+cell's: the hold node is the manifest's `hold` net, the clock nets its `clock` nets, the ground
+its ground pin; the hold switch, its capacitor and the keep-off distance come from
+design_inputs.yaml `layout:` (hold.switch, hold.cap, shield_keep). Layers are the kit's.
 
-Ring: the cell's tap (65/44) must contain a closed ring (a polygon with a hole) whose inside
-holds every diffusion, tap, poly and well shape of the cell; the ring is p-tap (psdm, no n-well
-over it) and its net is vss.
+Ring: the cell's tap must contain a closed ring (a polygon with a hole) whose inside holds every
+diffusion, tap, poly and well shape of the cell; the ring is p-tap (psdm, no n-well over it)
+and its net is the ground.
 
-Shield (the coupling path it guards against: a clock edge on trk, the internal phases or the
-bootstrap's gate-drive nodes couples charge into the hold node through the fringe and overlap
-capacitance between their wires and vhold's wires or CH's top plate; Q = C_couple x dV lands
-on C_hold as an extra pedestal or as hold-time noise):
-  1. keep-off: no clock-net shape (layout.CLOCK_NETS) on any conductor (diffusion, tap, poly,
-     licon, li, mcon, met1, via, met2, via2, met3, via3, met4, capm) comes within `shield_keep`
-     (design_inputs.yaml layout.shield_keep) of any shape of the hold node on any layer it uses
-     (its diffusion, li, met1 stub, via stack, met4 route and CH's top plate: every conductor
-     layer that carries vhold in the GDS). Distances are Euclidean, in the plane, across layers;
-     an overlap or a touch counts as 0;
-  2. CH's top plate (capm on vhold) lies wholly over met3 at vss (the bottom plate faces the
-     substrate and everything below);
-  3. collar: the band 0.5-0.8 um around vhold's met4 (top plate and route) is vss met4, so the
-     lateral fringe of the route and of the plate ends on the shield;
-  4. floor: under vhold's met4 route there is vss met3 everywhere but the via stack's own hole.
+Shield (the coupling path it guards against: a clock edge on a logic phase or on a bootstrap
+gate-drive node couples charge into the hold node through the fringe and overlap capacitance
+between their wires and the hold node's wires or the hold capacitor's top plate; Q = C_couple x
+dV lands on the hold capacitor as an extra pedestal or as hold-time noise):
+  1. keep-off: no clock-net shape on any conductor (diffusion, tap, poly, licon, li, mcon, met1,
+     via, met2, via2, met3, via3, met4, capm) comes within `shield_keep` of any shape of the
+     hold node on any layer it uses (its diffusion, li, met1 stub, via stack, met4 route and the
+     capacitor's top plate: every conductor layer that carries the hold net in the GDS).
+     Distances are Euclidean, in the plane, across layers; an overlap or a touch counts as 0;
+  2. the hold capacitor's top plate (capm on the hold net) lies wholly over met3 at ground (the
+     bottom plate faces the substrate and everything below);
+  3. collar: the band 0.5-0.8 um around the hold net's met4 (top plate and route) is ground
+     met4, so the lateral fringe of the route and of the plate ends on the shield;
+  4. floor: under the hold net's met4 route there is ground met3 everywhere but the via stack's
+     own hole.
 
-The one exemption from 1 (GATE_EXEMPT): the main switch's own gate against its own source.
-Exempt shapes: those of the switch's gate net (gb) on poly, licon and li that lie inside the
-switch instance's bounding box, and only those; exempt means they are left out of the clock
-shapes measured (clipped at the box edge). The instance is the one named layout.hold.switch
-(MS), found by the instance name Magic writes into the GDS (property 61); its box is the kit
-generator's cell as placed (2.0 x 2.1 um for MS: the implant round its tap ring). What lies in
-it: MS's poly gate over its diffusion, the poly end cap with its poly contact (licon), and the
-li of that contact up to the box edge. Why: vhold is MS's source diffusion, 0.06 um from that
-gate poly by construction, and the source contact and any conductor leaving it pass within
-1 um of the gate electrode and its contact inside a device 2 um wide; that coupling is the
-transistor's own gate-source capacitance (overlap, fringe to its contacts), which the device
-model and the extracted netlist carry and the pedestal figures include. Not exempt: gb outside
-the box (its li runner too, where it leaves the box), gb's mcon, met1, vias and met2 anywhere
-(the gate pad and its routing keep shield_keep from every vhold shape, MS's source contact
-included: the layout generator takes the gate out on li for that), every other clock net
-everywhere (inside the box too), and no vhold shape is ever exempt (source contact, met1 stub,
-stack, route and plate are all measured). Without an instance of that name nothing is exempt.
+The one exemption from 1 (GATE_EXEMPT): the hold switch's own gate against its own source.
+Exempt shapes: those of the switch's gate net on poly, licon and li that lie inside the switch
+instance's bounding box, and only those; exempt means they are left out of the clock shapes
+measured (clipped at the box edge). The instance is the one named hold.switch, found by the
+instance name Magic writes into the GDS (property 61); its box is the kit generator's cell as
+placed (the implant round its tap ring). What lies in it: the switch's poly gate over its
+diffusion, the poly end cap with its poly contact (licon), and the li of that contact up to the
+box edge. Why: the hold node is the switch's source diffusion, 0.06 um from that gate poly by
+construction, and the source contact and any conductor leaving it pass within 1 um of the gate
+electrode and its contact inside a device 2 um wide; that coupling is the transistor's own
+gate-source capacitance (overlap, fringe to its contacts), which the device model and the
+extracted netlist carry and the pedestal figures include. Not exempt: the gate net outside the
+box (its li runner too, where it leaves the box), its mcon, met1, vias and met2 anywhere (the
+gate pad and its routing keep shield_keep from every hold-node shape, the source contact
+included: the layout takes the gate out on li for that), every other clock net everywhere
+(inside the box too), and no hold-node shape is ever exempt (source contact, met1 stub, stack,
+route and plate are all measured). Without an instance of that name nothing is exempt.
 
     python -m scrim.shieldcheck [--variant ok]      # exit 1 if anything is missing
 """
 import re
 import sys
 
-from . import paths
+from . import cells, layout
+from .kit import sky130 as kit
 
-L = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18), "poly": (66, 20),
-     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-     "capm": (89, 44), "psdm": (94, 20)}
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+L = kit.GDS              # (layer, datatype) of the drawing layers
+TEXT = kit.GDS_TEXT      # and of the label purposes
 COLLAR = (0.5, 0.8)     # um
-STACK_HOLE = 0.35       # um around the vhold met3 pad of the via stack
+STACK_HOLE = 0.35       # um around the hold net's met3 pad of the via stack
 # conductor layers as extracted (sd: diffusion outside poly; via3 split at the MIM top plate)
-CONDUCTORS = ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
-              "met3", "via3_m3", "via3_cap", "met4", "capm")
-SHOWN = {"sd": "diff", "via3_m3": "via3", "via3_cap": "via3"}
+CONDUCTORS = kit.CONDUCTORS
+SHOWN = kit.SHOWN
 GATE_EXEMPT = ("poly", "licon", "li")    # the switch's gate net, inside the switch's bbox only
 INSTANCE_NAME = 61                        # GDS property Magic writes the instance name into
 
@@ -74,18 +74,14 @@ def _extract(gds):
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     raw = {k: l2n.make_layer(ly.layer(*v), k) for k, v in L.items()}
-    sd = raw["diff"] - raw["poly"]
-    via3_cap = raw["via3"] & raw["capm"]
-    via3_m3 = raw["via3"] - raw["capm"]
-    for name, reg in (("sd", sd), ("via3_cap", via3_cap), ("via3_m3", via3_m3)):
+    derived = {name: (raw[a] - raw[b]) if op == "not" else (raw[a] & raw[b])
+               for name, (a, op, b) in kit.DERIVED.items()}
+    for name, reg in derived.items():
         l2n.register(reg, name)
-    lay = dict(raw, sd=sd, via3_cap=via3_cap, via3_m3=via3_m3)
+    lay = dict(raw, **derived)
     for c in CONDUCTORS:
         l2n.connect(lay[c])
-    for a, b in (("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
-                 ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-                 ("met2", "via2"), ("via2", "met3"), ("met3", "via3_m3"), ("via3_m3", "met4"),
-                 ("capm", "via3_cap"), ("via3_cap", "met4")):
+    for a, b in kit.CONNECT:
         l2n.connect(lay[a], lay[b])
     for k, v in TEXT.items():
         t = l2n.make_text_layer(ly.layer(*v), k + "_text")
@@ -95,22 +91,27 @@ def _extract(gds):
     return db, ly, top, l2n, circ, lay, boxes
 
 
-def design():
-    """(shield_keep um, switch instance, its gate net) from the design inputs and sizing."""
-    from . import layout
-    sizing, fp = layout.load()
+def design(cell=None):
+    """What the check needs of the cell: {keep (shield_keep, um), switch (the hold switch's
+    instance), gate_net (its gate's net), cap (the hold capacitor), hold (the hold net), ground
+    (the ground pin), clock_nets} from its manifest, design inputs and sizing."""
+    cell = cell or cells.current()
+    sizing, fp = layout.load(cell)
     sw = fp["hold"]["switch"]
-    return fp["shield_keep"], sw, sizing["devices"][sw]["g"]
+    return {"keep": fp["shield_keep"], "switch": sw, "gate_net": sizing["devices"][sw]["g"],
+            "cap": fp["hold"].get("cap"), "hold": cell.nets("hold"), "ground": cell.pins_of("ground")[0],
+            "clock_nets": tuple(cell.nets("clock") or ())}
 
 
-def keep_off(ex, keep, clock_nets, switch, gate_net):
-    """Findings of rule 1 (keep-off) on an extracted layout `ex` (_extract's result)."""
+def keep_off(ex, keep, clock_nets, switch, gate_net, hold):
+    """Findings of rule 1 (keep-off) on an extracted layout `ex` (_extract's result) for the
+    hold net `hold`."""
     db, ly, top, l2n, circ, lay, boxes = ex
     dbu = ly.dbu
     out = []
-    vh_net = circ.net_by_name("vhold")
+    vh_net = circ.net_by_name(hold)
     if vh_net is None:
-        return ["shield: no net named vhold in the layout"]
+        return [f"shield: no net named {hold} in the layout"]
     vh = {c: l2n.shapes_of_net(vh_net, lay[c], True).merged() for c in CONDUCTORS}
     vh = {c: r for c, r in vh.items() if not r.is_empty()}
     hold = db.Region()
@@ -145,10 +146,9 @@ def keep_off(ex, keep, clock_nets, switch, gate_net):
 def nearest_clock(gds, reach=3.0):
     """The closest approach of any clock-net shape (the exemption applied) to the hold node,
     as rule 1 measures it: (um, finding text), or (None, None) beyond `reach` um."""
-    from . import layout
-    _, switch, gate_net = design()
+    d = design()
     found = []
-    for f in keep_off(_extract(gds), reach, layout.CLOCK_NETS, switch, gate_net):
+    for f in keep_off(_extract(gds), reach, d["clock_nets"], d["switch"], d["gate_net"], d["hold"]):
         m = re.search(r" on \S+ ([0-9.]+) um from", f)
         if m:
             found.append((float(m.group(1)), f.split("shield: clock net ", 1)[1].split(" (keep")[0]))
@@ -156,7 +156,7 @@ def nearest_clock(gds, reach=3.0):
 
 
 def _nearest(db, r, hold, vh, d):
-    """(distance, point, vhold layer) of the closest approach of region r to the hold node
+    """(distance, point, hold-node layer) of the closest approach of region r to the hold node
     under d (dbu, Euclidean; overlap or touch is 0), or (None, None, None)."""
     if not r.interacting(hold).is_empty():
         for c, v in vh.items():
@@ -175,16 +175,19 @@ def _nearest(db, r, hold, vh, d):
     return best
 
 
-def check(gds, keep=None, clock_nets=None, switch=None, gate_net=None):
-    """Returns (ok, [findings]) for the ring and the shield of the layout in `gds`. keep,
-    clock_nets, switch and gate_net default to the design's (shield_keep, layout.CLOCK_NETS,
-    the hold switch MS and its gate net gb)."""
-    from . import layout
-    d_keep, d_switch, d_gate = design()
-    keep = keep if keep is not None else d_keep
-    clock_nets = clock_nets or layout.CLOCK_NETS
-    switch = switch if switch is not None else d_switch
-    gate_net = gate_net if gate_net is not None else d_gate
+def check(gds, keep=None, clock_nets=None, switch=None, gate_net=None, hold=None, ground=None, cap=None):
+    """Returns (ok, [findings]) for the ring and the shield of the layout in `gds`. Every
+    argument left None is the current cell's (design()): keep (shield_keep), clock_nets, the
+    hold switch and its gate net, the hold net, the ground net, the hold capacitor's name (for
+    the findings)."""
+    given = {"keep": keep, "clock_nets": clock_nets, "switch": switch, "gate_net": gate_net,
+             "hold": hold, "ground": ground, "cap": cap}
+    if any(v is None for v in given.values()):
+        d = design()
+        given = {k: (d[k] if v is None else v) for k, v in given.items()}
+    keep, clock_nets, switch, gate_net = given["keep"], given["clock_nets"], given["switch"], given["gate_net"]
+    hold, ground = given["hold"], given["ground"]
+    cap = given["cap"] or "the hold capacitor"
     ex = _extract(gds)
     db, ly, top, l2n, circ, lay, boxes = ex
     dbu = ly.dbu
@@ -216,39 +219,37 @@ def check(gds, keep=None, clock_nets=None, switch=None, gate_net=None):
             out.append("ring: not a p-tap everywhere (n-well over it or no p+ implant)")
         p = ring.bbox().p1
         net = l2n.probe_net(lay["tap"], db.DPoint(p.x * dbu + 0.05, p.y * dbu + 0.05))
-        if net is None or net.name != "vss":
-            out.append(f"ring: its net is {net.name if net else 'none'}, not vss")
+        if net is None or net.name != ground:
+            out.append(f"ring: its net is {net.name if net else 'none'}, not {ground}")
 
     # --- shield ---------------------------------------------------------------------------
-    out += keep_off(ex, keep, clock_nets, switch, gate_net)
-    vh = {k: net_region("vhold", k) for k in ("met3", "met4", "capm")}
+    out += keep_off(ex, keep, clock_nets, switch, gate_net, hold)
+    vh = {k: net_region(hold, k) for k in ("met3", "met4", "capm")}
     if any(v is None for v in vh.values()):
         return not out, out
-    vss = {k: net_region("vss", k) for k in ("met3", "met4")}
+    gnd = {k: net_region(ground, k) for k in ("met3", "met4")}
     if vh["capm"].is_empty():
-        out.append("shield: no MIM top plate on vhold")
-    elif not (vh["capm"] - (vss["met3"] or db.Region())).is_empty():
-        out.append("shield: CH's top plate is not wholly over a vss met3 bottom plate")
+        out.append(f"shield: no MIM top plate on {hold}")
+    elif not (vh["capm"] - (gnd["met3"] or db.Region())).is_empty():
+        out.append(f"shield: {cap}'s top plate is not wholly over a {ground} met3 bottom plate")
     m4 = vh["met4"].merged()
     collar = m4.sized(um(COLLAR[1])) - m4.sized(um(COLLAR[0]))
-    bare = collar - (vss["met4"] or db.Region())
+    bare = collar - (gnd["met4"] or db.Region())
     if not bare.is_empty():
         b = bare.bbox()
-        out.append(f"shield: vss met4 does not surround vhold's met4 ({bare.area() * dbu * dbu:.2f} um2 "
+        out.append(f"shield: {ground} met4 does not surround {hold}'s met4 ({bare.area() * dbu * dbu:.2f} um2 "
                    f"of the {COLLAR[0]}-{COLLAR[1]} um collar bare, first near ({b.left * dbu:.2f}, {b.bottom * dbu:.2f}))")
-    floor = m4 - (vss["met3"] or db.Region()) - vh["met3"].sized(um(STACK_HOLE))
+    floor = m4 - (gnd["met3"] or db.Region()) - vh["met3"].sized(um(STACK_HOLE))
     if not floor.is_empty():
         b = floor.bbox()
-        out.append(f"shield: vhold's met4 route has no vss met3 floor under {floor.area() * dbu * dbu:.2f} um2 "
+        out.append(f"shield: {hold}'s met4 route has no {ground} met3 floor under {floor.area() * dbu * dbu:.2f} um2 "
                    f"near ({b.left * dbu:.2f}, {b.bottom * dbu:.2f})")
     return not out, out
 
 
 def main(argv=None):
-    from . import layout
-
     def run(folder):
-        ok, findings = check(folder / f"{paths.CELL_NAME}.gds")
+        ok, findings = check(folder / f"{cells.current().name}.gds")
         return ok, f"scrim: ring and shield {'OK' if ok else 'FAIL'}" + "".join(f"\n  {f}" for f in findings)
     return layout.check_cli(__doc__, argv, run)
 

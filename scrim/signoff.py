@@ -1,29 +1,30 @@
-"""Physical sign-off of th_boot: build the layout, DRC on both decks, LVS, the ring and shield
-check, and every planted layout fault; writes docs/layout.md and docs/plots/layout.png.
+"""Physical sign-off of the current cell: build the layout, DRC on both decks, LVS, the ring and
+shield check, and every layout fault the cell's floorplan plants (its VARIANTS, each with the
+check of its FAULT_CHECK that must catch it); writes the cell's layout report
+cells/<cell>/docs/layout.md with cells/<cell>/docs/plots/layout.png.
 
     python -m scrim.signoff [--no-faults] [--no-doc]
+
+The report's generic parts (size, checks, the faults table) are written here; what describes
+the cell's own floorplan comes from its floorplan module's report_sections(result).
 
 Exit 0 only if the design is clean on everything and every planted fault is caught.
 """
 import argparse
+import os
 import sys
 import time
 
-from . import drc, env, layout, lvs, paths, render, shieldcheck, spec as spec_mod
+from . import cells, drc, env, layout, lvs, render, router, shieldcheck, spec as spec_mod
+from .kit import sky130 as kit
 
-DOC = paths.DOCS / "layout.md"
-PNG = paths.DOCS / "plots" / "layout.png"
-# planted fault -> the check that must catch it
-# drc_capm: both decks flag a MIM spacing rule and nothing else; drc_capm_magic: Magic flags a
-# MIM spacing rule and nothing else, KLayout nothing but a MIM spacing rule (its deck has no
-# rule for a MIM top plate 1.34 um from another capacitor's bottom plate: see layout.VARIANTS)
-FAULT_CHECK = {"open_boost": "lvs", "short": "lvs", "missize": "lvs_property", "mimspace": "drc_capm_magic",
-               "mimstack": "drc_capm", "noring": "ring", "noshield": "shield", "clocknear": "shield",
-               "floatplate": "shield"}
 # the MIM spacing rules: Magic's why-text ends with the rule name, KLayout names the category
-CAPM_SPACING = ("capm.2a", "capm.2b", "capm.2b_a", "capm.11")
+CAPM_SPACING = kit.MIM_SPACING_RULES
 
-
+# what a fault's check is called in the report (the floorplan's FAULT_CHECK names one of these)
+# drc_capm: both decks flag a MIM spacing rule and nothing else; drc_capm_magic: Magic flags a
+# MIM spacing rule and nothing else, KLayout nothing but a MIM spacing rule (for a rule the
+# KLayout deck does not have)
 CHECK_NAMES = {"lvs": "LVS (netgen)", "lvs_property": "LVS property check (netgen)",
                "drc_capm": "DRC, both decks: the MIM spacing rule only",
                "drc_capm_magic": "DRC, Magic: the MIM spacing rule only (no such rule in KLayout's deck)",
@@ -31,6 +32,19 @@ CHECK_NAMES = {"lvs": "LVS (netgen)", "lvs_property": "LVS property check (netge
 CHECKS = ("drc", "lvs", "shield")
 NEEDS = {"lvs": "lvs", "lvs_property": "lvs", "drc_capm": "drc", "drc_capm_magic": "drc", "ring": "shield",
          "shield": "shield"}
+
+
+def fault_checks(cell=None):
+    """{planted fault: the check that must catch it} of the cell's floorplan."""
+    return layout.floorplan(cell).FAULT_CHECK
+
+
+def doc_path(cell=None):
+    return (cell or cells.current()).docs / "layout.md"
+
+
+def png_path(cell=None):
+    return (cell or cells.current()).plots / "layout.png"
 
 
 def capm_spacing(rule):
@@ -42,31 +56,32 @@ def capm_spacing(rule):
 def design(variant="ok", checks=CHECKS):
     """Build `variant` and run the named checks on it: a dict of results."""
     t0 = time.time()
+    name = cells.current().name
     fl = layout.build(variant)
     r = {"variant": variant, "fl": fl}
     if "drc" in checks:
-        r["magic"], r["klayout"] = drc.run(fl.dir)
+        r["magic"], r["klayout"] = drc.run(fl.dir, name)
     if "lvs" in checks:
         r["lvs_ok"], r["lvs_reasons"], out = lvs.run(fl.dir)
         r["lvs_report"] = out.read_text()
     if "shield" in checks:
-        r["shield_ok"], r["shield"] = shieldcheck.check(fl.dir / f"{paths.CELL_NAME}.gds")
+        r["shield_ok"], r["shield"] = shieldcheck.check(fl.dir / f"{name}.gds")
     r["wall"] = time.time() - t0
     return r
 
 
 def fault(key):
     """Plant fault `key` and run the check that must catch it: (caught, what it said)."""
-    return caught(key, design(key, (NEEDS[FAULT_CHECK[key]],)))
+    return caught(key, design(key, (NEEDS[fault_checks()[key]],)))
 
 
 def caught(key, r):
     """Did the check named for fault `key` catch it? (bool, what it said)"""
-    how = FAULT_CHECK[key]
+    how = fault_checks()[key]
     if how == "lvs":
-        return (not r["lvs_ok"]) and "property errors were found" not in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
+        return (not r["lvs_ok"]) and lvs.PROPERTY_ERRORS not in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
     if how == "lvs_property":
-        return "property errors were found" in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
+        return lvs.PROPERTY_ERRORS in r["lvs_reasons"], "; ".join(r["lvs_reasons"])
     if how in ("drc_capm", "drc_capm_magic"):
         m, k = r["magic"], r["klayout"]
         said = "; ".join(f"{deck}: " + (", ".join(f"{len(v)} x {w}" for w, v in sorted(res.items())) or "nothing")
@@ -82,26 +97,33 @@ def clean(r):
     return drc.count(r["magic"]) == 0 and drc.count(r["klayout"]) == 0 and r["lvs_ok"] and r["shield_ok"]
 
 
+def _both(n):
+    return {1: "the", 2: "both"}.get(n, f"all {n}")
+
+
 def document(r, faults):
+    """Write the cell's layout report from the sign-off result `r` (design()) and the planted
+    faults' {key: (caught, what it said)}; returns its path."""
+    cell = cells.current()
     fl = r["fl"]
+    doc, png = doc_path(cell), png_path(cell)
     s = spec_mod.load()
-    keep = layout.load()[1]["shield_keep"]
-    near = shieldcheck.nearest_clock(fl.dir / f"{paths.CELL_NAME}.gds")
     area = fl.W * fl.H / 1e6
-    lim = s["rows"]["area"]
+    lim = s["rows"].get("area")
+    limit = f" (limit {lim['limit']:g} um2; brief: {lim['brief']})" if lim else ""
+    n_caps = len(fl.s.get("capacitors") or {})
     lines = [
-        "# th_boot layout report",
+        f"# {cell.name} layout report",
         "",
         "Generated by `python -m scrim.signoff` (`make signoff`, part of `make datasheet`) from the sizing table and the floorplan in "
-        "cells/th_boot/design_inputs.yaml; the GDS and .mag stay in build/layout/ (not committed).",
+        f"{cell.rel(cell.design_inputs)}; the GDS and .mag stay in {cell.rel(cell.build / 'layout')}/ (not committed).",
         "",
-        "![layout](plots/layout.png)",
+        f"![layout]({os.path.relpath(png, doc.parent)})",
         "",
         "## Size",
         "",
-        f"- {fl.W / 1000:.2f} x {fl.H / 1000:.2f} um = **{area:.1f} um2** including the p-tap guard ring "
-        f"(limit {lim['limit']:g} um2; brief: {lim['brief']}). The datasheet's area row reads the same "
-        "figure through CACE's magic_area.",
+        f"- {fl.W / 1000:.2f} x {fl.H / 1000:.2f} um = **{area:.1f} um2** including the p-tap guard ring"
+        f"{limit}. The datasheet's area row reads the same figure through CACE's magic_area.",
         f"- {len(fl.d.instances)} instances (transistors and MIM capacitors from the kit's Magic device "
         "generators, no kit macro or standard cell), "
         f"{sum(len(p) for p in fl.paths.values())} routed connections on met1/met2.",
@@ -110,73 +132,28 @@ def document(r, faults):
         "",
         f"- DRC, Magic drc(full), euclidean: **{drc.count(r['magic'])} errors** (the run is read only if "
         "it printed drc(full), euclidean and its total count, nil exactly when nothing is listed).",
-        f"- DRC, KLayout sky130A_mr.drc with feol, beol and offgrid: **{drc.count(r['klayout'])} errors** "
+        f"- DRC, KLayout {drc.deck().name} with feol, beol and offgrid: **{drc.count(r['klayout'])} errors** "
         f"(density and fill belong to a finished tile, not to a cell; the report is read only if it holds "
         f"all {len(drc.deck_categories())} rule categories the deck defines for the three sections).",
-        f"- LVS, netgen with sky130A_setup.tcl against the xschem netlist: "
+        f"- LVS, netgen with {kit.netgen_setup().name} against the xschem netlist: "
         f"**{'Circuits match uniquely, no property errors, all pins matched' if r['lvs_ok'] else 'FAIL: ' + '; '.join(r['lvs_reasons'])}** "
-        "(W, L, nf, multiplier of every FET and W, L of both MIM capacitors compared).",
+        f"(W, L, nf, multiplier of every FET and W, L of {_both(n_caps)} MIM capacitor{'s' if n_caps != 1 else ''} compared).",
         f"- Guard ring and shield check (klayout.db on the GDS): **{'OK' if r['shield_ok'] else 'FAIL: ' + '; '.join(r['shield'])}**.",
         "",
-        "## Floorplan",
-        "",
-        "Bottom to top: the nfet logic row on the guard ring's vss side; routing channel; the vdd pfet row "
-        "(one n-well); channel; the switch group (MS, MIN, MXN, MPR) in an isolated p-well at bb inside a "
-        "deep n-well, whose n-well ring (0.4 um outside, 1.03 um inside) is one well with the pfet row's "
-        "n-well at vdd; above it the hold capacitor CH (top left) and, right of it and 4.5 um above the deep "
-        "n-well, the boost pfets MP and MCHG in their own n-well at bt under the boost capacitor CB. Every "
-        "transistor carries its own tap ring (its body: vss, vdd, bb or bt), and a p-tap ring at vss runs "
-        "round the whole cell.",
-        "",
-        "## Hold node and its shield",
-        "",
-        "Coupling path guarded against: a clock edge on trk, the internal phases (trkb, trki, holdi, holdb, "
-        "n2) or the bootstrap's gate-drive nodes (gb, xg, bt, yp) moves by up to vdd (gb by about 2 x vdd) in "
-        "a nanosecond; through the fringe and overlap capacitance between its wires and vhold's wires or "
-        "CH's top plate it pushes a charge C_c dV onto the hold node, an extra pedestal at the hold edge "
-        "and a disturbance during the hold window (1 fF against the 430 fF hold node at 1.8 V is 4 mV, "
-        "above the pedestal limit).",
-        "",
-        "How the layout breaks it:",
-        "- CH's bottom plate (met3) is vss and lies under the whole top plate: everything below met3 sees "
-        "the shield, not the hold node.",
-        "- The switch's source leaves on met1 to the side away from its gate (gb) and out of the deep "
-        "n-well, climbs a via stack to met4 over the p-substrate (over the switch's p-well its wires "
-        "would couple to bb, which falls by vin at the hold edge), and runs on met4 straight into CH's top "
-        f"plate: {(fl.vhold_route[3] - fl.vhold_route[1]) / 1000:.1f} um of met4 and "
-        f"{(fl.stub[2] - fl.stub[0]) / 1000:.1f} um of met1.",
-        "- A vss met4 ring surrounds the top plate 0.45 um off its edge and continues as two rails along the "
-        "met4 route and round the stack; CH's met3 bottom plate continues under the route as a floor (a hole "
-        "only round the stack's own pad). Lateral fringe from the route and the plate ends on vss.",
-        "- No clock-net shape on any conductor comes within "
-        f"{keep} um of any hold-node shape on any layer vhold uses (the switch's source diffusion and "
-        "contact, the met1 stub, the stack, the met4 route, the top plate), but for the one exemption of "
-        "the check: the switch's own gate (gb on poly, licon and li inside MS's device box). Router "
-        "keep-outs for the clock nets round the route, the stub with the source pad and the plate; nothing "
-        f"at all is routed under CH. Closest clock-net shape: {near[1] if near[0] is not None else 'none within 3 um'}.",
-        "- The boosted gate gb leaves the switch on li: the kit generator draws MS's poly contact without "
-        "mcon and met1 and leaves the gate side of MS's guard ring without li, and gb's li runs down the "
-        "drain column, across that side and out of the device, to its mcon/met1/via1 pin "
-        f"{fl.fp['switch_gate_drop']} grid rows below the other gate pins; the input vin is kept off the stub "
-        "beside the device (router keep-out).",
-        "",
-        "The check (scrim/shieldcheck.py) reads the GDS with net names and asserts: a closed p-tap ring at "
-        "vss around every device; no clock-net shape on any conductor within the keep-off distance "
-        "(Euclidean, in the plane, across layers) of any shape of the hold node on any layer it uses, the "
-        "switch's own gate inside its device box exempt (the module docstring says which shapes and why); "
-        "CH's top plate wholly over vss met3; vss met4 over the whole 0.5-0.8 um collar of vhold's met4; "
-        "vss met3 under vhold's met4 but for the stack's hole.",
-        "",
     ]
+    lines += list(cell.hook("floorplan", "report_sections", lambda r: [])(r))
     if faults:
-        lines += ["## Planted faults (each on a copy in build/layout/<fault>/)", "",
+        variants = layout.variants(cell)
+        checks = fault_checks(cell)
+        lines += [f"## Planted faults (each on a copy in {cell.rel(cell.build / 'layout')}/<fault>/)", "",
                   "| fault | what was planted | caught by | caught | what it said |", "|---|---|---|---|---|"]
         for key, (ok, said) in faults.items():
-            lines.append(f"| {key} | {layout.VARIANTS[key]} | {CHECK_NAMES[FAULT_CHECK[key]]} | {'yes' if ok else 'NO'} | "
+            lines.append(f"| {key} | {variants[key]} | {CHECK_NAMES[checks[key]]} | {'yes' if ok else 'NO'} | "
                          f"{said.replace('|', '/')[:300]} |")
         lines.append("")
-    DOC.write_text("\n".join(lines))
-    return DOC
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text("\n".join(lines))
+    return doc
 
 
 def main(argv=None):
@@ -185,22 +162,24 @@ def main(argv=None):
     ap.add_argument("--no-doc", action="store_true")
     a = ap.parse_args(argv)
     try:
+        cell = cells.current()
         r = design()
         faults = {}
         if not a.no_faults:
-            for key in FAULT_CHECK:
+            for key in fault_checks(cell):
                 faults[key] = fault(key)
         if not a.no_doc:
-            PNG.parent.mkdir(parents=True, exist_ok=True)
-            render.render(r["fl"].dir / f"{paths.CELL_NAME}.gds", PNG)
+            png = png_path(cell)
+            png.parent.mkdir(parents=True, exist_ok=True)
+            render.render(r["fl"].dir / f"{cell.name}.gds", png)
             document(r, faults)
-    except (env.EnvError, layout.router.RoutingError) as e:
+    except (env.EnvError, router.RoutingError) as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
     fl = r["fl"]
     print(f"scrim: layout {fl.W / 1000:.2f} x {fl.H / 1000:.2f} um = {fl.W * fl.H / 1e6:.1f} um2")
     print("\n".join(drc.report("DRC Magic drc(full)", r["magic"]) +
-                    drc.report("DRC KLayout sky130A_mr.drc", r["klayout"])))
+                    drc.report(f"DRC KLayout {drc.deck().name}", r["klayout"])))
     print(f"LVS: {'match' if r['lvs_ok'] else 'FAIL ' + '; '.join(r['lvs_reasons'])}")
     print(f"ring and shield: {'OK' if r['shield_ok'] else 'FAIL ' + '; '.join(r['shield'])}")
     for key, (ok, said) in faults.items():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import yaml
 
-from . import env, paths
+from . import cells, env, paths
 
 BOUNDS = ("min", "max")
 MAX_REVISION = 2.0      # the brief: a limit is revised once, by a factor of 2 at most
@@ -66,7 +66,8 @@ def validate(s, where="spec.yaml"):
 
 
 def load(path=None):
-    path = Path(path or paths.SPEC)
+    """The validated spec table at `path` (None: the current cell's spec.yaml)."""
+    path = Path(path or cells.current().spec)
     try:
         s = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as e:

@@ -1,16 +1,21 @@
 """Spec check over a CACE run: reads the run's results and the spec table, prints one line per
 spec row (worst value, worst condition, project limit, brief's figure, margin, PASS/FAIL), the
-informative lines (Ron, noise against kT/C, Monte Carlo), draws the plots and, for the full run,
-writes docs/datasheet_schematic.md. Exit status 1 on any FAIL or missing row.
+cell's informative lines and the Monte Carlo's, draws the cell's plots and, for the full run,
+writes the cell's datasheet document (docs/datasheet_schematic.md). Exit status 1 on any FAIL or
+missing row.
 
-    python -m scrim.summary RUN_DIR [--doc docs/datasheet_schematic.md] [--plots DIR]
+    python -m scrim.summary RUN_DIR [--doc cells/<cell>/docs/datasheet_schematic.md] [--plots DIR]
                             [--pending area] [--wall S]
 
 A row named in --pending (area, until the layout exists) prints PENDING and is never a pass; it
 fails the exit status unless the row stands on the unmet list (docs/unmet.yaml). A run folder
 that CACE did not finish (no completion mark: killed halfway) is refused. Every figure is read
-from the run folder: the .data line CACE
-read and the .json that scrim/post.py wrote beside it.
+from the run folder: the .data line CACE read and the .json that scrim/post.py wrote beside it.
+
+The cell's part (cells/<cell>/datasheet.py): MC_PARAM, the Monte Carlo parameter, and MC_ROWS,
+the rows it measures (their corner figure leaves its runs out; the worst table has them as
+mc_<row>); extra_lines(entries, spec), the informative lines; DOC_SCOPE, DOC_INVARIANTS and
+NOTES, the document's text; and plots.py: plots(entries, mc stats, folder).
 """
 import argparse
 import json
@@ -20,50 +25,68 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cace_run, paths, spec as spec_mod, speccheck
+from . import cells, runs, spec as spec_mod, speccheck
 
-COND_KEYS = ("corner", "vdd", "temperature", "vin", "vin_from", "seed")
+PVT_KEYS = ("corner", "vdd", "temperature")
 
 
-def _cond(pname, cond, detail=None):
+def condition_keys(cell=None):
+    """The conditions a worst value names: PVT, those the cell's datasheet names (its
+    CONDITION_KEYS, e.g. an input level), the Monte Carlo seed."""
+    cell = cell or cells.current()
+    return PVT_KEYS + tuple(cell.hook("datasheet", "CONDITION_KEYS", ())) + ("seed",)
+
+
+def condition(pname, cond, detail=None, keys=None):
+    """The worst condition as the spec check prints it: parameter, conditions (condition_keys),
+    the bench's worst level or step."""
+    keys = keys or condition_keys()
     at = (detail or {}).get("worst_at")
-    return f"{pname}: " + " ".join(f"{k}={cond[k]}" for k in COND_KEYS if k in cond) + (f" {at}" if at else "")
+    return f"{pname}: " + " ".join(f"{k}={cond[k]}" for k in keys if k in cond) + (f" {at}" if at else "")
 
 
 def collect(run_dir):
     """[(parameter, run folder, conditions, {variable: value}, post json or {})] of a run."""
     run_dir = Path(run_dir)
     out = []
-    for pname, runs in cace_run.results(run_dir).items():
-        for rname, cond, vals in runs:
+    for pname, prun in runs.results(run_dir).items():
+        for rname, cond, vals in prun:
             js = list((run_dir / "parameters" / pname / rname).glob("*.data.json"))
             detail = json.loads(js[0].read_text()) if js else {}
             out.append((pname, rname, cond, vals, detail))
     return out
 
 
+def monte_carlo(cell=None):
+    """(the cell's Monte Carlo parameter, the rows it measures) or (None, ())."""
+    cell = cell or cells.current()
+    return cell.hook("datasheet", "MC_PARAM"), tuple(cell.hook("datasheet", "MC_ROWS", ()))
+
+
 def measured(entries, mc=False, spec=None):
     """{row: (worst value, condition text)} over the entries, each row judged on the datasheet
-    variables its spec row names; mc=False leaves the Monte Carlo runs out of the corner rows
-    (they have their own line)."""
+    variables its spec row names; mc=False leaves the Monte Carlo runs out of the rows the Monte
+    Carlo measures (they have their own line), mc=True judges those rows on its runs only."""
     spec = spec or spec_mod.load()
+    mc_param, mc_rows = monte_carlo()
+    keys = condition_keys()
     m = {}
     for row in spec["rows"]:
         vars_, how = spec_mod.variables(spec, row), spec_mod.worst_of(spec, row)
         best = None
         for pname, rname, cond, vals, detail in entries:
-            if (pname == "mc") != mc and row == "pedestal":
+            if (pname == mc_param) != mc and row in mc_rows:
                 continue
             for v in vars_:
                 x = vals.get(v)
                 if x is None:
                     continue
                 if not math.isfinite(x):
-                    best = (x, _cond(pname, cond, detail) + f" {v}")
+                    best = (x, condition(pname, cond, detail, keys) + f" {v}")
                     break
                 key = {"max": x, "absmax": abs(x), "min": -x}[how]
                 if best is None or key > best[2]:
-                    where = _cond(pname, cond, detail) + ("" if v == row else f" ({v})")
+                    where = condition(pname, cond, detail, keys) + ("" if v == row else f" ({v})")
                     if row == "stress":
                         where += f" device {detail.get('stress_detail', {}).get('device')}"
                     best = (abs(x) if how == "absmax" else x, where, key)
@@ -77,36 +100,41 @@ def missing_simulations(entries):
 
 
 def mc_stats(entries, spec):
-    vals = [vals["pedestal"] for p, _, _, vals, _ in entries if p == "mc" and vals.get("pedestal") is not None]
+    """The Monte Carlo of the cell's first MC row: n, mean, sigma, worst, limit, pass, values."""
+    mc_param, mc_rows = monte_carlo()
+    if not mc_rows:
+        return None
+    row = mc_rows[0]
+    var = spec_mod.variables(spec, row)[0]
+    vals = [vals[var] for p, _, _, vals, _ in entries if p == mc_param and vals.get(var) is not None]
     if not vals:
         return None
     a = np.array(vals)
-    lim = spec["rows"]["pedestal"]["limit"]
+    r = spec["rows"][row]
+    lim = r["limit"]
+    good = (np.abs(a) <= lim if r.get("signed") else a <= lim) if r["bound"] == "max" else a >= lim
     return {"n": len(a), "mean": float(a.mean()), "sigma": float(a.std(ddof=1)) if len(a) > 1 else 0.0,
-            "worst": float(a[np.argmax(np.abs(a))]), "limit": lim, "pass": bool(np.all(np.abs(a) <= lim)),
-            "values": a.tolist()}
+            "worst": float(a[np.argmax(np.abs(a))]), "limit": lim, "pass": bool(np.all(good)),
+            "values": a.tolist(), "row": row}
+
+
+def mc_line(st, spec):
+    """The Monte Carlo's line: mean, sigma and worst against the row's limit."""
+    r = spec["rows"][st["row"]]
+    k, unit = (1e3, "mV") if r["unit"] == "V" else (1.0, r["unit"])
+    lim = ("+-" if r.get("signed") else "") + f"{st['limit'] * k:g} {unit}"
+    return (f"Monte Carlo {st['row']} ({st['n']} fixed seeds): mean {st['mean'] * k:.4f} {unit}, "
+            f"sigma {st['sigma'] * k:.4f} {unit}, worst {st['worst'] * k:.4f} {unit} against "
+            f"{lim}: {'PASS' if st['pass'] else 'FAIL'}")
 
 
 def extra_lines(entries, spec):
-    out, ok = [], True
-    ron = [(vals["ron_max"], vals["ron_ratio"], _cond(p, c)) for p, _, c, vals, _ in entries
-           if vals.get("ron_max") is not None]
-    if ron:
-        r = max(ron)
-        out.append(f"Ron max {r[0]:.0f} ohm, max/min {max(x[1] for x in ron):.3f} (worst Ron at {r[2]})")
-    nz = [(vals["noise"], vals["ktc_noise"], vals["noise_ratio"], vals["c_hold"], _cond(p, c))
-          for p, _, c, vals, _ in entries if vals.get("noise") is not None]
-    if nz:
-        n = max(nz)
-        ratios = [x[2] for x in nz]
-        out.append(f"noise {n[0] * 1e6:.1f} uV rms beside sqrt(kT/C) {n[1] * 1e6:.1f} uV for C = "
-                   f"{n[3] * 1e15:.1f} fF ({n[4]}); noise/sqrt(kT/C) {min(ratios):.3f}..{max(ratios):.3f}")
+    """The cell's informative lines (its datasheet.extra_lines), then the Monte Carlo's."""
+    out, ok = list(cells.current().hook("datasheet", "extra_lines", lambda e, s: [])(entries, spec)), True
     st = mc_stats(entries, spec)
     if st:
         ok &= st["pass"]
-        out.append(f"Monte Carlo pedestal ({st['n']} fixed seeds): mean {st['mean'] * 1e3:.4f} mV, "
-                   f"sigma {st['sigma'] * 1e3:.4f} mV, worst {st['worst'] * 1e3:.4f} mV against "
-                   f"+-{st['limit'] * 1e3:g} mV: {'PASS' if st['pass'] else 'FAIL'}")
+        out.append(mc_line(st, spec))
     return out, ok, st
 
 
@@ -127,104 +155,9 @@ def check(run_dir, pending=(), spec=None, extra=None):
 
 
 def plots(entries, st, folder):
-    """Ron vs vin, settling waveform, FFT spectrum, MC histogram as PNG into folder."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    made = []
-
-    def save(fig, name):
-        fig.tight_layout()
-        fig.savefig(folder / name, dpi=90)
-        plt.close(fig)
-        made.append(folder / name)
-
-    ron = [(p, c, d["ron_curve"]) for p, _, c, _, d in entries if "ron_curve" in d]
-    if ron:
-        fig, ax = plt.subplots(figsize=(6, 3.6))
-        hi = max(ron, key=lambda r: max(r[2]["ron"]))
-        lo = min(ron, key=lambda r: min(r[2]["ron"]))
-        for p, c, cur in ron:
-            extreme = (p, c) in ((hi[0], hi[1]), (lo[0], lo[1]))
-            ax.plot(cur["vin"], np.array(cur["ron"]) / 1e3, lw=1.5 if extreme else 0.5,
-                    color=None if extreme else "0.6",
-                    label=f"{c.get('corner')} {c.get('vdd')} V {c.get('temperature')} C" if extreme else None)
-        ax.set(xlabel="vin (V)", ylabel="Ron (kohm)",
-               title=f"Switch on-resistance in track, {len(ron)} PVT points (extremes labelled)")
-        ax.legend(fontsize=7)
-        ax.grid(alpha=0.3)
-        save(fig, "ron_vs_vin.png")
-
-    stl = [(vals["settling"], c, d) for p, _, c, vals, d in entries if "settling" in vals
-           and vals["settling"] is not None and "waves" in d]
-    if stl:
-        v, c, d = max(stl, key=lambda x: x[0])
-        w = d["waves"]
-        t = np.array(w["t"]) * 1e9
-        f = 1.0 / float(c.get("f_sample", 3e6))
-        fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-        a1.plot(t, w["vin"], label="vin")
-        a1.plot(t, w["vhold"], label="vhold")
-        a1.plot(t, np.array(w["trk"]) / max(w["trk"]) * 0.2, label="trk (scaled)")
-        a1.legend(fontsize=7)
-        a1.set(ylabel="V", title=f"Settling, worst case {v * 1e3:.4f} mV ({c.get('corner')} "
-                                  f"{c.get('vdd')} V {c.get('temperature')} C, {d.get('worst_at', '')})")
-        a2.plot(t, (np.array(w["vhold"]) - np.array(w["vin"])) * 1e3)
-        a2.set(ylim=(-5, 5), ylabel="vhold - vin (mV)", xlabel="time (ns)")
-        a2.axhline(2, color="r", lw=0.5)
-        a2.axhline(-2, color="r", lw=0.5)
-        a1.set_xlim(100 + 2 * f * 1e9 - 20, 100 + 3 * f * 1e9 + 80)
-        for a in (a1, a2):
-            a.grid(alpha=0.3)
-        save(fig, "settling.png")
-
-    sf = [(vals["sfdr"], c, d) for p, _, c, vals, d in entries if vals.get("sfdr") is not None
-          and "spectrum" in d]
-    if sf:
-        v, c, d = min(sf, key=lambda x: x[0])
-        s = d["spectrum"]
-        fig, ax = plt.subplots(figsize=(6, 3.6))
-        ax.stem(s["bin"], np.maximum(s["dbc"], -140), bottom=-140)
-        ax.set(xlabel="FFT bin (64 points, 3 MHz sampling)", ylabel="dBc",
-               title=f"Held samples, worst SFDR {v:.1f} dB ({c.get('corner')} {c.get('vdd')} V "
-                     f"{c.get('temperature')} C)")
-        ax.grid(alpha=0.3)
-        save(fig, "fft_spectrum.png")
-
-    if st:
-        fig, ax = plt.subplots(figsize=(6, 3.6))
-        ax.hist(np.array(st["values"]) * 1e3, bins=min(15, max(5, st["n"] // 2)))
-        ax.set(xlabel="pedestal (mV)", ylabel="runs")
-        ax.set_title(f"Monte Carlo pedestal, {st['n']} fixed seeds (process + mismatch)\n"
-                     f"mean {st['mean'] * 1e3:.3f} mV, sigma {st['sigma'] * 1e3:.4f} mV, worst "
-                     f"{st['worst'] * 1e3:.3f} mV; limit +-{st['limit'] * 1e3:g} mV", fontsize=9)
-        ax.grid(alpha=0.3)
-        save(fig, "mc_pedestal.png")
-    return made
-
-
-NOTES = [
-    "Bench notes:",
-    "- settling: vin steps vin_min -> vin_max -> vin_min between track windows; error |vhold - vin| at "
-    "the end of each 50 ns window (vin is the settled value: no DC current flows through the switch).",
-    "- pedestal: 5 input levels in one transient, vhold 20 ns after the hold edge minus vhold at its start.",
-    "- droop / hold_window: vin moved to the other end of its range during the 2 us hold, gmin 1e-15.",
-    "- noise: .noise at vhold in track, integrated from 1 kHz to 100 times the sampling pole "
-    "1/(2 pi Ron C), Ron and C from the .ac admittance at vhold at 1 MHz (the band of the held sample; "
-    "above it, series resistance to CH's bottom plate in an extracted netlist shows kT/C of the load "
-    "alone at ~100 GHz, which the sample does not keep); the operating point holds the boosted "
-    "gate at the level the transient reached (bench resistor 1 Gohm to x1.gb, open during the transient: "
-    "a capacitor has no DC level of its own).",
-    "- SFDR: 64 held samples (20 ns after each hold edge) of a vin_min..vin_max sine on bin 29, 3 MHz "
-    "sampling, numpy FFT without window; supply current averaged over the same 64 periods.",
-    "- sleep: .op with slp high, trk low and high, power summed over vdd, vin, trk and slp.",
-    "- Monte Carlo: library section mc (process) with MC_MM_SWITCH=1 (mismatch), setseed N then "
-    "mc_source per run; repeatable run to run (tested).",
-    "- stress: the limit is judged at the row's 2 mV resolution (spec.yaml, revised at milestone 1); "
-    "at vdd 1.98 V every gate holds 1.98 V plus the solver's residual.",
-]
+    """The cell's plots (its plots.py) as PNG into folder; the files written."""
+    fn = cells.current().hook("plots", "plots")
+    return fn(entries, st, folder) if fn else []
 
 
 def fault_lines(faults):
@@ -237,13 +170,14 @@ def fault_lines(faults):
 
 
 def worst_table(entries, extra=None):
-    """{row: [worst value, condition]} of a run (Monte Carlo pedestal as 'mc_pedestal'), for the
+    """{row: [worst value, condition]} of a run (a Monte Carlo row as mc_<row>), for the
     comparison of two runs."""
     out = {r: [v, c] for r, (v, c) in measured(entries).items()}
     out.update({r: [v, c] for r, (v, c) in (extra or {}).items()})
-    mc = measured(entries, mc=True).get("pedestal")
-    if mc:
-        out["mc_pedestal"] = [mc[0], mc[1]]
+    mc = measured(entries, mc=True)
+    for row in monte_carlo()[1]:
+        if row in mc:
+            out[f"mc_{row}"] = [mc[row][0], mc[row][1]]
     return out
 
 
@@ -259,29 +193,32 @@ def read_worst(path):
     return d["rows"], d.get("wall_s")
 
 
-SOURCE_TEXT = {
-    "schematic": ("schematic-level datasheet", "python -m scrim.cace_run --full",
-                  "cells/th_boot/cace/th_boot.yaml on the xschem schematic"),
-    "rcx": ("post-layout datasheet (extracted R+C)", "python -m scrim.cace_run --full -s rcx",
-            "a copy of cells/th_boot/cace/th_boot.yaml (build/cace/rcx) on the flat R+C netlist Magic "
-            "extracts from the layout (scrim.extract: flatten, extresist, coupling caps above 0.01 fF; "
-            "the commands of CACE's rcx source)"),
-}
+def source_text(source, cell=None):
+    """(title, command, what was run) of a datasheet document."""
+    cell = cell or cells.current()
+    ds = cell.rel(cell.datasheet)
+    return {
+        "schematic": ("schematic-level datasheet", "python -m scrim.cace_run --full",
+                      f"{ds} on the xschem schematic"),
+        "rcx": ("post-layout datasheet (extracted R+C)", "python -m scrim.cace_run --full -s rcx",
+                f"a copy of {ds} ({cell.rel(cell.build / 'cace' / 'rcx')}) on the flat R+C netlist Magic "
+                "extracts from the layout (scrim.extract: flatten, extresist, coupling caps above 0.01 fF; "
+                "the commands of CACE's rcx source)"),
+    }[source]
 
 
 def document(lines, ok, entries, run_dir, wall, plot_files, doc, pending, faults=None,
              source="schematic", compare=None):
+    cell = cells.current()
+    text = lambda attr: cell.hook("datasheet", attr, "")
     n_sims = len(entries)
     rel = [Path(p).relative_to(Path(doc).parent) for p in plot_files]
-    title, cmd, what = SOURCE_TEXT[source]
+    title, cmd, what = source_text(source, cell)
     body = [
-        f"# th_boot: {title}",
+        f"# {cell.name}: {title}",
         "",
         f"Generated by `make datasheet` ({cmd}, then scrim.summary) from the "
-        f"CACE run of {what}: 5 corners x vdd 1.62/1.8/1.98 V "
-        "x -20/27/85 C for every electrical row, vin across its range where it matters, 30-seed Monte "
-        "Carlo on pedestal. Combined sky130 library, gmin 1e-15, gear integration. Channel and junction "
-        "leakage only (the kit models no gate leakage and no MIM leakage).",
+        f"CACE run of {what}: " + text("DOC_SCOPE"),
         "",
         f"CACE wall time {wall:.0f} s for {n_sims} simulations" if wall else f"{n_sims} simulations",
         "",
@@ -292,13 +229,10 @@ def document(lines, ok, entries, run_dir, wall, plot_files, doc, pending, faults
         *lines,
         "```",
         "",
-        "Invariants: stress (every terminal pair of every device, voltage held >= 1 ns), hold "
-        "(vhold within the droop limit over every hold interval) and sleep power (last 100 ns of a "
-        "261 ns sleep tail) are measured on every transient of every bench by scrim/post.py and "
-        "enter the stress, hold_window and sleep_power rows.",
+        text("DOC_INVARIANTS"),
         "",
         *(compare + [""] if compare else []),
-        *NOTES,
+        *(cell.hook("datasheet", "NOTES", []) or []),
         "",
         *(fault_lines(faults) + [""] if faults else []),
         *[f"![{p.stem}]({p})" for p in rel],
@@ -317,7 +251,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         lines, ok, entries, st = check(a.run_dir, a.pending)
-    except cace_run.IncompleteRun as e:
+    except runs.IncompleteRun as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
     print("\n".join(lines))

@@ -18,7 +18,7 @@ import yaml
 
 from . import env, paths
 
-UNMET = paths.ROOT / "docs" / "unmet.yaml"
+UNMET = paths.DOCS / "unmet.yaml"
 FIELDS = ("cell", "row", "measured", "condition", "target", "source")
 
 

@@ -1,35 +1,33 @@
-"""Shelf views of th_boot written from the layout: the LEF abstract.
+"""Shelf views of the current cell written from its layout: the LEF abstract.
 
     python -m scrim.views [--variant ok]
 
-LEF: Magic's `lef write -hide` on build/layout/<variant>/th_boot.mag: macro size = the cell's
-bounding box, one pin per port label with its layer and shape, every routing layer used inside
-the cell as an obstruction (hidden detail). Written to cells/th_boot/lef/th_boot.lef (a small
-view, committed). `check_lef` reads it back: every pin of the schematic symbol is a LEF pin and
-the SIZE is the layout's bounding box.
+LEF: Magic's `lef write -hide` on build/<cell>/layout/<variant>/<cell>.mag: macro size = the
+cell's bounding box, one pin per port label with its layer and shape, every routing layer used
+inside the cell as an obstruction (hidden detail). Written to cells/<cell>/lef/<cell>.lef (a
+small view, committed). `check_lef` reads it back: every pin of the schematic symbol is a LEF
+pin and the SIZE is the layout's bounding box.
 """
 import argparse
 import re
 import sys
 from pathlib import Path
 
-from . import env, magic, paths
-
-CELL = paths.CELL_NAME
-LEF = paths.CELL / "lef" / f"{CELL}.lef"
-SYMBOL = paths.CELL / "xschem" / f"{CELL}.sym"
+from . import cells, env, layout, magic, paths
 
 
-def write_lef(variant="ok", out=LEF):
-    """Magic writes the LEF of the layout (built first if missing); returns (path, bbox in um)."""
-    from . import layout
-    mag = layout.OUT / variant / f"{CELL}.mag"
+def write_lef(variant="ok", out=None):
+    """Magic writes the LEF of the current cell's layout (built first if missing) to `out`
+    (default: the cell's lef/<cell>.lef); returns (path, bbox in um)."""
+    cell = cells.current()
+    out = out or cell.lef
+    mag = layout.out_dir(variant, cell) / f"{cell.name}.mag"
     if not mag.is_file():
         layout.build(variant)
-    folder = paths.BUILD / "views" / variant
-    tmp = folder / f"{CELL}.lef"
+    folder = cell.build / "views" / variant
+    tmp = folder / f"{cell.name}.lef"
     log = magic.run("\n".join([
-        f"path search +{mag.parent}", f"load {CELL}", "select top cell",
+        f"path search +{mag.parent}", f"load {cell.name}", "select top cell",
         'puts "SCRIM-BBOX [box values]"',     # internal units (5 nm at magscale 1 2)
         f"lef write {tmp} -hide"]), folder, "lef")
     m = re.search(r"SCRIM-BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", log)
@@ -41,9 +39,10 @@ def write_lef(variant="ok", out=LEF):
     return Path(out), bbox
 
 
-def read_lef(path=LEF):
-    """(size (w, h) um, {pin: [(layer, (x0, y0, x1, y1))]}, obstruction layers)."""
-    text = Path(path).read_text()
+def read_lef(path=None):
+    """(size (w, h) um, {pin: [(layer, (x0, y0, x1, y1))]}, obstruction layers) of a LEF
+    (default: the current cell's)."""
+    text = Path(path or cells.current().lef).read_text()
     size = tuple(float(v) for v in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text).groups())
     pins = {}
     for name, body in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\b", text, re.M | re.S):
@@ -60,12 +59,12 @@ def read_lef(path=LEF):
     return size, pins, layers
 
 
-def symbol_pins(path=SYMBOL):
-    """{pin: direction} of the xschem symbol."""
-    return dict(re.findall(r"\{name=(\S+) dir=(\S+)\}", Path(path).read_text()))
+def symbol_pins(path=None):
+    """{pin: direction} of an xschem symbol (default: the current cell's)."""
+    return dict(re.findall(r"\{name=(\S+) dir=(\S+)\}", Path(path or cells.current().symbol).read_text()))
 
 
-def check_lef(path=LEF, bbox=None):
+def check_lef(path=None, bbox=None):
     """Problems (empty when none): a symbol pin missing from the LEF or without shapes, a size
     other than the bounding box (when given)."""
     size, pins, _ = read_lef(path)

@@ -1,8 +1,4 @@
-import json
-
 import pytest
-
-from scrim import paths, sizing
 
 # Nothing is skipped: a skipped, xfailed or xpassed test turns the whole run red. A figure not
 # met yet goes into docs/unmet.yaml, which CI prints, and its test runs (tests/test_hygiene.py).
@@ -26,18 +22,3 @@ def pytest_sessionfinish(session, exitstatus):
     if _not_run(session.config) and session.exitstatus == 0:
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
-
-@pytest.fixture(scope="session")
-def inputs():
-    """(spec, design, char) as the sizing reads them."""
-    return sizing.load_inputs()
-
-
-@pytest.fixture(scope="session")
-def best(inputs):
-    return sizing.search(*inputs)
-
-
-@pytest.fixture(scope="session")
-def committed_char():
-    return json.loads(paths.DEVICE_TABLE.read_text())

@@ -1,92 +1,58 @@
-"""Extraction of the layout and the short form on the extracted netlist: Magic's flat R+C
-netlist carries every device of the sizing table and the parasitics the sizing assumed; the
-short form of every bench on it passes every row at tt/1.8 V/27 C, ss/1.62 V/85 C and
-ff/1.98 V/-20 C (droop also ff/1.98 V/85 C) with a 5-seed Monte Carlo; planted faults in the
-netlist and in the comparison report are caught."""
-import math
-import re
-
+"""The parasitic-assumption check of scrim.extract on netlists written here: couplings() merges
+Magic's resistor sub-nodes (net.nK, net.tK) into their net and reads f/p/a units; check() sums
+each group's net pairs (every pair once) and holds the sum to its assumption within 30 % or
+0.3 fF, on both sides; the groups come from the cell's parasitics module given its fixed nets.
+Fast, no tool run. th_boot's own extraction: tests/th_boot/test_th_boot_extract.py."""
 import pytest
-import yaml
 
-from scrim import cace_run, compare, extract, paths, spec
+from scrim import extract
 
-
-@pytest.fixture(scope="module")
-def netlist():
-    return extract.extract("ok")
-
-
-def test_extracted_netlist_is_flat_with_every_device_and_parasitics(netlist):
-    text = netlist.read_text()
-    sizing = yaml.safe_load(paths.SIZING_TABLE.read_text())
-    assert text.count(".subckt ") == 1                      # flat: no device subcircuits
-    fets = re.findall(r"^X\S+ .* sky130_fd_pr__(?:n|p)fet\S* .*w=([\d.]+) l=([\d.]+)$", text, re.M)
-    caps = re.findall(r"^X\S+ .* sky130_fd_pr__cap_mim_m3_1 l=([\d.]+) w=([\d.]+)$", text, re.M)
-    assert len(fets) == len(sizing["devices"]) and len(caps) == len(sizing["capacitors"])
-    assert sorted((float(w), float(l)) for w, l in fets) == \
-        sorted((d["w"], d["l"]) for d in sizing["devices"].values())
-    assert len(re.findall(r"^R", text, re.M)) > 50 and len(re.findall(r"^C", text, re.M)) > 50
+NETLIST = """* synthetic flat netlist
+.subckt cellx a b c vn
+R1 a a.n1 10
+R2 a.n1 a.t2 10
+C0 a.n1 b 1.5f
+C1 a.t2 B 0.5f
+C2 b c 2e-3p
+C3 c vn 300a
+C4 a a 9f
+X1 a b vn vn sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+GROUPS = {"c_ab": [("a", "b"), ("b", "a")], "c_bc_cvn": [("b", "c"), ("c", "vn")], "c_none": [("a", "vn")]}
 
 
-def test_parasitics_are_the_sizings_assumptions(netlist):
-    rows = extract.check(netlist)
-    assert all(ok for *_, ok in rows), rows
-    assert extract.main(["--netlist", str(netlist)]) == 0
+@pytest.fixture
+def netlist(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(NETLIST)
+    return p
 
 
-def test_parasitic_check_fails_on_a_heavier_layout(netlist, tmp_path):
-    """planted: 10 fF more from the switch's body bb to vss (a larger p-well, say)."""
-    bad = tmp_path / "heavy.spice"
-    bad.write_text(netlist.read_text().replace(".ends", "Cplanted bb vss 10f\n.ends"))
-    rows = {r[0]: r for r in extract.check(bad)}
-    assert not rows["c_pwell_bb"][3] and all(r[3] for k, r in rows.items() if k != "c_pwell_bb")
-    assert extract.main(["--netlist", str(bad)]) == 1
+def test_couplings_merge_sub_nodes_and_read_units(netlist):
+    caps = extract.couplings(netlist)
+    assert caps[("a", "b")] == pytest.approx(2.0e-15)        # a.n1 and a.t2 are a; B is b
+    assert caps[("b", "c")] == pytest.approx(2.0e-15)
+    assert caps[("c", "vn")] == pytest.approx(0.3e-15)
+    assert ("a", "a") not in caps and len(caps) == 3          # a capacitor within a net is none
 
 
-def test_comparison_flags_unexplained_shifts_and_failures(tmp_path):
-    s = spec.load()
-    lim = s["rows"]["settling"]["limit"]
-    sch = {"settling": [0.1 * lim, "a"], "noise": [1e-4, "b"]}
-    notes = tmp_path / "notes.yaml"
-    notes.write_text("noise: explained here\n")
-    small = {"settling": [0.15 * lim, "c"], "noise": [1e-4, "d"]}      # 6 % of the margin
-    assert compare.lines(sch, small, s, notes)[1]
-    big = {"settling": [0.5 * lim, "c"], "noise": [1e-4, "d"]}         # 44 %, no note
-    text, ok = compare.lines(sch, big, s, notes)
-    assert not ok and any("UNEXPLAINED" in t for t in text)
-    noted = {"settling": [1e-4, "a"], "noise": [2e-4, "d"]}           # flagged, explained
-    text, ok = compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, noted, s, notes)
-    assert ok and any("explained here" in t for t in text)
-    fail = {"settling": [1e-4, "a"], "noise": [3e-4, "d"]}            # over the 250 uV limit
-    assert not compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, fail, s, notes)[1]
+def test_check_sums_each_group_once_and_holds_it_to_its_assumption(netlist):
+    assumed = {"c_ab": 2.0e-15, "c_bc_cvn": 2.3e-15, "c_none": 0.0}
+    rows = {r[0]: r for r in extract.check(netlist, assumed, GROUPS)}
+    assert rows["c_ab"][1] == pytest.approx(2.0e-15)          # (a, b) and (b, a) counted once
+    assert rows["c_bc_cvn"][1] == pytest.approx(2.3e-15) and rows["c_none"][1] == 0.0
+    assert all(r[3] for r in rows.values())
+    # 2.0 fF against 1.6 (0.4 off, 0.48 allowed): inside; 2.3 against 3.4 (1.1 off, 1.02
+    # allowed) and 0 against 0.31 (the 0.3 fF floor): outside
+    far = {"c_ab": 1.6e-15, "c_bc_cvn": 3.4e-15, "c_none": 0.31e-15}
+    rows = {r[0]: r for r in extract.check(netlist, far, GROUPS)}
+    assert rows["c_ab"][3] and not rows["c_bc_cvn"][3] and not rows["c_none"][3]
 
 
-def test_short_form_on_the_extracted_netlist_passes_every_row():
-    rc, run_dir, log = cace_run.short(jobs=2, source="rcx")
-    assert rc == 0 and run_dir, log
-    # CACE simulated the netlist scrim.extract wrote, not one of its own
-    dut = paths.BUILD / "cace" / "short_rcx" / "netlist" / "rcx" / f"{paths.CELL_NAME}.spice"
-    assert dut.read_text() == (extract.OUT / "ok" / f"{paths.CELL_NAME}.spice").read_text()
-    lines, ok, entries, st = cace_run.check(run_dir)
-    assert ok, "\n".join(lines)
-    for row in spec.load()["rows"]:
-        assert any(line.startswith(f"{row} ") and " PASS " in line for line in lines), (row, lines)
-    seen = set()
-    for p, runs in cace_run.results(run_dir).items():
-        for _, c, vals in runs:
-            seen.add((c.get("corner"), c.get("vdd"), c.get("temperature")))
-            assert all(x is not None and math.isfinite(x) for x in vals.values()), (p, c)
-            if "noise_ratio" in vals:
-                # in-band noise of the extracted series resistance adds to the switch's kT/C
-                assert 0.9 < vals["noise_ratio"] < 1.3, vals
-    assert {("tt", "1.8", "27"), ("ss", "1.62", "85"), ("ff", "1.98", "-20")} <= seen
-    assert st and st["n"] == cace_run.MC_SEEDS_SHORT and st["pass"]
-
-
-def test_planted_fault_in_the_extracted_netlist_fails():
-    """rvhold: the resistor between the switch and the hold node's wiring raised to 1 Mohm."""
-    rc, run_dir, log = cace_run.short(jobs=2, fault="rvhold", source="rcx")
-    assert run_dir, log
-    lines, ok, entries, st = cace_run.check(run_dir)
-    assert not ok and any(line.startswith("settling ") and " FAIL " in line for line in lines), lines
+def test_tolerance_is_thirty_percent_with_a_floor():
+    assert extract.tolerance(10e-15) == pytest.approx(3e-15)
+    assert extract.tolerance(0.4e-15) == extract.TOL_ABS
+    assert extract.within(13e-15, 10e-15) and extract.within(7e-15, 10e-15)
+    assert not extract.within(13.001e-15, 10e-15) and not extract.within(6.999e-15, 10e-15)
+    assert extract.within(0.69e-15, 0.4e-15) and not extract.within(0.71e-15, 0.4e-15)

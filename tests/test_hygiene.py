@@ -11,7 +11,7 @@ import sys
 import pytest
 import yaml
 
-from scrim import benches, env, paths, spec, spice
+from scrim import cells, env, paths, spec, spice
 
 TESTS = paths.ROOT / "tests"
 # a marker or call that skips or expects failure (the pattern does not match its own text)
@@ -56,7 +56,7 @@ def test_pytest_summary_with_a_skip_fails_the_run(tmp_path, body, word):
 
 
 def test_every_bench_template_runs_one_thread():
-    tpl = sorted(benches.TEMPLATES.glob("*.sch"))
+    tpl = sorted(p for c in cells.discover().values() for p in c.templates.glob("*.sch"))
     assert tpl
     for p in tpl:
         assert spice.one_thread(p.read_text()), p.name
@@ -107,7 +107,7 @@ def test_tool_missing_from_path_is_one_line_naming_it(tmp_path):
 
 
 def _planted(row, edit):
-    s = copy.deepcopy(yaml.safe_load(paths.SPEC.read_text()))
+    s = copy.deepcopy(yaml.safe_load(cells.current().spec.read_text()))
     edit(s["rows"][row])
     return s
 

@@ -1,46 +1,15 @@
-"""Layout sign-off: the generated layout is clean on both DRC decks, matches the schematic in
-LVS with no property error, has its guard ring and hold-node shield, and its area (CACE's
-magic_area) is under the spec limit; every planted layout fault is caught by the check that
-must catch it; the MIM spacing faults are pure cuts (KLayout XOR against the design with CB
-moved). About a minute and a half on 2 cores."""
+"""The layout flow (scrim.layout, scrim.router, the kit module) on synthetic inputs: the router
+never stacks vias on vertically adjacent nodes; the geometry helpers; the drawing's vias carry
+the kit's pads and the notch fill follows the kit's spacing; a floorplan drawn with
+layout.Plan for a synthetic cell (tests/synthcell.py) is routed, written as Magic Tcl, drawn by
+Magic with its ports in the manifest's order and clean on Magic's full deck; a cell without a
+floorplan has no layout (one error naming it). th_boot's layout: tests/th_boot/."""
 import pytest
 
-from scrim import cace_run, drc, layout, router, signoff, spec
+from scrim import cells, drc, env, layout, magic, router
+from scrim.kit import sky130 as kit
 
-
-@pytest.fixture(scope="module")
-def design():
-    return signoff.design("ok")
-
-
-def test_drc_clean_on_both_decks(design):
-    assert drc.count(design["magic"]) == 0, drc.report("magic", design["magic"])
-    assert drc.count(design["klayout"]) == 0, drc.report("klayout", design["klayout"])
-
-
-def test_lvs_matches_uniquely_without_property_errors(design):
-    assert design["lvs_ok"], design["lvs_reasons"]
-    rep = design["lvs_report"]
-    assert "Circuits match uniquely" in rep and "Property errors" not in rep
-    for pin in layout.PORTS:       # every pin of the schematic is a pin of the layout
-        assert any(ln.split()[:1] == [pin] for ln in rep.splitlines()), pin
-
-
-def test_guard_ring_and_shield(design):
-    assert design["shield_ok"], design["shield"]
-
-
-def test_area_from_cace_magic_area_is_under_the_limit(design):
-    fl = design["fl"]
-    a, cond = cace_run.area()["area"]
-    assert a == pytest.approx(fl.W * fl.H / 1e6, rel=1e-4), cond
-    assert spec.passes(spec.load(), "area", a)
-
-
-@pytest.mark.parametrize("key", sorted(signoff.FAULT_CHECK))
-def test_planted_layout_fault_is_caught(key):
-    ok, said = signoff.fault(key)
-    assert ok, (key, said)
+import synthcell
 
 
 def test_router_never_stacks_vias_vertically():
@@ -58,71 +27,87 @@ def test_router_never_stacks_vias_vertically():
     assert all((i, j + 1) not in vias for i, j in vias), vias
 
 
-@pytest.fixture(scope="module")
-def ok_gds(tmp_path_factory):
-    return layout.build("ok", out=tmp_path_factory.mktemp("ok") / "ok").dir / f"{layout.CELL}.gds"
+def test_geometry_helpers():
+    r = (0, 0, 100, 100)
+    assert layout.minus(r, (200, 200, 300, 300)) == [r]
+    parts = layout.minus(r, (40, 40, 60, 60))
+    assert sum((q[2] - q[0]) * (q[3] - q[1]) for q in parts) == 100 * 100 - 20 * 20
+    assert layout.frame((10, 10, 90, 90), r) == layout.minus(r, (10, 10, 90, 90))
+    assert layout.grow(r, 5) == (-5, -5, 105, 105) and layout.grow(r, 5, 0) == (-5, 0, 105, 100)
+    assert layout.shift(r, 3, -4) == (3, -4, 103, 96)
+    assert layout.bbox([(0, 5, 1, 6), (-2, 1, 0, 2)]) == (-2, 1, 1, 6)
+    assert layout.nm(0.4427) == 445 and layout.nm(1.0) == 1000 and kit.STEP == 5
 
 
-def _flat(gds, move=None):
-    """({(layer, datatype): merged Region}, {(layer, datatype, text, x, y)}, {layer of the
-    instance `move` names}) of a GDS flattened; `move` = (instance name, dx nm, dy nm) shifts
-    that instance first."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
-    own = set()
-    if move:
-        name, dx, dy = move
-        insts = [i for i in top.each_inst() if i.property(61) == name]
-        assert len(insts) == 1, name
-        own = {(ly.get_info(li).layer, ly.get_info(li).datatype) for li in ly.layer_indexes()
-               if not insts[0].cell.shapes(li).is_empty()}
-        insts[0].transform(db.DTrans(db.DVector(dx / 1000, dy / 1000)))
-    top.flatten(-1, True)
-    regions, texts = {}, set()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        regions[(info.layer, info.datatype)] = db.Region(top.shapes(li)).merged()
-        for sh in top.shapes(li).each():
-            if sh.is_text():
-                texts.add((info.layer, info.datatype, sh.text.string, sh.text.x, sh.text.y))
-    return regions, texts, own
+def test_vias_carry_the_kits_pads_and_notches_follow_its_spacing():
+    d = layout.Drawing()
+    d.via("via1", 0, 0, "n")
+    assert d.shapes == [("via1", (-130, -130, 130, 130), "n"), ("metal1", (-130, -160, 130, 160), "n"),
+                        ("metal2", (-130, -160, 130, 160), "n")]
+    d = layout.Drawing()
+    d.via("via2", 0, 0, "n", pad=kit.STACK_M3)
+    assert [s[1] for s in d.shapes] == [(-140, -140, 140, 140), (-250, -250, 250, 250), (-250, -250, 250, 250)]
+    sp = kit.NOTCH["metal1"]
+    near = [("metal1", (0, 0, 500, 200), "n"), ("metal1", (0, 200 + sp - 5, 500, 600), "n")]
+    assert layout.fill_notches(near) == [("metal1", (0, 200, 500, 200 + sp - 5), "n")]
+    assert layout.fill_notches([near[0], ("metal1", (0, 200 + sp, 500, 600), "n")]) == []
+    assert layout.fill_notches([near[0], (near[1][0], near[1][1], "m")]) == []
 
 
-@pytest.mark.parametrize("key, magic_rules, klayout_rules", [
-    ("mimspace", {"MiM cap spacing to unrelated metal3 < 1.34um (capm.11)"}, set()),
-    ("mimstack", {"MiM cap spacing to unrelated metal3 < 1.34um (capm.11)"}, {"capm.2b_a"}),
-])
-def test_mim_spacing_faults_move_one_capacitor_one_grid_step_too_close(ok_gds, tmp_path, key, magic_rules,
-                                                                       klayout_rules):
-    """The MIM spacing faults are pure cuts: the GDS, layer by layer (KLayout XOR of the
-    flattened cells), is the design's with CB moved 0.105 um and nothing else; CB's top plate
-    then stands 1.335 um from the nearest unrelated met3, 5 nm inside the rule; the decks flag
-    that MIM spacing rule and nothing else. mimspace: CB towards CH, under Magic's capm.11
-    (1.34 um from a MIM top plate to another capacitor's bottom plate, the capacitor spacing that
-    binds here); KLayout's deck has no such rule and its own capacitor spacings hold (capm.2a,
-    0.84 um between top plates: 3.0 um; capm.2b, 1.2 um between bottom plates: 2.7 um).
-    mimstack: CB down towards the bt via stack's met3 pad, under Magic's capm.11 and, 1.195 um
-    from CB's bottom plate, KLayout's capm.2b_a (1.2 um)."""
-    import klayout.db as db
-    fl = layout.build(key, out=tmp_path / key)
-    dx, dy = fl.cb_move
-    assert (abs(dx), abs(dy)) in ((105, 0), (0, 105)), fl.cb_move
-    bad = fl.dir / f"{layout.CELL}.gds"
-    moved, t_moved, cb_layers = _flat(ok_gds, ("CB", dx, dy))
-    b, tb, _ = _flat(bad)
-    assert set(moved) == set(b) and t_moved == tb
-    for lyr in moved:
-        assert (moved[lyr] ^ b[lyr]).is_empty(), (key, lyr)      # = the design with CB moved
-    o, to, _ = _flat(ok_gds)
-    changed = {lyr for lyr in o if not (o[lyr] ^ b[lyr]).is_empty()}
-    assert changed and changed <= cb_layers and to == tb, (changed, cb_layers)
-    # the spacing that is cut, measured on the fault's GDS: CB's top plate is the smaller one
-    cb = db.Region(min(b[(89, 44)].each(), key=lambda q: q.area()))
-    m3 = b[(70, 20)]
-    near = cb.separation_check(m3 - m3.interacting(cb), 1400, False, db.Metrics.Euclidian)
-    assert min(e.distance() for e in near.each()) * 0.001 == pytest.approx(1.335, abs=1e-9)
-    m, k = drc.magic_drc(fl.dir), drc.klayout_drc(fl.dir)
-    assert set(m) == magic_rules and set(k) == klayout_rules, (m, k)
-    assert signoff.caught(key, {"magic": m, "klayout": k})[0]
+class TwoPins(layout.Plan):
+    """A synthetic floorplan: pin a enters on met2 at the left edge, y at the right edge, a pin
+    via of a in the middle; the router joins each net's terminals."""
+
+    def build(self):
+        P = self.P
+        self.W, self.H = 20 * P, 10 * P
+        for net, x_edge, x_node, y in (("a", 0, P, 3 * P), ("y", self.W - P, self.W - P, 7 * P)):
+            self.d.add("metal2", (x_edge, y - 70, x_edge + P, y + 70), net)
+            self.d.labels.append((net, "metal2", (x_edge, y - 70, x_edge + 140, y + 70), self.port(net)))
+            self.term(net, [(router.M2, x_node, y)])
+        self.pin_via("a", 10 * P, 6 * P)
+        self.pin_via("y", 4 * P, 8 * P)
+        self.net_labels()
+        return self
+
+
+@pytest.fixture
+def synth(tmp_path, monkeypatch):
+    cell = synthcell.make(tmp_path / "cells")
+    monkeypatch.setattr(cells, "_current", cell)
+    return cell
+
+
+def test_a_plan_of_a_synthetic_cell_is_routed_drawn_and_clean(synth, tmp_path):
+    fl = TwoPins({"devices": {}}, {"grid": 0.44}, {}, "ok").build().route()
+    assert fl.pins == synth.pins and fl.port("a") == 1 and fl.port("y") == 3
+    assert set(fl.paths) == {"a", "y"}
+    folder = tmp_path / "draw"
+    script = layout.tcl(fl, synth.name)
+    assert f"load {synth.name} -force" in script and f"gds write {synth.name}.gds" in script
+    magic.run(script, folder, "draw")
+    lines = (folder / f"{synth.name}.mag").read_text().splitlines()
+    ports = {int(b.split()[1]): a.split()[-1] for a, b in zip(lines, lines[1:])
+             if a.startswith(("rlabel", "flabel")) and b.startswith("port ")}
+    assert ports == {1: "a", 3: "y"}
+    assert (folder / f"{synth.name}.gds").is_file()
+    assert drc.count(drc.magic_drc(folder, synth.name)) == 0
+
+
+def test_a_cell_without_a_floorplan_has_no_layout(synth):
+    assert layout.out_dir("ok") == synth.build / "layout" / "ok"
+    with pytest.raises(env.EnvError, match=f"cell {synth.name} has no floorplan.py"):
+        layout.variants()
+    assert layout.main(["--variant", "ok"]) == 2
+
+
+def test_the_kits_files_and_generators():
+    for f in (kit.magicrc(), kit.klayout_drc_deck(), kit.klayout_lyp(), kit.netgen_setup()):
+        assert f.is_file(), f
+    assert magic.rcfile() == kit.magicrc() and drc.deck() == kit.klayout_drc_deck()
+    assert kit.gencell("nfet_01v8") == "sky130::sky130_fd_pr__nfet_01v8"
+    assert kit.KIT_DEVICE.fullmatch("sky130_fd_pr__cap_mim_m3_1")
+    assert not kit.KIT_DEVICE.fullmatch("sky130_fd_pr__nfet_01v8_Q6PBMQ")      # Magic's wrapper: our own
+    assert kit.gencell_params("cap", {"w": 10, "l": 8}) == "w 10 l 8"
+    assert kit.gencell_params("fet", {"w": 1, "l": 0.15, "nf": 1, "mult": 2}, "up") == \
+        "w 1 l 0.15 nf 1 m 2 topc 1 botc 0 viagb 100 viagt 0"

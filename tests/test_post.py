@@ -1,13 +1,16 @@
 """The invariants scrim/post.py asserts on every transient, on planted waveforms: a quiet hold,
 a clean sleep tail and a device inside its limit read as such; a drooping hold, a static current
-in sleep and an overvoltage held for 2 ns are caught."""
+in sleep and an overvoltage held for 2 ns are caught. The nets and sources the invariants read
+come from a cell's manifest (here a planted one)."""
 from pathlib import Path
 
 import numpy as np
 
-from scrim import post
+from scrim import cells, post
 
 VDD = 1.8
+NETS = ("vhold", "trk", "slp")                 # hold, track, sleep
+SOURCES = {"vdd": "vdd", "vin": "vin", "vtrk": "trk", "vslp": "slp", "vss": "vss"}
 NETLIST = """* planted DUT
 .subckt dut vin trk slp vhold vdd vss
 XM1 vin g vhold vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
@@ -34,14 +37,36 @@ def waves(droop=0.0, i_sleep=0.0, glitch=None):
 
 
 def test_hold_invariant():
-    assert post.hold_invariant(waves(), VDD) == (0.0, 1)
-    got, n = post.hold_invariant(waves(droop=5e-3), VDD)
+    assert post.hold_invariant(waves(), VDD, *NETS) == (0.0, 1)
+    got, n = post.hold_invariant(waves(droop=5e-3), VDD, *NETS)
     assert n == 1 and abs(got - 5e-3) < 1e-4
 
 
 def test_sleep_invariant():
-    assert post.sleep_invariant(waves(), VDD) < 1e-12
-    assert abs(post.sleep_invariant(waves(i_sleep=1e-9), VDD) - 1.8e-9) < 1e-12
+    assert post.sleep_invariant(waves(), VDD, SOURCES, "trk", "slp") < 1e-12
+    assert abs(post.sleep_invariant(waves(i_sleep=1e-9), VDD, SOURCES, "trk", "slp") - 1.8e-9) < 1e-12
+
+
+def test_sources_and_cell_come_from_the_manifest(tmp_path):
+    """Every pin but the outputs has a source (supplies first, grounds last, as the sleep power
+    sums them); the cell of a bench is the one its DUT subcircuit names."""
+    cell = _planted_cell(tmp_path)
+    assert post.supply_sources(cell) == {"vcc": "vcc", "va": "a", "vclk": "clk", "vgnd": "gnd"}
+    dut = tmp_path / "dut.spice"
+    dut.write_text(".subckt other a b\n.ends\n.subckt plant a clk q vcc gnd\n.ends\n")
+    assert post.dut_name(dut) == "plant"
+
+
+def _planted_cell(tmp_path):
+    d = tmp_path / "plant"
+    d.mkdir()
+    (d / "manifest.yaml").write_text(
+        "name: plant\ndescription: planted\n"
+        "pins:\n  a: {direction: in, kind: signal}\n  clk: {direction: in, kind: clock}\n"
+        "  q: {direction: out, kind: signal}\n  vcc: {direction: inout, kind: power}\n"
+        "  gnd: {direction: inout, kind: ground}\n"
+        "nets: {hold: q, track: clk, sleep: clk}\n")
+    return cells.Cell(d)
 
 
 def test_stress_monitor(tmp_path):

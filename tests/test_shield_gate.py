@@ -1,19 +1,25 @@
 """The shield check's keep-off gate (scrim.shieldcheck, rule 1) on synthetic GDS written here
-with klayout.db, net labels as the layout generator writes them (text on the layer's label
-purpose, x/5): a clock-net shape just inside shield_keep of the hold node fails and just outside
-passes, on every conductor layer vhold uses and for every clock net of layout.CLOCK_NETS; the
-only exemption, the main switch's own gate inside its own device, is as narrow as the docstring
-of scrim.shieldcheck says. A few seconds."""
+with klayout.db, net labels as the layout flow writes them (text on the layer's label purpose,
+x/5): a clock-net shape just inside shield_keep of the hold node fails and just outside passes,
+on every conductor layer the hold net is on and for every clock net; the only exemption, the
+hold switch's own gate inside its own device, is as narrow as the docstring of
+scrim.shieldcheck says. The design (keep-off distance, nets, switch) is given to the check here,
+not read from a cell: a hold net vhold, ground vss, switch MS with gate gb, capacitor CH, twelve
+clock nets. A few seconds. (That the layers tested are those a real layout puts its hold net on:
+tests/th_boot/test_th_boot_shield.py.)"""
 import pytest
-import yaml
 
-from scrim import layout, paths, shieldcheck
+from scrim import shieldcheck
 
-KEEP = yaml.safe_load(paths.DESIGN_INPUTS.read_text())["layout"]["shield_keep"]   # um
-JUST = 0.01                                                                        # um
+KEEP = 1.0           # um, the keep-off distance given to the check
+JUST = 0.01          # um
+CLOCK_NETS = ("trk", "slp", "trkb", "trki", "n2", "holdi", "holdb", "holdb_pd", "gb", "xg", "bt", "yp")
+DESIGN = {"keep": KEEP, "clock_nets": CLOCK_NETS, "switch": "MS", "gate_net": "gb", "hold": "vhold",
+          "ground": "vss", "cap": "CH"}
+TOP = "synth"
 L, TEXT = shieldcheck.L, shieldcheck.TEXT
-# the conductor layers the real layout has vhold on (checked against the layout below), and
-# every conductor layer a clock net can be on
+# the conductor layers a layout puts the hold net on (tests/th_boot/test_th_boot_shield.py
+# checks them against the real layout), and every conductor layer a clock net can be on
 VHOLD_LAYERS = ("diff", "li", "met1", "met2", "met3", "met4", "capm")
 CLOCK_LAYERS = ("diff", "poly", "li", "met1", "met2", "met3", "met4", "capm")
 SHOWN = {"diff": "diff"}
@@ -28,7 +34,7 @@ class Synth:
         self.db = db
         self.ly = db.Layout()
         self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(paths.CELL_NAME)
+        self.top = self.ly.create_cell(TOP)
 
     def rect(self, layer, x0, y0, x1, y1, cell=None):
         (cell or self.top).shapes(self.ly.layer(*L[layer])).insert(self.db.DBox(x0, y0, x1, y1))
@@ -65,15 +71,15 @@ class Synth:
 def keep_findings(gds, **kw):
     """The keep-off findings of the full check (the synthetic cells have no ring and no
     shield: those findings are not the subject here)."""
-    return [f for f in shieldcheck.check(gds, **kw)[1] if f.startswith("shield: clock net")]
+    return [f for f in shieldcheck.check(gds, **{**DESIGN, **kw})[1] if f.startswith("shield: clock net")]
 
 
 def probes(s, vhold_layer, clock_layer, gap):
     """vhold: a bar 0.5 um high on `vhold_layer`; above it one probe per clock net on
     `clock_layer`, its near edge `gap` um from the bar."""
-    n = len(layout.CLOCK_NETS)
+    n = len(CLOCK_NETS)
     s.named(0, 0, PITCH * (n + 1), 0.5, "vhold", vhold_layer)
-    for i, net in enumerate(layout.CLOCK_NETS):
+    for i, net in enumerate(CLOCK_NETS):
         x = PITCH * (i + 1)
         s.named(x, 0.5 + gap, x + 0.5, 0.5 + gap + 3.0, net, clock_layer)
 
@@ -85,7 +91,7 @@ def test_every_clock_net_on_every_layer_fails_just_inside_and_passes_just_outsid
             s = Synth()
             probes(s, vhold_layer, clock_layer, gap)
             f = keep_findings(s.write(tmp_path / f"{clock_layer}_{gap}.gds"))
-            for net in layout.CLOCK_NETS:
+            for net in CLOCK_NETS:
                 hit = [x for x in f if f"clock net {net} on {clock_layer} " in x]
                 assert bool(hit) == flagged, (vhold_layer, clock_layer, gap, net, f)
                 if flagged:
@@ -214,13 +220,14 @@ def test_gb_runner_just_outside_the_box(tmp_path):
         assert any("clock net gb on li" in x for x in f) == flagged, (d, f)
 
 
-def test_vhold_layers_of_the_real_layout_are_all_tested(tmp_path):
-    """Every conductor layer vhold is on in the generated layout is one the tests above put
-    vhold on (via and contact cuts lie inside their metal)."""
-    fl = layout.build("ok", out=tmp_path / "ok")
-    db, ly, top, l2n, circ, lay, boxes = shieldcheck._extract(fl.dir / f"{paths.CELL_NAME}.gds")
-    net = circ.net_by_name("vhold")
-    used = {c for c in shieldcheck.CONDUCTORS if not l2n.shapes_of_net(net, lay[c], True).is_empty()}
-    cuts = {"licon", "mcon", "via", "via2", "via3_m3", "via3_cap"}
-    assert {"sd" if c == "diff" else c for c in VHOLD_LAYERS} >= used - cuts, used
-    assert "MS" in boxes                     # the switch is found by its instance name
+def test_findings_name_the_designs_nets(tmp_path):
+    """The check knows no net by name: a hold net hq, ground g0 and capacitor C9 given to it
+    are the ones its findings name (a bare top plate: no floor, no collar, no ring)."""
+    s = Synth()
+    s.named(0, 0, 4, 4, "hq", "capm")
+    f = shieldcheck.check(s.write(tmp_path / "n.gds"), **{**DESIGN, "hold": "hq", "ground": "g0", "cap": "C9"})[1]
+    assert "ring: no closed tap ring in the layout" in f
+    assert "shield: C9's top plate is not wholly over a g0 met3 bottom plate" in f
+    assert any(x.startswith("shield: g0 met4 does not surround hq's met4") for x in f), f
+    f = shieldcheck.check(s.write(tmp_path / "m.gds"), **{**DESIGN, "hold": "nothere"})[1]
+    assert "shield: no net named nothere in the layout" in f

@@ -7,7 +7,7 @@ import sys
 import pytest
 import yaml
 
-from scrim import paths, release, unmet
+from scrim import cells, paths, release, unmet
 
 
 def _module(mod, *args):
@@ -72,6 +72,9 @@ def test_release_with_one_row_refuses_and_with_none_packages(tmp_path):
     for cell in release.cells():
         got = {f.relative_to(out / cell).as_posix() for f in (out / cell).rglob("*") if f.is_file()}
         assert {f"{cell}.gds", "spec.yaml", f"cace/{cell}.yaml", f"xschem/{cell}.sym"} <= got, got
+        # the datasheets and reports with their plots, from the cell's own docs/
+        docs = cells.get(cell).docs
+        assert {f"docs/{f.relative_to(docs).as_posix()}" for f in docs.rglob("*") if f.is_file()} <= got
     # and without a GDS it says so in one line
     p = _module("scrim.release", "--unmet", str(empty), "--out", str(out), "--gds-dir", str(tmp_path / "none"))
     assert p.returncode == 2 and "make signoff" in p.stderr

@@ -1,4 +1,4 @@
-"""CACE on the schematic: the short form of every bench at tt/1.8 V/27 C, ss/1.62 V/85 C and
+"""th_boot's CACE datasheet on the schematic: the short form of every bench at tt/1.8 V/27 C, ss/1.62 V/85 C and
 ff/1.98 V/-20 C (droop also ff/1.98 V/85 C) plus a 5-seed Monte Carlo passes the spec check, and
 each planted fault, run through the same benches on a faulty copy of the schematic in build/,
 fails the rows it must. A few minutes on 2 cores."""
@@ -7,12 +7,16 @@ import math
 import pytest
 import yaml
 
-from scrim import benches, cace_run, spec, summary
+from cells.th_boot import faults
+from scrim import benches, cace_run, cells, spec, summary
+
+CELL = cells.get("th_boot")
 
 
 def test_committed_datasheet_and_templates_are_generated():
-    assert yaml.safe_load(cace_run.DATASHEET.read_text()) == cace_run.datasheet()
-    assert benches.stale() == []
+    assert CELL.datasheet.read_text() == cace_run.header(CELL) + yaml.safe_dump(
+        cace_run.datasheet(cell=CELL), sort_keys=False, allow_unicode=True)
+    assert benches.stale(cell=CELL) == []
 
 
 def _variables(run_dir):
@@ -51,7 +55,12 @@ def test_short_form_passes_every_row():
             assert 0.85 < vals["noise_ratio"] < 1.1, vals   # BSIM4 channel noise: 0.90..0.94 of kT/C in band
 
 
-@pytest.mark.parametrize("key", sorted(cace_run.FAULTS))
+def test_the_flow_reads_the_cells_faults():
+    assert cace_run.faults(CELL) is faults.FAULTS and cace_run.rcx_faults(CELL) is faults.RCX_FAULTS
+    assert cace_run.bisections(CELL) is faults.BISECT
+
+
+@pytest.mark.parametrize("key", sorted(faults.FAULTS))
 def test_planted_fault_fails(key):
     """cb: CB / 10 fails settling and SFDR; ch: CH 20 fF fails pedestal (its noise, 0.93 kT/C of
     the 70.5 fF hold node, stays under 250 uV); bypass: MOFF on the boosted gate fails the stress
@@ -64,11 +73,11 @@ def test_planted_fault_fails(key):
     assert not ok
     meas = summary.measured(entries)
     s = spec.load()
-    for var in cace_run.FAULTS[key][3]:
+    for var in faults.FAULTS[key][3]:
         row = var if var in s["rows"] else None
         assert row and row in meas, (key, var, lines)
         assert not spec.passes(s, row, meas[row][0]), (key, row, meas[row], "\n".join(lines))
-        if key in cace_run.EDGE_FAULTS.values():
+        if key in faults.EDGE_FAULTS.values():
             e = cace_run.excess(s, row, meas[row][0])
             assert 0 < e < cace_run.EDGE_MARGIN, (key, row, meas[row], f"fails by {e:.1%} of the limit")
 
@@ -76,9 +85,9 @@ def test_planted_fault_fails(key):
 def test_edge_faults_are_the_brief_faults_at_their_bisected_edge():
     """Each brief fault with a size has its edge version, planted at the PVT point it was
     bisected at, with the rows the bisection judged."""
-    for key, edge in cace_run.EDGE_FAULTS.items():
-        _, _, _, params, pvt, rows, _, _ = cace_run.BISECT[key]
-        _, fparams, fpvt, fvars = cace_run.FAULTS[edge]
+    for key, edge in faults.EDGE_FAULTS.items():
+        _, _, _, params, pvt, rows, _, _ = faults.BISECT[key]
+        _, fparams, fpvt, fvars = faults.FAULTS[edge]
         assert fpvt == [pvt] and set(fparams) <= set(params) and set(fvars) <= set(rows), (key, edge)
 
 

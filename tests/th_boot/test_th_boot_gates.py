@@ -1,18 +1,21 @@
-"""Every sign-off gate just inside and just past its limit (issue 14), on committed inputs, fast:
+"""Every sign-off gate of th_boot just inside and just past its limit (issue 14), on committed
+inputs, fast:
 
 - stress monitor (scrim/post.py stress_monitor, scrim/stress.py held): an excursion above the
   judged limit held 1.01 ns fails, 0.99 ns passes, both polarities of the terminal pair, wherever
   the excursion falls between the simulator's points; and the resolution rule (limit 1.98 V +
   2 mV): held at limit + resolution + 1e-4 V fails, - 1e-4 V passes, through the spec check the
-  datasheet uses (scrim.spec.passes, scrim.speccheck.lines) and CACE's own limit;
-- parasitic-assumption check (scrim/extract.py check: 30 %, at least 0.3 fF): every group just
-  inside and just past its tolerance, above and below its assumption, on the real extracted
-  netlist (tests/fixtures/extract/) with planted capacitor values;
+  datasheet uses (scrim.spec.passes, scrim.speccheck.lines) and CACE's own limit (the cell's
+  datasheet.py);
+- parasitic-assumption check (scrim/extract.py check: 30 %, at least 0.3 fF, on the cell's
+  groups): every group just inside and just past its tolerance, above and below its assumption,
+  on the real extracted netlist (tests/fixtures/extract/) with planted capacitor values;
 - schematic against extracted (scrim/compare.py: a shift above a fifth of the margin is flagged
   and needs a note): just inside and just past, towards and away from the limit, max and min
   rows and a row judged at a resolution;
-- Verilog-A model against extracted (scrim/vamodel.py TOLERANCES): every figure, abs and
-  relative, just inside and just past, the model above and below.
+- Verilog-A model against extracted (cells/th_boot/model.py TOLERANCES through the flow's gate
+  scrim.vamodel.agrees): every figure, abs and relative, just inside and just past, the model
+  above and below.
 """
 import re
 from pathlib import Path
@@ -21,11 +24,13 @@ import numpy as np
 import pytest
 import yaml
 
-from scrim import cace_run, compare, extract, paths, post, spec, speccheck, vamodel
+from cells.th_boot import datasheet, model
+from scrim import cells, compare, extract, post, spec, speccheck, vamodel
 
+CELL = cells.get("th_boot")
 CASES = Path(__file__).parent / "cases"
-FIXTURES = Path(__file__).parent / "fixtures"
-SPEC = spec.load()
+FIXTURES = Path(__file__).parents[1] / "fixtures"
+SPEC = spec.load(CELL.spec)
 STRESS = SPEC["rows"]["stress"]
 JUDGED = STRESS["limit"] + STRESS["resolution"]      # 1.982 V: the level a held voltage must not pass
 
@@ -116,7 +121,7 @@ def test_held_resolves_its_own_limit_wherever_the_grid_falls():
 def test_stress_resolution_just_inside_passes_just_past_fails(sign):
     """limit 1.98 V + resolution 2 mV: held at 1.9821 V fails, at 1.9819 V passes, read by the
     spec check the datasheet prints and by CACE's own limit of the invariant."""
-    cace_limit = cace_run._inv_specs(SPEC["rows"])["stress"]["maximum"]["value"]
+    cace_limit = datasheet._inv_specs(SPEC["rows"])["stress"]["maximum"]["value"]
     assert cace_limit == pytest.approx(JUDGED, abs=1e-9)
     value, ok = _verdict(_plateau(JUDGED + 1e-4, sign))
     assert not ok and value == pytest.approx(JUDGED + 1e-4, abs=1e-9) and value > cace_limit
@@ -127,7 +132,7 @@ def test_stress_resolution_just_inside_passes_just_past_fails(sign):
 # ---------------------------------------------------------------- parasitic-assumption check
 
 EXTRACTED = FIXTURES / "extract" / "th_boot.spice"
-ASSUMED = yaml.safe_load(paths.DESIGN_INPUTS.read_text())["assumptions"]
+ASSUMED = yaml.safe_load(CELL.design_inputs.read_text())["assumptions"]
 EPS = 1e-3        # of the group's tolerance
 
 
@@ -208,18 +213,20 @@ REF = {"settling": 1.2e-4, "pedestal": -1.6e-3, "droop": 1.1e-6, "samples": 0.0,
 
 
 def test_every_model_tolerance_has_a_reference():
-    assert set(REF) == set(vamodel.TOLERANCES)
-    assert {k for k, _ in vamodel.TOLERANCES.values()} == {"abs", "rel"}
+    assert set(REF) == set(model.TOLERANCES)
+    assert {k for k, _ in model.TOLERANCES.values()} == {"abs", "rel"}
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["model above", "model below"])
-@pytest.mark.parametrize("name", sorted(vamodel.TOLERANCES))
+@pytest.mark.parametrize("name", sorted(model.TOLERANCES))
 def test_model_tolerance_just_inside_passes_just_past_fails(name, sign):
-    kind, tol = vamodel.TOLERANCES[name]
+    kind, tol = model.TOLERANCES[name]
     ref = REF[name]
     for step, want in ((1 - 1e-4, True), (1 + 1e-4, False)):
         got = ref + sign * tol * step * (1 if kind == "abs" else abs(ref))
-        diff, ok = vamodel.agrees(name, ref, got)
+        diff, ok = vamodel.agrees(model.TOLERANCES[name], ref, got)
+        assert (diff, ok) == model.agrees(name, ref, got)
         assert ok is want and diff == pytest.approx(tol * step, rel=1e-6), (name, ref, got, diff)
-        lines, all_ok = vamodel.report_lines({("tt", 1.8, 27.0): ({}, [(name, ref, got, diff, tol, ok)])})
+        lines, all_ok = vamodel.report_lines({("tt", 1.8, 27.0): ({}, [(name, ref, got, diff, tol, ok)])},
+                                             model.TOLERANCES)
         assert all_ok is want and lines[-1].endswith("ok" if want else "FAIL")

@@ -10,25 +10,26 @@ import time
 
 import pytest
 
-from scrim import cace_run, paths, summary
+from scrim import cace_run, cells, paths, summary
 
+CELL = cells.get("th_boot")
 VARIANT = "killed"
 POLL = 0.2            # s between looks at the run folder
 MAX_LOOKS = 3000      # a count, not a time limit: the bench starts long before this
 
 
 def _start(folder):
-    y = cace_run.dump(cace_run.short_datasheet(folder, VARIANT, params=("settling",)),
-                      folder / f"{paths.CELL_NAME}.yaml")
+    y = cace_run.dump(cace_run.short_datasheet(folder, VARIANT, params=("settling",), cell=CELL),
+                      folder / f"{CELL.name}.yaml", CELL)
     code = f"from scrim import cace_run; cace_run.run({str(y)!r}, jobs=1)"
     return subprocess.Popen([sys.executable, "-c", code], cwd=paths.ROOT, start_new_session=True,
                             stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
 def test_killed_run_is_refused(tmp_path):
-    runs = paths.BUILD / "cace" / "runs" / VARIANT
+    runs = cace_run.out_dir(CELL) / "runs" / VARIANT
     shutil.rmtree(runs, ignore_errors=True)
-    folder = cace_run.OUT / VARIANT
+    folder = cace_run.out_dir(CELL) / VARIANT
     proc = _start(folder)
     run_dir = None
     for _ in range(MAX_LOOKS):           # kill once the first simulation is under way
@@ -47,7 +48,8 @@ def test_killed_run_is_refused(tmp_path):
     assert cace_run.latest_complete(runs) is None
     for args in (["-m", "scrim.summary", str(run_dir)],
                  ["-m", "scrim.cace_run", "--full", "--from-run", str(run_dir)]):
-        p = subprocess.run([sys.executable, *args], cwd=paths.ROOT, capture_output=True, text=True)
+        p = subprocess.run([sys.executable, *args], cwd=paths.ROOT, capture_output=True, text=True,
+                           env={**os.environ, "SCRIM_CELL": CELL.name})
         assert p.returncode == 2 and "completion mark" in p.stderr, (args, p.stdout, p.stderr)
     # a crashed CACE (exit neither 0 nor 2) is refused the same way
     cace_run.mark_complete(run_dir, -9)

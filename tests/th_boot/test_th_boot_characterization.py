@@ -1,17 +1,18 @@
-"""The committed device table is what the kit's models give now, and it obeys device physics."""
+"""th_boot's committed device table is what the kit's models give now over the cell's grid, and it
+obeys device physics."""
 import copy
 
 import numpy as np
 import pytest
 
-from scrim import characterize, checks
+from scrim import cells, characterize, checks
 
 CORNERS, TEMPS = ["tt", "ff"], [85]
 
 
 @pytest.fixture(scope="module")
 def fresh():
-    return characterize.round_floats(characterize.run(CORNERS, TEMPS))
+    return characterize.round_floats(characterize.run(CORNERS, TEMPS, cell=cells.get("th_boot")))
 
 
 def subset(table):

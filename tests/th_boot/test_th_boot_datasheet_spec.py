@@ -1,14 +1,14 @@
-"""The committed CACE datasheet says what the spec table says, field by field (scrim.dscheck reads
-the datasheet as CACE does, not through the generator), and a copy of it with one planted
+"""th_boot's committed CACE datasheet says what its spec table says, field by field (scrim.dscheck
+reads the datasheet as CACE does, not through the generator), and a copy of it with one planted
 mismatch of each kind fails."""
 import copy
 
 import pytest
 import yaml
 
-from scrim import cace_run, dscheck, spec
+from scrim import cells, dscheck, spec
 
-DATASHEET = cace_run.DATASHEET
+DATASHEET = cells.get("th_boot").datasheet
 
 
 def committed():

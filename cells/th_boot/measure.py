@@ -1,0 +1,97 @@
+"""th_boot's figures of each transient bench, measured on the bench's waveforms by the flow's
+post-processing (scrim/post.py, which adds the invariants stress, hold_inv and sleep_inv).
+
+VARIABLES: {bench: [variables]} in the order of the columns the bench writes (the invariants
+follow). measure(bench, waves, conditions, simpath) -> ({variable: value}, extra for the .json:
+the worst level or step, curves for the plots). Measurement times come from the bench conditions
+(the same expressions the stimulus uses: cells/th_boot/benches.py).
+"""
+from pathlib import Path
+
+import numpy as np
+
+from scrim.post import EDGE, SETTLE_AFTER_EDGE
+
+from .benches import T0
+
+VARIABLES = {
+    "settling": ["settling"],
+    "pedestal": ["pedestal"],
+    "droop": ["droop", "hold_window"],
+    "ron": ["ron_max", "ron_ratio", "ron_min"],
+    "noise": ["noise", "ktc_noise", "noise_ratio", "c_hold"],
+    "sfdr": ["sfdr", "supply_current"],
+}
+
+
+def at(w, name, tt):
+    return float(np.interp(tt, w["time"], w[name]))
+
+
+def measure(bench, w, c, simpath):
+    T, tt = 1.0 / c["f_sample"], c["t_track"]
+    extra = {}
+    if bench == "settling":
+        # ends of windows 2 (step up) and 3 (step down)
+        err = [abs(at(w, "vhold", tm) - at(w, "vin", tm)) for tm in (T0 + k * T + tt for k in (2, 3))]
+        extra["per_step"] = {"up": err[0], "down": err[1]}
+        extra["worst_at"] = "step " + ("up" if err[0] >= err[1] else "down")
+        return {"settling": max(err)}, extra
+    if bench == "pedestal":            # also the Monte Carlo bench
+        # one sample per input level in windows 2 .. n_levels + 1
+        peds, vins = [], []
+        for k in range(2, int(c["n_levels"]) + 2):
+            tm = T0 + k * T + tt
+            peds.append(at(w, "vhold", tm + EDGE + SETTLE_AFTER_EDGE) - at(w, "vhold", tm))
+            vins.append(at(w, "vin", tm))
+        i = int(np.argmax(np.abs(peds)))
+        extra["per_level"] = {"vin": vins, "pedestal": peds}
+        extra["worst_at"] = f"vin={vins[i]:.3g}"
+        return {"pedestal": peds[i]}, extra
+    if bench == "droop":
+        t0 = T0 + tt + EDGE + SETTLE_AFTER_EDGE
+        te = T0 + tt + EDGE + c["t_hold_window"]
+        t = w["time"]
+        sel = (t >= t0) & (t <= te)
+        ref = at(w, "vhold", t0)
+        return {"droop": abs(at(w, "vhold", te) - ref),
+                "hold_window": float(max(np.max(np.abs(w["vhold"][sel] - ref)),
+                                         abs(at(w, "vhold", te) - ref)))}, extra
+    if bench == "ron":
+        # vin ramps slowly in one long track while a +-i_test square wave is drawn from vhold;
+        # vin - vhold = Ron * (i_test + ramp current): the half-to-half difference is 2 Ron i_test
+        it, tp = c["i_test"], c["t_itest"]
+        ts = np.arange(c["t_ramp0"] + tp, c["t_ramp1"] + 1e-15, tp)
+        e = np.array([at(w, "vin", x) - at(w, "vhold", x) for x in ts])
+        vin = np.array([at(w, "vin", x) for x in ts])
+        ron = np.abs(np.diff(e)) / (2 * it)
+        vmid = (vin[1:] + vin[:-1]) / 2
+        keep = (vmid >= c["vin_min"] - 1e-6) & (vmid <= c["vin_max"] + 1e-6)
+        ron, vmid = ron[keep], vmid[keep]
+        extra["ron_curve"] = {"vin": vmid.tolist(), "ron": ron.tolist()}
+        return {"ron_max": float(ron.max()), "ron_ratio": float(ron.max() / ron.min()),
+                "ron_min": float(ron.min())}, extra
+    if bench == "noise":
+        # written by the bench after its .ac and .noise: the hold-node capacitance and switch
+        # resistance seen from vhold in track (F, ohm), the .noise band's top (Hz) and the
+        # integrated output noise (V rms)
+        tok = (Path(simpath) / "noise.txt").read_text().split()
+        vals = dict(zip(tok[::2], tok[1::2]))
+        noise, ch = float(vals["noise"]), float(vals["c_hold"])
+        ktc = float(np.sqrt(1.380649e-23 * (c["temperature"] + 273.15) / ch))
+        extra["noise_band"] = {"ron": float(vals["ron"]), "fmax": float(vals["fmax"])}
+        return {"noise": noise, "ktc_noise": ktc, "noise_ratio": noise / ktc, "c_hold": ch}, extra
+    if bench == "sfdr":
+        n, k = int(c["fft_points"]), int(c["fft_bin"])
+        tk = T0 + (np.arange(n) + 2) * T + tt + EDGE + SETTLE_AFTER_EDGE
+        x = np.array([at(w, "vhold", v) for v in tk])
+        spec = np.abs(np.fft.rfft(x)) ** 2
+        spur = max(spec[i] for i in range(1, len(spec)) if i != k)
+        t = w["time"]
+        a, b = T0 + 2 * T, T0 + (n + 2) * T
+        sel = (t >= a) & (t <= b)
+        i_avg = -float(np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+        db = 10 * np.log10(np.maximum(spec, 1e-30) / spec[k])
+        extra["spectrum"] = {"bin": list(range(len(spec))), "dbc": db.tolist(), "samples": x.tolist()}
+        return {"sfdr": float(10 * np.log10(spec[k] / spur)), "supply_current": i_avg}, extra
+    raise ValueError(f"unknown bench {bench}")

@@ -1,6 +1,6 @@
 # scrim — SKY130 analog cell shelf
 
-First cell: **th_boot**, a track-and-hold with a bootstrapped switch on SKY130 1.8 V devices,
+On the shelf: **th_boot** (`cells/th_boot/`), a track-and-hold with a bootstrapped switch on SKY130 1.8 V devices,
 between the energy detector and the comparator of a bit-level duty-cycled IR-UWB receiver
 (docs/refs/). Interface, invariants and the spec table: `cells/th_boot/spec.yaml`.
 
@@ -11,48 +11,46 @@ make datasheet
 make test
 ```
 
-The first runs the main job: it creates the project venv (`.venv`, Python packages from
-`requirements.txt`), checks that ngspice, xschem, magic, netgen, klayout and openvaf are on PATH
-and that `$PDK_ROOT/$PDK` holds sky130A (one line naming what is missing otherwise), then
-produces the cell's datasheet: device characterization in ngspice, the least-area sizing (table
-printed and written to `cells/th_boot/sizing.yaml`, report `docs/milestone1.md`), the xschem
-schematic drawn from the sizing table, the layout and its sign-off, and the CACE datasheet
-(`cells/th_boot/cace/th_boot.yaml`, benches in `cells/th_boot/cace/templates/`) over all 45 PVT
-points with a 30-seed Monte Carlo, then the spec check: one line per spec row with the worst
-value and condition, the limit and the brief's figure, written with the plots to
-`docs/datasheet_schematic.md` and `docs/plots/`; then the parasitic extraction of the layout and
-the same datasheet on the extracted netlist, `docs/datasheet_extracted.md` (plots in
-`docs/plots/extracted/`) with the row-by-row comparison against the schematic. It exits non-zero
-on any failing row.
+The first runs the main job of every cell on the shelf (`make datasheet CELL=th_boot` runs
+one; every step target takes `CELL=` too, and an unknown name is one line naming the known
+cells). It creates the project venv (`.venv`, Python packages from `requirements.txt`), checks
+that ngspice, xschem, magic, netgen, klayout and openvaf are on PATH and that `$PDK_ROOT/$PDK`
+holds sky130A (one line naming what is missing otherwise), then, per cell: device
+characterization in ngspice, the cell's least-area sizing (table printed and written to
+`cells/<cell>/sizing.yaml`, its report in `cells/<cell>/docs/`), the xschem schematic drawn from
+the sizing table, the layout and its sign-off, the CACE datasheet (`cells/<cell>/cace/<cell>.yaml`,
+benches in `cells/<cell>/cace/templates/`) over every PVT point with the Monte Carlo, then the
+spec check: one line per spec row with the worst value and condition, the limit and the brief's
+figure, written with the plots to `cells/<cell>/docs/datasheet_schematic.md`; then the parasitic
+extraction and the same datasheet on the extracted netlist, `docs/datasheet_extracted.md` of the
+cell, with the row-by-row comparison against the schematic; then the views. It exits non-zero on
+any failing row.
 
-The layout (`make layout`, `make signoff`): `scrim.layout` computes the floorplan and the routing
-(its own grid router on met1/met2) in Python and writes one Magic Tcl script; Magic draws the
-cell with the kit's device generators into `build/layout/ok/` (.mag and .gds, never committed).
-`make drc` runs Magic's full deck and the kit's KLayout deck, `make lvs` netgen against the
-xschem netlist, `make shield` the guard-ring and hold-node shield check; `make signoff` runs all
-three and every planted layout fault and writes `docs/layout.md` with `docs/plots/layout.png`.
-The datasheet's area row is CACE's magic_area on that layout.
+The layout (`make layout`, `make signoff`): `scrim.layout` asks the cell's floorplan
+(`cells/<cell>/floorplan.py`) for the drawing and the routing (its own grid router on met1/met2),
+writes one Magic Tcl script, and Magic draws the cell with the kit's device generators into
+`build/<cell>/layout/ok/` (.mag and .gds, never committed). `make drc` runs Magic's full deck and
+the kit's KLayout deck, `make lvs` netgen against the xschem netlist, `make shield` the
+guard-ring and hold-node shield check; `make signoff` runs all three and every planted layout
+fault of the cell and writes the cell's `docs/layout.md` with `docs/plots/layout.png`. The
+datasheet's area row is CACE's magic_area on that layout.
 
 Extraction (`make extract`, `scrim.extract`): Magic flattens the cell, extracts resistance
-(extresist) and every coupling capacitance above 0.01 fF into `build/extract/ok/th_boot.spice`
+(extresist) and every coupling capacitance above 0.01 fF into `build/<cell>/extract/ok/`
 (the commands of CACE's `rcx` source, run by us so that one netlist feeds both the check and the
 CACE runs: it is copied where CACE's `-s rcx` looks, newer than the layout). Flat on purpose:
 CACE's hierarchical `pex` source gives the substrate capacitance of every top-level net to the
-isolated p-well net bb. The same step checks that the parasitic capacitances the sizing assumed
-(`design_inputs.yaml`, `assumptions`) are the layout's, within 30 %. `make cace-extracted` runs
-the full datasheet on that netlist (R and C: it runs in about the time of the schematic's).
+first well it meets. The same step checks that the parasitic capacitances the sizing assumed
+(`design_inputs.yaml`, `assumptions`, grouped by the cell's `parasitics.py`) are the layout's,
+within 30 %. `make cace-extracted` runs the full datasheet on that netlist.
 
 Shelf views (`make views` and `make model`, both part of the main job): the xschem symbol
-`cells/th_boot/xschem/th_boot.sym` (drawn with the schematic; every bench instantiates it), the
-LEF abstract `cells/th_boot/lef/th_boot.lef` written by Magic from the layout (`scrim.views`:
-pins with their layers and shapes, obstructions on every routing layer used inside), the
-Verilog-A model `cells/th_boot/veriloga/th_boot.va` (`scrim.vamodel`: compiled by OpenVAF to OSDI
-and loaded in ngspice; its parameters are fitted to the extracted datasheet run, and the same
-benches (settling, pedestal, droop, the 64-point FFT with its held samples, average current,
-sampled noise, sleep power) run on the model and on the extracted netlist at tt and the two
-extreme corners must agree within the tolerances stated in `docs/model_check.md`), and CACE's own
-datasheet document of the extracted run in
-`docs/cace/`.
+`cells/<cell>/xschem/<cell>.sym` (drawn with the schematic; every bench instantiates it), the LEF
+abstract `cells/<cell>/lef/<cell>.lef` written by Magic from the layout (`scrim.views`), the
+Verilog-A model `cells/<cell>/veriloga/<cell>.va` (compiled by OpenVAF to OSDI and loaded in
+ngspice; the cell's `model.py` fits it to the extracted datasheet run and checks it with the same
+benches, report `docs/model_check.md` of the cell), and CACE's own datasheet document of the
+extracted run in the cell's `docs/cace/`.
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it
 after installing the Debian packages the scripts call when they are missing (make, python3-venv,
@@ -84,21 +82,25 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
 
 ## Layout of the repository
 
-- `scrim/` — the Python package: machine checks (`env`), ngspice runner (`spice`), device
-  characterization (`characterize`), sizing (`sizing`), spec table (`spec`), reports (`report`),
-  schematic generator (`schematic`), CACE bench templates (`benches`), post-processing of every
-  transient with the invariants (`post`, `stress`), CACE runs and planted faults (`cace_run`),
-  spec check, plots and datasheet summary (`summary`, `speccheck`), schematic against extracted
-  (`compare`), the datasheet against the spec (`dscheck`), the unmet list and the release
-  (`unmet`, `release`); extraction and the parasitic check (`extract`); layout: device generators
-  (`devices`), router (`router`), floorplan and Magic script (`layout`, `magic`), checks (`drc`,
-  `lvs`, `shieldcheck`), sign-off and report (`signoff`), layout picture (`render`); views: LEF
-  (`views`), Verilog-A model fit and check (`vamodel`).
-- `cells/th_boot/` — the cell in the CACE convention: `spec.yaml` (the spec table, frozen at
-  milestone 1), `design_inputs.yaml` (topology, fixed sizes, assumptions), `sizing.yaml`
-  (generated sizing table that schematic and layout read), `data/` (device characterization
-  table), and `cace/`, `xschem/`, `lef/`, `veriloga/`, `docs/` as the later issues fill them.
-- `tests/` — pytest; `tests/cases/` inputs the project writes itself (the frozen spec copy),
-  `tests/fixtures/` files taken from elsewhere.
-- `docs/` — milestone reports, the unmet list `docs/unmet.yaml`; `docs/refs/` the reference papers, copied verbatim from
-  `../shared/refs` by the Makefile's `refs` target.
+- `scrim/` — the flow, cell-agnostic (a test greps it for every cell's name): cell discovery
+  (`cells`), machine checks (`env`), the kit's rules and layers (`kit/sky130`), ngspice runner
+  (`spice`), device characterization and its table (`characterize`, `devchar`), spec table and
+  check (`spec`, `speccheck`), schematic and netlist writers (`schematic`, `netlist`), CACE bench
+  template writer (`benches`), post-processing with the invariants (`post`, `stress`), CACE
+  datasheet, runs, faults and bisection (`cace_run`, `runs`), summary and comparison
+  (`summary`, `compare`), the datasheet against the spec (`dscheck`), the unmet list and the
+  release (`unmet`, `release`); layout flow (`layout`, `magic`, `devices`, `router`), checks
+  (`drc`, `lvs`, `shieldcheck`), sign-off loop over the cell's faults (`signoff`), picture
+  (`render`), extraction and the parasitic check (`extract`), LEF (`views`), model compile and
+  check (`vamodel`). Entry points that a cell may lack (sizing, model) say so in one line.
+- `cells/<cell>/` — one folder per cell, found by its `manifest.yaml` (pins with direction and
+  kind, the nets the checks need); `spec.yaml`, `design_inputs.yaml`, the generated
+  `sizing.yaml`, `data/`, `cace/`, `xschem/`, `lef/`, `veriloga/`, `docs/` (datasheets, plots,
+  layout report, CACE's document), and the cell's own Python: sizing and its report, floorplan,
+  parasitic groups, benches and measurements, datasheet parameters, planted faults, plots, model
+  fit. `cells/_template/` says what a cell must have and what the flow calls in it.
+- `tests/` — the flow's tests on synthetic inputs, `tests/test_cells.py` (the contract over every
+  cell), `tests/<cell>/` each cell's own; `tests/cases/` inputs the project writes itself,
+  `tests/fixtures/` files taken from elsewhere (tool reports, netlists).
+- `docs/` — the shelf's: the unmet list `docs/unmet.yaml`; `docs/refs/` the reference papers,
+  copied verbatim from `../shared/refs` by the Makefile's `refs` target.

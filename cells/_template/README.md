@@ -22,18 +22,21 @@ Copy this folder to `cells/<name>/`, rename `manifest.yaml`'s name, and fill in 
 
 ## Python modules of the cell (imported as `cells.<name>.<module>`)
 
-Each is optional unless marked required; where a cell lacks one the flow's default applies.
+Each is optional unless marked required; where a cell lacks one the flow's default applies (or
+the step says in one line that the cell has none).
 
-| module | the flow calls | used by |
+| module | what the flow calls in it | called by |
 |---|---|---|
-| `sizing.py` (required for `make sizing`) | `main(argv)`: write sizing.yaml (and the sizing report) | `make sizing` |
-| `schematic.py` | `groups(sizing)`: {group title: [instances]} to lay the schematic out | `scrim.schematic` (default: one group) |
-| `floorplan.py` (required for a layout) | `VARIANTS` {variant: what it plants}, `FAULT_CHECK` {variant: check that must catch it}, `draw(sizing, fp, geoms, variant)` returning the drawing the flow writes as Magic Tcl | `scrim.layout`, `scrim.signoff` |
-| `benches.py` (required for a datasheet) | `benches()`: {bench: stimulus and .control}; template header text | `scrim.benches` |
-| `measure.py` (required for a datasheet) | `VARIABLES` {bench: [variables]}, `measure(bench, waves, conditions, simpath)` | `scrim.post` (the invariants stay in the flow) |
-| `datasheet.py` (required for a datasheet) | `parameters(spec)`: CACE parameters; `SHORT_PVT`, `SHORT_EXTRA`, `SHORT_PARAMS`; `FAULTS`, `RCX_FAULTS` | `scrim.cace_run` |
-| `model.py` | `main(argv)`: fit and check the behavioural model | `make model` |
-| `report.py` | whatever the cell's sizing report needs | the cell's sizing |
+| `sizing.py` (for `make sizing`) | `main(argv)`: write sizing.yaml and the sizing report | `scrim.sizing` |
+| `report.py`, `firstlook.py` | whatever the cell's sizing uses (not called by the flow) | the cell's sizing |
+| `schematic.py` | `groups(sizing)`: {group title: [instances]} for the schematic's layout | `scrim.schematic` (default: one group) |
+| `floorplan.py` (for a layout) | `device_specs(sizing, fp, variant)`, `draw(sizing, fp, geoms, variant)` (a `scrim.layout.Plan`), `VARIANTS` {variant: what it plants}, `FAULT_CHECK` {variant: check that must catch it}; optional `li_gate_devices(sizing, fp)`, `report_sections(result)` | `scrim.layout`, `scrim.signoff` |
+| `parasitics.py` | `groups(fixed_nets)`: {assumption: [net pairs]} the parasitic check sums | `scrim.extract` |
+| `benches.py` (for a datasheet) | `benches()`: {bench: stimulus and .control}; `SOURCES`, `LOADS` | `scrim.benches` |
+| `measure.py` (for a datasheet) | `VARIABLES` {bench: [variables]}, `measure(bench, waves, conditions, simpath)` | `scrim.post` (the invariants stay in the flow) |
+| `datasheet.py` (for a datasheet) | `parameters(spec)`, `conditions(spec)`, `SHORT_PVT`, `SHORT_EXTRA`, `SHORT_PARAMS`, `MC_PARAM`, `MC_ROWS`, `CONDITION_KEYS`, `SPEC_CONDITIONS`, `INPUT_LEVELS`, `extra_lines(entries, spec)`, `NOTES`; the planted faults `FAULTS`, `RCX_FAULTS`, `BISECT` (may live in `faults.py`, imported here) | `scrim.cace_run`, `scrim.summary`, `scrim.dscheck` |
+| `plots.py` | `plots(entries, stats, folder)`: the datasheet's plots | `scrim.summary` |
+| `model.py` | `main(argv)`: fit and check the behavioural model; `MAIN_JOB_ARGS` for `make model` | `scrim.vamodel` |
 
 ## Make
 

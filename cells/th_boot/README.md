@@ -14,3 +14,10 @@ comparator), vdd (1.62–1.98 V), vss.
 | lef/th_boot.lef | LEF abstract written by Magic from the layout (`python -m scrim.views`) |
 | veriloga/th_boot.va | behavioural model (OpenVAF); parameters fitted to the extracted run by `python -m scrim.vamodel` |
 | docs/extraction_notes.yaml | the designer's explanation of every schematic-to-extracted shift above a fifth of the margin |
+| manifest.yaml | pins (order, direction, kind) and the nets the flow's checks need |
+| sizing.py, report.py, firstlook.py | least-area sizing by hand analysis (`make sizing`), its milestone report (docs/milestone1.md) and the first transient it quotes |
+| schematic.py | how the schematic groups the devices |
+| floorplan.py, parasitics.py | the floorplan, hold-node shield and planted layout faults (`make layout`, `make signoff`); the parasitic groups the extraction check sums |
+| benches.py, measure.py, datasheet.py, faults.py, plots.py | CACE benches and their measurements, the datasheet's parameters, planted schematic and extracted faults with the bisection at their edge, the datasheet's plots |
+| model.py | the Verilog-A model's fit and check (`make model`, docs/model_check.md) |
+| docs/ | datasheets (schematic and extracted), layout report, milestone report, model check, CACE's document, plots |

@@ -1,7 +1,7 @@
 """Parasitic extraction of the current cell's layout (R and C, flat) and the check that the
 sizing's parasitic assumptions cover it.
 
-    python -m scrim.extract [--variant ok] [--netlist FILE]
+    python -m scrim.extract [--variant ok] [--style hrhc|lrlc|hrlc|lrhc|nom] [--netlist FILE]
 
 Extraction: Magic flattens the cell, extracts with resistance (extresist) and writes a flat
 netlist with every coupling capacitance above 0.01 fF: the commands of CACE's own `rcx` source,
@@ -11,6 +11,15 @@ the layout, so CACE does not extract again). Flat on purpose: a hierarchical ext
 `pex` source) hands the substrate capacitance of every top-level net to the first substrate
 region Magic meets in the device subcells, an isolated p-well's net if the cell has one (a few
 fF on the wrong net, and none to the real substrate).
+
+RC corners (`style`): the kit's Magic tech file has the extraction style ngspice with variants
+(hrhc) high R and high C, (lrlc), (hrlc), (lrhc), and () the nominal one, Magic's default. With a
+style the script sets `extract style ngspice(<style>)` before `extract all` (extresist, run by
+`extract all` under `extract do resistance`, takes its sheet resistances from the same style) and
+writes into build/<cell>/extract/<variant>_<style>; Magic's own word for the style it extracted
+with (`extract list style`, and the style line of the .ext file) is checked. Without a style the
+script and the folder are today's (nominal: ngspice(), Magic's default). `nom` asks for ngspice()
+by name, into <variant>_nom.
 
 Check: the extracted coupling capacitance is summed per group of the cell's parasitic
 assumptions (groups(): the cell's parasitics.py `groups(fixed)`, {assumption: [(net, net)]},
@@ -48,38 +57,71 @@ def __getattr__(name):
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
-def out_dir(variant="ok", cell=None):
-    """Where the extraction of a layout variant goes: build/<cell>/extract/<variant>."""
-    return (cell or cells.current()).build / "extract" / variant
+# RC-corner extraction styles: our name -> Magic's style (the kit tech file's ngspice variants)
+STYLES = {"hrhc": "ngspice(hrhc)", "lrlc": "ngspice(lrlc)", "hrlc": "ngspice(hrlc)",
+          "lrhc": "ngspice(lrhc)", "nom": "ngspice()"}
+STYLE_MARK = "SCRIM-EXTRACT-STYLE"
 
 
-def tcl(mag, name):
-    # CACE's rcx commands (cace_regenerate.regenerate_netlist), with our paths
+def style_name(style):
+    """Our name of an extraction style (None: today's, no style set), given ours or Magic's."""
+    if style is None:
+        return None
+    by_magic = {v: k for k, v in STYLES.items()}
+    if style in STYLES or style in by_magic:
+        return by_magic.get(style, style)
+    raise env.EnvError(f"unknown extraction style {style!r} (known: {', '.join(STYLES)}, "
+                       f"or Magic's {', '.join(STYLES.values())})")
+
+
+def out_dir(variant="ok", cell=None, style=None):
+    """Where the extraction of a layout variant goes: build/<cell>/extract/<variant>, or
+    <variant>_<style> for an RC-corner style."""
+    style = style_name(style)
+    return (cell or cells.current()).build / "extract" / (variant if style is None else f"{variant}_{style}")
+
+
+def tcl(mag, name, style=None):
+    # CACE's rcx commands (cace_regenerate.regenerate_netlist), with our paths; a style is set
+    # before anything is extracted and Magic's current style printed for extract() to check
+    style = style_name(style)
+    chosen = [] if style is None else [f"extract style {STYLES[style]}",
+                                       f'puts "{STYLE_MARK} [extract list style]"']
     return "\n".join([
         f"path search +{mag.parent}",
         f"load {name}",
         "select top cell", "expand",
         f"flatten {name}_flat", f"load {name}_flat", "select top cell",
         f"cellname delete {name}", f"cellname rename {name}_flat {name}",
+        *chosen,
         "extract path extfiles", "extract do unique", "extract do resistance", "extract all",
         "ext2spice lvs", "ext2spice cthresh 0.01", "ext2spice extresist on",
         f"ext2spice -p extfiles -o {name}.spice",
     ])
 
 
-def extract(variant="ok"):
+def extract(variant="ok", style=None):
     """Flat R+C netlist of the current cell's layout variant (built first if missing) in
-    out_dir(variant). Returns its path."""
+    out_dir(variant, style=style), extracted with Magic's style STYLES[style] (None: Magic's
+    default, the nominal ngspice()). Returns its path."""
+    style = style_name(style)
     cell = cells.current()
     name = cell.name
     mag = layout.out_dir(variant, cell) / f"{name}.mag"
     if not mag.is_file():
         layout.build(variant)
-    folder = out_dir(variant, cell)
+    folder = out_dir(variant, cell, style)
     if folder.exists():
         shutil.rmtree(folder)
     (folder / "extfiles").mkdir(parents=True)
-    magic.run(tcl(mag, name), folder, "extract")
+    log = magic.run(tcl(mag, name, style), folder, "extract")
+    if style is not None:
+        said = re.findall(rf"^{STYLE_MARK} (.*)$", log, re.M)
+        ext = folder / "extfiles" / f"{name}.ext"
+        used = re.findall(r"^style (\S+)$", ext.read_text(), re.M) if ext.is_file() else []
+        if said != [STYLES[style]] or used != [STYLES[style]]:
+            raise env.EnvError(f"magic did not extract with style {STYLES[style]} (it says {said or 'nothing'}, "
+                               f"the .ext file {used or 'nothing'}); see {folder / 'extract.log'}")
     out = folder / f"{name}.spice"
     if not out.is_file() or f".subckt {name} " not in out.read_text():
         raise env.EnvError(f"magic wrote no {name} subckt into {out}; see {folder / 'extract.log'}")
@@ -117,6 +159,23 @@ def couplings(netlist):
     return dict(caps)
 
 
+def resistances(netlist):
+    """{net: ohm}: the sum of the extracted resistors inside each net (both ends on the net or
+    its resistor sub-nodes net.nK / net.tK), a measure of its wiring's resistance."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    units = {"k": 1e3, "m": 1e-3, "meg": 1e6}
+    out = collections.Counter()
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) < 4 or tok[0][0] not in "rR":
+            continue
+        a, b = (re.sub(r"\.[nt]\d+$", "", t).lower() for t in tok[1:3])
+        m = re.fullmatch(r"([\d.eE+-]+)(meg|[km]?)(ohm)?", tok[3], re.I)
+        if m and a == b:
+            out[a] += float(m[1]) * units.get(m[2].lower(), 1.0)
+    return dict(out)
+
+
 TOL, TOL_ABS = 0.30, 0.3e-15
 
 
@@ -152,15 +211,17 @@ def check(netlist, assumptions=None, pairs_of=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--variant", default="ok")
+    ap.add_argument("--style", choices=list(STYLES),
+                    help="RC-corner extraction style (Magic's ngspice(<style>); default: the nominal, as always)")
     ap.add_argument("--netlist", help="check this netlist instead of extracting the layout")
     a = ap.parse_args(argv)
     try:
-        net = Path(a.netlist) if a.netlist else extract(a.variant)
+        net = Path(a.netlist) if a.netlist else extract(a.variant, a.style)
         rows = check(net)
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    print(f"scrim: extracted netlist {net}")
+    print(f"scrim: extracted netlist {net}" + (f" (style {STYLES[a.style]})" if a.style and not a.netlist else ""))
     print(f"{'assumption':16s} {'extracted':>10s} {'assumed':>10s}")
     for name, got, want, ok in rows:
         print(f"{name:16s} {got * 1e15:8.2f} fF {want * 1e15:8.2f} fF  {'ok' if ok else 'OFF'}")

@@ -11,7 +11,7 @@ CELL    ?=
 # the flow's current cell (scrim.cells); empty: the only cell on the shelf
 export SCRIM_CELL := $(CELL)
 
-.PHONY: all datasheet cell-datasheet test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted views model unmet release refs clean
+.PHONY: all datasheet test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted pairs views model unmet release refs clean
 
 all: datasheet
 
@@ -77,10 +77,17 @@ cace: check-env
 
 # The same datasheet on the extracted netlist (all 45 points, 30 seeds, runs in
 # build/<cell>/cace/runs/rcx); writes the cell's docs/datasheet_extracted.md with the row-by-row
-# comparison against the schematic datasheet and the plots in docs/plots/extracted/. Non-zero exit on any FAIL or an
-# unexplained shift.
+# comparison against the schematic datasheet and the plots in docs/plots/extracted/; non-zero
+# exit on any FAIL or an unexplained shift.
 cace-extracted: extract
 	$(PY) -m scrim.cace_run --full -s rcx -j $(shell nproc)
+
+# The extracted datasheet over the spec's corner pairs (capacitor corner x extraction RC style,
+# scrim.pairs, each pair's extraction in its own folder): the cell's docs/datasheet_pairs.md with
+# each row's worst per pair and its full condition; non-zero on any FAIL (the failing rows stand
+# on docs/unmet.yaml).
+pairs: extract
+	$(PY) -m scrim.pairs -j $(shell nproc)
 
 # Shelf views: the LEF abstract written by Magic from the layout (cells/<cell>/lef/<cell>.lef,
 # checked against the symbol's pins and the layout's size).
@@ -102,7 +109,7 @@ ifeq ($(strip $(CELL)),)
 datasheet: $(STAMP)
 	@for c in $(CELLS); do echo "scrim: == $$c"; $(MAKE) --no-print-directory datasheet CELL=$$c || exit 1; done
 else
-datasheet: check-cell characterize sizing schematic signoff cace cace-extracted views model
+datasheet: check-cell characterize sizing schematic signoff cace cace-extracted views model pairs
 endif
 
 # One line naming an unknown cell (and the known ones) before anything runs.

@@ -22,6 +22,7 @@ in <variant>/netlist.
 """
 import argparse
 import copy
+import fcntl
 import math
 import os
 import re
@@ -320,12 +321,17 @@ def run(yaml_path, jobs=2, source="schematic"):
     yaml_path = Path(yaml_path).resolve()
     ds = yaml.safe_load(yaml_path.read_text())
     runs = (yaml_path.parent / ds["paths"]["root"] / ds["paths"]["runs"]).resolve()
-    before = set(runs.glob("RUN_*")) if runs.is_dir() else set()
+    runs.mkdir(parents=True, exist_ok=True)
     cmd = [str(CACE_BIN), str(yaml_path), "--no-progress-bar", "-s", source, "-j", str(jobs),
            "--max-runs", "5", "--no-plot"]
     t0 = time.time()
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.ROOT)
-    new = sorted(set(runs.glob("RUN_*")) - before)
+    # one CACE at a time per runs folder: the run is told apart from the others by being the
+    # folder that appeared while it ran, so two at once would take each other's
+    with open(runs / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        before = set(runs.glob("RUN_*"))
+        r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.ROOT)
+        new = sorted(set(runs.glob("RUN_*")) - before)
     log = f"$ {' '.join(cmd)}\n{r.stdout}{r.stderr}\n(wall {time.time() - t0:.1f} s)\n"
     if new:
         mark_complete(new[-1], r.returncode)

@@ -25,7 +25,7 @@ from . import cells
 # CACE unit -> (scale to the spec's unit, the spec's unit)
 UNITS = {"V": (1.0, "V"), "mV": (1e-3, "V"), "uV": (1e-6, "V"), "µV": (1e-6, "V"),
          "A": (1.0, "A"), "uA": (1e-6, "A"), "µA": (1e-6, "A"), "W": (1.0, "W"), "nW": (1e-9, "W"),
-         "dB": (1.0, "dB"), "µm²": (1.0, "um2"), "um2": (1.0, "um2"), "Ω": (1.0, "ohm"),
+         "V/V": (1.0, "V/V"), "dB": (1.0, "dB"), "µm²": (1.0, "um2"), "um2": (1.0, "um2"), "Ω": (1.0, "ohm"),
          "F": (1.0, "F"), "s": (1.0, "s"), "Hz": (1.0, "Hz")}
 # spec condition lists -> the datasheet's enumerated condition
 LISTS = {"corners": "corner", "vdd": "vdd", "temp": "temperature"}
@@ -160,3 +160,35 @@ def mismatches(spec, ds, cell=None):
     if ds.get("name") != spec.get("cell"):
         out.append(f"datasheet name {ds.get('name')!r} is not the spec's cell {spec.get('cell')!r}")
     return out + _limit_lines(spec, ds) + _condition_lines(spec, ds, scalars, levels)
+
+
+def pair_mismatches(spec, name, ds):
+    """Disagreements between the spec's corner pair `name` and the datasheet of that pair's run:
+    the corners are every FET corner of the spec crossed with the pair's capacitor corner, the
+    vdd and temperature lists are the pair's points, the bench timing and limits are the
+    nominal datasheet's (mismatches() on the same datasheet), no Monte Carlo."""
+    from . import pairs
+    pair = pairs.pairs(spec).get(name)
+    if pair is None:
+        return [f"no corner pair {name} in the spec"]
+    out = []
+    corners, vdd, temp = pairs.points(spec, pair)
+    want = {"corner": [pairs.corner_name(k, pair["cap"]) for k in corners], "vdd": vdd, "temperature": temp}
+    dc = ds.get("default_conditions") or {}
+    for k, v in want.items():
+        got = _values(dc.get(k))
+        if not _same_list(got, v):
+            out.append(f"pair {name}: {k} {got} is not the pair's {v}")
+    for pname, p in ds["parameters"].items():
+        if "seed" in (p.get("conditions") or {}):
+            out.append(f"pair {name}: parameter {pname} runs the Monte Carlo (nominal pair only)")
+        for k in want:
+            if k in (p.get("conditions") or {}):
+                out.append(f"pair {name}: parameter {pname} overrides {k}")
+    if f"pair_{name}" not in ds["paths"]["netlist"]:
+        out.append(f"pair {name}: netlist folder {ds['paths']['netlist']} is not the pair's own")
+    # limits, units, timing: the same comparison as the nominal datasheet's, on the pair's points
+    nominal = {**spec, "conditions": {**spec["conditions"], "corners": want["corner"], "vdd": vdd, "temp": temp}}
+    out += [f"pair {name}: {x}" for x in mismatches(nominal, ds)
+            if "judged by no limit" not in x and "Monte Carlo" not in x]
+    return out

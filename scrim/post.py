@@ -4,10 +4,11 @@
 
 It reads the bench's raw file (all node voltages and source currents), measures the bench's own
 figures (the cell's measure.py: `measure(bench, waves, conditions, simpath)`, columns
-`VARIABLES[bench]`) and the three invariants the brief asserts on every transient, and writes OUT,
-the line CACE reads (one column per variable, the invariants last), plus OUT.json (worst device
-of the stress monitor, curves for the plots). The raw file is deleted afterwards (tens of MB a
-run) unless SCRIM_KEEP_RAW is set. The cell is the one named by a cell=NAME argument, else the
+`VARIABLES[bench]`) and the four invariants on every transient (three the brief asserts, and the
+instantaneous stress peak beside the held one), and writes OUT, the line CACE reads (one column
+per variable, the invariants last), plus OUT.json (worst device of the stress monitor, the peak's
+device, pair, time and excursions, curves for the plots). The raw file is deleted afterwards
+(tens of MB a run) unless SCRIM_KEEP_RAW is set. The cell is the one named by a cell=NAME argument, else the
 cell whose name is the DUT's subcircuit, else the current cell (scrim.cells).
 
 Invariants (same on every transient, on the nets the cell's manifest names):
@@ -19,12 +20,24 @@ Invariants (same on every transient, on the nets the cell's manifest names):
   next edge.
 - sleep_inv: power drawn from every source on the cell's pins averaged over the last 100 ns of
   the bench's sleep tail (sleep net high, track net static, at least 200 ns after the sleep edge).
+- stress_peak: the largest |V(a)-V(b)| of any terminal pair of any DUT device at any instant of
+  the transient (no hold time: what `stress` leaves out as edge glitches), with the device, the
+  pair (terminals and nets) and the time in OUT.json, and how long it stays above the stress
+  limit as the cell's spec row that judges `stress` judges it (its limit plus its resolution):
+  that pair's longest excursion, their total and count, and the longest single excursion of any
+  pair of any device.
 """
 import json
 import os
 import re
 import sys
 from pathlib import Path
+
+if __package__ in (None, ""):
+    # one process per simulation, beside the others: numpy's OpenBLAS would otherwise start a
+    # thread per core on import (0.4 s of CPU a call, ~7 % of a schematic simulation); post.py
+    # calls no BLAS routine, so no figure depends on it
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
@@ -35,15 +48,17 @@ if __package__ in (None, ""):          # run as a script by ngspice's `shell`
     sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != _here]
     sys.path.insert(0, str(_here.parent))
     from scrim import benches, cells, stress
+    from scrim import spec as spec_mod
 else:
     from . import benches, cells, stress
+    from . import spec as spec_mod
 
 EDGE = 1e-9            # track/sleep edge time
 SETTLE_AFTER_EDGE = 20e-9
 HOLD_S = 1e-9          # stress: voltage held at least this long
 SLEEP_WINDOW = 100e-9
 SLEEP_MIN = 200e-9
-INVARIANTS = ["stress", "hold_inv", "sleep_inv"]
+INVARIANTS = ["stress", "hold_inv", "sleep_inv", "stress_peak"]
 
 
 def read_raw(path):
@@ -132,8 +147,12 @@ def node(w, net, pins, inst="x1"):
     return w[key]
 
 
-def stress_monitor(w, dut_path):
-    """(worst held voltage, details) over every terminal pair of every DUT device."""
+def stress_monitor(w, dut_path, level=None):
+    """(worst held voltage, details) over every terminal pair of every DUT device. The details
+    also hold each device's instantaneous peak (its pair and time) and "peak", the stress_peak
+    invariant: the device and pair of the largest instantaneous voltage, with its time and, given
+    the stress limit `level`, its excursions above it and the longest excursion of any pair of any
+    device (peak_detail)."""
     pins, devs = dut_devices(dut_path)
     t = w["time"]
     worst = (-1.0, None)
@@ -141,10 +160,61 @@ def stress_monitor(w, dut_path):
     for name, nets in devs.items():
         v = {n: node(w, n, pins) for n in set(nets)}
         h = stress.held_pairs(t, v, nets, HOLD_S)
-        per[name] = {"held": h, "peak": float(stress.envelope(t, v, nets).max())}
+        pk = stress.peak_pair(t, v, nets, level)
+        names = stress.terminal_names(len(nets))
+        per[name] = {"held": h, "peak": pk["value"], "peak_time": pk["time"],
+                     "peak_pair": _pair(pk["pair"], names, nets), **_above(pk, names, nets)}
         if h > worst[0]:
             worst = (h, name)
-    return worst[0], {"device": worst[1], "per_device": per}
+    return worst[0], {"device": worst[1], "per_device": per, "peak": peak_detail(per, level)}
+
+
+def _pair(ij, names, nets):
+    return None if ij is None else {"terminals": [names[k] for k in ij], "nets": [nets[k] for k in ij]}
+
+
+def _above(pk, names, nets):
+    if "above" not in pk:
+        return {}
+    lon = pk["longest_above"]
+    return {"above": pk["above"],
+            "longest_above": lon and {"pair": _pair(lon["pair"], names, nets),
+                                      "duration": lon["duration"], "start": lon["start"]}}
+
+
+def peak_detail(per, level=None):
+    """The stress_peak invariant from the stress monitor's per-device figures: {"value", "device",
+    "pair", "time", "level"}; with a level, "above" (the peak pair's excursions above it: longest,
+    total, count) and "longest_above" (the longest single excursion of any pair of any device,
+    with its device). value -1 when the DUT has no device (as the held figure)."""
+    out = {"value": -1.0, "device": None, "pair": None, "time": None, "level": level}
+    for name, d in per.items():
+        if d["peak"] > out["value"]:
+            out.update(value=d["peak"], device=name, pair=d["peak_pair"], time=d["peak_time"])
+    if level is not None:
+        out["above"] = per[out["device"]]["above"] if out["device"] else {"longest": 0.0, "total": 0.0, "count": 0}
+        lon = [(d["longest_above"]["duration"], name) for name, d in per.items() if d.get("longest_above")]
+        out["longest_above"] = None
+        if lon:
+            dur, name = max(lon)
+            out["longest_above"] = {"device": name, **per[name]["longest_above"]}
+    return out
+
+
+def stress_level(cell):
+    """The level (V) above which stress_peak counts the time spent: the stress limit as the cell's
+    spec row that judges the `stress` invariant (its `variables`, default its name) judges it, its
+    limit plus its resolution (scrim.spec.passes); None when the cell has no spec table or no such
+    row. At the resolution because a limit equal to the supply is read microvolts above it by
+    every rail-to-rail pair for as long as the pair sits there (the solver's residual)."""
+    if not Path(cell.spec).is_file():
+        return None
+    s = spec_mod.load(cell.spec)
+    rows = [r for r in s["rows"] if "stress" in spec_mod.variables(s, r)]
+    if not rows:
+        return None
+    r = s["rows"][rows[0]]
+    return float(r["limit"] + r.get("resolution", 0.0))
 
 
 def crossings(t, x, level, rising):
@@ -227,12 +297,15 @@ def run(bench, raw, dut, out, conds):
     vdd = c["vdd"]
     track, sleep = cell.nets("track"), cell.nets("sleep")
     vals, extra = measure.measure(bench, w, c, Path(out).parent)
-    st, st_detail = stress_monitor(w, dut)
+    st, st_detail = stress_monitor(w, dut, stress_level(cell))
+    peak = st_detail.pop("peak")
     hold, nhold = hold_invariant(w, vdd, cell.nets("hold"), track, sleep)
-    vals.update(stress=st, hold_inv=hold, sleep_inv=sleep_invariant(w, vdd, supply_sources(cell), track, sleep))
+    vals.update(stress=st, hold_inv=hold, sleep_inv=sleep_invariant(w, vdd, supply_sources(cell), track, sleep),
+                stress_peak=peak["value"])
     cols = variables(bench, cell)
     Path(out).write_text(" ".join(f"{vals[k]:.9e}" for k in cols) + "\n")
-    detail = {"bench": bench, "values": vals, "stress_detail": st_detail, "hold_intervals": nhold,
+    detail = {"bench": bench, "values": vals, "stress_detail": st_detail, "stress_peak_detail": peak,
+              "hold_intervals": nhold,
               "waves": waves_for_plot(w, cell.pins_of("signal") + cell.pins_of("clock")), **extra}
     Path(str(out) + ".json").write_text(json.dumps(detail))
     if not os.environ.get("SCRIM_KEEP_RAW"):

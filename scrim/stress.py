@@ -2,7 +2,9 @@
 
 `held` applies the spec's measure: the voltage across one terminal pair held for at least
 `hold_s` (the running minimum over a window of that length, exact in time on the simulator's
-points), so switching-edge glitches shorter than it drop out.
+points), so switching-edge glitches shorter than it drop out. `peak_pair` keeps what `held`
+leaves out: the largest instantaneous voltage of any pair, when, and how long the pairs stay
+above a level (each excursion between the linear-interpolated crossings of that level).
 """
 import numpy as np
 
@@ -54,12 +56,9 @@ def held(t, x, hold_s, steps=HELD_STEPS):
     return lo
 
 
-def _stretches(t, x, level, hold_s):
-    """(t, x) cut to the stretches where x >= level for at least hold_s (each with its sample
-    either side, which lies below the level), or None when there is no such stretch."""
-    s = x >= level
-    if not s.any():
-        return None
+def _runs(t, x, s, level):
+    """(first index, last index, start time, end time) of every run of True in mask s, the times
+    at the linear-interpolated crossings of `level` (a run at the first or last point ends there)."""
     d = np.diff(s.astype(np.int8))
     starts = np.nonzero(d == 1)[0] + 1
     ends = np.nonzero(d == -1)[0]
@@ -72,6 +71,16 @@ def _stretches(t, x, level, hold_s):
     t_start[starts > 0] = t[i - 1] + (level - x[i - 1]) * (t[i] - t[i - 1]) / (x[i] - x[i - 1])
     j = ends[ends < len(s) - 1]
     t_end[ends < len(s) - 1] = t[j] + (x[j] - level) * (t[j + 1] - t[j]) / (x[j] - x[j + 1])
+    return starts, ends, t_start, t_end
+
+
+def _stretches(t, x, level, hold_s):
+    """(t, x) cut to the stretches where x >= level for at least hold_s (each with its sample
+    either side, which lies below the level), or None when there is no such stretch."""
+    s = x >= level
+    if not s.any():
+        return None
+    starts, ends, t_start, t_end = _runs(t, x, s, level)
     long = (t_end - t_start) >= hold_s
     if not long.any():
         return None
@@ -81,15 +90,91 @@ def _stretches(t, x, level, hold_s):
     return t[idx], x[idx]
 
 
+def excursions(t, x, level):
+    """(starts, ends): every stretch where x > level, each end at the linear-interpolated
+    crossing of the level (the waveform as written, linear between its points); a stretch
+    still above the level at the first or last point ends there."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    s = x > level
+    if not s.any():
+        return np.zeros(0), np.zeros(0)
+    return _runs(t, x, s, level)[2:]
+
+
+def terminal_names(n):
+    """Names of a device's terminals in the order the monitor lists its nets: d g s b of a FET,
+    t1.. tn of anything else (both plates of a capacitor: t1 t2)."""
+    return ["d", "g", "s", "b"] if n == 4 else [f"t{k + 1}" for k in range(n)]
+
+
+def peak_pair(t, v, nets, level=None):
+    """The largest instantaneous |V(a)-V(b)| of one device over every pair of its terminals:
+    {"value", "time", "pair": [i, j] (terminal indexes)}; with a level also "above": that pair's
+    excursions above it ({"longest", "total", "count"}, s) and "longest_above": the longest single
+    excursion over every pair ({"pair", "duration", "start"}, or None when no pair exceeds it)."""
+    best = {"value": -1.0, "time": None, "pair": None}
+    longest = None
+    for i, a in enumerate(nets):
+        for j in range(i + 1, len(nets)):
+            b = nets[j]
+            if a == b:
+                continue
+            d = np.abs(v[a] - v[b])
+            k = int(np.argmax(d))
+            if d[k] > best["value"]:
+                best = {"value": float(d[k]), "time": float(t[k]), "pair": [i, j]}
+            if level is not None and d[k] > level:
+                s, e = excursions(t, d, level)
+                m = int(np.argmax(e - s))
+                if longest is None or e[m] - s[m] > longest["duration"]:
+                    longest = {"pair": [i, j], "duration": float(e[m] - s[m]), "start": float(s[m])}
+    if level is not None:
+        best["above"] = {"longest": 0.0, "total": 0.0, "count": 0}
+        if best["pair"] is not None and best["value"] > level:
+            i, j = best["pair"]
+            s, e = excursions(t, np.abs(v[nets[i]] - v[nets[j]]), level)
+            best["above"] = {"longest": float(np.max(e - s)), "total": float(np.sum(e - s)),
+                             "count": int(len(s))}
+        best["longest_above"] = longest
+    return best
+
+
+# held() of the terminal pairs already seen on the current time axis: devices share pairs of nets
+# (the first cell's schematic: 120 pairs, 52 distinct) and held() is the monitor's cost. Keyed on the
+# arrays themselves, which the memo holds (so that their ids stay theirs); another time axis or
+# hold time starts a new memo. The arrays are only read. |a-b| and |b-a| are the same floats, so
+# a pair's figure is the one a fresh computation gives.
+_MEMO = {"key": None, "pairs": {}}
+
+
+def _pair_memo(t, hold_s):
+    k = _MEMO["key"]
+    if k is None or k[0] is not t or k[1] != hold_s:
+        _MEMO["key"], _MEMO["pairs"] = (t, hold_s), {}
+    return _MEMO["pairs"]
+
+
 def held_pairs(t, v, nets, hold_s):
     """Largest voltage one terminal pair keeps for at least hold_s (each pair on its own: the
-    envelope over pairs would splice a sub-ns glitch on one pair to a level on another)."""
+    envelope over pairs would splice a sub-ns glitch on one pair to a level on another). A pair
+    of the same two waveforms as one seen before on the same time axis is not computed again."""
+    memo = _pair_memo(t, hold_s)
     best = 0.0
     for i, a in enumerate(nets):
         for b in nets[i + 1:]:
-            d = np.abs(v[a] - v[b])
-            if a != b and d.max() > best:      # a pair can hold no more than its peak
-                best = max(best, held(t, d, hold_s))
+            if a == b:
+                continue
+            va, vb = v[a], v[b]
+            key = (id(va), id(vb)) if id(va) <= id(vb) else (id(vb), id(va))
+            m = memo.get(key)
+            d = None
+            if m is None:
+                d = np.abs(va - vb)
+                m = memo[key] = [va, vb, d.max(), None]       # waveforms, peak, held
+            if m[2] > best:                    # a pair can hold no more than its peak
+                if m[3] is None:
+                    m[3] = held(t, np.abs(va - vb) if d is None else d, hold_s)
+                best = max(best, m[3])
     return best
 
 

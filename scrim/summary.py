@@ -89,10 +89,33 @@ def measured(entries, mc=False, spec=None):
                     where = condition(pname, cond, detail, keys) + ("" if v == row else f" ({v})")
                     if row == "stress":
                         where += f" device {detail.get('stress_detail', {}).get('device')}"
+                    if v == "stress_peak":
+                        where += peak_where(detail.get("stress_peak_detail"))
                     best = (abs(x) if how == "absmax" else x, where, key)
         if best:
             m[row] = best[:2]
     return m
+
+
+def peak_where(pk):
+    """The stress peak's place as the spec check prints it: device, terminal pair (nets), time,
+    and the time that pair spends above the stress limit (longest excursion, total), then the
+    longest single excursion of any pair where it is another's (scrim/post.py: peak_detail)."""
+    if not pk or not pk.get("device"):
+        return ""
+    pair = pk.get("pair") or {}
+    out = (f" device {pk['device']} {'-'.join(pair.get('terminals', []))} "
+           f"({' to '.join(pair.get('nets', []))}) at {pk['time'] * 1e9:.2f} ns")
+    ab, lvl = pk.get("above"), pk.get("level")
+    if ab is not None and lvl is not None:
+        out += (f"; above {lvl:g} V: longest {ab['longest'] * 1e9:.3f} ns, total {ab['total'] * 1e9:.3f} ns"
+                f" ({ab['count']} excursions)")
+        lon = pk.get("longest_above")
+        if lon and lon["duration"] > ab["longest"]:
+            lp = lon.get("pair") or {}
+            out += (f"; longest of any pair {lon['duration'] * 1e9:.3f} ns ({lon['device']} "
+                    f"{'-'.join(lp.get('terminals', []))} at {lon['start'] * 1e9:.2f} ns)")
+    return out
 
 
 def missing_simulations(entries):

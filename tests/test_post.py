@@ -101,3 +101,70 @@ def test_dut_devices_follows_extracted_subckts_to_the_cell_nets():
     pins, devs = post.dut_devices(Path(__file__).parent / "cases" / "extracted_hier.spice")
     assert pins == ["vin", "trk", "slp", "vhold", "vdd", "vss"]
     assert devs == {"XMS/X0": ["vin", "gb", "vhold", "bb"], "XCB/X0": ["bt", "bb"]}
+
+
+def test_stress_peak_names_device_pair_time_and_excursions(tmp_path):
+    """The instantaneous peak (no hold time) of every terminal pair: a 0.5 ns 2.5 V gate glitch is
+    out of the held figure but is the peak, on XM1's gate against its bulk (vss), at the glitch's
+    time, above a 1.98 V level for the stretch between the interpolated crossings (the waveform's
+    0.1 ns steps: 0.5 ns plus the two edges' shares above 1.98 V); a second, shorter excursion on
+    the same pair counts in the total, and a longer one at a lower level on another pair is the
+    longest of any pair while the peak stays where it is."""
+    dut = tmp_path / "dut.spice"
+    dut.write_text(NETLIST)
+    w = waves(glitch=(300e-9, 300.5e-9, 2.5))
+    t = w["time"]
+    w["x1.g"] = np.where((t > 400e-9) & (t < 400.2e-9), 2.2, w["x1.g"])       # second, shorter
+    held, d = post.stress_monitor(w, dut, level=1.98)
+    pk = d["peak"]
+    assert held < 1.91
+    assert pk["value"] == 2.5 and pk["device"] == "XM1" and pk["level"] == 1.98
+    # vhold (the source) is at 0.9 V, vss (the bulk) at 0: g-b is the 2.5 V pair, g-s 1.6 V
+    assert pk["pair"] == {"terminals": ["g", "b"], "nets": ["g", "vss"]}
+    assert 300e-9 < pk["time"] < 300.5e-9
+    # each edge of the glitch is one 0.1 ns step from the last point below to the first above
+    edge = 0.1e-9 * (2.5 - 1.98) / (2.5 - 0.0)
+    one = (t[t < 300.5e-9][-1] - t[t > 300e-9][0]) + 2 * edge
+    two = (t[t < 400.2e-9][-1] - t[t > 400e-9][0]) + 2 * 0.1e-9 * (2.2 - 1.98) / 2.2
+    assert abs(pk["above"]["longest"] - one) < 1e-15
+    assert abs(pk["above"]["total"] - (one + two)) < 1e-15 and pk["above"]["count"] == 2
+    assert pk["longest_above"]["device"] == "XM1" and abs(pk["longest_above"]["duration"] - one) < 1e-15
+    # a lower but longer excursion elsewhere: vin 2.1 V for 3 ns on XM1's drain, against its gate
+    # (0 V in hold; the first pair of the tie with d-b)
+    w["vin"] = np.where((t > 500e-9) & (t < 503e-9), 2.1, w["vin"])
+    pk = post.stress_monitor(w, dut, level=1.98)[1]["peak"]
+    assert pk["value"] == 2.5 and pk["pair"]["terminals"] == ["g", "b"]
+    lon = pk["longest_above"]
+    three = (t[t < 503e-9][-1] - t[t > 500e-9][0]) + 2 * 0.1e-9 * (2.1 - 1.98) / (2.1 - 0.9)   # vin from 0.9 V
+    assert lon["pair"] == {"terminals": ["d", "g"], "nets": ["vin", "g"]}
+    assert abs(lon["duration"] - three) < 1e-15 and three > 2.8e-9
+    assert abs(lon["start"] - (t[t > 500e-9][0] - 0.1e-9 * (2.1 - 1.98) / (2.1 - 0.9))) < 1e-15
+
+
+def test_stress_peak_without_a_level_or_devices(tmp_path):
+    """No stress limit (a cell without a spec row judging `stress`): the peak and its place only;
+    a DUT without devices reads -1 like the held figure."""
+    dut = tmp_path / "dut.spice"
+    dut.write_text(NETLIST)
+    pk = post.stress_monitor(waves(), dut)[1]["peak"]
+    assert pk["value"] == 1.9 and "above" not in pk and pk["level"] is None
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt dut vin vhold\n.ends\n")
+    held, d = post.stress_monitor(waves(), empty, level=1.98)
+    assert held == -1.0 and d["peak"]["value"] == -1.0 and d["peak"]["device"] is None
+
+
+def test_stress_level_is_the_limit_of_the_row_judging_stress(tmp_path):
+    cell = _planted_cell(tmp_path)
+    assert post.stress_level(cell) is None             # no spec table
+    cell.spec.write_text(
+        "cell: plant\nconditions: {}\nrows:\n"
+        "  overvoltage:\n    brief: b\n    brief_limit: 3.6\n    limit: 3.6\n    unit: V\n    bound: max\n"
+        "    variables: [stress]\n"
+        "  gain:\n    brief: b\n    brief_limit: 2.0\n    limit: 2.0\n    unit: V\n    bound: min\n")
+    assert post.stress_level(cell) == 3.6
+    # judged at a resolution: the level is where the row starts to fail
+    cell.spec.write_text(cell.spec.read_text().replace("    variables: [stress]\n",
+                                                       "    variables: [stress]\n    resolution: 0.004\n"))
+    assert post.stress_level(cell) == 3.6 + 0.004
+    assert post.INVARIANTS[-1] == "stress_peak" and len(post.INVARIANTS) == 4

@@ -8,7 +8,7 @@ CACE conditions (CACE{t_track}, ...); the constants here belong to the bench met
 
 Every transient bench ends with a sleep tail (slp high 10 ns after a hold edge, 261 ns long,
 trk static) and hands its raw file to scrim/post.py, which measures the bench's figures
-(measure.py) and the invariants (stress, hold, sleep power) on that transient.
+(measure.py) and the invariants (stress, hold, sleep power, stress peak) on that transient.
 """
 from scrim import benches as flow
 
@@ -28,6 +28,17 @@ NOISE_BIAS_R = 1e9            # bench resistor that holds the boosted gate's DC 
 # charge redistributes between the load and CH in picoseconds), and integrating it to 1 THz read
 # 2.4 kT/C.
 NOISE_BAND = 100.0
+# hold-mode feedthrough bench: one sample of vin_from, then in the hold two full-scale vin steps
+# (1 ns edges), away from vin_from and back, FT["gap"] apart; the first starts when the held value
+# has settled, at the other benches' reference instant (hold edge + 1 ns + 20 ns: post.EDGE +
+# post.SETTLE_AFTER_EDGE). vhold is read FT["read"] after each step's end against its value at the
+# step's start: on both netlists (tt, first transient) the step couples in during the 1 ns edge
+# and vhold is back to within 0.1 uV of its final shift 1 ns after the edge (the off switch's gate
+# and bulk, moved by ~1 mV by the edge, are held by their pull-downs), so 5 ns reads the settled
+# shift with a 5x margin while droop, ~0.5 nV/ns at worst (1.1 uV over 2 us, ff 85 C), adds at most
+# ~3 nV in the 6 ns (2.5e-9 V/V: the floor of the schematic's figures, 1e-8 V/V, five orders under
+# the limit). A second reading FT["check"] after the end goes to the .json to show it has settled.
+FT = {"gap": 40e-9, "read": 5e-9, "check": 20e-9}
 
 # the bench sources, in the order the templates place them (every pin but the output)
 SOURCES = ("vdd", "vss", "slp", "trk", "vin")
@@ -117,6 +128,21 @@ def benches():
         vin=(f"pwl(0 CACE{{vin_from}} CACE[{T0 + 2e-9:g} + CACE{{t_track}}] CACE{{vin_from}} "
              f"CACE[{T0 + 3e-9:g} + CACE{{t_track}}] {other})"),
         control=f"tran 50p {stop_d} 0 {TMAX:g}\n" + _post("droop", "t_hold_window=CACE{t_hold_window}"))
+
+    ft_ref = f"{T0 + 1e-9 + 20e-9:g} + CACE{{t_track}}"       # hold edge end + 20 ns
+    ft_1, ft_2 = (f"CACE[{T0 + 21e-9 + k * FT['gap']:g} + CACE{{t_track}}]" for k in (0, 1))
+    ft_1e, ft_2e = (f"CACE[{T0 + 22e-9 + k * FT['gap']:g} + CACE{{t_track}}]" for k in (0, 1))
+    slp_f, stop_f = _tail_after(f"{ft_ref} + {2 * FT['gap']:g}")
+    b["feedthrough"] = dict(
+        text="hold-mode feedthrough bench. One sample of vin_from (trk high for t_track from 100 ns); in the\n"
+             "hold, once vhold has settled (hold edge + 20 ns), vin steps to the other end of its range\n"
+             f"(1 ns edge) and {FT['gap'] * 1e9:g} ns later back to vin_from. feedthrough = |vhold "
+             f"{FT['read'] * 1e9:g} ns after a step's end - vhold at its\n"
+             "start| / |vin step|, the larger of the two steps (signed figures in the .json).",
+        trk=f"pulse(0 CACE{{vdd}} {T0:g} 1n 1n CACE[CACE{{t_track}} - 1e-9] 1)", slp=slp_f,
+        vin=(f"pwl(0 CACE{{vin_from}} {ft_1} CACE{{vin_from}} {ft_1e} {other} "
+             f"{ft_2} {other} {ft_2e} CACE{{vin_from}})"),
+        control=f"tran 50p {stop_f} 0 {TMAX:g}\n" + _post("feedthrough"))
 
     r = RON
     slp_r, stop_r = _tail_after(f"{r['t_ramp1']:g}")

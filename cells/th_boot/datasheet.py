@@ -2,10 +2,11 @@
 bench) with every limit and condition taken from spec.yaml, the conditions every bench reads,
 the short form's PVT points, and the text of the datasheet document (scrim.summary).
 
-Parameters: ron, settling, pedestal, droop (droop, hold_window), noise, sfdr (sfdr,
+Parameters: ron, settling, pedestal, droop (droop, hold_window), feedthrough, noise, sfdr (sfdr,
 supply_current), sleep, mc, area (CACE magic_area on the layout, -s layout); every transient bench
-also reports the flow's invariants stress, hold_inv and sleep_inv (scrim/post.py), judged here
-against the rows stress, hold_window and sleep_power. The planted faults are in faults.py.
+also reports the flow's invariants stress, hold_inv, sleep_inv and stress_peak (scrim/post.py),
+judged here against the rows stress, hold_window, sleep_power and stress_peak. The planted faults
+are in faults.py.
 """
 from scrim import cace_run, summary
 
@@ -13,7 +14,7 @@ from .faults import BISECT, EDGE_FAULTS, FAULTS, RCX_FAULTS  # noqa: F401  (the 
 
 SHORT_PVT = [("tt", 1.8, 27), ("ss", 1.62, 85), ("ff", 1.98, -20)]
 SHORT_EXTRA = {"droop": [("ff", 1.98, 85)]}      # leakage is worst hot
-SHORT_PARAMS = ("ron", "settling", "pedestal", "droop", "noise", "sfdr", "sleep", "mc")  # simulated (no layout yet)
+SHORT_PARAMS = ("ron", "settling", "pedestal", "droop", "feedthrough", "noise", "sfdr", "sleep", "mc")  # simulated (no layout yet)
 
 # the sleep bench's two .op results (it has no post step): trk low, trk high
 SLEEP_VARIABLES = ("sleep_trk_low", "sleep_trk_high")
@@ -33,8 +34,8 @@ SPEC_CONDITIONS = {"vin_min": "vin_min", "vin_max": "vin_max", "c_load": "c_load
 INPUT_LEVELS = {"vin": ("vin_min", "vin_max"), "vin_from": ("vin_min", "vin_max")}
 
 INV_DOC = ("Every transient also reports the invariants: stress (worst device, voltage held >= 1 ns), "
-           "hold_inv (largest vhold change in any hold interval) and sleep_inv (power in the "
-           "sleep tail); scrim/post.py.")
+           "hold_inv (largest vhold change in any hold interval), sleep_inv (power in the "
+           "sleep tail) and stress_peak (largest terminal-pair voltage at any instant); scrim/post.py.")
 
 
 def _mv(v):
@@ -63,7 +64,8 @@ def _inv_specs(rows):
     return {"stress": {"unit": "V",
                        "maximum": {"value": round(st["limit"] + st.get("resolution", 0.0), 6)}},
             "hold_inv": {"unit": "mV", "maximum": {"value": _mv(rows["hold_window"]["limit"])}},
-            "sleep_inv": {"unit": "W", "maximum": {"value": rows["sleep_power"]["limit"]}}}
+            "sleep_inv": {"unit": "W", "maximum": {"value": rows["sleep_power"]["limit"]}},
+            "stress_peak": {"unit": "V", "maximum": {"value": rows["stress_peak"]["limit"]}}}
 
 
 def _ngspice(template, variables):
@@ -77,6 +79,8 @@ def parameters(spec):
     st, pe, dr, hw = (rows[k] for k in ("settling", "pedestal", "droop", "hold_window"))
     for r in (st, pe, dr, hw):
         assert r["bound"] == "max" and r["unit"] == "V"
+    ft = rows["feedthrough"]
+    assert ft["bound"] == "max" and ft["unit"] == "V/V"
     inv = _inv_specs(rows)
     mc = c["monte_carlo"]
     vin_ends = {"display": "Input", "unit": "V", "enumerate": [c["vin_min"], c["vin_max"]]}
@@ -124,6 +128,19 @@ def parameters(spec):
             "conditions": {"vin_from": {
                 "display": "Sampled input", "unit": "V",
                 "description": "vin sampled; in the hold it moves to vin_min + vin_max - vin_from",
+                "enumerate": [c["vin_min"], c["vin_max"]]}},
+        },
+        "feedthrough": {
+            "display": "Hold-mode feedthrough",
+            "description": (f"{ft['conditions']} ({ft['brief']}). One sample at vin_from, then two "
+                            "full-scale vin steps in the hold, away and back, 40 ns apart; signed "
+                            "figures of both steps in the run's .json. " + INV_DOC),
+            "unit": "V/V",
+            "spec": {"feedthrough": {"maximum": {"value": ft["limit"]}}, **inv},
+            "tool": _ngspice("tb_feedthrough.sch", ["feedthrough"] + inv_vars),
+            "conditions": {"vin_from": {
+                "display": "Sampled input", "unit": "V",
+                "description": "vin sampled; in the hold it steps to vin_min + vin_max - vin_from and back",
                 "enumerate": [c["vin_min"], c["vin_max"]]}},
         },
         "noise": {
@@ -198,9 +215,10 @@ DOC_SCOPE = ("5 corners x vdd 1.62/1.8/1.98 V x -20/27/85 C for every electrical
 
 DOC_INVARIANTS = (
     "Invariants: stress (every terminal pair of every device, voltage held >= 1 ns), hold "
-    "(vhold within the droop limit over every hold interval) and sleep power (last 100 ns of a "
-    "261 ns sleep tail) are measured on every transient of every bench by scrim/post.py and "
-    "enter the stress, hold_window and sleep_power rows.")
+    "(vhold within the droop limit over every hold interval), sleep power (last 100 ns of a "
+    "261 ns sleep tail) and stress peak (every terminal pair of every device at any instant, "
+    "with the time it spends above the stress limit as judged, 1.98 V at its 2 mV resolution) are measured on every transient of "
+    "every bench by scrim/post.py and enter the stress, hold_window, sleep_power and stress_peak rows.")
 
 NOTES = [
     "Bench notes:",
@@ -208,6 +226,10 @@ NOTES = [
     "the end of each 50 ns window (vin is the settled value: no DC current flows through the switch).",
     "- pedestal: 5 input levels in one transient, vhold 20 ns after the hold edge minus vhold at its start.",
     "- droop / hold_window: vin moved to the other end of its range during the 2 us hold, gmin 1e-15.",
+    "- feedthrough: one sample, then in the hold (from hold edge + 20 ns, the held value settled) a "
+    "full-scale vin step away from the sampled level and 40 ns later one back, 1 ns edges; |vhold 5 ns "
+    "after a step's end - vhold at its start| / |vin step|, the larger step (signed in the .json; the "
+    "coupled gate and bulk of the off switch are back within 0.1 uV 1 ns after the edge).",
     "- noise: .noise at vhold in track, integrated from 1 kHz to 100 times the sampling pole "
     "1/(2 pi Ron C), Ron and C from the .ac admittance at vhold at 1 MHz (the band of the held sample; "
     "above it, series resistance to CH's bottom plate in an extracted netlist shows kT/C of the load "
@@ -221,6 +243,11 @@ NOTES = [
     "mc_source per run; repeatable run to run (tested).",
     "- stress: the limit is judged at the row's 2 mV resolution (spec.yaml, revised at milestone 1); "
     "at vdd 1.98 V every gate holds 1.98 V plus the solver's residual.",
+    "- stress_peak: the same pairs without the 1 ns hold: the largest instantaneous |V(a)-V(b)|, "
+    "against 1.98 V + 50 mV (the stress revision's 'tens of mV' of edge overshoot); each run's .json "
+    "names the device, pair and time and the excursions above 1.982 V (longest, total): the stress "
+    "limit at its 2 mV resolution, since at vdd 1.98 V every rail-to-rail pair reads microvolts above "
+    "1.98 V for as long as it sits there.",
 ]
 
 

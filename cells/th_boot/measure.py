@@ -1,5 +1,6 @@
 """th_boot's figures of each transient bench, measured on the bench's waveforms by the flow's
-post-processing (scrim/post.py, which adds the invariants stress, hold_inv and sleep_inv).
+post-processing (scrim/post.py, which adds the invariants stress, hold_inv, sleep_inv and
+stress_peak).
 
 VARIABLES: {bench: [variables]} in the order of the columns the bench writes (the invariants
 follow). measure(bench, waves, conditions, simpath) -> ({variable: value}, extra for the .json:
@@ -12,12 +13,13 @@ import numpy as np
 
 from scrim.post import EDGE, SETTLE_AFTER_EDGE
 
-from .benches import T0
+from .benches import FT, T0
 
 VARIABLES = {
     "settling": ["settling"],
     "pedestal": ["pedestal"],
     "droop": ["droop", "hold_window"],
+    "feedthrough": ["feedthrough"],
     "ron": ["ron_max", "ron_ratio", "ron_min"],
     "noise": ["noise", "ktc_noise", "noise_ratio", "c_hold"],
     "sfdr": ["sfdr", "supply_current"],
@@ -57,6 +59,24 @@ def measure(bench, w, c, simpath):
         return {"droop": abs(at(w, "vhold", te) - ref),
                 "hold_window": float(max(np.max(np.abs(w["vhold"][sel] - ref)),
                                          abs(at(w, "vhold", te) - ref)))}, extra
+    if bench == "feedthrough":
+        # two full-scale steps in one hold, the first at the reference instant (hold edge end +
+        # 20 ns), the second FT["gap"] later; each against vhold at its own start
+        t1 = T0 + tt + EDGE + SETTLE_AFTER_EDGE
+        steps = []
+        for ts in (t1, t1 + FT["gap"]):
+            te = ts + EDGE
+            dvin = at(w, "vin", te) - at(w, "vin", ts)
+            ref = at(w, "vhold", ts)
+            steps.append({"direction": "up" if dvin > 0 else "down", "t_step": ts, "dvin": dvin,
+                          "dvhold": at(w, "vhold", te + FT["read"]) - ref,
+                          "feedthrough": (at(w, "vhold", te + FT["read"]) - ref) / dvin,
+                          "feedthrough_check": (at(w, "vhold", te + FT["check"]) - ref) / dvin})
+        k = max(range(len(steps)), key=lambda i: abs(steps[i]["feedthrough"]))
+        extra["per_step"] = steps
+        extra["feedthrough_signed"] = steps[k]["feedthrough"]    # > 0: vhold follows vin
+        extra["worst_at"] = f"step {steps[k]['direction']}"
+        return {"feedthrough": abs(steps[k]["feedthrough"])}, extra
     if bench == "ron":
         # vin ramps slowly in one long track while a +-i_test square wave is drawn from vhold;
         # vin - vhold = Ron * (i_test + ramp current): the half-to-half difference is 2 Ron i_test

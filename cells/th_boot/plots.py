@@ -1,6 +1,7 @@
 """th_boot's datasheet plots (scrim.summary calls plots() after the spec check): Ron vs vin,
-the worst settling waveform, the FFT spectrum of the held samples at the worst SFDR and the
-Monte Carlo pedestal histogram, from the .json the post-processing wrote beside each run."""
+the worst settling waveform, the worst hold-mode feedthrough waveform, the FFT spectrum of the
+held samples at the worst SFDR and the Monte Carlo pedestal histogram, from the .json the
+post-processing wrote beside each run."""
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +60,26 @@ def plots(entries, st, folder):
         for a in (a1, a2):
             a.grid(alpha=0.3)
         save(fig, "settling.png")
+
+    ft = [(vals["feedthrough"], c, d) for p, _, c, vals, d in entries if vals.get("feedthrough") is not None
+          and "waves" in d and "per_step" in d]
+    if ft:
+        v, c, d = max(ft, key=lambda x: x[0])
+        w, steps = d["waves"], d["per_step"]
+        t = np.array(w["t"])
+        t0 = steps[0]["t_step"]
+        ref = float(np.interp(t0 - 1e-9, t, w["vhold"]))    # the plot's waves are resampled: off the edge
+        sel = (t > t0 - 15e-9) & (t < steps[-1]["t_step"] + 40e-9)   # the hold, after the pedestal
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+        a1.plot(t[sel] * 1e9, np.array(w["vin"])[sel])
+        a1.set(ylabel="vin (V), in hold")
+        a1.set_title(f"Hold-mode feedthrough, worst {v:.3g} V/V\n({c.get('corner')} {c.get('vdd')} V "
+                     f"{c.get('temperature')} C, vin_from {c.get('vin_from')}, {d.get('worst_at', '')})", fontsize=9)
+        a2.plot(t[sel] * 1e9, (np.array(w["vhold"])[sel] - ref) * 1e6)
+        a2.set(ylabel="vhold change (uV)", xlabel="time (ns)")
+        for a in (a1, a2):
+            a.grid(alpha=0.3)
+        save(fig, "feedthrough.png")
 
     sf = [(vals["sfdr"], c, d) for p, _, c, vals, d in entries if vals.get("sfdr") is not None
           and "spectrum" in d]

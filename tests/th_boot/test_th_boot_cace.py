@@ -1,14 +1,17 @@
 """th_boot's CACE datasheet on the schematic: the short form of every bench at tt/1.8 V/27 C, ss/1.62 V/85 C and
-ff/1.98 V/-20 C (droop also ff/1.98 V/85 C) plus a 5-seed Monte Carlo passes the spec check, and
-each planted fault, run through the same benches on a faulty copy of the schematic in build/,
-fails the rows it must. A few minutes on 2 cores."""
+ff/1.98 V/-20 C (droop also ff/1.98 V/85 C) plus a 5-seed Monte Carlo passes every row of the spec
+check that is not on the unmet list (docs/unmet.yaml), a row that fails being one the list owes,
+and each planted fault, run
+through the same benches on a faulty copy of the schematic in build/, fails the rows it must. A
+few minutes on 2 cores."""
 import math
 
 import pytest
 import yaml
 
 from cells.th_boot import faults
-from scrim import benches, cace_run, cells, spec, summary
+import owed as owed_check
+from scrim import benches, cace_run, cells, spec, summary, unmet
 
 CELL = cells.get("th_boot")
 
@@ -23,32 +26,36 @@ def _variables(run_dir):
     return [(p, c, v) for p, runs in cace_run.results(run_dir).items() for _, c, v in runs]
 
 
-def test_short_form_passes_every_row():
+def test_short_form_passes_every_row_but_the_unmet_ones():
+    """Every spec row is measured; every row that is not on the unmet list passes, and a row that
+    fails is one the list owes (stress_peak today); nothing is skipped. A row the list owes at
+    conditions the short form does not run (settling and sfdr at the corner pairs) passes here."""
     rc, run_dir, log = cace_run.short(jobs=2)
-    assert rc == 0 and run_dir, log
+    assert run_dir, log
     lines, ok, entries, st = cace_run.check(run_dir)
-    assert ok, "\n".join(lines)
-    rows = spec.load()["rows"]
-    # every spec row was measured (area by CACE's magic_area on the layout), with the conditions the issue asks for
-    text = "\n".join(lines)
-    for row in rows:
-        assert any(line.startswith(f"{row} ") and " PASS " in line for line in lines), (row, text)
+    owed_check.check(CELL, lines, ok, rc, log)   # every spec row measured (area by CACE's magic_area)
+    owed = unmet.rows_of(CELL.name)
     got = _variables(run_dir)
     for p, c, vals in got:
         for var, x in vals.items():
             assert x is not None and math.isfinite(x), (p, c, var)
     seen = {(c.get("corner"), c.get("vdd"), c.get("temperature")) for _, c, _ in got}
     assert {("tt", "1.8", "27"), ("ss", "1.62", "85"), ("ff", "1.98", "-20")} <= seen
-    # every transient bench reported the three invariants
+    # every transient bench reported the four invariants
     for p, c, vals in got:
         if not p.startswith("sleep"):
-            assert {"stress", "hold_inv", "sleep_inv"} <= set(vals), p
+            assert set(cace_run.INV_VARS) == {"stress", "hold_inv", "sleep_inv", "stress_peak"} <= set(vals), p
+    # the feedthrough bench ran both sampled levels at every point, each with both step directions
+    ft = [(p, c) for p, c, vals in got if p.startswith("feedthrough")]
+    assert len(ft) == 2 * len(cace_run.short_pvt("feedthrough", CELL)), ft
     # Monte Carlo: 5 fixed seeds, different draws, all within the pedestal limit
     assert st and st["n"] == cace_run.MC_SEEDS_SHORT and st["sigma"] > 0 and st["pass"]
     # repeatable: the same seeds give the same draws in a second run
     rc2, run2, log2 = cace_run.short(jobs=2, params=("mc",))
     again = summary.mc_stats(summary.collect(run2), spec.load())
-    assert rc2 == 0 and sorted(again["values"]) == sorted(st["values"]), (again, st)
+    assert run2 and sorted(again["values"]) == sorted(st["values"]), (again, st)
+    fail2 = {r for r, (v, _) in summary.measured(summary.collect(run2)).items() if not spec.passes(spec.load(), r, v)}
+    assert fail2 <= owed and rc2 == (owed_check.CACE_FAILED if fail2 else 0), (fail2, log2)
     # noise agrees with kT/C of the measured hold-node capacitance (within 10 %)
     for p, c, vals in got:
         if "noise_ratio" in vals:

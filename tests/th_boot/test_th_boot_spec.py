@@ -9,7 +9,7 @@ from scrim import spec
 
 FROZEN = Path(__file__).parent / "cases" / "spec_frozen.yaml"
 ROWS = {"settling", "pedestal", "droop", "noise", "sfdr", "supply_current", "area", "sleep_power",
-        "stress", "hold_window"}
+        "stress", "hold_window", "feedthrough", "stress_peak"}
 
 
 def frozen():

@@ -89,3 +89,22 @@ supply_current:
   resolution: null
   status: confirmed
   unit: A
+# Rows added after the freeze by issue 16 (the project's own rows, limit = brief_limit).
+feedthrough:
+  bound: max
+  brief_limit: 0.0004
+  conditions: '|vhold change| / |vin change| for a full-scale vin step in hold (vin_min <-> vin_max, 1 ns edge) after the held value has settled (step at hold edge + 20 ns), vhold read 5 ns after the step''s end against its value at the step''s start; the larger of the step away from the sampled level and the step back, sampled level vin_min and vin_max'
+  limit: 0.0004
+  reason: 'The brief names no figure; a designer expects one. The input (the energy detector''s output) keeps moving while the comparator decides on the held sample, and the droop bench moves vin before its reference, so no other row holds this. A full-scale input move in hold may shift the held value by no more than a quarter of the comparator''s 2 mV: the held value''s error at the decision is the sum of four terms (track residue, signal-dependent pedestal, droop up to the decision, feedthrough), an equal share each for a worst-case linear sum; 0.5 mV for the 1.2 V full-scale move is 4.17e-4 V/V, rounded down to 4e-4 V/V (0.48 mV). The project''s own row.'
+  resolution: null
+  status: project
+  unit: V/V
+stress_peak:
+  bound: max
+  brief_limit: 2.03
+  conditions: 'max over time of |V(a)-V(b)| at any instant (no hold time), every terminal pair (d,g,s,b; both plates) of every device, every transient; trk/slp edges 1 ns; device, pair, time and the excursions above the stress limit as the stress row judges it (1.98 V at its 2 mV resolution: above 1.982 V; longest, total) in each run''s .json'
+  limit: 2.03
+  reason: 'The stress row''s revision judges voltage held for at least 1 ns on the written ground that logic edges overshoot vdd by tens of mV for a fraction of a nanosecond. This row holds the instantaneous peak to that ground: 1.98 V + 50 mV (the top of ''tens of mV'') = 2.03 V; a peak above it is more than an edge''s Miller overshoot and is stress in its own right. Judged on the plain figure (no resolution: 50 mV is 25 times the solver''s 2 mV). The project''s own row.'
+  resolution: null
+  status: project
+  unit: V

@@ -1,0 +1,247 @@
+"""The datasheet over corner-RC pairs: a capacitor/resistor corner of the kit crossed with an
+extraction RC style of Magic, as the cell's spec table names them (`corner_pairs`).
+
+MIM dielectric and inter-metal dielectric are separate process steps, so their corners are not
+correlated and the sign-off covers the crossed extremes. Each pair other than the nominal one
+is one CACE run of the extracted datasheet on a copy with:
+- the netlist extracted at the pair's RC style (scrim.extract, its own folder per style);
+- the bench templates with the kit's library line swapped for the flow's corner library
+  (scrim.corners: FET corner x capacitor corner, generated from the kit's continuous/ files),
+  its corners named `<fet>_<cap>`;
+- the pair's points: every FET corner at the vdd and temperature extremes (`points: extremes`)
+  or every PVT point of the spec (`points: all`).
+The nominal pair (cap_nom, the nominal style) is the extracted datasheet itself (scrim.cace_run
+--full -s rcx). The Monte Carlo runs on the nominal extraction (scrim.cace_run's full run).
+
+    python -m scrim.pairs [-j N] [--pair NAME ...] [--short]
+
+--short runs each pair at its short points only (the cell's SHORT_PVT), for CI.
+"""
+import argparse
+import copy
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import yaml
+
+from . import cells, env, spec as spec_mod
+
+KIT_LIB = r".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}"
+NOMINAL_STYLE = "nom"
+
+
+def pairs(spec):
+    """{name: pair} from the spec table's corner_pairs, each with cap, rc, points, why."""
+    out = spec.get("corner_pairs") or {}
+    for name, p in out.items():
+        for f in ("cap", "rc", "points", "why"):
+            if not p.get(f):
+                raise spec_mod.SpecError(f"corner pair {name}: no {f}")
+        if p["points"] not in ("all", "extremes"):
+            raise spec_mod.SpecError(f"corner pair {name}: points {p['points']!r} is neither all nor extremes")
+    return out
+
+
+def is_nominal(pair):
+    return pair["cap"] == "cap_nom" and pair["rc"] == NOMINAL_STYLE
+
+
+def points(spec, pair):
+    """(corners, vdd list, temperature list) of a pair's run."""
+    c = spec["conditions"]
+    if pair["points"] == "all":
+        return list(c["corners"]), list(c["vdd"]), list(c["temp"])
+    return list(c["corners"]), [min(c["vdd"]), max(c["vdd"])], [min(c["temp"]), max(c["temp"])]
+
+
+def corner_name(fet, cap):
+    from . import corners
+    return corners.section(fet, cap)
+
+
+def split_corner(name):
+    """(FET corner, capacitor corner) of a corner condition: 'ss_cap_low' or plain 'ss'."""
+    m = re.fullmatch(r"([a-z]+)_(cap_[a-z]+)", str(name))
+    return (m[1], m[2]) if m else (str(name), "cap_nom")
+
+
+def templates(cell, out):
+    """The cell's bench templates with the kit's library line replaced by the corner library."""
+    from . import corners
+    lib = corners.library()
+    out = Path(out)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    for t in sorted(cell.templates.glob("*.sch")):
+        text = t.read_text()
+        if KIT_LIB in text:
+            text = text.replace(KIT_LIB, f".lib {lib} CACE\\{{corner\\}}")
+        (out / t.name).write_text(text)
+    return out
+
+
+def datasheet(name, pair, spec=None, cell=None, short=False):
+    """The extracted datasheet of one pair (a dict) and the folder its copy lives in."""
+    from . import cace_run
+    cell = cell or cells.current()
+    s = spec or spec_mod.load(cell.spec)
+    variant = f"pair_{name}" + ("_short" if short else "")
+    folder = cace_run.out_dir(cell) / variant
+    ds = cace_run.datasheet(s, folder, variant, cell=cell)
+    corners_, vdd, temp = points(s, pair)
+    ds["paths"]["templates"] = cell.rel(templates(cell, folder / "templates"))
+    dc = ds["default_conditions"]
+    dc["corner"] = {**dc["corner"], "description": f"FET corner x capacitor corner {pair['cap']} "
+                    "(the flow's corner library)", "enumerate": [corner_name(k, pair["cap"]) for k in corners_]}
+    dc["vdd"] = {**dc["vdd"], "enumerate": vdd}
+    dc["temperature"] = {**dc["temperature"], "enumerate": temp}
+    keep = {}
+    for pname, p in ds["parameters"].items():
+        if not isinstance(p.get("tool"), dict) or "seed" in (p.get("conditions") or {}):
+            continue                      # area (one layout) and the Monte Carlo: nominal run only
+        keep[pname] = p
+    ds["parameters"] = keep
+    if short:       # each parameter at the cell's short-form points, one parameter per point
+        split = {}
+        for pname, p in keep.items():
+            for k, v, t in cace_run.short_pvt(pname, cell):
+                q = copy.deepcopy(p)
+                q["display"] += f" {corner_name(k, pair['cap'])} {v} V {t} C"
+                q["conditions"].update(corner={"enumerate": [corner_name(k, pair["cap"])]},
+                                       vdd={"enumerate": [v]}, temperature={"enumerate": [t]})
+                split[f"{pname}_{k}_{v}v_{t}c".replace("-", "m").replace(".", "p")] = q
+        ds["parameters"] = split
+    ds["description"] += f"; corner pair {name}: {pair['cap']} with extraction style {pair['rc']}"
+    return ds, folder, variant
+
+
+def run_pair(name, pair, jobs, spec=None, cell=None, short=False):
+    """Extract at the pair's style, write the pair's datasheet, run CACE on it. (rc, run dir, log)."""
+    from . import cace_run, extract
+    cell = cell or cells.current()
+    ds, folder, variant = datasheet(name, pair, spec, cell, short)
+    y = cace_run.dump(ds, folder / f"{cell.name}.yaml", cell)
+    style = None if pair["rc"] == NOMINAL_STYLE else pair["rc"]
+    extract.install(extract.extract("ok", style=style), [variant])
+    return cace_run.run(y, jobs, source="rcx")
+
+
+def measured(spec, name, pair, run_dir):
+    """{row: (worst value, full condition)} of one pair's run: the condition names the FET
+    corner, the capacitor corner, the RC style, vdd, temperature and the input."""
+    from . import summary
+    out = {}
+    for row, (v, cond) in summary.measured(summary.collect(run_dir), spec=spec).items():
+        for k in re.findall(r"corner=(\S+)", cond):
+            fet, cap = split_corner(k)
+            cond = cond.replace(f"corner={k}", f"corner={fet} cap={cap} rc={pair['rc']}")
+        if "corner=" in cond and " rc=" not in cond:
+            cond = cond.replace("corner=", f"pair={name} corner=", 1)
+        out[row] = (v, f"[{name}] {cond}")
+    return out
+
+
+def table(spec, per_pair):
+    """(text lines, ok, worst): per row the worst of every pair, and the worst over the pairs with
+    its full condition. per_pair: {pair: {row: (value, condition)}}."""
+    rows = [r for r in spec["rows"] if any(r in m for m in per_pair.values())]
+    names = list(per_pair)
+    head = f"{'row':15s} " + " ".join(f"{n:>13s}" for n in names) + f" {'limit':>9s}"
+    out, worst, ok = [head], {}, True
+    for row in rows:
+        vals = []
+        for n in names:
+            v = per_pair[n].get(row)
+            vals.append(f"{v[0]:13.4g}" if v else f"{'-':>13s}")
+            if v is None:
+                continue
+            key = spec_mod.margin(spec, row, abs(v[0]) if spec["rows"][row].get("signed") else v[0])
+            if row not in worst or key < worst[row][2]:
+                worst[row] = (v[0], v[1], key)
+        good = spec_mod.passes(spec, row, abs(worst[row][0]) if spec["rows"][row].get("signed") else worst[row][0])
+        ok &= good
+        out.append(f"{row:15s} " + " ".join(vals) + f" {spec['rows'][row]['limit']:9.4g}  {'PASS' if good else 'FAIL'}")
+    out += ["", "Worst over the pairs, with its full condition:"]
+    out += [f"{row:15s} {w[0]:11.4g}  {w[1]}" for row, w in worst.items()]
+    return out, ok, {r: w[:2] for r, w in worst.items()}
+
+
+def latest_runs(spec, cell, short=False):
+    """{pair: newest finished run folder}: the nominal pair's is the extracted datasheet's own."""
+    from . import cace_run, runs
+    out = {}
+    for name, pair in pairs(spec).items():
+        variant = ("short_rcx" if short else "rcx") if is_nominal(pair) else \
+            f"pair_{name}" + ("_short" if short else "")
+        d = runs.latest_complete(cace_run.out_dir(cell) / "runs" / variant)
+        if d is not None:
+            out[name] = d
+    return out
+
+
+def document(cell, spec, lines, ok, run_dirs, wall, short):
+    doc = cell.docs / ("datasheet_pairs_short.md" if short else "datasheet_pairs.md")
+    text = [f"# {cell.name}: extracted datasheet over the corner pairs", "",
+            "Generated by `python -m scrim.pairs` (part of `make datasheet`): the extracted netlist at each "
+            "pair's RC style, the FET corners crossed with the pair's capacitor corner (the flow's corner "
+            "library from the kit's continuous/ files), at the pair's points (spec.yaml, corner_pairs). "
+            f"{'All PASS.' if ok else 'Rows that FAIL stand on docs/unmet.yaml with their value and condition.'}",
+            "", "| pair | capacitor corner | RC style | points | why | run |", "|---|---|---|---|---|---|"]
+    for name, p in pairs(spec).items():
+        d = run_dirs.get(name)
+        text.append(f"| {name} | {p['cap']} | {p['rc']} | {p['points']} | {p['why']} | "
+                    f"{cell.rel(d) if d else 'not run'} |")
+    text += ["", "Each row's worst per pair (row unit; pedestal signed), then the worst over every pair:", "",
+             "```", *lines, "```", ""]
+    if wall:
+        text.append(f"Wall time of the pair runs: {wall:.0f} s.")
+    doc.write_text("\n".join(text) + "\n")
+    return doc
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--pair", nargs="+", help="only these pairs (default: every non-nominal pair)")
+    ap.add_argument("--short", action="store_true", help="each pair at the cell's short-form points only")
+    ap.add_argument("--report-only", action="store_true", help="no simulation: report the newest finished runs")
+    a = ap.parse_args(argv)
+    try:
+        cell = cells.current()
+        s = spec_mod.load(cell.spec)
+        known = pairs(s)
+        unknown = set(a.pair or ()) - set(known)
+        if unknown:
+            raise env.EnvError(f"no corner pair {', '.join(sorted(unknown))} in {cell.rel(cell.spec)} "
+                               f"(known: {', '.join(known)})")
+        todo = {} if a.report_only else \
+            {k: p for k, p in known.items() if not is_nominal(p) and (not a.pair or k in a.pair)}
+        t0 = time.time()
+        for k, (name, pair) in enumerate(todo.items(), 1):
+            rc, run_dir, log = run_pair(name, pair, a.jobs, s, cell, a.short)
+            print(f"scrim: pair {name} ({pair['cap']}, {pair['rc']}): {k} of {len(todo)} done, "
+                  f"{time.time() - t0:.0f} s so far, CACE exit {rc}, run {run_dir}", flush=True)
+            if rc not in (0, 2) or not run_dir:
+                print(log[-2000:])
+                raise env.EnvError(f"pair {name}: CACE did not finish (exit {rc})")
+        wall = time.time() - t0 if todo else None
+        run_dirs = latest_runs(s, cell, a.short)
+        per_pair = {n: measured(s, n, known[n], d) for n, d in run_dirs.items()}
+        lines, ok, worst = table(s, per_pair)
+    except env.EnvError as e:
+        print(f"scrim: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    missing = [n for n in known if n not in run_dirs]
+    if missing:
+        print(f"scrim: no finished run for pair(s) {', '.join(missing)}")
+    doc = document(cell, s, lines, ok, run_dirs, wall, a.short)
+    print(f"scrim: wrote {cell.rel(doc)}; corner pairs {'PASS' if ok and not missing else 'FAIL'}")
+    return 0 if ok and not missing else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""th_boot's corner pairs: every pair the spec names gives a datasheet that says what the spec
+says (its corners crossed with the pair's capacitor corner, its points, no Monte Carlo, the
+nominal limits and timing), and a copy with one planted mismatch of each kind fails."""
+import copy
+
+import pytest
+
+from scrim import cells, dscheck, pairs, spec
+
+CELL = cells.get("th_boot")
+SPEC = spec.load(CELL.spec)
+NON_NOMINAL = [n for n, p in pairs.pairs(SPEC).items() if not pairs.is_nominal(p)]
+
+
+def _ds(name):
+    return pairs.datasheet(name, pairs.pairs(SPEC)[name], SPEC, CELL)[0]
+
+
+def test_spec_names_the_nominal_pair_and_the_four_crossed_extremes():
+    got = {(p["cap"], p["rc"]) for p in pairs.pairs(SPEC).values()}
+    assert ("cap_nom", pairs.NOMINAL_STYLE) in got
+    for cap in ("cap_low", "cap_high"):
+        assert {(cap, "hrhc"), (cap, "lrlc")} <= got
+    for p in pairs.pairs(SPEC).values():
+        assert p["why"].strip()
+
+
+@pytest.mark.parametrize("name", NON_NOMINAL)
+def test_pair_datasheet_matches_the_spec(name):
+    assert dscheck.pair_mismatches(SPEC, name, _ds(name)) == []
+
+
+def test_pair_templates_swap_only_the_library_line(tmp_path):
+    out = pairs.templates(CELL, tmp_path)
+    for t in CELL.templates.glob("*.sch"):
+        a, b = t.read_text().splitlines(), (out / t.name).read_text().splitlines()
+        diff = [(x, y) for x, y in zip(a, b) if x != y]
+        assert len(a) == len(b) and len(diff) == (1 if pairs.KIT_LIB in t.read_text() else 0), t.name
+        for x, y in diff:
+            assert x == pairs.KIT_LIB and y.startswith(".lib /") and y.endswith(r"CACE\{corner\}")
+
+
+def _drop_corner(ds):
+    ds["default_conditions"]["corner"]["enumerate"].pop()
+
+
+def _wrong_cap(ds):
+    dc = ds["default_conditions"]["corner"]
+    dc["enumerate"] = [c.replace("cap_low", "cap_nom").replace("cap_high", "cap_nom") for c in dc["enumerate"]]
+
+
+def _vdd(ds):
+    ds["default_conditions"]["vdd"]["enumerate"] = [1.62, 1.8]
+
+
+def _temp(ds):
+    ds["default_conditions"]["temperature"]["enumerate"] = [-20, 27, 85]
+
+
+def _mc(ds):
+    p = copy.deepcopy(next(iter(ds["parameters"].values())))
+    p["conditions"] = {"seed": {"enumerate": [1, 2]}}
+    ds["parameters"]["mc"] = p
+
+
+def _override(ds):
+    next(iter(ds["parameters"].values()))["conditions"]["vdd"] = {"enumerate": [1.8]}
+
+
+def _netlist(ds):
+    ds["paths"]["netlist"] = "build/th_boot/cace/rcx/netlist"
+
+
+def _limit(ds):
+    p = ds["parameters"]["settling"]["spec"]["settling"]["maximum"]
+    p["value"] *= 1.0001
+
+
+PLANTS = {f.__name__.lstrip("_"): f for f in (_drop_corner, _wrong_cap, _vdd, _temp, _mc, _override,
+                                               _netlist, _limit)}
+
+
+@pytest.mark.parametrize("kind", sorted(PLANTS))
+def test_planted_pair_mismatch_is_caught(kind):
+    ds = copy.deepcopy(_ds(NON_NOMINAL[0]))
+    PLANTS[kind](ds)
+    assert dscheck.pair_mismatches(SPEC, NON_NOMINAL[0], ds), kind
+
+
+def test_worst_of_the_pairs_takes_the_worst_side():
+    per = {"a": {"settling": (1e-3, "a"), "sfdr": (60.0, "a"), "pedestal": (-2.0e-3, "a")},
+           "b": {"settling": (1.5e-3, "b"), "sfdr": (55.0, "b"), "pedestal": (1.0e-3, "b")}}
+    lines, ok, worst = pairs.table(SPEC, per)
+    assert worst["settling"][1] == "b" and worst["sfdr"][1] == "b" and worst["pedestal"][1] == "a"
+    assert ok
+    per["b"]["sfdr"] = (49.99, "b")
+    assert not pairs.table(SPEC, per)[1]
+
+
+# CI's short form of the pairs: the two pairs that are worst today, at the cell's short points
+CI_PAIRS = ("caplow_hrhc", "caphigh_hrhc")
+
+
+def test_short_form_of_the_worst_pairs_fails_only_rows_on_the_unmet_list():
+    """Each pair's run finishes with every row measured; a row that fails at a pair stands on
+    docs/unmet.yaml (nothing is hidden: the pair is run and its failure printed)."""
+    from scrim import cace_run, summary, unmet
+    cells.use("th_boot")
+    listed = unmet.rows_of("th_boot")
+    for name in CI_PAIRS:
+        rc, run_dir, log = pairs.run_pair(name, pairs.pairs(SPEC)[name], 2, SPEC, CELL, short=True)
+        assert rc in (0, 2) and run_dir, log
+        assert not summary.missing_simulations(summary.collect(run_dir)), log
+        meas = pairs.measured(SPEC, name, pairs.pairs(SPEC)[name], run_dir)
+        for row in SPEC["rows"]:
+            if row == "area" or row not in meas:
+                continue
+            v = meas[row][0]
+            good = spec.passes(SPEC, row, abs(v) if SPEC["rows"][row].get("signed") else v)
+            assert good or row in listed, (name, row, meas[row])
+        assert {"settling", "pedestal", "noise", "sfdr", "stress"} <= set(meas), (name, sorted(meas))

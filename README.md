@@ -44,6 +44,16 @@ first well it meets. The same step checks that the parasitic capacitances the si
 (`design_inputs.yaml`, `assumptions`, grouped by the cell's `parasitics.py`) are the layout's,
 within 30 %. `make cace-extracted` runs the full datasheet on that netlist.
 
+Corner pairs (`make pairs`, `scrim.pairs`, part of the main job): the spec table names the
+pairs of a capacitor/resistor corner of the kit (cap_low, cap_nom, cap_high) and an extraction
+RC style of Magic (`ngspice()`, `(hrhc)`, `(lrlc)`, ...) that the extracted datasheet runs, with
+the reason for each: the nominal pair at every PVT point, the four crossed extremes at every FET
+corner with the vdd and temperature extremes. The flow generates the library of each FET corner
+crossed with a capacitor corner from the kit's continuous/ files (`scrim.corners`) and extracts
+once per RC style; the cell's `docs/datasheet_pairs.md` gives each row's worst per pair and the
+worst over all pairs with its full condition (FET corner, capacitor corner, RC style, vdd,
+temperature, input).
+
 Shelf views (`make views` and `make model`, both part of the main job): the xschem symbol
 `cells/<cell>/xschem/<cell>.sym` (drawn with the schematic; every bench instantiates it), the LEF
 abstract `cells/<cell>/lef/<cell>.lef` written by Magic from the layout (`scrim.views`), the

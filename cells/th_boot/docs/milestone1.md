@@ -71,6 +71,8 @@ Every row is **confirmed** at the brief's figure; the reason for each stands in 
 - **sleep_power** (confirmed): Off-leakage of long or high-Vt devices at ff 85 C 1.98 V fits; L=0.15 pfet_01v8 would not. Kept.
 - **stress** (revised): At vdd 1.98 V every CMOS gate already holds 1.98 V from output to rail, so any switching edge overshoots the limit: the Miller feedthrough of a 1 ns rail-to-rail input edge lifts the input inverter's output tens of mV past vdd for a fraction of a nanosecond (first transient, docs/milestone1.md), and no sizing makes that zero. The limit stays 1.98 V and is judged, as circuit overvoltage checks are (an assert with a duration), on voltage held for at least 1 ns: edge glitches shorter than that are excluded; everything the bootstrap does in track or hold, boost included, lasts tens of nanoseconds and is held to 1.98 V. Since the limit equals the ideal supply at vdd max, a node sitting on vdd reads a solver residual above it; the comparison is made at the simulator's resolution (reltol 1e-3 of 1.98 V = 2 mV).
 - **hold_window** (confirmed): Same leakage budget as droop over the whole 6-clock window. Kept.
+- **feedthrough** (project): The brief names no figure; a designer expects one. The input (the energy detector's output) keeps moving while the comparator decides on the held sample, and the droop bench moves vin before its reference, so no other row holds this. A full-scale input move in hold may shift the held value by no more than a quarter of the comparator's 2 mV: the held value's error at the decision is the sum of four terms (track residue, signal-dependent pedestal, droop up to the decision, feedthrough), an equal share each for a worst-case linear sum; 0.5 mV for the 1.2 V full-scale move is 4.17e-4 V/V, rounded down to 4e-4 V/V (0.48 mV). The project's own row.
+- **stress_peak** (project): The stress row's revision judges voltage held for at least 1 ns on the written ground that logic edges overshoot vdd by tens of mV for a fraction of a nanosecond. This row holds the instantaneous peak to that ground: 1.98 V + 50 mV (the top of 'tens of mV') = 2.03 V; a peak above it is more than an edge's Miller overshoot and is stress in its own right. Judged on the plain figure (no resolution: 50 mV is 25 times the solver's 2 mV). The project's own row.
 
 ## Topology: why the switch body sits in an isolated p-well tied to the boost capacitor's bottom plate
 

@@ -142,8 +142,10 @@ time is the file's size.
 - **Save only what the post-processing reads** (a `save` line before the transient: the bench's
   nets and sources and the DUT nets a device touches; the extraction's 329 nodes and 69 device
   body nodes are otherwise all written, 357 MB for one extracted SFDR run, 430 MB of ngspice
-  memory): `.data` identical on every row tried, but the CPU it saves (-10 to +18 s on single
-  runs) is inside this machine's noise except on the largest raw files; it also cuts `.noise`
+  memory; the list keeps 68 of 398 vectors, 62 MB): `.data` identical on every row tried, but
+  the CPU it saves is inside this machine's noise: with `--repeat 3` the extracted SFDR deck at
+  tt read 43.8 s, 32.6 s with the list, and 31.5 s with the one-section library alone (whose whole
+  library load is 5.2 s): ±10 s on the long runs. It also cuts `.noise`
   output (`save` applies to every later analysis), so the noise bench would need the list
   dropped after its transient. Not proposed as a speed change; worth it for memory if eight
   extracted SFDR runs ever share a small machine.
@@ -173,3 +175,19 @@ of 16 December (2048 s of CACE) was the machine shared by 9+ jobs, not the sched
 
 On a quiet machine the library share is smaller (3.2 s, not 5-6 s), so both lines are
 pessimistic: the 60-minute budget holds with the one-section library and is at its edge without it.
+
+## Proposed (files others are editing now; not changed here)
+
+1. scrim/benches.py, `LIB`:
+   `.lib CACE{root}/build/lib/combined/CACE{corner}.lib.spice CACE{corner}` (comment: the
+   corner's section of the kit's combined library on its own, scrim.spice.section_lib), and in
+   th_boot's Monte Carlo bench (cells/th_boot/benches.py) `.lib CACE{root}/build/lib/combined/mc.lib.spice mc`;
+   then `python -m scrim.benches --write`.
+2. scrim/cace_run.py, `run()`: `spice.section_libs(env.combined_lib())` before CACE starts (19
+   small files, milliseconds, rewritten only when stale). scrim/pairs.py: `spice.section_libs(corners.library())`
+   and the templates' line `.lib CACE{root}/build/lib/corners/CACE{corner}.lib.spice CACE{corner}`
+   in place of `.lib <pairs.lib> CACE{corner}` (the 15-section pairs.lib loads in 3.8 s, one of its
+   sections alone in 0.2 s). Other decks that load the kit library (characterization, the model
+   check) can do the same.
+3. scrim/cace_run.py, the CACE command: `--parallel-parameters` = the number of parameters, and
+   the datasheet's parameters longest first (sfdr, ron, droop, pedestal, ...): 1-2 % by the model.

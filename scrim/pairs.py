@@ -194,7 +194,7 @@ def document(cell, spec, lines, ok, run_dirs, wall, short):
         d = run_dirs.get(name)
         text.append(f"| {name} | {p['cap']} | {p['rc']} | {p['points']} | {p['why']} | "
                     f"{cell.rel(d) if d else 'not run'} |")
-    text += ["", "Each row's worst per pair (row unit; pedestal signed), then the worst over every pair:", "",
+    text += ["", "Each row's worst per pair (row unit; the pedestal as its magnitude), then the worst over every pair:", "",
              "```", *lines, "```", ""]
     if wall:
         text.append(f"Wall time of the pair runs: {wall:.0f} s.")

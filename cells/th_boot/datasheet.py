@@ -72,6 +72,12 @@ def _ngspice(template, variables):
     return cace_run.ngspice_tool(template, variables)
 
 
+def _sampled_input(c, move):
+    """The condition of a bench that samples vin at either end of its range and moves it in hold."""
+    return {"display": "Sampled input", "unit": "V", "description": f"vin sampled; in the hold it {move}",
+            "enumerate": [c["vin_min"], c["vin_max"]]}
+
+
 def parameters(spec):
     """{parameter: CACE parameter} of the datasheet."""
     s, c, rows = spec, spec["conditions"], spec["rows"]
@@ -125,10 +131,7 @@ def parameters(spec):
             "spec": {"droop": {"maximum": {"value": _mv(dr["limit"])}},
                      "hold_window": {"maximum": {"value": _mv(hw["limit"])}}, **inv},
             "tool": _ngspice("tb_droop.sch", ["droop", "hold_window"] + inv_vars),
-            "conditions": {"vin_from": {
-                "display": "Sampled input", "unit": "V",
-                "description": "vin sampled; in the hold it moves to vin_min + vin_max - vin_from",
-                "enumerate": [c["vin_min"], c["vin_max"]]}},
+            "conditions": {"vin_from": _sampled_input(c, "moves to vin_min + vin_max - vin_from")},
         },
         "feedthrough": {
             "display": "Hold-mode feedthrough",
@@ -138,10 +141,7 @@ def parameters(spec):
             "unit": "V/V",
             "spec": {"feedthrough": {"maximum": {"value": ft["limit"]}}, **inv},
             "tool": _ngspice("tb_feedthrough.sch", ["feedthrough"] + inv_vars),
-            "conditions": {"vin_from": {
-                "display": "Sampled input", "unit": "V",
-                "description": "vin sampled; in the hold it steps to vin_min + vin_max - vin_from and back",
-                "enumerate": [c["vin_min"], c["vin_max"]]}},
+            "conditions": {"vin_from": _sampled_input(c, "steps to vin_min + vin_max - vin_from and back")},
         },
         "noise": {
             "display": "Sampled noise",

@@ -11,7 +11,7 @@ CELL    ?=
 # the flow's current cell (scrim.cells); empty: the only cell on the shelf
 export SCRIM_CELL := $(CELL)
 
-.PHONY: all datasheet test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted pairs views model unmet release refs clean
+.PHONY: all datasheet main-job test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted pairs views model unmet release refs clean
 
 all: datasheet
 
@@ -105,12 +105,17 @@ model: check-env
 # layout), the extraction and the same datasheet on the extracted netlist, each with its spec
 # check (the brief's figure beside every row), summary and plots; then the shelf views (LEF,
 # model check). Without CELL: every cell, each in its own make run.
+# A failing row does not stop the job: every step runs (make -k), the unmet list is printed, and
+# the exit code is non-zero when any step failed (its failing rows stand on docs/unmet.yaml).
 ifeq ($(strip $(CELL)),)
 datasheet: $(STAMP)
-	@for c in $(CELLS); do echo "scrim: == $$c"; $(MAKE) --no-print-directory datasheet CELL=$$c || exit 1; done
+	@rc=0; for c in $(CELLS); do echo "scrim: == $$c"; $(MAKE) --no-print-directory datasheet CELL=$$c || rc=1; done; exit $$rc
 else
-datasheet: check-cell characterize sizing schematic signoff cace cace-extracted views model pairs
+datasheet: check-cell
+	@rc=0; $(MAKE) --no-print-directory -k main-job CELL=$(CELL) || rc=1; \
+	$(PY) -m scrim.unmet; test $$rc = 0 || echo "scrim: $(CELL): main job FAILED (a step or a row; see above)"; exit $$rc
 endif
+main-job: characterize sizing schematic signoff cace cace-extracted views model pairs
 
 # One line naming an unknown cell (and the known ones) before anything runs.
 check-cell: $(STAMP)

@@ -21,8 +21,30 @@ from . import cells, paths
 
 TMAX = 0.1e-9                 # largest time step: 10 points a ns for the stress monitor's 1 ns hold
 
-LIB = ("* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)\n"
-       ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}\n")
+# the library: the kit's combined library, one section per file (scrim.spice.section_lib, written
+# by scrim.cace_run before every CACE run into build/lib/<library folder>/): ngspice reads every
+# section's files of a .lib file, 5.4 s a deck for the combined library against 0.2 s for one
+# section, figures bit-identical (cells/<cell>/docs/runtime.md). CACE{root} is the repository.
+SECTIONS = "build/lib"
+
+
+def lib_line(section, library="combined"):
+    """The `.lib` line of one section of a library the flow splits (library: the folder name of
+    the library file, `combined` for the kit's, `corners` for scrim.corners')."""
+    return f".lib CACE{{root}}/{SECTIONS}/{library}/{section}.lib.spice {section}\n"
+
+
+def libraries():
+    """Write the one-section files the benches' library lines name: every section of the kit's
+    combined library and of the flow's corner library (scrim.corners). {section: path}."""
+    from . import corners, env, spice
+    out = spice.section_libs(env.combined_lib(), paths.ROOT / SECTIONS / "combined")
+    out.update(spice.section_libs(corners.library(), paths.ROOT / SECTIONS / "corners"))
+    return out
+
+
+LIB = ("* the kit's combined library, the corner's section on its own (loads in 0.2 s, not 5.5)\n"
+       + lib_line("CACE{corner}"))
 THREADS = ("* one thread per ngspice run: CACE runs the simulations in parallel, each in its own\n"
            "* run folder (-j); more threads than cores spin\n"
            "set num_threads=1\n")

@@ -34,7 +34,7 @@ from pathlib import Path
 
 import yaml
 
-from . import cells, compare, env, paths, post, spec as spec_mod, summary
+from . import benches, cells, compare, env, paths, post, spec as spec_mod, summary
 from .runs import (COMPLETE, IncompleteRun, check_complete, latest_complete,  # noqa: F401 (the run API)
                    mark_complete, results)
 
@@ -322,6 +322,7 @@ def run(yaml_path, jobs=2, source="schematic"):
     ds = yaml.safe_load(yaml_path.read_text())
     runs = (yaml_path.parent / ds["paths"]["root"] / ds["paths"]["runs"]).resolve()
     runs.mkdir(parents=True, exist_ok=True)
+    benches.libraries()        # the one-section library files the templates load
     cmd = [str(CACE_BIN), str(yaml_path), "--no-progress-bar", "-s", source, "-j", str(jobs),
            "--max-runs", "5", "--no-plot"]
     t0 = time.time()
@@ -330,12 +331,51 @@ def run(yaml_path, jobs=2, source="schematic"):
     with open(runs / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         before = set(runs.glob("RUN_*"))
-        r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.ROOT)
+        with open(runs / ".cace_out", "w+") as out:
+            proc = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT, text=True, cwd=paths.ROOT)
+            watch_progress(proc, runs, before, planned(ds), yaml_path.parent.name, t0)
+            out.seek(0)
+            text = out.read()
         new = sorted(set(runs.glob("RUN_*")) - before)
-    log = f"$ {' '.join(cmd)}\n{r.stdout}{r.stderr}\n(wall {time.time() - t0:.1f} s)\n"
+    log = f"$ {' '.join(cmd)}\n{text}\n(wall {time.time() - t0:.1f} s)\n"
     if new:
-        mark_complete(new[-1], r.returncode)
-    return r.returncode, (new[-1] if new else None), log
+        mark_complete(new[-1], proc.returncode)
+    return proc.returncode, (new[-1] if new else None), log
+
+
+def planned(ds):
+    """The simulations a datasheet asks of CACE: per ngspice parameter, the product of its
+    conditions' counts (its own over the datasheet's defaults)."""
+    total = 0
+    for p in ds["parameters"].values():
+        if not (isinstance(p.get("tool"), dict) and "ngspice" in p["tool"]):
+            continue
+        n = 1
+        for c in {**ds.get("default_conditions", {}), **(p.get("conditions") or {})}.values():
+            if "enumerate" in c:
+                n *= len(c["enumerate"])
+            elif "step" in c and "minimum" in c and "maximum" in c:
+                n *= int(round((c["maximum"] - c["minimum"]) / c["step"])) + 1
+        total += n
+    return total
+
+
+PROGRESS_EVERY = 10         # a progress line at each tenth of the planned simulations
+POLL_S = 5                  # how often the count is read (not a limit: the run is never cut)
+
+
+def watch_progress(proc, runs, before, total, what, t0):
+    """Wait for CACE, printing `done of planned, time so far` each time another tenth of the
+    simulations has its .data file (long runs must show they are alive)."""
+    step, shown = max(1, total // PROGRESS_EVERY), 0
+    while proc.poll() is None:
+        time.sleep(POLL_S)
+        new = sorted(set(runs.glob("RUN_*")) - before)
+        done = sum(1 for _ in new[-1].glob("parameters/*/run_*/**/*.data")) if new else 0
+        if done >= shown + step and done < total:
+            shown = done - done % step
+            print(f"scrim: {what}: {done} of {total} simulations, {time.time() - t0:.0f} s so far",
+                  file=sys.stderr, flush=True)
 
 
 def _extracted(variant, fault=None, cell=None):

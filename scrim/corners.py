@@ -22,7 +22,13 @@ it). Nothing of the kit is copied by hand: `tt_cap_nom` is the kit's `tt` line f
 `tt_cap_low` its `ll`, `tt_cap_high` its `hh`; a kit whose sections do not have that shape is a
 CornerError, never a guessed library.
 
-Use: `.lib <library()> <section(fet, cap)>` in a deck.
+The Monte Carlo section gets the same treatment: `mc_<cap>` is the kit's `mc` (process
+variation switched on, the kit's global and mismatch statistics) with the resistor/capacitor
+parameter files of the capacitor corner (the kit's mc section has no discrete rescap lines), so a
+Monte Carlo can run at a capacitor corner; `mc_cap_nom` is the kit's mc line for line.
+
+Use: `.lib <library()> <section(fet, cap)>` in a deck (`.lib <library()> mc_<cap>` for the
+Monte Carlo); a deck loads it faster as one section per file (scrim.spice.section_lib).
 """
 import argparse
 import os
@@ -36,6 +42,8 @@ FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CAP_CORNERS = ("cap_low", "cap_nom", "cap_high")
 # the kit's section (tt FETs) whose resistor/capacitor files each capacitor corner takes
 RC_SECTION = {"cap_low": "ll", "cap_nom": "tt", "cap_high": "hh"}
+MC_SECTION = "mc"           # the kit's Monte Carlo section
+MC_KINDS = ("res_params", "cap_params")   # the R/C lines it has (no discrete rescap models)
 # the include lines that choose the resistor/capacitor corner, one of each in every section
 RC_FILES = {
     "res_params": re.compile(r"continuous/parameters_res_\w+\.spice$"),
@@ -60,9 +68,22 @@ def section(fet, cap):
     return f"{fet}_{cap}"
 
 
+def mc_section(cap):
+    """The library's Monte Carlo section name at capacitor corner `cap`."""
+    if cap not in CAP_CORNERS:
+        raise CornerError(f"unknown capacitor corner {cap!r} (known: {' '.join(CAP_CORNERS)})")
+    return f"{MC_SECTION}_{cap}"
+
+
 def sections():
-    """[(fet, cap, name)] of every section of the library, in its order."""
+    """[(fet, cap, name)] of every FET-corner section of the library, in its order (the
+    Monte Carlo sections, mc_sections(), follow them)."""
     return [(f, c, section(f, c)) for f in FET_CORNERS for c in CAP_CORNERS]
+
+
+def mc_sections():
+    """[(cap, name)] of the Monte Carlo sections."""
+    return [(c, mc_section(c)) for c in CAP_CORNERS]
 
 
 def kit_sections(lib=None):
@@ -93,8 +114,9 @@ def _kind(line):
     return kinds[0] if kinds else None
 
 
-def _rc_lines(kit, name):
-    """{kind: line} of a kit section's resistor/capacitor includes (exactly one of each)."""
+def _rc_lines(kit, name, kinds=tuple(RC_FILES)):
+    """{kind: line} of a kit section's resistor/capacitor includes (exactly one of each of
+    `kinds`, none of the others)."""
     if name not in kit:
         raise CornerError(f"the kit's combined library has no section {name!r}")
     got = {}
@@ -104,7 +126,10 @@ def _rc_lines(kit, name):
             if k in got:
                 raise CornerError(f"the kit's section {name} includes two {k} files")
             got[k] = ln
-    miss = [k for k in RC_FILES if k not in got]
+    miss = [k for k in kinds if k not in got]
+    extra = [k for k in got if k not in kinds]
+    if extra:
+        raise CornerError(f"the kit's section {name} includes a {', '.join(extra)} file")
     if miss:
         raise CornerError(f"the kit's section {name} has no {', '.join(miss)} include")
     return got
@@ -141,6 +166,19 @@ def body(fet, cap, kit=None, lib=None):
     return [f".lib {name}"] + [_absolute(ln, lib.parent) for ln in lines] + [f".endl {name}"]
 
 
+def mc_body(cap, kit=None, lib=None):
+    """The lines of mc_section(cap): the kit's mc section with its resistor/capacitor parameter
+    includes replaced by those of the kit's RC_SECTION[cap], include paths absolute."""
+    name = mc_section(cap)
+    lib = Path(lib or env.combined_lib())
+    kit = kit if kit is not None else kit_sections(lib)
+    rc = _rc_lines(kit, RC_SECTION[cap])
+    if _rc_lines(kit, MC_SECTION, MC_KINDS) != {k: v for k, v in _rc_lines(kit, "tt").items() if k in MC_KINDS}:
+        raise CornerError(f"the kit's section {MC_SECTION} does not use the nominal resistors and capacitors of tt")
+    lines = [rc[_kind(ln)] if _kind(ln) else ln for ln in kit[MC_SECTION]]
+    return [f".lib {name}"] + [_absolute(ln, lib.parent) for ln in lines] + [f".endl {name}"]
+
+
 def text(lib=None):
     """The whole library file's text."""
     lib = Path(lib or env.combined_lib())
@@ -150,10 +188,12 @@ def text(lib=None):
             "* (do not edit: regenerated when stale). Section <fet>_<cap>: the kit's section <fet> with",
             "* the resistor/capacitor files of the kit's " +
             ", ".join(f"{RC_SECTION[c]} ({c})" for c in CAP_CORNERS) + ".",
-            "* Sections: " + " ".join(n for *_, n in sections()), ""]
+            "* Sections: " + " ".join(n for *_, n in sections() + mc_sections()), ""]
     out = list(head)
     for fet, cap, _ in sections():
         out += body(fet, cap, kit, lib) + [""]
+    for cap, _ in mc_sections():
+        out += mc_body(cap, kit, lib) + [""]
     return "\n".join(out)
 
 
@@ -180,7 +220,7 @@ def main(argv=None):
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    print(f"scrim: corner library {path}: " + " ".join(n for *_, n in sections()))
+    print(f"scrim: corner library {path}: " + " ".join(n for *_, n in sections() + mc_sections()))
     return 0
 
 

@@ -11,9 +11,12 @@ is one CACE run of the extracted datasheet on a copy with:
 - the pair's points: every FET corner at the vdd and temperature extremes (`points: extremes`)
   or every PVT point of the spec (`points: all`).
 The nominal pair (cap_nom, the nominal style) is the extracted datasheet itself (scrim.cace_run
---full -s rcx). The Monte Carlo runs on the nominal extraction (scrim.cace_run's full run).
+--full -s rcx), its Monte Carlo included. After the pairs, the cell's Monte Carlo (its MC_PARAM,
+every seed of the spec) runs again at the pair worst for the row it measures (MC_ROWS[0]): that
+pair's extraction, the kit's mc section with the pair's capacitor corner (scrim.corners,
+mc_<cap>); its mean, sigma and worst stand in the report beside the pairs.
 
-    python -m scrim.pairs [-j N] [--pair NAME ...] [--short]
+    python -m scrim.pairs [-j N] [--pair NAME ...] [--short] [--report-only]
 
 --short runs each pair at its short points only (the cell's SHORT_PVT), for CI.
 """
@@ -27,9 +30,11 @@ from pathlib import Path
 
 import yaml
 
-from . import cells, env, spec as spec_mod
+from . import cells, env, spec as spec_mod, summary
 
-KIT_LIB = r".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}"
+# the benches' library folder (scrim.benches.lib_line, as escaped in a template) and the pairs'
+KIT_LIB = r"CACE\{root\}/build/lib/combined/"
+CORNER_LIB = r"CACE\{root\}/build/lib/corners/"
 NOMINAL_STYLE = "nom"
 
 
@@ -69,26 +74,25 @@ def split_corner(name):
 
 
 def templates(cell, out):
-    """The cell's bench templates with the kit's library line replaced by the corner library."""
-    from . import corners
-    lib = corners.library()
+    """The cell's bench templates with the kit's library sections swapped for the corner
+    library's (scrim.corners, one section per file: scrim.benches.libraries)."""
+    from . import benches
+    benches.libraries()
     out = Path(out)
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     for t in sorted(cell.templates.glob("*.sch")):
-        text = t.read_text()
-        if KIT_LIB in text:
-            text = text.replace(KIT_LIB, f".lib {lib} CACE\\{{corner\\}}")
-        (out / t.name).write_text(text)
+        (out / t.name).write_text(t.read_text().replace(KIT_LIB, CORNER_LIB))
     return out
 
 
-def datasheet(name, pair, spec=None, cell=None, short=False):
-    """The extracted datasheet of one pair (a dict) and the folder its copy lives in."""
-    from . import cace_run
+def datasheet(name, pair, spec=None, cell=None, short=False, mc=False):
+    """The extracted datasheet of one pair (a dict) and the folder its copy lives in; mc=True:
+    the cell's Monte Carlo only, on the kit's mc section at the pair's capacitor corner."""
+    from . import cace_run, corners, summary
     cell = cell or cells.current()
     s = spec or spec_mod.load(cell.spec)
-    variant = f"pair_{name}" + ("_short" if short else "")
+    variant = f"pair_{name}" + ("_short" if short else "") + ("_mc" if mc else "")
     folder = cace_run.out_dir(cell) / variant
     ds = cace_run.datasheet(s, folder, variant, cell=cell)
     corners_, vdd, temp = points(s, pair)
@@ -99,10 +103,15 @@ def datasheet(name, pair, spec=None, cell=None, short=False):
     dc["vdd"] = {**dc["vdd"], "enumerate": vdd}
     dc["temperature"] = {**dc["temperature"], "enumerate": temp}
     keep = {}
+    mc_param = summary.monte_carlo(cell)[0]
     for pname, p in ds["parameters"].items():
-        if not isinstance(p.get("tool"), dict) or "seed" in (p.get("conditions") or {}):
+        if mc and pname == mc_param:
+            p["conditions"]["corner"] = {"enumerate": [corners.mc_section(pair["cap"])]}
+        elif mc or not isinstance(p.get("tool"), dict) or "seed" in (p.get("conditions") or {}):
             continue                      # area (one layout) and the Monte Carlo: nominal run only
         keep[pname] = p
+    if mc and not keep:
+        raise env.EnvError(f"cell {cell.name} has no Monte Carlo parameter (datasheet.py MC_PARAM)")
     ds["parameters"] = keep
     if short:       # each parameter at the cell's short-form points, one parameter per point
         split = {}
@@ -118,11 +127,12 @@ def datasheet(name, pair, spec=None, cell=None, short=False):
     return ds, folder, variant
 
 
-def run_pair(name, pair, jobs, spec=None, cell=None, short=False):
-    """Extract at the pair's style, write the pair's datasheet, run CACE on it. (rc, run dir, log)."""
+def run_pair(name, pair, jobs, spec=None, cell=None, short=False, mc=False):
+    """Extract at the pair's style, write the pair's datasheet (mc: its Monte Carlo), run CACE
+    on it. (rc, run dir, log)."""
     from . import cace_run, extract
     cell = cell or cells.current()
-    ds, folder, variant = datasheet(name, pair, spec, cell, short)
+    ds, folder, variant = datasheet(name, pair, spec, cell, short, mc)
     y = cace_run.dump(ds, folder / f"{cell.name}.yaml", cell)
     style = None if pair["rc"] == NOMINAL_STYLE else pair["rc"]
     extract.install(extract.extract("ok", style=style), [variant])
@@ -182,7 +192,37 @@ def latest_runs(spec, cell, short=False):
     return out
 
 
-def document(cell, spec, lines, ok, run_dirs, wall, short):
+def worst_pair(spec, per_pair, row):
+    """The pair whose worst `row` has the least margin (None when no pair measured it)."""
+    have = {n: m[row][0] for n, m in per_pair.items() if row in m}
+    if not have:
+        return None
+    signed = spec["rows"][row].get("signed")
+    return min(have, key=lambda n: spec_mod.margin(spec, row, abs(have[n]) if signed else have[n]))
+
+
+def latest_mc(cell, spec):
+    """(pair, newest finished Monte Carlo run at a pair) or (None, None)."""
+    from . import cace_run, runs
+    got = []
+    for name in pairs(spec):
+        d = runs.latest_complete(cace_run.out_dir(cell) / "runs" / f"pair_{name}_mc")
+        if d is not None:
+            got.append((d.name, name, d))
+    return (max(got)[1], max(got)[2]) if got else (None, None)
+
+
+def mc_lines(spec, name, pair, run_dir):
+    """(lines, ok) of the Monte Carlo at pair `name`: the summary's line and every seed's figure."""
+    from . import summary
+    st = summary.mc_stats(summary.collect(run_dir), spec)
+    if st is None:
+        return [f"Monte Carlo at {name}: no result in {run_dir}"], False
+    return [f"At pair {name} ({pair['cap']}, RC style {pair['rc']}; the kit's mc section with "
+            f"{pair['cap']}): " + summary.mc_line(st, spec)], st["pass"]
+
+
+def document(cell, spec, lines, ok, run_dirs, wall, short, mc=None):
     doc = cell.docs / ("datasheet_pairs_short.md" if short else "datasheet_pairs.md")
     text = [f"# {cell.name}: extracted datasheet over the corner pairs", "",
             "Generated by `python -m scrim.pairs` (part of `make datasheet`): the extracted netlist at each "
@@ -196,6 +236,10 @@ def document(cell, spec, lines, ok, run_dirs, wall, short):
                     f"{cell.rel(d) if d else 'not run'} |")
     text += ["", "Each row's worst per pair (row unit; the pedestal as its magnitude), then the worst over every pair:", "",
              "```", *lines, "```", ""]
+    if mc:
+        text += ["## Monte Carlo at the worst pair", "",
+                 "The cell's Monte Carlo (every seed of the spec) at the pair worst for the row it measures:", "",
+                 "```", *mc, "```", ""]
     if wall:
         text.append(f"Wall time of the pair runs: {wall:.0f} s.")
     doc.write_text("\n".join(text) + "\n")
@@ -227,18 +271,37 @@ def main(argv=None):
             if rc not in (0, 2) or not run_dir:
                 print(log[-2000:])
                 raise env.EnvError(f"pair {name}: CACE did not finish (exit {rc})")
-        wall = time.time() - t0 if todo else None
         run_dirs = latest_runs(s, cell, a.short)
         per_pair = {n: measured(s, n, known[n], d) for n, d in run_dirs.items()}
         lines, ok, worst = table(s, per_pair)
+        mc, mc_name, mc_dir = None, None, None
+        mc_rows = summary.monte_carlo(cell)[1]
+        if mc_rows and not a.short:
+            if a.report_only or a.pair:
+                mc_name, mc_dir = latest_mc(cell, s)
+            else:
+                mc_name = worst_pair(s, per_pair, mc_rows[0])
+                print(f"scrim: Monte Carlo at {mc_name}, the pair worst for {mc_rows[0]} "
+                      f"({time.time() - t0:.0f} s so far)", flush=True)
+                rc, mc_dir, log = run_pair(mc_name, known[mc_name], a.jobs, s, cell, mc=True)
+                if rc not in (0, 2) or not mc_dir:
+                    print(log[-2000:])
+                    raise env.EnvError(f"Monte Carlo at pair {mc_name}: CACE did not finish (exit {rc})")
+            if mc_dir:
+                mc, good = mc_lines(s, mc_name, known[mc_name], mc_dir)
+                ok &= good
+            else:
+                ok = False
+                mc = ["Monte Carlo at the worst pair: no finished run"]
+        wall = time.time() - t0 if todo else None
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    print("\n".join(lines))
+    print("\n".join(lines + (mc or [])))
     missing = [n for n in known if n not in run_dirs]
     if missing:
         print(f"scrim: no finished run for pair(s) {', '.join(missing)}")
-    doc = document(cell, s, lines, ok, run_dirs, wall, a.short)
+    doc = document(cell, s, lines, ok, run_dirs, wall, a.short, mc)
     print(f"scrim: wrote {cell.rel(doc)}; corner pairs {'PASS' if ok and not missing else 'FAIL'}")
     return 0 if ok and not missing else 1
 

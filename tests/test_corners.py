@@ -106,7 +106,8 @@ def same(a, b, keys=("idn", "idp", "cmim")):
 def test_library_has_every_pair_with_absolute_includes_into_the_kit(lib):
     text = lib.read_text()
     names = re.findall(r"^\.lib (\S+)$", text, re.M)
-    assert names == [f"{f}_{c}" for f in corners.FET_CORNERS for c in corners.CAP_CORNERS]
+    assert names == [f"{f}_{c}" for f in corners.FET_CORNERS for c in corners.CAP_CORNERS] + \
+        [f"mc_{c}" for c in corners.CAP_CORNERS]
     assert corners.CAP_CORNERS == ("cap_low", "cap_nom", "cap_high")
     assert re.findall(r"^\.endl (\S+)$", text, re.M) == names
     kit = env.combined_lib().parent
@@ -138,6 +139,13 @@ def test_sections_are_the_kits_own_where_the_kit_has_the_pair():
                                ("sf", "cap_nom"): "sf", ("fs", "cap_nom"): "fs",
                                ("tt", "cap_low"): "ll", ("tt", "cap_high"): "hh"}.items():
         assert mine(fet, cap) == kit[theirs], (fet, cap, theirs)
+    # the Monte Carlo section: mc_cap_nom is the kit's mc, mc_cap_low the kit's mc with ll's
+    # resistor/capacitor parameter files (and nothing else changed)
+    mc = lambda cap: [ln.replace(f'"{base}', "").replace('"', "") for ln in corners.mc_body(cap)[1:-1]]
+    assert mc("cap_nom") == kit["mc"]
+    for cap, word in (("cap_low", "low"), ("cap_high", "high")):
+        want = [ln.replace("_res_nom", f"_res_{word}").replace("_cap_nom", f"_cap_{word}") for ln in kit["mc"]]
+        assert mc(cap) == want and want != kit["mc"], cap
 
 
 def test_library_is_rewritten_only_when_stale(tmp_path):
@@ -168,6 +176,8 @@ def test_unknown_corner_is_one_clear_error():
         assert all(k in msg for k in (corners.FET_CORNERS if cap != "nokit" else corners.CAP_CORNERS))
     with pytest.raises(corners.CornerError, match="nokit"):
         corners.body("nokit", "cap_low")
+    with pytest.raises(corners.CornerError, match="nokit"):
+        corners.mc_section("nokit")
     assert corners.section("ss", "cap_low") == "ss_cap_low"
 
 

@@ -113,8 +113,9 @@ def benches():
         text="Monte Carlo pedestal bench: the pedestal bench on the library's mc section (global\n"
              "process) with per-device mismatch switched on; run CACE{seed} of the fixed-seed series:\n"
              "setseed then mc_source before the transient (../shared/TOOLCHAIN.md).",
-        lib=("* combined sky130 library, Monte Carlo section: process (MC_PR_SWITCH) and mismatch\n"
-             ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice mc\n"
+        lib=("* the Monte Carlo section (corner mc, or a corner pair's mc_<cap>): process\n"
+             "* (MC_PR_SWITCH) and mismatch\n"
+             + flow.lib_line("CACE{corner}") +
              ".param MC_MM_SWITCH=1\n"),
         pre_control="setseed CACE{seed}\nmc_source\n", **ped)
 

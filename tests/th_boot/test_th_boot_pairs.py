@@ -5,7 +5,7 @@ import copy
 
 import pytest
 
-from scrim import cells, dscheck, pairs, spec
+from scrim import benches, cace_run, cells, dscheck, pairs, paths, spec
 
 CELL = cells.get("th_boot")
 SPEC = spec.load(CELL.spec)
@@ -31,13 +31,51 @@ def test_pair_datasheet_matches_the_spec(name):
 
 
 def test_pair_templates_swap_only_the_library_line(tmp_path):
+    """Every bench loads one section of the kit's combined library (the Monte Carlo bench too);
+    a pair's copy loads the same section name from the corner library, nothing else changed,
+    and every section a pair names exists as its own file."""
     out = pairs.templates(CELL, tmp_path)
     for t in CELL.templates.glob("*.sch"):
         a, b = t.read_text().splitlines(), (out / t.name).read_text().splitlines()
         diff = [(x, y) for x, y in zip(a, b) if x != y]
-        assert len(a) == len(b) and len(diff) == (1 if pairs.KIT_LIB in t.read_text() else 0), t.name
-        for x, y in diff:
-            assert x == pairs.KIT_LIB and y.startswith(".lib /") and y.endswith(r"CACE\{corner\}")
+        assert len(a) == len(b) and len(diff) == 1, t.name
+        x, y = diff[0]
+        assert x == r".lib CACE\{root\}/build/lib/combined/CACE\{corner\}.lib.spice CACE\{corner\}"
+        assert y == x.replace("/combined/", "/corners/")
+    for name in NON_NOMINAL:
+        ds = _ds(name)
+        for sec in ds["default_conditions"]["corner"]["enumerate"]:
+            assert (paths.ROOT / "build/lib/corners" / f"{sec}.lib.spice").is_file(), sec
+
+
+@pytest.mark.parametrize("name", NON_NOMINAL)
+def test_monte_carlo_pair_datasheet_is_the_mc_at_the_pairs_capacitor_corner(name):
+    """The Monte Carlo at a pair: the cell's MC parameter only, on the kit's mc section with the
+    pair's capacitor corner, every seed and the vdd/temperature of the spec's monte_carlo."""
+    pair = pairs.pairs(SPEC)[name]
+    ds = pairs.datasheet(name, pair, SPEC, CELL, mc=True)[0]
+    mc = SPEC["conditions"]["monte_carlo"]
+    assert list(ds["parameters"]) == ["mc"]
+    cond = ds["parameters"]["mc"]["conditions"]
+    assert cond["corner"]["enumerate"] == [f"mc_{pair['cap']}"]
+    assert cond["seed"]["enumerate"] == list(range(mc["first_seed"], mc["first_seed"] + mc["seeds"]))
+    assert cond["vdd"]["enumerate"] == [mc["vdd"]] and cond["temperature"]["enumerate"] == [mc["temp"]]
+    assert cace_run.planned(ds) == mc["seeds"]
+    assert benches.libraries()[f"mc_{pair['cap']}"] == paths.ROOT / "build/lib/corners" / f"mc_{pair['cap']}.lib.spice"
+
+
+def test_worst_pair_takes_the_least_margin_and_the_pedestals_magnitude():
+    """The Monte Carlo goes to the pair worst for its row: the pedestal judged by magnitude (a
+    negative pedestal of -2.9 mV is worse than +2.5 mV), the least margin, not the largest value."""
+    per = {"nominal": {"pedestal": (0.0025, "a")}, "caplow_lrlc": {"pedestal": (-0.0029, "b")},
+           "caphigh_hrhc": {"pedestal": (0.0011, "c")}, "caplow_hrhc": {"settling": (0.005, "d")}}
+    assert pairs.worst_pair(SPEC, per, "pedestal") == "caplow_lrlc"
+    per["caplow_lrlc"] = {"pedestal": (-0.0024, "b")}
+    assert pairs.worst_pair(SPEC, per, "pedestal") == "nominal"
+    # a min row (sfdr): the least value is the worst
+    per = {"a": {"sfdr": (55.0, "")}, "b": {"sfdr": (49.0, "")}, "c": {"sfdr": (60.0, "")}}
+    assert pairs.worst_pair(SPEC, per, "sfdr") == "b"
+    assert pairs.worst_pair(SPEC, per, "pedestal") is None
 
 
 def _drop_corner(ds):

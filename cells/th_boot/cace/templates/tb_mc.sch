@@ -63,8 +63,9 @@ C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
 N 1000 30 1000 60 {lab=GND}
 C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
 C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
-* combined sky130 library, Monte Carlo section: process (MC_PR_SWITCH) and mismatch
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice mc
+* the Monte Carlo section (corner mc, or a corner pair's mc_<cap>): process
+* (MC_PR_SWITCH) and mismatch
+.lib CACE\{root\}/build/lib/combined/CACE\{corner\}.lib.spice CACE\{corner\}
 .param MC_MM_SWITCH=1
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}

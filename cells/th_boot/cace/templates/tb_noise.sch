@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 1000 -60 0 0 {name=l30 sig_type=std_logic lab=vhold}
 N 1000 30 1000 60 {lab=GND}
 C {devices/gnd.sym} 1000 60 0 0 {name=l31 lab=GND}
 C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
-* combined sky130 library (loads in ~2.5 s; the ngspice one differs slightly in ff/ss leakage)
-.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+* the kit's combined library, the corner's section on its own (loads in 0.2 s, not 5.5)
+.lib CACE\{root\}/build/lib/combined/CACE\{corner\}.lib.spice CACE\{corner\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 * leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node

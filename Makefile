@@ -11,7 +11,7 @@ CELL    ?=
 # the flow's current cell (scrim.cells); empty: the only cell on the shelf
 export SCRIM_CELL := $(CELL)
 
-.PHONY: all datasheet main-job test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted pairs views model unmet release refs clean
+.PHONY: all datasheet main-job test check-env check-cell characterize sizing schematic layout drc lvs shield signoff extract cace cace-extracted pairs crosscheck views model unmet release refs clean
 
 all: datasheet
 
@@ -89,6 +89,14 @@ cace-extracted: extract
 pairs: extract
 	$(PY) -m scrim.pairs -j $(shell nproc)
 
+# The independent cross-check (scrim.crosscheck with the cell's crosscheck.py): every datasheet
+# figure measured again by decks and measurement code of the cell's own, on the extracted
+# netlist at tt, at the datasheet's reported worst point and over a scan of FET and corner
+# pairs; writes the cell's docs/crosscheck.md with the planted errors it must catch; non-zero on
+# any disagreement beyond tolerance or a planted error not caught.
+crosscheck: extract
+	$(PY) -m scrim.crosscheck -j $(shell nproc)
+
 # Shelf views: the LEF abstract written by Magic from the layout (cells/<cell>/lef/<cell>.lef,
 # checked against the symbol's pins and the layout's size).
 views: layout
@@ -115,7 +123,7 @@ datasheet: check-cell
 	@rc=0; $(MAKE) --no-print-directory -k main-job CELL=$(CELL) || rc=1; \
 	$(PY) -m scrim.unmet; test $$rc = 0 || echo "scrim: $(CELL): main job FAILED (a step or a row; see above)"; exit $$rc
 endif
-main-job: characterize sizing schematic signoff cace cace-extracted views model pairs
+main-job: characterize sizing schematic signoff cace cace-extracted views model pairs crosscheck
 
 # One line naming an unknown cell (and the known ones) before anything runs.
 check-cell: $(STAMP)

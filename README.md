@@ -23,8 +23,9 @@ benches in `cells/<cell>/cace/templates/`) over every PVT point with the Monte C
 spec check: one line per spec row with the worst value and condition, the limit and the brief's
 figure, written with the plots to `cells/<cell>/docs/datasheet_schematic.md`; then the parasitic
 extraction and the same datasheet on the extracted netlist, `docs/datasheet_extracted.md` of the
-cell, with the row-by-row comparison against the schematic; then the views. It exits non-zero on
-any failing row.
+cell, with the row-by-row comparison against the schematic; then the views, the corner pairs and
+the independent cross-check. A failing step or row does not stop the job: every step runs, the
+unmet list is printed, and the job exits non-zero on any failure.
 
 The layout (`make layout`, `make signoff`): `scrim.layout` asks the cell's floorplan
 (`cells/<cell>/floorplan.py`) for the drawing and the routing (its own grid router on met1/met2),
@@ -53,6 +54,15 @@ crossed with a capacitor corner from the kit's continuous/ files (`scrim.corners
 once per RC style; the cell's `docs/datasheet_pairs.md` gives each row's worst per pair and the
 worst over all pairs with its full condition (FET corner, capacitor corner, RC style, vdd,
 temperature, input).
+
+The independent cross-check (`make crosscheck`, `scrim.crosscheck`, part of the main job): the
+cell's `crosscheck.py` measures every datasheet figure again with plain ngspice decks and
+measurement code of its own (sharing only the kit's library lines and the DUT netlist), on the
+extracted netlist at tt, at the datasheet's reported worst point of each figure (its full
+condition) and over a scan of FET corners and corner pairs; each figure agrees within its
+written tolerance, the scan finds nothing worse than the reported worst, and four planted errors
+(a factor of 2, a swapped edge, a swapped sign, the best point reported as the worst) must each be
+caught. Report: the cell's `docs/crosscheck.md`.
 
 Shelf views (`make views` and `make model`, both part of the main job): the xschem symbol
 `cells/<cell>/xschem/<cell>.sym` (drawn with the schematic; every bench instantiates it), the LEF

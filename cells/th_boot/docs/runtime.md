@@ -191,3 +191,25 @@ pessimistic: the 60-minute budget holds with the one-section library and is at i
    check) can do the same.
 3. scrim/cace_run.py, the CACE command: `--parallel-parameters` = the number of parameters, and
    the datasheet's parameters longest first (sfdr, ron, droop, pedestal, ...): 1-2 % by the model.
+
+## The main job with one-section libraries (16 December 2026, 22:53 to 23:27)
+
+Every bench now loads its corner's section of the kit's combined library (or of the flow's corner
+library) from a file of its own (`scrim.benches.libraries`, `build/lib/`): the short form's 43
+simulations gave the same 232 figures to the last digit (CPU 4 min 12 s before, 1 min 57 s
+after); the full datasheets' rows are the same to 9 significant digits (schematic to every digit).
+`make datasheet` on 8 cores (two helpers' single-core runs beside it), **33 min 05 s** in all:
+
+| step | wall | simulations |
+|---|---|---|
+| characterize, sizing, schematic | 9 s | |
+| sign-off (DRC both decks, LVS, shield, planted layout faults) | 26 s | |
+| schematic datasheet (CACE) | 196 s | 570 |
+| its planted faults (short forms) and report | 59 s | 7 x 43 |
+| layout, extraction, extracted datasheet (CACE) | 690 s | 570 |
+| its report and CACE's document, views, model check | 28 s | |
+| corner pairs: caplow_hrhc, caplow_lrlc, caphigh_hrhc, caphigh_lrlc | 216 + 231 + 221 + 261 s | 4 x 240 |
+| Monte Carlo at the worst pedestal pair (caplow_hrhc, mc_cap_low) | 43 s | 30 |
+
+Before (one process per deck reading the whole combined library): the schematic datasheet 1114 s
+and the extracted one 2054 s on 6 shared cores for 480 simulations each.

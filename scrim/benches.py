@@ -59,7 +59,11 @@ def head(cell):
             "* leakage matters in every bench (droop, sleep tail): default gmin adds ~2 pA a node\n"
             ".option gmin=CACE{gmin}\n"
             "* gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)\n"
-            ".option method=gear\n")
+            ".option method=gear\n"
+            "* reltol 1e-5, not the default 1e-3: at 1e-3 the independent cross-check (scrim.crosscheck)\n"
+            "* found settling 11 % low (ss/1.62/85 extracted 0.860 mV; 0.970 at 1e-5, 0.988 at 1e-6), the\n"
+            "* 0.3 ns holdb spike 60 mV low and the supply charge 3 % low; 1e-5 costs ~17 % of CPU\n"
+            ".option reltol=1e-5\n")
     hold = cell.nets("hold")
     if hold:
         gnd = cell.pins_of("ground")[0]

@@ -72,6 +72,10 @@ C {devices/code_shown.sym} 0 240 0 0 {name=sim only_toplevel=false value="
 .option gmin=CACE\{gmin\}
 * gear: the trapezoidal rule rings +-30 mV step to step on stiff nodes (seen at 1 ns steps)
 .option method=gear
+* reltol 1e-5, not the default 1e-3: at 1e-3 the independent cross-check (scrim.crosscheck)
+* found settling 11 % low (ss/1.62/85 extracted 0.860 mV; 0.970 at 1e-5, 0.988 at 1e-6), the
+* 0.3 ns holdb spike 60 mV low and the supply charge 3 % low; 1e-5 costs ~17 % of CPU
+.option reltol=1e-5
 * vhold starts at vss, as after a long sleep: the DC level of the floating hold node is
 * otherwise whatever the solver lands on (the extracted netlist once started at 40 V)
 .ic v(vhold)=0

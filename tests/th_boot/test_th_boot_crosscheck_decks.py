@@ -1,0 +1,382 @@
+"""The measurement code of th_boot's independent cross-check decks (cells/th_boot/crosscheck.py),
+on synthetic inputs: numpy waveforms built here with a known answer, and netlist snippets.
+
+Contract: each measurement returns the known figure of its synthetic waveform (within a small
+fraction of it), so that a measurement that is off by a factor of 2, that loses a sign, that
+reads the step up as the step down or that takes a minimum for a maximum fails here. The
+flattening finds every device of a flat or hierarchical subcircuit with its terminals on the top
+cell's nets, and the stress measurement names the known worst device and terminal pair, held
+>= 1 ns and at any instant. No simulator runs here (the decks themselves run in the cross-check).
+"""
+import math
+
+import numpy as np
+import pytest
+
+from cells.th_boot import crosscheck as xc
+from scrim.crosscheck import Point, Record
+
+
+def approx(v, **k):
+    """pytest.approx without its default absolute tolerance (1e-12 would hide a factor of 2 on
+    femtofarads and picowatts)."""
+    k.setdefault("abs", 0.0)
+    if "rel" not in k and k["abs"] == 0.0:
+        k["rel"] = 1e-6
+    return pytest.approx(v, **k)
+
+
+def wave(t, **vecs):
+    w = {"time": np.asarray(t, float)}
+    for k, v in vecs.items():
+        w[f"v({k})" if not k.startswith(("i(", "v(")) else k] = np.asarray(v, float)
+    return w
+
+
+# ------------------------------------------------------------------ settling
+
+def _settling_wave(v_from, v_to, err_end, t_start=0.0, t_end=50e-9, tau=2e-9):
+    """vhold approaching vin = v_to exponentially from v_from, the error at t_end = err_end
+    (signed: vhold - vin)."""
+    t = np.linspace(t_start, t_end + 5e-9, 20001)
+    # error e(t) = e0 exp(-(t - t_start)/tau) scaled so that e(t_end) = err_end
+    e = err_end * np.exp(-(t - t_end) / tau)
+    e = np.where(np.abs(e) > abs(v_to - v_from), np.sign(err_end) * abs(v_to - v_from), e)
+    return wave(t, vhold=v_to + e, vin=np.full_like(t, v_to))
+
+
+@pytest.mark.parametrize("err", [1e-3, -2e-4, 3e-7])
+def test_settling_error_reads_the_signed_residue_at_the_window_end(err):
+    w = _settling_wave(0.3, 1.5, err)
+    got = xc.settling_error(w, 50e-9)
+    assert got == approx(err, rel=1e-6)
+    assert abs(got - 2 * err) > 0.4 * abs(err)          # a factor of 2 is visible
+    assert abs(got + err) > abs(err)                     # so is a lost sign
+
+
+def test_settling_deck_reports_up_and_down_on_their_own_windows(monkeypatch, tmp_path):
+    """_deck_settling reads window 1 as the step up and window 2 as the step down: with a
+    synthetic simulation that leaves 1 mV after the up step and 10 uV after the down step, the
+    two figures come back on their own names."""
+    tr = [xc.track_times(k) for k in range(3)]
+    t = np.linspace(0, tr[2][1] + 10e-9, 200001)
+    vin = np.where(t < tr[1][0] - 100e-9, 0.3, np.where(t < tr[2][0] - 100e-9, 1.5, 0.3))
+    vhold = vin.copy()
+    end_up, end_down = tr[1][1] - xc.EDGE / 2, tr[2][1] - xc.EDGE / 2
+    vhold[np.abs(t - end_up) < 2e-9] -= 1e-3
+    vhold[np.abs(t - end_down) < 2e-9] += 1e-5
+    table = np.column_stack([t, vhold, vin, np.zeros_like(t)])
+
+    def fake_run(workdir, name, text):
+        np.savetxt(tmp_path / f"{name}.txt", table, header="time v(vhold) v(vin) v(trk)", comments="")
+        return ""
+    monkeypatch.setattr(xc, "run_deck", fake_run)
+    monkeypatch.setattr(xc, "header", lambda *a, **k: "")
+    got = xc._deck_settling(Point("tt"), "unused", tmp_path)
+    assert got["settling_up"] == approx(1e-3, rel=1e-6)
+    assert got["settling_down"] == approx(1e-5, rel=1e-6)
+
+
+# ------------------------------------------------------------------ pedestal
+
+@pytest.mark.parametrize("ped", [-1.6e-3, 0.9e-3])
+def test_pedestal_keeps_its_sign_and_size(ped):
+    tf = 100e-9
+    t = np.linspace(0, 200e-9, 40001)
+    tracked = 1.5
+    # tracked value up to the edge start, the charge injection over the 1 ns edge, then held
+    # (with a 1 ns settling ring that the 15..25 ns mean must ignore)
+    vh = np.where(t < tf - 0.5e-9, tracked,
+                  np.where(t < tf + 0.5e-9, tracked + ped * (t - (tf - 0.5e-9)) / 1e-9,
+                           tracked + ped + 0.2 * ped * np.exp(-(t - tf) / 1e-9) * np.cos(t * 1e10)))
+    got = xc.pedestal_of(wave(t, vhold=vh), tf)
+    assert got == approx(ped, rel=1e-3)
+    assert got * ped > 0
+
+
+def test_pedestal_figures_come_back_per_level(monkeypatch, tmp_path):
+    """Each level's pedestal lands on its own figure name (a mix-up of levels fails)."""
+    trk, vin, reads, stop = xc._pedestal_stimulus(1.8)
+    t = np.linspace(0, stop, 400001)
+    vh = np.zeros_like(t)
+    peds = {0.3: -0.8e-3, 0.9: -1.2e-3, 1.5: -1.6e-3}
+    level = np.full_like(t, xc.PED_ORDER[0])
+    # vhold: the level of the window; after each read window's edge the pedestal is added
+    vh[:] = xc.PED_ORDER[0]
+    for lv, tf in reads:
+        start = tf - 2 * xc.PERIOD + 50e-9
+        vh[t >= start] = lv
+        vh[t >= tf] = lv + peds[lv]
+    table = np.column_stack([t, vh, level, np.zeros_like(t)])
+
+    def fake_run(workdir, name, text):
+        np.savetxt(tmp_path / f"{name}.txt", table, header="time v(vhold) v(vin) v(trk)", comments="")
+        return ""
+    monkeypatch.setattr(xc, "run_deck", fake_run)
+    monkeypatch.setattr(xc, "header", lambda *a, **k: "")
+    got = xc._deck_pedestal(Point("tt"), "unused", tmp_path)
+    for lv, p in peds.items():
+        assert got[f"pedestal_{lv:g}"] == approx(p, rel=1e-3)
+
+
+# ------------------------------------------------------------------ SFDR
+
+def _record(n, k, hd2_dbc, hd3_dbc, amp=0.6, mid=0.9, phase=0.3):
+    j = np.arange(n)
+    x = 2 * math.pi * k * j / n + phase
+    a2 = amp * 10 ** (hd2_dbc / 20)
+    a3 = amp * 10 ** (hd3_dbc / 20)
+    return mid + amp * np.sin(x) + a2 * np.sin(2 * x + 0.7) + a3 * np.sin(3 * x - 0.2)
+
+
+def test_sfdr_is_carrier_over_largest_spur():
+    x = _record(53, 24, -61.0, -70.0)
+    sf, spur = xc.sfdr_db(x, 24)
+    assert sf == approx(61.0, abs=0.01)
+    assert spur == 53 - 48                     # HD2 of bin 24 aliases to bin 5
+
+
+def test_sfdr_sees_a_doubled_spur_and_the_larger_harmonic():
+    base, _ = xc.sfdr_db(_record(53, 24, -61.0, -70.0), 24)
+    doubled, _ = xc.sfdr_db(_record(53, 24, -61.0 + 20 * math.log10(2), -70.0), 24)
+    assert base - doubled == approx(6.02, abs=0.05)
+    # the worst spur is taken, not the smallest: HD3 larger than HD2
+    sf, spur = xc.sfdr_db(_record(53, 24, -75.0, -58.0), 24)
+    assert sf == approx(58.0, abs=0.01)
+    assert spur == 72 - 53
+
+
+# ------------------------------------------------------------------ hold: feedthrough, droop
+
+@pytest.mark.parametrize("ratio", [2.7e-4, -8e-9])
+def test_step_ratio_is_signed_dvhold_over_dvin(ratio):
+    t = np.linspace(0, 40e-9, 40001)
+    t1 = 10e-9
+    dvin = -1.2
+    vin = np.where(t < t1, 1.5, np.where(t < t1 + 1e-9, 1.5 + dvin * (t - t1) / 1e-9, 1.5 + dvin))
+    vh = 1.498 + ratio * (vin - 1.5)
+    dv, di = xc.step_ratio(wave(t, vhold=vh, vin=vin), t1, t1 + 1e-9)
+    assert di == approx(dvin)
+    assert dv / di == approx(ratio, rel=1e-6)
+
+
+# ------------------------------------------------------------------ Ron, C, noise, supply, power
+
+def test_ron_from_a_current_step():
+    t = np.linspace(0, 60e-9, 60001)
+    r, i = 3300.0, 1e-6
+    t_on = 25e-9
+    drop = np.where(t < t_on, 0.0, i * r * (1 - np.exp(-(t - t_on) / 1.7e-9)))
+    w = wave(t, vin=np.full_like(t, 0.9), vhold=0.9 - drop)
+    assert xc.ron_of(w, t_on, 48.5e-9, i) == approx(r, rel=1e-5)
+
+
+def test_charge_capacitance():
+    c, q = 515e-15, 10e-15
+    t = np.linspace(0, 60e-9, 6001)
+    v = 0.9 + np.clip((t - 20e-9) / 5e-9, 0, 1) * q / c
+    assert xc.charge_capacitance(wave(t, vhold=v), 20e-9, 25e-9, q) == approx(c, rel=1e-6)
+
+
+def test_noise_integration_of_a_one_pole_spectrum_and_its_band():
+    fp, s0 = 90e6, 4e-17
+    f = np.logspace(3, 13, 401)
+    psd = s0 / (1 + (f / fp) ** 2)
+    rms, f3 = xc.integrate_noise(f, psd)
+    full = math.sqrt(s0 * fp * math.pi / 2)
+    assert f3 == approx(fp, rel=0.01)
+    assert rms == approx(full, rel=0.005)
+    # a flat residual far above 1000 x the pole (not charge) stays out of the band
+    psd2 = psd + 5e-22 * (f > 2e11)
+    assert xc.integrate_noise(f, psd2)[0] == approx(rms, rel=1e-6)
+    # twice the noise power reads sqrt(2) more, not the same
+    assert xc.integrate_noise(f, 2 * psd)[0] == approx(math.sqrt(2) * rms, rel=1e-6)
+
+
+def test_supply_current_from_the_charge_accumulator():
+    t = np.linspace(0, 1e-6, 1001)
+    i_dd = 2.9e-7
+    q = -i_dd * t / xc.QDD_C            # v(qdd) falls by the delivered charge / C
+    w = {"time": t, "v(qdd)": q}
+    assert xc.supply_from_charge(w, 0.1e-6, 0.9e-6) == approx(i_dd, rel=1e-9)
+
+
+def test_source_power_is_delivered_into_the_cell():
+    t = np.linspace(0, 100e-9, 101)
+    w = {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -1e-12)}
+    assert xc.source_power(w, 0, 100e-9, "vdd") == approx(1.8e-12)
+
+
+# ------------------------------------------------------------------ stress
+
+SNIPPET = """* a flat DUT with the kit's quoted parameters (spaces inside the quotes)
+.subckt th_boot vhold vin trk slp vss vdd
+XMA vin gb vhold bb sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' m=1
+XMB hb trk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+XCH vhold.t1 vss.t9 sky130_fd_pr__cap_mim_m3_1 W=15.1 L=15.1 MF=1 m=1
+R1 vhold vhold.t1 0.01
+C1 vhold gb 0.1f
+.ends
+"""
+
+HIER = """.subckt sky130_fd_pr__nfet_01v8_AAA a_n73# a_n33# a_15# a_n175# VSUBS
+X0 a_15# a_n33# a_n73# a_n175# sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+.subckt th_boot vin trk slp vhold vdd vss
+XMS vhold gb vin bb vss sky130_fd_pr__nfet_01v8_AAA
+X5 bt bb sky130_fd_pr__cap_mim_m3_1 l=4.95 w=4.95
+.ends
+"""
+
+
+def test_pins_in_the_subckt_order(tmp_path):
+    p = tmp_path / "dut.spice"
+    p.write_text(SNIPPET)
+    assert xc.subckt_pins(p) == ["vhold", "vin", "trk", "slp", "vss", "vdd"]
+
+
+def test_flatten_flat_and_hierarchical(tmp_path):
+    p = tmp_path / "flat.spice"
+    p.write_text(SNIPPET)
+    devs = {d[0]: d for d in xc.flatten(p)}
+    assert set(devs) == {"xma", "xmb", "xch"}                     # R and C lines are not devices
+    assert devs["xma"][2] == {"d": "vin", "g": "gb", "s": "vhold", "b": "bb"}
+    assert devs["xch"][2] == {"t1": "vhold.t1", "t2": "vss.t9"}
+    h = tmp_path / "hier.spice"
+    h.write_text(HIER)
+    devs = {d[0]: d for d in xc.flatten(h)}
+    # the generated subcircuit's pins map onto the instance's nets: drain vin, source vhold
+    assert devs["xms.x0"][2] == {"d": "vin", "g": "gb", "s": "vhold", "b": "bb"}
+    assert devs["x5"][2] == {"t1": "bt", "t2": "bb"}
+
+
+def test_island_weights_only_for_a_bottom_plate_off_the_pins(tmp_path):
+    p = tmp_path / "flat.spice"
+    p.write_text(SNIPPET)
+    wts = xc.island_weights(xc.flatten(p), 515e-15)
+    assert list(wts) == ["vss.t9"]
+    assert wts["vss.t9"] == approx(2e-15 * 15.25 ** 2 / 515e-15)
+    p.write_text(SNIPPET.replace("vss.t9", "vss"))
+    assert xc.island_weights(xc.flatten(p), 515e-15) == {}
+
+
+def test_sliding_min_matches_brute_force():
+    rng = np.random.default_rng(3)
+    x = rng.normal(size=1003)
+    for n in (1, 2, 7, 50, 1003):
+        brute = np.array([x[i:i + n].min() for i in range(len(x) - n + 1)])
+        assert np.array_equal(xc.sliding_min(x, n), brute)
+
+
+def test_held_and_peak():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.full_like(t, 1.8)
+    v[(t > 5e-9) & (t < 6.2e-9)] = 1.95          # 1.2 ns plateau: held
+    v[(t > 10e-9) & (t < 10.3e-9)] = 2.3         # 0.3 ns spike: peak only
+    held, th, peak, tp = xc.held_peak(t, v)
+    assert held == approx(1.95, abs=1e-3)
+    assert 5e-9 <= th <= 5.3e-9
+    assert peak == approx(2.3)
+    assert tp == approx(10.15e-9, abs=0.2e-9)
+
+
+def test_worst_stress_names_the_known_pair(tmp_path):
+    p = tmp_path / "flat.spice"
+    p.write_text(SNIPPET)
+    pairs = xc.pairs_of(xc.flatten(p))
+    nets = {n for _, _, ns in pairs for n in ns}
+    t = np.linspace(0, 20e-9, 20001)
+    w = {"time": t}
+    for n in nets:
+        w[xc.node_vector(n)] = np.zeros_like(t)
+    w["v(vin)"] = np.full_like(t, 0.3)
+    w["v(vhold)"] = np.full_like(t, 0.3)
+    gb = np.full_like(t, 1.7)
+    gb[(t > 4e-9) & (t < 7e-9)] = 1.97          # xma g-b held 1.97 V for 3 ns (bb at 0)
+    w["v(x1.gb)"] = gb
+    hb = np.zeros_like(t)
+    hb[(t > 12e-9) & (t < 12.4e-9)] = 2.25     # xmb d-s/d-b spike, 0.4 ns
+    w["v(x1.hb)"] = hb
+    b = xc.worst_stress(w, pairs)
+    assert b["held"][0] == approx(1.97, abs=1e-3)
+    assert b["held"][1] == "xma" and set(b["held"][2]) == {"g", "b"}
+    assert b["peak"][0] == approx(2.25)
+    assert b["peak"][1] == "xmb" and b["peak"][2][0] == "d"
+
+
+# ------------------------------------------------------------------ stimulus
+
+def test_logic_edges_are_1ns_centred_on_their_50_percent_points():
+    text = xc.logic([(100e-9, True), (150e-9, False)], 1.8)
+    nums = [float(x) for x in text[4:-1].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    assert pts[1] == approx((99.5e-9, 0.0)) and pts[2] == approx((100.5e-9, 1.8))
+    assert pts[3] == approx((149.5e-9, 1.8)) and pts[4] == approx((150.5e-9, 0.0))
+
+
+# ------------------------------------------------------------------ the datasheet's side
+
+def rec(param, vals=None, detail=None, **cond):
+    return Record(param, Point("tt", cond=tuple(sorted(cond.items()))), vals or {}, detail or {})
+
+
+def test_reads_keep_steps_levels_and_signs_apart():
+    s = rec("settling", detail={"per_step": {"up": 8.6e-4, "down": 2.3e-5}})
+    assert xc.FIGURES["settling_up"].read(s) == 8.6e-4
+    assert xc.FIGURES["settling_down"].read(s) == 2.3e-5
+    assert xc.FIGURES["settling_up"].read(rec("settling_ss", detail=s.detail)) == 8.6e-4
+    p = rec("pedestal", detail={"per_level": {"vin": [0.3, 0.6, 0.9, 1.2, 1.5],
+                                              "pedestal": [-0.9e-3, -1.1e-3, -1.2e-3, -1.4e-3, -1.6e-3]}})
+    assert xc.FIGURES["pedestal_0.3"].read(p) == -0.9e-3
+    assert xc.FIGURES["pedestal_0.9"].read(p) == -1.2e-3
+    assert xc.FIGURES["pedestal_1.5"].read(p) == -1.6e-3
+    assert xc.FIGURES["pedestal_1.5"].read(rec("mc", {"pedestal": -2e-3}, p.detail)) is None
+    f = rec("feedthrough", {"feedthrough": 8e-9}, {"feedthrough_signed": -8e-9})
+    assert xc.FIGURES["feedthrough"].read(f) == -8e-9
+    assert xc.FIGURES["sleep_power"].read(rec("sleep", {"sleep_trk_low": 8e-12, "sleep_trk_high": 1e-11})) == 1e-11
+    assert xc.FIGURES["sleep_power"].read(rec("droop", {"sleep_inv": 2.3e-10})) == 2.3e-10
+    assert xc.FIGURES["stress_peak"].read(rec("sfdr", {"stress_peak": 2.1})) == 2.1
+    r = rec("ron", detail={"ron_curve": {"vin": [0.3375, 0.9125, 1.4875], "ron": [3000.0, 3100.0, 3300.0]}})
+    assert xc.FIGURES["ron_0.3"].read(r) == 3000.0 and xc.FIGURES["ron_1.5"].read(r) == 3300.0
+
+
+def test_monte_carlo_aggregates_take_seeds_1_to_5():
+    vals = {1: -1.60e-3, 2: -1.62e-3, 3: -1.61e-3, 4: -1.59e-3, 5: -1.63e-3, 6: -9.0e-3}
+    recs = [Record("mc", Point("mc", cond=(("seed", float(s)),)), {"pedestal": v}) for s, v in vals.items()]
+    x = np.array([vals[s] for s in range(1, 6)])
+    assert xc.FIGURES["mc_pedestal_mean"].aggregate(recs) == approx(x.mean())
+    assert xc.FIGURES["mc_pedestal_sigma"].aggregate(recs) == approx(x.std(ddof=1))
+    assert xc.FIGURES["mc_pedestal_sigma"].aggregate(recs[:3]) is None
+
+
+def test_every_figure_is_well_formed():
+    senses = {"max", "min", "absmax"}
+    decks = set(xc.DECKS)
+    for name, f in xc.FIGURES.items():
+        assert f.sense in senses and f.deck in decks and f.why, name
+        assert f.tol_abs >= 0 and 0 <= f.tol_rel < 0.5, name       # never wide enough to pass a 2x
+    assert set(xc.PLANT) == {"factor2", "swap", "sign", "best_for_worst"}
+    for v in xc.PLANT.values():
+        for n in (v if isinstance(v, tuple) else (v,)):
+            assert n in xc.FIGURES
+
+
+def test_hold_deck_keeps_the_largest_magnitude_with_its_sign(monkeypatch):
+    got = {0.3: {"ft": [2.0e-9, 2.1e-9], "droop": -3.6e-9}, 1.5: {"ft": [-7.9e-9, -8.0e-9], "droop": -8.2e-9}}
+    monkeypatch.setattr(xc, "_hold_one", lambda point, dut, wd, v0: got[v0])
+    r = xc._deck_hold(Point("tt"), "unused", "unused")
+    assert r["feedthrough"] == -8.0e-9                 # not +8e-9, not the step away, not 2.1e-9
+    assert r["droop"] == 8.2e-9                        # the larger |change|
+    assert "back" in r["feedthrough.where"] and "from 1.5" in r["feedthrough.where"]
+
+
+def test_sleep_deck_reports_the_worst_state_and_its_sources(monkeypatch):
+    dc = {False: {"vdd": 8e-12, "vin": 1e-14, "trk": 0.0, "slp": -1e-15},
+          True: {"vdd": 1.0e-11, "vin": 1e-14, "trk": 3e-13, "slp": -1e-15}}
+    tail = {"vdd": 2.3e-10, "vin": 6e-14, "trk": 0.0, "slp": -9e-16}
+    monkeypatch.setattr(xc, "_sleep_dc", lambda p, d, w, v, high: dc[high])
+    monkeypatch.setattr(xc, "_sleep_tail", lambda p, d, w, v: tail)
+    r = xc._deck_sleep(Point("tt"), "unused", "unused")
+    assert r["sleep_power"] == approx(sum(tail.values()))
+    assert "vdd 2.3e-10 W" in r["sleep_power.where"] and "after a hold edge" in r["sleep_power.where"]

@@ -90,6 +90,8 @@ class Figure:
         record at that PVT point) instead of the worst of read() (it picks its own records).
     reports_best: planted only (plant "best_for_worst"): the datasheet reports the figure's best
         point as its worst.
+    scan_short: scan in the short form too (main() sets it on the best_for_worst figure, so
+        that the short form still shows a reported best point caught).
     """
     row: str
     deck: str
@@ -102,6 +104,7 @@ class Figure:
     scan: bool = True
     aggregate: object = None
     reports_best: bool = False
+    scan_short: bool = False
 
     def tolerance(self, datasheet):
         return self.tol_abs + self.tol_rel * abs(datasheet)
@@ -318,7 +321,8 @@ def scan_points(worst, fets=FET_CORNERS, corner_pairs=()):
 def points(fig, records, short=False, fets=FET_CORNERS, corner_pairs=()):
     """[(kind, Point)] where the independent side measures the figure (PVT points): "tt", "worst"
     (the reported worst's PVT point; absent when the datasheet holds no value of the figure) and,
-    when fig.scan and not short, "scan" (scan_points())."""
+    when fig.scan and not short, "scan" (scan_points()); in the short form a scan_short figure
+    scans the PVT points the short datasheet holds it at."""
     out = [("tt", tt_point(fig, records))]
     _, worst = reported_worst(fig, records)
     if worst is None:
@@ -326,6 +330,11 @@ def points(fig, records, short=False, fets=FET_CORNERS, corner_pairs=()):
     out.append(("worst", worst.pvt()))
     if fig.scan and not short:
         out += [("scan", p) for p in scan_points(worst, fets, corner_pairs)]
+    elif fig.scan and fig.scan_short:
+        # the short datasheet holds a few PVT points only, so its worst is the worst of those:
+        # the short scan is every point it holds the figure at (a reported best is still caught)
+        held = {r.point.pvt() for r in records if fig.read(r) is not None}
+        out += [("scan", p) for p in sorted(held, key=Point.key)]
     return out
 
 
@@ -511,7 +520,7 @@ def _scan(fig, name, records, measured, worst_value, worst, pts):
 
 
 def compare_figure(name, fig, records, measured, short=False, fets=FET_CORNERS, corner_pairs=()):
-    """[Row] of one figure: tt, worst, and (fig.scan, not short) scan."""
+    """[Row] of one figure: tt, worst, and the scan of points() when it has one."""
     tt = tt_point(fig, records)
     rows = [_agree(fig, name, "tt", tt, tt.label(), records, measured)]
     value, worst = reported_worst(fig, records)
@@ -520,8 +529,9 @@ def compare_figure(name, fig, records, measured, short=False, fets=FET_CORNERS, 
                         note="the datasheet holds no value of this figure"))
         return rows
     rows.append(_agree(fig, name, "worst", worst.pvt(), worst.label(), records, measured))
-    if fig.scan and not short:
-        rows.append(_scan(fig, name, records, measured, value, worst, scan_points(worst, fets, corner_pairs)))
+    scan = [p for kind, p in points(fig, records, short, fets, corner_pairs) if kind == "scan"]
+    if scan:
+        rows.append(_scan(fig, name, records, measured, value, worst, scan))
     return rows
 
 
@@ -609,9 +619,10 @@ def planted_report(cell, records, measured, short=False, figures=None, copies=No
     for kind in PLANT_KINDS:
         c = copies.get(kind)
         names = _planted_names(cell, kind)
-        if short and kind == "best_for_worst":
+        figs_now = figures if figures is not None else figures_of(cell)
+        if short and kind == "best_for_worst" and not any(n in figs_now and figs_now[n].scan_short for n in names):
             out.append({"kind": kind, "figures": names, "caught": None,
-                        "evidence": "not applicable: the short form has no scan, the check that catches it"})
+                        "evidence": "not applicable: the figure does not scan in the short form, the check that catches it"})
             continue
         if not isinstance(c, tuple):
             out.append({"kind": kind, "figures": names, "caught": False, "evidence": c or "not planted"})
@@ -726,31 +737,42 @@ def document(cell, rows, planted, wall, short=False, figures=None, run_list=None
     return doc
 
 
+def check(cell, jobs=2, short=False):
+    """The whole cross-check of a cell: (rows, planted, wall s, report path). EnvError when
+    there is nothing to check (no datasheet run, no crosscheck.py)."""
+    t0 = time.time()
+    figs = figures_of(cell)
+    if short:     # the best_for_worst figure scans even here, so its plant is caught in CI
+        for n in _planted_names(cell, "best_for_worst"):
+            if n in figs:
+                figs[n] = dataclasses.replace(figs[n], scan_short=True)
+    run_list = datasheet_runs(cell, short)
+    recs = records(cell, short, run_list)
+    fets, cp = scan_setup(cell)
+    copies = planted_copies(cell, recs, figs)
+    used = [c for c in copies.values() if isinstance(c, tuple)]
+    todo = needed_points(cell, [(recs, figs)] + used, short, fets, cp)
+    measured = run(cell, jobs, short, todo)
+    rows = compare(cell, recs, measured, short, figs, fets, cp)
+    planted = planted_report(cell, recs, measured, short, figs, copies, fets, cp)
+    wall = time.time() - t0
+    doc = document(cell, rows, planted, wall, short, figs, run_list)
+    return rows, planted, wall, doc
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=2, help="worker processes (one ngspice thread each)")
-    ap.add_argument("--short", action="store_true", help="against the short extracted datasheet, no scan")
+    ap.add_argument("--short", action="store_true",
+                    help="against the short extracted datasheet; no scan but the best_for_worst figure's")
     ap.add_argument("--cell", help="the cell (default: $SCRIM_CELL, else the only cell)")
     a = ap.parse_args(argv)
-    t0 = time.time()
     try:
         cell = cells.use(a.cell) if a.cell else cells.current()
-        figs = figures_of(cell)
-        run_list = datasheet_runs(cell, a.short)
-        recs = records(cell, a.short, run_list)
-        fets, cp = scan_setup(cell)
-        copies = planted_copies(cell, recs, figs)
-        # the short form has no scan: a reported best point is not checked there (planted_report)
-        used = [c for k, c in copies.items() if isinstance(c, tuple) and not (a.short and k == "best_for_worst")]
-        todo = needed_points(cell, [(recs, figs)] + used, a.short, fets, cp)
-        measured = run(cell, a.jobs, a.short, todo)
+        rows, planted, wall, doc = check(cell, a.jobs, a.short)
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    rows = compare(cell, recs, measured, a.short, figs, fets, cp)
-    planted = planted_report(cell, recs, measured, a.short, figs, copies, fets, cp)
-    wall = time.time() - t0
-    doc = document(cell, rows, planted, wall, a.short, figs, run_list)
     print("\n".join(table(rows)))
     for p in planted:
         print(f"planted {p['kind']:15s} {', '.join(str(n) for n in p['figures']):30s} "

@@ -501,22 +501,27 @@ def test_main_fails_a_wrong_datasheet_and_a_crashed_deck(cell, mod, monkeypatch,
     assert "planted crash of deck step" in doc and "Result: FAIL" in doc
 
 
-def test_main_short_form_has_no_scan_and_says_so(cell, mod, monkeypatch, capsys):
-    """The short form: tt and worst rows only, against the short extracted datasheet; a
-    reported best point cannot be caught without the scan, which the report says (n/a)."""
+def test_main_short_form_scans_only_the_best_for_worst_figure(cell, mod, monkeypatch, capsys):
+    """The short form: tt and worst rows, against the short extracted datasheet; only the figure
+    the cell plants best_for_worst into scans (the check that catches a reported best point), so
+    all four planted errors are caught in CI too."""
     _setup_main(cell, mod, monkeypatch, [])
     recs = short_subset(datasheet(mod))
     write_runs(cell, recs, short=True)
     (cell.docs / "crosscheck.md").unlink(missing_ok=True)     # another test's full report
     assert xc.main(["-j", "1", "--cell", NAME, "--short"]) == 0
     out = capsys.readouterr().out
-    assert "best_for_worst" in out and "n/a: not applicable: the short form has no scan" in out
+    target = mod.PLANT["best_for_worst"]
+    line = [x for x in out.splitlines() if x.startswith("planted best_for_worst")]
+    assert line and "caught" in line[0] and "NOT CAUGHT" not in line[0] and "n/a" not in line[0], out
     doc = (cell.build / "crosscheck" / "crosscheck_short.md").read_text()
-    assert "Result: PASS" in doc and "| scan |" not in doc and "| best_for_worst | gain | n/a |" in doc
+    scans = [x for x in doc.splitlines() if "| scan |" in x]
+    assert "Result: PASS" in doc and scans and all(f"| {target} |" in x for x in scans), scans
     assert not (cell.docs / "crosscheck.md").exists()
     progress = [x for x in out.splitlines() if x.startswith("scrim: crosscheck: ")]
-    copies = [c for k, c in xc.planted_copies(cell, recs).items() if k != "best_for_worst"]
-    assert len(progress) == len(xc.needed_points(cell, [(recs, mod.FIGURES)] + copies, short=True))
+    figs = {n: (xc.dataclasses.replace(f, scan_short=True) if n == target else f) for n, f in mod.FIGURES.items()}
+    copies = [c for c in xc.planted_copies(cell, recs, figs).values()]
+    assert len(progress) == len(xc.needed_points(cell, [(recs, figs)] + copies, short=True))
 
 
 def test_engineering_form():

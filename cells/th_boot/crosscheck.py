@@ -30,8 +30,8 @@ Common to every deck (and why):
 
 Decks (the engine runs PVT points: each deck covers every input level the datasheet enumerates
 and a figure that names no level is the worst of them):
-- ron: per level (vin 0.3, 0.9, 1.5 V) a 300 ns track entered from hold; a 1 uA step drawn from
-  vhold; Ron = change of vin - vhold / 1 uA; ron_ratio = max/min.
+- ron: one long track, vin moved to 0.3, 0.9, 1.5 V inside it; at each level a 1 uA step drawn from
+  vhold, -1 uA before and +1 uA after; Ron = change of vin - vhold / 2 uA; ron_ratio = max/min.
 - settling: vin_min tracked, vin steps to vin_max in the hold (step up), back (step down);
   |vhold - vin| at the start of each window's falling edge; reltol 1e-6.
 - pedestal: each level tracked in two windows at f_sample (order 1.5, 0.3, 0.9 V); held (mean
@@ -394,9 +394,9 @@ def _deck_pedestal(point, dut, workdir):
 # |V|/(2 Vov) (tried: +-5 uA read 3929 / 4041 ohm at vin_max on the extracted netlist), so the
 # step is kept small enough for that to stay under 0.2 %
 RON_I = 1e-6
-RON_TRACK = 300e-9        # a long track window per level (the datasheet: Ron in track)
-RON_T = (200e-9, 290e-9)  # into the window: current on at the first, read at the second
-RON_HOLD = 100e-9         # hold between the windows (the boost capacitor recharges in ns)
+RON_LEVEL = 300e-9        # time at each level in the one track (the datasheet: Ron in one long track)
+RON_T = (200e-9, 290e-9)  # into a level: current on at the first, read at the second
+RON_START = 20e-9         # the track starts here and lasts to the end of the deck
 
 
 def ron_of(w, t_on, t_read, i_test=None):
@@ -409,35 +409,38 @@ def ron_of(w, t_on, t_read, i_test=None):
 
 
 def _deck_ron(point, dut, workdir):
-    """Ron in track, the switch fully boosted, entered as every track window is: from hold, with
-    the bottom plate stepping from vss to vin. One RON_TRACK window per level (vin_min, mid, max;
-    vin moves in the hold before it, vhold starts at the first): in a 50 ns window at vin_max
-    and 1.62 V the boost is still rising at the window's end (fs, -20 C: gb - vin 1.053 V at 25 ns,
-    1.133 V at 48.5 ns), so Ron is read once it has settled: a RON_I step out of vhold at
-    RON_T[0], read RON_T[1] (>= 15 tau of the track pole at every corner). The drift of
-    vin - vhold over the 90 ns before the step (no current) goes to .where: it bounds what is
-    left of the window's own settling."""
+    """Ron in track as the datasheet defines it: one long track (entered once, the boost
+    capacitor's bottom plate following vin from then on), vin moved from level to level inside
+    it (vin_min, mid, max, RON_LEVEL each, 1 ns moves). At each level, once the move has settled
+    (>= 15 tau of the track pole at every corner), a RON_I step is drawn out of vhold at RON_T[0]
+    and read at RON_T[1]. (A track entered from hold at each level, as the sampling windows are,
+    reads up to 1.2 % higher at vin_max: the bottom plate's step from vss leaves the boosted gate
+    ~11 mV lower; that is the settling rows' business, not Ron's.) The drift of vin - vhold over
+    the 90 ns before the step (no current) goes to .where: it bounds what is left of the move."""
     vdd = point.vdd
-    starts = [20e-9 + k * (RON_TRACK + RON_HOLD) for k in range(len(LEVELS))]
-    tr = [(r, r + RON_TRACK) for r in starts]
-    trk = logic([(t, h) for r, f in tr for t, h in ((r, True), (f, False))], vdd)
-    vin = pwl(steps(LEVELS[0], [(tr[k][0] - RON_HOLD / 2, lv) for k, lv in enumerate(LEVELS) if k]))
+    starts = [RON_START + k * RON_LEVEL for k in range(len(LEVELS))]
+    stop = starts[-1] + RON_LEVEL
+    trk = logic([(RON_START, True)], vdd)
+    vin = pwl(steps(LEVELS[0], [(starts[k], lv) for k, lv in enumerate(LEVELS) if k]))
+    # -RON_I before the step, +RON_I after: the chord through zero current, as Ron's small-signal
+    # value is (the switch's resistance moves with the current's sign: a 0 -> +RON_I step reads
+    # it at +RON_I/2, 1.4 % high at ss/1.62 V/85 C)
     ipts = [(0.0, 0.0)]
-    for r, f in tr:
-        ipts += [(r + RON_T[0], 0.0), (r + RON_T[0] + 0.1e-9, RON_I), (f - EDGE / 2, RON_I),
-                 (f - EDGE / 2 + 0.1e-9, 0.0)]
-    extra = f"* bench: test current drawn from vhold late in each track window\nItest vhold 0 {pwl(ipts)}\n"
-    stop = tr[-1][1] + 5e-9
+    for r in starts:
+        ipts += [(r + RON_T[0] - 100e-9, 0.0), (r + RON_T[0] - 100e-9 + 0.1e-9, -RON_I),
+                 (r + RON_T[0], -RON_I), (r + RON_T[0] + 0.2e-9, RON_I), (r + RON_T[1] + 1e-9, RON_I),
+                 (r + RON_T[1] + 1.1e-9, 0.0)]
+    extra = f"* bench: test current drawn from vhold late at each level\nItest vhold 0 {pwl(ipts)}\n"
     text = header(point, dut, "ron", vin, trk, "dc 0", extra=extra, ic_vhold=LEVELS[0])
     text += control(f"tran 10p {_num(stop)} 0 0.5n\nwrdata ron.txt v(vhold) v(vin)")
     run_deck(workdir, "ron", text)
     w = read_wrdata(Path(workdir) / "ron.txt")
     out = {}
-    for (r, _), lv in zip(tr, LEVELS):
-        out[f"ron_{lv:g}"] = ron_of(w, r + RON_T[0], r + RON_T[1])
+    for r, lv in zip(starts, LEVELS):
+        out[f"ron_{lv:g}"] = ron_of(w, r + RON_T[0], r + RON_T[1], 2 * RON_I)
         drift = ron_of(w, r + RON_T[0] - 90e-9, r + RON_T[0]) * RON_I
-        out[f"ron_{lv:g}.where"] = (f"vin {lv:g} V, {RON_TRACK * 1e9:g} ns track entered from hold, "
-                                    f"{RON_I * 1e6:g} uA from {RON_T[0] * 1e9:g} ns; vin - vhold drifted "
+        out[f"ron_{lv:g}.where"] = (f"vin {lv:g} V in one track from {RON_START * 1e9:g} ns, "
+                                    f"-{RON_I * 1e6:g} to +{RON_I * 1e6:g} uA at {(r + RON_T[0]) * 1e9:g} ns; vin - vhold drifted "
                                     f"{drift * 1e6:+.3g} uV in the 90 ns before")
     vals = [out[f"ron_{lv:g}"] for lv in LEVELS]
     out["ron_ratio"] = max(vals) / min(vals)
@@ -1023,19 +1026,20 @@ def _mc_sigma(records):
 
 
 WHY = {
-    "ron": ("1 %: Ron from a 1 uA step drawn from vhold 200 ns into a 300 ns track entered from "
-            "hold (bb stepping from vss to vin, as every track window starts; |V|/2Vov < 0.2 %), "
-            "against the datasheet's +-1 uA square wave on a slow vin ramp in one 2.4 us track, read "
-            "at its curve's nearest point to the level (0.3375 / 1.4875 V: < 0.2 % at the ends)"),
+    "ron": ("1 %: Ron as the chord through zero current (-1 uA to +1 uA drawn from vhold, 200 ns "
+            "after vin moved to the level inside one long track) against the datasheet's +-1 uA "
+            "square wave on a slow vin ramp in one 2.4 us track, read at its curve's point nearest "
+            "the level (the curve's points are half-step midpoints, 0.3375..1.4875 V); both at "
+            "reltol 1e-5: 0.0..0.7 % apart at tt and at the slow corners"),
     "ron_ratio": ("0.01 absolute on max/min over vin 0.3, 0.9, 1.5 V: two Ron readings of 1 % each at "
-                  "the ends of a curve that rises 2 % (schematic) to 40 % (extracted, 1.62 V)"),
+                  "the ends of a curve that rises 2 % (schematic) to 50 % (extracted, 1.62 V, -20 C)"),
     "settling": ("50 nV + 10 %: both read |vhold - vin| at the start of trk's falling edge of the "
                  "same 50 ns window; this deck integrates at reltol 1e-6 / 50 ps (within 0.1 % of "
                  "1e-6 / 20 ps); residues under ~0.1 uV are the solvers' floor; 10 % for the "
                  "warm-up history and the step's instant in the hold"),
     "pedestal": ("10 uV + 1 %: held (vhold averaged 15..25 ns after the edge) minus tracked (edge "
-                 "start), same edge and load; the datasheet's reltol 1e-3 puts its pedestal up to "
-                 "6 uV off (its own bench at reltol 1e-5 agrees with this deck within 0.3 uV); 1 % for "
+                 "start), same edge and load; at reltol 1e-5 (both) the two agree within 0.3 uV at "
+                 "every compared point (at the datasheet's former 1e-3 up to 6 uV apart); 1 % for "
                  "the settling residue of the 0.3 V level step its windows start with (this deck "
                  "tracks each level twice)"),
     "droop": ("200 nV + 5 %: the extracted netlist's sub-ohm resistors on vhold (0.012..0.32 ohm "
@@ -1070,9 +1074,9 @@ WHY = {
                     "reltol 1e-5 (1 mV from its value at 2 ps / 1e-6, gear and trap alike)"),
     "mc_mean": ("10 uV + 1 %: as the pedestal; seeds 1..5 draw the same samples in both (each seed "
                 "agrees within 0.3 uV with the datasheet's bench rerun at reltol 1e-5)"),
-    "mc_sigma": ("4 uV + 10 %: the datasheet's per-seed pedestal carries its reltol 1e-3 noise (seed 4: "
-                 "-1.5968 mV at 1e-3, -1.6045 mV at 1e-5, same draw): up to ~4 uV on a 5-seed sigma of "
-                 "6..9 uV"),
+    "mc_sigma": ("4 uV + 10 %: a 5-seed sigma of 6..18 uV from the same draws in both; each seed's "
+                 "pedestal agrees within 0.3 uV at reltol 1e-5 (at the datasheet's former 1e-3 a seed "
+                 "moved by up to 8 uV: seed 4 -1.5968 mV at 1e-3, -1.6045 mV at 1e-5)"),
 }
 
 FIGURES = {}

@@ -150,14 +150,15 @@ def benches():
     ron_conds = " ".join(f"{k}={r[k]:g}" for k in ("i_test", "t_itest", "t_ramp0", "t_ramp1"))
     b["ron"] = dict(
         text=f"Ron bench. One hold (boost capacitor charged), then trk high from 100 ns to "
-             f"{r['t_ramp1'] * 1e9:g} ns while vin ramps\n"
-             f"vin_min -> vin_max from {r['t_ramp0'] * 1e9:g} ns and a +-{r['i_test'] * 1e6:g} uA square "
-             f"wave ({r['t_itest'] * 1e9:g} ns halves) is drawn\nfrom vhold. Ron(vin) = change of "
-             "vin - vhold from half to half / (2 i_test).",
+             f"{r['t_ramp1'] * 1e9:g} ns while vin steps\n"
+             f"through {r['steps']} levels vin_min..vin_max (ends included) from {r['t_ramp0'] * 1e9:g} ns, "
+             f"one pair of {r['t_itest'] * 1e9:g} ns halves each,\n"
+             f"-{r['i_test'] * 1e6:g} uA then +{r['i_test'] * 1e6:g} uA drawn from vhold. Ron(vin) = "
+             "change of vin - vhold from the first half's end to the second's / (2 i_test).",
         trk=f"pwl(0 0 {T0:g} 0 {T0 + 1e-9:g} CACE{{vdd}} {r['t_ramp1']:g} CACE{{vdd}} "
             f"{r['t_ramp1'] + 1e-9:g} 0)",
         slp=slp_r,
-        vin=f"pwl(0 CACE{{vin_min}} {r['t_ramp0']:g} CACE{{vin_min}} {r['t_ramp1']:g} CACE{{vin_max}})",
+        vin=_ron_staircase(),
         extra=(f"* bench test current drawn from vhold (square wave)\n"
                f"Itest vhold 0 pwl({_itest_pwl()})\n"),
         control=f"tran 50p {stop_r} 0 {TMAX:g}\n" + _post("ron", ron_conds + " vin_min=CACE{vin_min} vin_max=CACE{vin_max}"))
@@ -232,6 +233,21 @@ def benches():
                  "let p1 = -(v(vdd) * i(vdd) + v(vin) * i(vin) + v(trk) * i(vtrk) + v(slp) * i(vslp))\n"
                  "echo $p0s $&p1 > CACE{simpath}/CACE{filename}_CACE{N}.data\n"))
     return b
+
+
+def _ron_staircase():
+    """vin for the Ron bench: RON["steps"] flat levels vin_min..vin_max, one per +-i_test pair,
+    moving (1 ns) at each pair's start. Flat, so no ramp current rides on the test current and
+    the curve's first and last points are vin_min and vin_max themselves (a ramp's half-to-half
+    points are midpoints: they stopped 37.5 mV and 12.5 mV short of the ends, which the
+    independent cross-check caught as a low Ron max/min at 1.62 V, -20 C)."""
+    r, n = RON, RON["steps"]
+    level = [f"{{CACE{{vin_min}} + {k} * (CACE{{vin_max}} - CACE{{vin_min}}) / {n - 1}}}" for k in range(n)]
+    pts = [f"0 {level[0]}"]
+    for k in range(1, n):
+        t = r["t_ramp0"] + 2 * k * r["t_itest"]
+        pts += [f"{t:.5g} {level[k - 1]}", f"{t + 1e-9:.5g} {level[k]}"]
+    return "pwl(" + " ".join(pts) + ")"
 
 
 def _itest_pwl():

@@ -1027,10 +1027,10 @@ def _mc_sigma(records):
 
 WHY = {
     "ron": ("1 %: Ron as the chord through zero current (-1 uA to +1 uA drawn from vhold, 200 ns "
-            "after vin moved to the level inside one long track) against the datasheet's +-1 uA "
-            "square wave on a slow vin ramp in one 2.4 us track, read at its curve's point nearest "
-            "the level (the curve's points are half-step midpoints, 0.3375..1.4875 V); both at "
-            "reltol 1e-5: 0.0..0.7 % apart at tt and at the slow corners"),
+            "after vin moved to the level inside one long track) against the datasheet's -1/+1 uA "
+            "pairs on a vin staircase in one 2.4 us track, read at the level (its first and last "
+            "steps are vin_min and vin_max; before 17 December a ramp whose points were midpoints, "
+            "0.3375..1.4875 V); both at reltol 1e-5: 0.0..0.7 % apart at tt and the slow corners"),
     "ron_ratio": ("0.01 absolute on max/min over vin 0.3, 0.9, 1.5 V: two Ron readings of 1 % each at "
                   "the ends of a curve that rises 2 % (schematic) to 50 % (extracted, 1.62 V, -20 C)"),
     "settling": ("50 nV + 10 %: both read |vhold - vin| at the start of trk's falling edge of the "

@@ -78,14 +78,15 @@ def measure(bench, w, c, simpath):
         extra["worst_at"] = f"step {steps[k]['direction']}"
         return {"feedthrough": abs(steps[k]["feedthrough"])}, extra
     if bench == "ron":
-        # vin ramps slowly in one long track while a +-i_test square wave is drawn from vhold;
-        # vin - vhold = Ron * (i_test + ramp current): the half-to-half difference is 2 Ron i_test
+        # vin steps through flat levels in one long track; at each a -i_test then +i_test half
+        # is drawn from vhold: vin - vhold moves by 2 Ron i_test from the first half's end to the
+        # second's (the chord through zero current, at the level itself)
         it, tp = c["i_test"], c["t_itest"]
-        ts = np.arange(c["t_ramp0"] + tp, c["t_ramp1"] + 1e-15, tp)
-        e = np.array([at(w, "vin", x) - at(w, "vhold", x) for x in ts])
-        vin = np.array([at(w, "vin", x) for x in ts])
-        ron = np.abs(np.diff(e)) / (2 * it)
-        vmid = (vin[1:] + vin[:-1]) / 2
+        n = int(round((c["t_ramp1"] - c["t_ramp0"]) / (2 * tp)))
+        ta = c["t_ramp0"] + (2 * np.arange(n) + 1) * tp
+        e = np.array([[at(w, "vin", x) - at(w, "vhold", x) for x in (a, a + tp)] for a in ta])
+        vmid = np.array([at(w, "vin", a) for a in ta])
+        ron = np.abs(e[:, 1] - e[:, 0]) / (2 * it)
         keep = (vmid >= c["vin_min"] - 1e-6) & (vmid <= c["vin_max"] + 1e-6)
         ron, vmid = ron[keep], vmid[keep]
         extra["ron_curve"] = {"vin": vmid.tolist(), "ron": ron.tolist()}

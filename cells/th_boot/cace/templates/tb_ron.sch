@@ -5,9 +5,9 @@ K {}
 V {}
 S {}
 E {}
-T {th_boot Ron bench. One hold (boost capacitor charged), then trk high from 100 ns to 2600 ns while vin ramps
-vin_min -> vin_max from 200 ns and a +-1 uA square wave (50 ns halves) is drawn
-from vhold. Ron(vin) = change of vin - vhold from half to half / (2 i_test).
+T {th_boot Ron bench. One hold (boost capacitor charged), then trk high from 100 ns to 2600 ns while vin steps
+through 24 levels vin_min..vin_max (ends included) from 200 ns, one pair of 50 ns halves each,
+-1 uA then +1 uA drawn from vhold. Ron(vin) = change of vin - vhold from the first half's end to the second's / (2 i_test).
 (CACE template written by python -m scrim.benches)} 0 -400 0 0 0.3 0.3 {}
 C {th_boot.sym} 0 0 0 0 {name=x1}
 N -120 -40 -180 -40 {lab=vin}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 760 -60 0 0 {name=l16 sig_type=std_logic lab=trk}
 N 760 30 760 60 {lab=GND}
 C {devices/gnd.sym} 760 60 0 0 {name=l17 lab=GND}
 C {devices/vsource.sym} 880 0 0 0 {name=Vin
-value="pwl(0 CACE\{vin_min\} 2e-07 CACE\{vin_min\} 2.6e-06 CACE\{vin_max\})"
+value="pwl(0 \{CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 3e-07 \{CACE\{vin_min\} + 0 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 3.01e-07 \{CACE\{vin_min\} + 1 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 4e-07 \{CACE\{vin_min\} + 1 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 4.01e-07 \{CACE\{vin_min\} + 2 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 5e-07 \{CACE\{vin_min\} + 2 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 5.01e-07 \{CACE\{vin_min\} + 3 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 6e-07 \{CACE\{vin_min\} + 3 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 6.01e-07 \{CACE\{vin_min\} + 4 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 7e-07 \{CACE\{vin_min\} + 4 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 7.01e-07 \{CACE\{vin_min\} + 5 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 8e-07 \{CACE\{vin_min\} + 5 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 8.01e-07 \{CACE\{vin_min\} + 6 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 9e-07 \{CACE\{vin_min\} + 6 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 9.01e-07 \{CACE\{vin_min\} + 7 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1e-06 \{CACE\{vin_min\} + 7 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.001e-06 \{CACE\{vin_min\} + 8 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.1e-06 \{CACE\{vin_min\} + 8 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.101e-06 \{CACE\{vin_min\} + 9 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.2e-06 \{CACE\{vin_min\} + 9 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.201e-06 \{CACE\{vin_min\} + 10 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.3e-06 \{CACE\{vin_min\} + 10 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.301e-06 \{CACE\{vin_min\} + 11 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.4e-06 \{CACE\{vin_min\} + 11 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.401e-06 \{CACE\{vin_min\} + 12 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.5e-06 \{CACE\{vin_min\} + 12 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.501e-06 \{CACE\{vin_min\} + 13 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.6e-06 \{CACE\{vin_min\} + 13 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.601e-06 \{CACE\{vin_min\} + 14 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.7e-06 \{CACE\{vin_min\} + 14 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.701e-06 \{CACE\{vin_min\} + 15 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.8e-06 \{CACE\{vin_min\} + 15 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.801e-06 \{CACE\{vin_min\} + 16 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.9e-06 \{CACE\{vin_min\} + 16 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 1.901e-06 \{CACE\{vin_min\} + 17 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2e-06 \{CACE\{vin_min\} + 17 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.001e-06 \{CACE\{vin_min\} + 18 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.1e-06 \{CACE\{vin_min\} + 18 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.101e-06 \{CACE\{vin_min\} + 19 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.2e-06 \{CACE\{vin_min\} + 19 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.201e-06 \{CACE\{vin_min\} + 20 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.3e-06 \{CACE\{vin_min\} + 20 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.301e-06 \{CACE\{vin_min\} + 21 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.4e-06 \{CACE\{vin_min\} + 21 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.401e-06 \{CACE\{vin_min\} + 22 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.5e-06 \{CACE\{vin_min\} + 22 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\} 2.501e-06 \{CACE\{vin_min\} + 23 * (CACE\{vin_max\} - CACE\{vin_min\}) / 23\})"
 savecurrent=false}
 N 880 -30 880 -60 {lab=vin}
 C {devices/lab_pin.sym} 880 -60 0 0 {name=l18 sig_type=std_logic lab=vin}

@@ -61,15 +61,16 @@ def _ms_length(text, length):
 # the short form's worst corner for the row, ss/1.62 V/85 C: the least change of the brief's
 # fault that still fails its row. Each must fail that row by less than the flow's EDGE_MARGIN of
 # the limit (tests/th_boot/test_th_boot_cace.py::test_planted_fault_fails).
-CB_EDGE = 2.84        # um, CB side (W = L): 17.9 fF of the 52.0 fF CB (4.95 um)
+CB_EDGE = 2.787       # um, CB side (W = L): area x 0.317 of the 52.0 fF CB (4.95 um)
 CH_EDGE = 2.868       # um, CH side (W = L): 18.2 fF
-MS_EDGE = 0.4422      # um, MS length (0.15 in the sizing)
+MS_EDGE = 0.4467      # um, MS length (0.15 in the sizing)
 
 
 def _fault_cb_edge(text):
-    """boost capacitor CB at its edge (--bisect cb): 2.84 x 2.84 um, 17.9 fF, a third of the
-    52.0 fF CB (its area x 0.329), ss/1.62 V/85 C: settling 2.014 mV against 2 mV (fails by
-    0.7 % of the limit; SFDR 56.4 dB still passes); 2.886 um (18.4 fF) settles to 1.519 mV"""
+    """boost capacitor CB at its edge (--bisect cb, benches at reltol 1e-5): 2.787 x 2.787 um, a
+    third of the 52.0 fF CB (its area x 0.317), ss/1.62 V/85 C: settling 2.014 mV against 2 mV
+    (fails by 0.7 % of the limit; SFDR 57.0 dB still passes); 2.84 um settles to 1.447 mV (at
+    reltol 1e-3 the edge read 2.84 um, 2.014 mV)"""
     return _cb_side(text, CB_EDGE)
 
 
@@ -82,9 +83,9 @@ def _fault_ch_edge(text):
 
 
 def _fault_ms_edge(text):
-    """main switch MS at its edge (--bisect ms): L 0.4422 um (x 2.95 of 0.15), ss/1.62 V/85 C:
-    settling 2.0105 mV against 2 mV (fails by 0.5 % of the limit); L 0.4416 um settles to
-    1.9885 mV"""
+    """main switch MS at its edge (--bisect ms, benches at reltol 1e-5): L 0.4467 um (x 2.98 of
+    0.15), ss/1.62 V/85 C: settling 2.009 mV against 2 mV (fails by 0.5 % of the limit); L 0.4422 um
+    settles to 1.851 mV (at reltol 1e-3 the edge read 0.4422 um, 2.0105 mV)"""
     return _ms_length(text, MS_EDGE)
 
 

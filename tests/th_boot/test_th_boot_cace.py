@@ -72,8 +72,8 @@ def test_planted_fault_fails(key):
     """cb: CB / 10 fails settling and SFDR; ch: CH 20 fF fails pedestal (its noise, 0.93 kT/C of
     the 70.5 fF hold node, stays under 250 uV); bypass: MOFF on the boosted gate fails the stress
     invariant. At their edge (found by cace_run.bisect at ss/1.62 V/85 C), each failing its row
-    by less than EDGE_MARGIN (10 %) of the limit: cb_edge, CB 17.9 fF, settling 2.014 mV;
-    ch_edge, CH 18.2 fF, noise 250.08 uV; ms_edge, MS L 0.4422 um, settling 2.0105 mV."""
+    by less than EDGE_MARGIN (10 %) of the limit: cb_edge, CB 2.787 um side, settling 2.014 mV;
+    ch_edge, CH 18.2 fF, noise 250.08 uV; ms_edge, MS L 0.4467 um, settling 2.009 mV."""
     rc, run_dir, log = cace_run.short(jobs=2, fault=key)
     assert run_dir, log
     lines, ok, entries, st = cace_run.check(run_dir)

@@ -33,12 +33,30 @@ Extracted datasheet over the four crossed corner pairs (45 PVT points are not al
 - **Schematic datasheet**, all 45 points, 570 simulations: every brief row passes, but stress_peak is 2.081 V (MOFF d-s, yp to vss, ff/1.98 V/-20 C, SFDR bench).
 - **Area** 1185 um2 (29.92 x 39.60 um with the guard ring). The limit is 1200; rev A is 1053.
 
+- **Monte Carlo at caplow_hrhc**, 30 seeds: mean -2.179 mV, worst -2.228 mV. Rev A: mean -2.636, worst -2.674 mV.
+- **Sign-off** on the candidate's layout: DRC 0/0 on both decks, LVS match, shield check OK.
+  - The first layout routed trk beside holdb (0.41 fF), which held holdb_pd 10 mV below vss for 1 ns (1.9875 V held).
+  - A logic-row order with no trk-holdb coupling fixed it (in the patch), and also cut the vhold-bb coupling from 0.27 to 0.18 fF.
+
 ## Still open on the candidate
 
-- **stress_peak** 2.07-2.08 V against issue 18's 2.03 V.
+- **stress_peak** 2.07-2.08 V against issue 18's 2.03 V. The tail:
+  - yp above vdd as MYC turns off at the hold edge;
+  - xg above vdd at track start (trki's rise through MXU);
+  - holdb about 90 mV below vss at hold edges (MI4N's channel charge);
+  - bb below vss on waking straight into track;
+  - holdi overshoot;
+  - n2 kicked at the slp edge before slpb falls.
+- **`make sizing` rejects the candidate.**
+  - The hand model's pedestal estimate assumes 0.4 fF of vhold-bb coupling; the new layout has 0.18 fF.
+  - Its floorplan-area model has no row for the new nside devices.
+  - The investigation wrote sizing.yaml by hand for CB 7.0 um and CH 15.1 um. sizing.py must learn both before the main job can run.
+  - The characterization grid in the patch adds nfet W 3 at L 2.5 (MCB) and hvt pfet W 4.
+- **Pedestal margin is thin** (2.450 mV against issue 18's 2.5 mV).
+  - A complementary dummy pfet on vhold (W 0.42, L 0.15, gate holdi, bulk vdd) took the pedestal to 1.459 mV worst, on the extracted netlists only (hrhc and lrlc, cap_low): SFDR -1.5 dB, droop 1.1 -> 3.0 uV.
+  - Its layout is not done; about 10-15 um2 against the 15 um2 left.
 - **Not yet run on the candidate:**
   - the nominal extracted datasheet at all 45 points;
-  - the Monte Carlo at the worst pedestal pair;
-  - DRC on both decks, LVS and the planted faults;
+  - the planted faults;
   - the independent cross-check.
 - **Datasheet bench fixes owed from issue 17** (crosscheck:noise, crosscheck:ron_ratio), to go with the same run.

@@ -90,7 +90,7 @@ class Figure:
         record at that PVT point) instead of the worst of read() (it picks its own records).
     reports_best: planted only (plant "best_for_worst"): the datasheet reports the figure's best
         point as its worst.
-    scan_short: scan in the short form too (main() sets it on the best_for_worst figure, so
+    scan_short: scan in the short form too (check() sets it on the best_for_worst figure, so
         that the short form still shows a reported best point caught).
     """
     row: str
@@ -616,10 +616,10 @@ def planted_report(cell, records, measured, short=False, figures=None, copies=No
     best point (best_for_worst) cannot be caught there: caught None, said so."""
     copies = planted_copies(cell, records, figures) if copies is None else copies
     out = []
+    figs_now = figures if figures is not None else figures_of(cell)
     for kind in PLANT_KINDS:
         c = copies.get(kind)
         names = _planted_names(cell, kind)
-        figs_now = figures if figures is not None else figures_of(cell)
         if short and kind == "best_for_worst" and not any(n in figs_now and figs_now[n].scan_short for n in names):
             out.append({"kind": kind, "figures": names, "caught": None,
                         "evidence": "not applicable: the figure does not scan in the short form, the check that catches it"})

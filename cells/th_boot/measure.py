@@ -85,11 +85,11 @@ def measure(bench, w, c, simpath):
         n = int(round((c["t_ramp1"] - c["t_ramp0"]) / (2 * tp)))
         ta = c["t_ramp0"] + (2 * np.arange(n) + 1) * tp
         e = np.array([[at(w, "vin", x) - at(w, "vhold", x) for x in (a, a + tp)] for a in ta])
-        vmid = np.array([at(w, "vin", a) for a in ta])
+        level = np.array([at(w, "vin", a) for a in ta])
         ron = np.abs(e[:, 1] - e[:, 0]) / (2 * it)
-        keep = (vmid >= c["vin_min"] - 1e-6) & (vmid <= c["vin_max"] + 1e-6)
-        ron, vmid = ron[keep], vmid[keep]
-        extra["ron_curve"] = {"vin": vmid.tolist(), "ron": ron.tolist()}
+        keep = (level >= c["vin_min"] - 1e-6) & (level <= c["vin_max"] + 1e-6)
+        ron, level = ron[keep], level[keep]
+        extra["ron_curve"] = {"vin": level.tolist(), "ron": ron.tolist()}
         return {"ron_max": float(ron.max()), "ron_ratio": float(ron.max() / ron.min()),
                 "ron_min": float(ron.min())}, extra
     if bench == "noise":

@@ -35,6 +35,15 @@ def wave(t, **vecs):
 
 # ------------------------------------------------------------------ settling
 
+def _serve(monkeypatch, folder, table):
+    """Stand in for ngspice: every deck 'writes' `table` (time, vhold, vin, trk) as its wrdata."""
+    def fake_run(workdir, name, text):
+        np.savetxt(folder / f"{name}.txt", table, header="time v(vhold) v(vin) v(trk)", comments="")
+        return ""
+    monkeypatch.setattr(xc, "run_deck", fake_run)
+    monkeypatch.setattr(xc, "header", lambda *a, **k: "")
+
+
 def _settling_wave(v_from, v_to, err_end, t_start=0.0, t_end=50e-9, tau=2e-9):
     """vhold approaching vin = v_to exponentially from v_from, the error at t_end = err_end
     (signed: vhold - vin)."""
@@ -67,11 +76,7 @@ def test_settling_deck_reports_up_and_down_on_their_own_windows(monkeypatch, tmp
     vhold[np.abs(t - end_down) < 2e-9] += 1e-5
     table = np.column_stack([t, vhold, vin, np.zeros_like(t)])
 
-    def fake_run(workdir, name, text):
-        np.savetxt(tmp_path / f"{name}.txt", table, header="time v(vhold) v(vin) v(trk)", comments="")
-        return ""
-    monkeypatch.setattr(xc, "run_deck", fake_run)
-    monkeypatch.setattr(xc, "header", lambda *a, **k: "")
+    _serve(monkeypatch, tmp_path, table)
     got = xc._deck_settling(Point("tt"), "unused", tmp_path)
     assert got["settling_up"] == approx(1e-3, rel=1e-6)
     assert got["settling_down"] == approx(1e-5, rel=1e-6)
@@ -109,11 +114,7 @@ def test_pedestal_figures_come_back_per_level(monkeypatch, tmp_path):
         vh[t >= tf] = lv + peds[lv]
     table = np.column_stack([t, vh, level, np.zeros_like(t)])
 
-    def fake_run(workdir, name, text):
-        np.savetxt(tmp_path / f"{name}.txt", table, header="time v(vhold) v(vin) v(trk)", comments="")
-        return ""
-    monkeypatch.setattr(xc, "run_deck", fake_run)
-    monkeypatch.setattr(xc, "header", lambda *a, **k: "")
+    _serve(monkeypatch, tmp_path, table)
     got = xc._deck_pedestal(Point("tt"), "unused", tmp_path)
     for lv, p in peds.items():
         assert got[f"pedestal_{lv:g}"] == approx(p, rel=1e-3)

@@ -111,7 +111,7 @@ model: check-env
 # Main job of one cell: characterize, size (table printed, the cell's sizing report), draw the
 # schematic, then the layout sign-off, the full CACE datasheet of the schematic (area from the
 # layout), the extraction and the same datasheet on the extracted netlist, each with its spec
-# check (the brief's figure beside every row), summary and plots; then the shelf views (LEF,
+# check (the design target beside every row's limit), summary and plots; then the shelf views (LEF,
 # model check). Without CELL: every cell, each in its own make run.
 # A failing row does not stop the job: every step runs (make -k), the unmet list is printed, and
 # the exit code is non-zero when any step failed (its failing rows stand on docs/unmet.yaml).
@@ -134,20 +134,24 @@ check-cell: $(STAMP)
 test: check-env
 	$(PY) -m pytest -q tests
 
-# The one list of figures not yet met (docs/unmet.yaml), as a table.
+# The one list of figures not yet met (docs/unmet.yaml), as a table; then its check against every
+# committed report of every cell and the shelf's specification (docs/shelf.yaml): non-zero on any miss it lacks.
 unmet: $(STAMP)
 	@$(PY) -m scrim.unmet
+	@$(PY) -m scrim.unmet --check
 
 # Each cell's views and datasheets under build/release/; refused, one line per row, while the
 # unmet list holds any row.
 release: $(STAMP)
 	$(PY) -m scrim.release
 
-# Reference papers copied verbatim from ../shared/refs (committed copies).
+# Reference documents copied verbatim from ../shared/refs (committed copies): exactly its readable
+# files and INDEX.md; a numbered copy (000_<hex>.txt) is neither copied nor kept.
 refs:
 	@test -d $(REFS) || { echo "scrim: $(REFS) not found"; exit 2; }
 	mkdir -p docs/refs
-	cp $(REFS)/* docs/refs/
+	rm -f docs/refs/*
+	for f in $(REFS)/*; do case "$${f##*/}" in [0-9][0-9][0-9]_*.txt) ;; *) cp "$$f" docs/refs/ ;; esac; done
 
 clean:
 	rm -rf build

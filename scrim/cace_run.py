@@ -14,8 +14,8 @@ docs/datasheet_schematic.md. CACE cannot pick PVT triples from a Cartesian produ
 copy makes one parameter per triple, each with its own single-valued conditions. `--fault KEY`
 runs the parameters of a planted fault (the cell's FAULTS) on a faulty copy of the schematic in
 build/<cell>/cace/fault_KEY/ (RCX_FAULTS: on the extracted netlist, with -s rcx); `--bisect KEY`
-finds the least change of the cell's brief fault KEY (BISECT) that still fails its row, at most
-BISECT_STEPS runs. After a run, scrim.summary holds every row against the spec table, with the
+finds the least change of the cell's specification fault KEY (BISECT) that still fails its row,
+at most BISECT_STEPS runs. After a run, scrim.summary holds every row against the spec table, with the
 area row from CACE's magic_area on the layout (-s layout).
 All CACE output (netlists, runs/) goes under build/<cell>/cace/: runs in runs/<variant>, netlists
 in <variant>/netlist.
@@ -27,6 +27,7 @@ import math
 import os
 import re
 import shutil
+import select
 import subprocess
 import sys
 import time
@@ -193,8 +194,9 @@ def rcx_faults(cell=None):
 
 
 def bisections(cell=None):
-    """The cell's brief faults with a size: {key: (edit(text, x), x passing, x failing,
-    parameters, PVT point, rows, what x is, scale)} (scale: a key of SCALES)."""
+    """The cell's specification faults (the specification's planted faults) with a size:
+    {key: (edit(text, x), x passing, x failing, parameters, PVT point, rows, what x is, scale)}
+    (scale: a key of SCALES)."""
     return _cell(cell).hook("datasheet", "BISECT", {})
 
 
@@ -213,7 +215,7 @@ def fault_schematic(folder, key, cell=None):
     return _copy_schematic(folder, faults(cell)[key][0], cell)
 
 
-# A brief fault at its edge must fail its row by less than EDGE_MARGIN of the limit. bisect()
+# A specification fault at its edge must fail its row by less than EDGE_MARGIN of the limit. bisect()
 # searches on the scale u(x) on which the log of the figure is nearest a straight line: log x,
 # or 1/x (a settling error exp(-t / (Ron C)) with Ron in proportion to a length).
 EDGE_MARGIN = 0.10
@@ -235,7 +237,7 @@ def excess(spec, row, value):
 
 
 def _probe(key, x, jobs):
-    """One bisection step: the brief fault `key` at size x, its parameters at its PVT point in
+    """One bisection step: the specification fault `key` at size x, its parameters at its PVT point in
     one CACE short-form run on a planted copy of the schematic in build/<cell>/cace/fault_KEY_edge/.
     Returns ({row: worst value}, run dir)."""
     cell = cells.current()
@@ -258,7 +260,7 @@ def _probe(key, x, jobs):
 
 
 def bisect(key, jobs=1, steps=BISECT_STEPS, spec=None, bracket=None):
-    """The least change of the cell's brief fault `key` (its BISECT) that still fails one of its
+    """The least change of the cell's specification fault `key` (its BISECT) that still fails one of its
     rows: a bracketing search between a passing and a failing size, at most `steps` CACE runs
     (both ends included; `bracket` = (passing, failing) sizes instead of the table's, to resume a
     search). Each new size is interpolated, row by row, on the fault's scale (SCALES: log(size) or 1/size)
@@ -331,11 +333,14 @@ def run(yaml_path, jobs=2, source="schematic"):
     with open(runs / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         before = set(runs.glob("RUN_*"))
-        with open(runs / ".cace_out", "w+") as out:
-            proc = subprocess.Popen(cmd, stdout=out, stderr=subprocess.STDOUT, text=True, cwd=paths.ROOT)
-            watch_progress(proc, runs, before, planned(ds), yaml_path.parent.name, t0)
-            out.seek(0)
-            text = out.read()
+        fifo = runs / ".progress"
+        fifo.unlink(missing_ok=True)
+        os.mkfifo(fifo)
+        proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=paths.ROOT,
+                                env={**os.environ, post.PROGRESS_FIFO: str(fifo)})
+        text = watch_progress(proc, fifo, runs, before, planned(ds), yaml_path.parent.name, t0)
+        fifo.unlink(missing_ok=True)
+        (runs / ".cace_out").write_text(text)
         new = sorted(set(runs.glob("RUN_*")) - before)
     log = f"$ {' '.join(cmd)}\n{text}\n(wall {time.time() - t0:.1f} s)\n"
     if new:
@@ -361,21 +366,38 @@ def planned(ds):
 
 
 PROGRESS_EVERY = 10         # a progress line at each tenth of the planned simulations
-POLL_S = 5                  # how often the count is read (not a limit: the run is never cut)
 
 
-def watch_progress(proc, runs, before, total, what, t0):
-    """Wait for CACE, printing `done of planned, time so far` each time another tenth of the
-    simulations has its .data file (long runs must show they are alive)."""
+def watch_progress(proc, fifo, runs, before, total, what, t0):
+    """Wait for CACE and return what it printed, printing `done of planned, time so far` each
+    time another tenth of the simulations has its .data file (long runs must show they are
+    alive). Woken by events only, never by a clock: a byte in the FIFO (each bench's
+    post-processing writes one when it ends, scrim/post.py) or CACE's output, until that output
+    ends with the process. The FIFO is held open for writing too, so it never reads as closed."""
     step, shown = max(1, total // PROGRESS_EVERY), 0
-    while proc.poll() is None:
-        time.sleep(POLL_S)
-        new = sorted(set(runs.glob("RUN_*")) - before)
-        done = sum(1 for _ in new[-1].glob("parameters/*/run_*/**/*.data")) if new else 0
-        if done >= shown + step and done < total:
-            shown = done - done % step
-            print(f"scrim: {what}: {done} of {total} simulations, {time.time() - t0:.0f} s so far",
-                  file=sys.stderr, flush=True)
+    out, fd = proc.stdout.fileno(), os.open(fifo, os.O_RDWR | os.O_NONBLOCK)
+    chunks = []
+    try:
+        while True:
+            ready = select.select([out, fd], [], [])[0]
+            if fd in ready:
+                os.read(fd, 4096)
+                new = sorted(set(runs.glob("RUN_*")) - before)
+                done = sum(1 for _ in new[-1].glob("parameters/*/run_*/**/*.data")) if new else 0
+                if done >= shown + step and done < total:
+                    shown = done - done % step
+                    print(f"scrim: {what}: {done} of {total} simulations, {time.time() - t0:.0f} s so far",
+                          file=sys.stderr, flush=True)
+            if out in ready:
+                chunk = os.read(out, 65536)
+                if not chunk:
+                    break
+                chunks.append(chunk)
+    finally:
+        os.close(fd)
+        proc.stdout.close()
+        proc.wait()
+    return b"".join(chunks).decode(errors="replace")
 
 
 def _extracted(variant, fault=None, cell=None):
@@ -507,7 +529,7 @@ def main(argv=None):
                     help="netlist: the schematic, or rcx, the flat R+C extraction of the layout "
                          "(full: writes the cell's docs/datasheet_extracted.md with the comparison)")
     ap.add_argument("--bisect", metavar="KEY",
-                    help=f"the least change of the cell's brief fault KEY that still fails its row, at "
+                    help=f"the least change of the cell's specification fault KEY that still fails its row, at "
                          f"most {BISECT_STEPS} short-form runs")
     ap.add_argument("--bracket", nargs=2, type=float, metavar=("PASS", "FAIL"),
                     help="with --bisect: start from these passing and failing sizes")

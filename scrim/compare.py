@@ -1,7 +1,9 @@
 """Schematic against extracted datasheet, row by row: the worst value of each, the shift, the
 shift as a share of the schematic's margin, and, for a shift larger than FLAG of that margin,
 the designer's explanation from the cell's docs/extraction_notes.yaml. A flagged row without
-an explanation, or an extracted row that fails its limit, makes the comparison fail.
+an explanation, an extracted row that fails its limit, or a row the spec judges that one table
+has and the other lacks (one line naming the row and the table it is missing from) makes the
+comparison fail.
 """
 from pathlib import Path
 
@@ -24,6 +26,20 @@ def _limit(spec, row):
     r = spec["rows"][row if row in spec["rows"] else row.removeprefix("mc_")]   # mc_<row>: the Monte Carlo's
     res = r.get("resolution", 0.0)
     return r["limit"] + (res if r["bound"] == "max" else -res), r["bound"], r["unit"]
+
+
+def judged(spec, row):
+    """Whether the spec judges a worst-table row: a spec row, or mc_<row> (the Monte Carlo's
+    worst of a spec row)."""
+    return row in spec["rows"] or (row.startswith("mc_") and row.removeprefix("mc_") in spec["rows"])
+
+
+def order(spec, rows):
+    """The judged rows among `rows` in the spec's order, each spec row before its mc_<row>
+    counterparts; then the rows the spec does not judge, in their own order."""
+    rows = list(dict.fromkeys(rows))
+    first = [r for r in spec["rows"] if r in rows] + [f"mc_{r}" for r in spec["rows"] if f"mc_{r}" in rows]
+    return first + [r for r in rows if r not in first]
 
 
 def shift(s, e, lim, bound):
@@ -50,11 +66,17 @@ def lines(schematic, extracted, spec, notes_path=None):
            "", "```",
            f"{'row':15s} {'schematic':>11s} {'extracted':>11s} {'shift':>11s} {'of margin':>9s}  "
            "extracted worst condition"]
-    ok, explained = True, []
-    for row, (e, cond) in extracted.items():
-        if row not in schematic:
+    ok, explained, unjudged = True, [], []
+    for row in order(spec, [*schematic, *extracted]):
+        if not judged(spec, row):
+            unjudged.append(row)
             continue
-        s = schematic[row][0]
+        if row not in schematic or row not in extracted:
+            side = "schematic" if row not in schematic else "extracted"
+            out.append(f"{row:15s} MISSING from the {side} table (the comparison fails)")
+            ok = False
+            continue
+        s, (e, cond) = schematic[row][0], extracted[row]
         lim, bound, unit = _limit(spec, row)
         worse, share, flag = shift(s, e, lim, bound)
         good = (e <= lim) if bound == "max" else (e >= lim)
@@ -66,6 +88,8 @@ def lines(schematic, extracted, spec, notes_path=None):
         if flag and row in notes:
             explained.append(f"- {row}: {' '.join(str(notes[row]).split())}")
     out += ["```", ""]
+    if unjudged:
+        out += [f"Not judged by the spec (not compared): {', '.join(unjudged)}.", ""]
     if explained:
         out += ["Shifts above a fifth of the margin (*), explained:", *explained, ""]
     return out, ok

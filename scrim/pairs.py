@@ -19,9 +19,15 @@ mc_<cap>); its mean, sigma and worst stand in the report beside the pairs.
     python -m scrim.pairs [-j N] [--pair NAME ...] [--short] [--report-only]
 
 --short runs each pair at its short points only (the cell's SHORT_PVT), for CI.
+
+Every spec row the pairs run (every row but those whose parameters the pairs leave out:
+`exempt_rows`) must be measured at every pair: a row missing at a pair fails the table, one line
+naming the row and the pair. The report is docs/datasheet_pairs.md with its machine-readable
+twin docs/datasheet_pairs.json (the short form: datasheet_pairs_short.md and .json).
 """
 import argparse
 import copy
+import json
 import re
 import shutil
 import sys
@@ -86,6 +92,46 @@ def templates(cell, out):
     return out
 
 
+def leaves_out(p):
+    """Whether the pairs' runs leave a datasheet parameter out: a parameter measured by a tool
+    other than a simulation bench (area: one layout, CACE's magic_area) or a Monte Carlo one (a
+    seed condition); the nominal run alone has those."""
+    return not isinstance(p.get("tool"), dict) or "seed" in (p.get("conditions") or {})
+
+
+def outputs(p):
+    """The datasheet variables a parameter measures: a simulation bench's variables, else the
+    names of its spec entries (CACE's magic_area reports its spec's names)."""
+    tool = p.get("tool")
+    if isinstance(tool, dict):
+        return {v for t in tool.values() if isinstance(t, dict) for v in (t.get("variables") or []) if v}
+    return set(p.get("spec") or {})
+
+
+def exempt_rows(spec, params):
+    """The spec rows the pairs do not measure: every datasheet variable the row is judged on comes
+    from parameters the pairs leave out (`leaves_out`) and from none they keep. A row no parameter
+    measures is not exempt (it is missing everywhere)."""
+    kept = set().union(*(outputs(p) for p in params.values() if not leaves_out(p)))
+    left = set().union(*(outputs(p) for p in params.values() if leaves_out(p)))
+    out = []
+    for row in spec["rows"]:
+        v = set(spec_mod.variables(spec, row))
+        if v & left and not v & kept:
+            out.append(row)
+    return out
+
+
+def pair_rows(spec, cell=None, params=None):
+    """The spec rows every pair must measure: every row but the exempt ones of the cell's
+    datasheet (params: its parameters, default the cell's datasheet as scrim.cace_run writes it)."""
+    if params is None:
+        from . import cace_run
+        params = cace_run.datasheet(spec, cell=cell)["parameters"]
+    exempt = exempt_rows(spec, params)
+    return [r for r in spec["rows"] if r not in exempt]
+
+
 def datasheet(name, pair, spec=None, cell=None, short=False, mc=False):
     """The extracted datasheet of one pair (a dict) and the folder its copy lives in; mc=True:
     the cell's Monte Carlo only, on the kit's mc section at the pair's capacitor corner."""
@@ -107,7 +153,7 @@ def datasheet(name, pair, spec=None, cell=None, short=False, mc=False):
     for pname, p in ds["parameters"].items():
         if mc and pname == mc_param:
             p["conditions"]["corner"] = {"enumerate": [corners.mc_section(pair["cap"])]}
-        elif mc or not isinstance(p.get("tool"), dict) or "seed" in (p.get("conditions") or {}):
+        elif mc or leaves_out(p):
             continue                      # area (one layout) and the Monte Carlo: nominal run only
         keep[pname] = p
     if mc and not keep:
@@ -154,29 +200,85 @@ def measured(spec, name, pair, run_dir):
     return out
 
 
-def table(spec, per_pair):
-    """(text lines, ok, worst): per row the worst of every pair, and the worst over the pairs with
-    its full condition. per_pair: {pair: {row: (value, condition)}}."""
-    rows = [r for r in spec["rows"] if any(r in m for m in per_pair.values())]
+def _judged(spec, row, v):
+    """The value a row is judged on: a signed row (the pedestal) on its magnitude."""
+    return abs(v) if spec["rows"][row].get("signed") else v
+
+
+def table(spec, per_pair, rows=None, cell=None):
+    """(text lines, ok, worst): per row the worst of every pair against the limit (PASS/FAIL) and
+    the target (met/MISSED; `-` for a row without one), and the worst over the pairs with its full
+    condition. per_pair: {pair: {row: (value, condition)}}; rows: the rows every pair must measure
+    (default pair_rows of the cell). A row missing at a pair fails the table, one line naming the
+    row and the pair; an exempt row is shown where some pair measured it. worst: {row: (value,
+    condition, pair)}."""
+    need = list(pair_rows(spec, cell) if rows is None else rows)
+    shown = [r for r in spec["rows"] if r in need or any(r in m for m in per_pair.values())]
     names = list(per_pair)
-    head = f"{'row':15s} " + " ".join(f"{n:>13s}" for n in names) + f" {'limit':>9s}"
-    out, worst, ok = [head], {}, True
-    for row in rows:
+    head = (f"{'row':15s} " + " ".join(f"{n:>13s}" for n in names)
+            + f" {'limit':>9s} {'target':>9s}  {'result':7s} target")
+    out, worst, ok, missing = [head], {}, True, []
+    for row in shown:
         vals = []
         for n in names:
             v = per_pair[n].get(row)
             vals.append(f"{v[0]:13.4g}" if v else f"{'-':>13s}")
             if v is None:
+                if row in need:
+                    missing.append((row, n))
                 continue
-            key = spec_mod.margin(spec, row, abs(v[0]) if spec["rows"][row].get("signed") else v[0])
-            if row not in worst or key < worst[row][2]:
-                worst[row] = (v[0], v[1], key)
-        good = spec_mod.passes(spec, row, abs(worst[row][0]) if spec["rows"][row].get("signed") else worst[row][0])
+            key = spec_mod.margin(spec, row, _judged(spec, row, v[0]))
+            if row not in worst or key < worst[row][3]:
+                worst[row] = (v[0], v[1], n, key)
+        lim, target, _, _ = spec_mod.limits(spec)[row]
+        cols = f" {lim:9.4g} {'-' if target is None else format(target, '9.4g'):>9s}  "
+        if row not in worst:
+            ok = False
+            out.append(f"{row:15s} " + " ".join(vals) + cols + f"{'MISSING':7s} -")
+            continue
+        w = _judged(spec, row, worst[row][0])
+        good = spec_mod.passes(spec, row, w)
+        hit = "-" if target is None else ("met" if spec_mod.meets_target(spec, row, w) else "MISSED")
         ok &= good
-        out.append(f"{row:15s} " + " ".join(vals) + f" {spec['rows'][row]['limit']:9.4g}  {'PASS' if good else 'FAIL'}")
+        out.append(f"{row:15s} " + " ".join(vals) + cols + f"{'PASS' if good else 'FAIL':7s} {hit}")
+    if missing:
+        ok = False
+        out += [""] + [f"MISSING: row {row} not measured at pair {n} (the table fails)" for row, n in missing]
     out += ["", "Worst over the pairs, with its full condition:"]
     out += [f"{row:15s} {w[0]:11.4g}  {w[1]}" for row, w in worst.items()]
-    return out, ok, {r: w[:2] for r, w in worst.items()}
+    return out, ok, {r: w[:3] for r, w in worst.items()}
+
+
+def report(per_pair, worst, mc=None):
+    """The machine-readable report: {"pairs": {pair: {row: [value, condition]}}, "worst": {row:
+    [value, condition, pair]}, "mc": {pair, n, mean, sigma, worst} or None}. mc: (pair, the
+    Monte Carlo's statistics as scrim.summary.mc_stats gives them)."""
+    return {"pairs": {n: {r: [v[0], v[1]] for r, v in m.items()} for n, m in per_pair.items()},
+            "worst": {r: [w[0], w[1], w[2]] for r, w in worst.items()},
+            "mc": None if not mc else {"pair": mc[0], **{k: mc[1][k] for k in ("n", "mean", "sigma", "worst")}}}
+
+
+WORST_BLOCK = "Worst over the pairs, with its full condition:"
+
+
+def named_worst(path):
+    """{row: pair} the pairs report at `path` names as worst: its .json ("worst") when that file
+    exists, else the .md beside it (its "Worst over the pairs" block, each line's condition
+    starting with [pair])."""
+    path = Path(path)
+    js, md = path.with_suffix(".json"), path.with_suffix(".md")
+    if js.is_file():
+        return {r: w[2] for r, w in json.loads(js.read_text())["worst"].items()}
+    text = md.read_text().splitlines()
+    if WORST_BLOCK not in text:
+        raise env.EnvError(f"{md}: no block {WORST_BLOCK!r}")
+    out = {}
+    for ln in text[text.index(WORST_BLOCK) + 1:]:
+        m = re.match(r"(\S+)\s+\S+\s+\[([^\]]+)\]", ln)
+        if not m:
+            break
+        out[m[1]] = m[2]
+    return out
 
 
 def latest_runs(spec, cell, short=False):
@@ -213,17 +315,21 @@ def latest_mc(cell, spec):
 
 
 def mc_lines(spec, name, pair, run_dir):
-    """(lines, ok) of the Monte Carlo at pair `name`: the summary's line and every seed's figure."""
+    """(lines, ok, statistics or None) of the Monte Carlo at pair `name`: the summary's line."""
     from . import summary
     st = summary.mc_stats(summary.collect(run_dir), spec)
     if st is None:
-        return [f"Monte Carlo at {name}: no result in {run_dir}"], False
+        return [f"Monte Carlo at {name}: no result in {run_dir}"], False, None
     return [f"At pair {name} ({pair['cap']}, RC style {pair['rc']}; the kit's mc section with "
-            f"{pair['cap']}): " + summary.mc_line(st, spec)], st["pass"]
+            f"{pair['cap']}): " + summary.mc_line(st, spec)], st["pass"], st
 
 
-def document(cell, spec, lines, ok, run_dirs, wall, short, mc=None):
+def document(cell, spec, lines, ok, run_dirs, wall, short, mc=None, data=None):
+    """Write the cell's docs/datasheet_pairs.md (short: datasheet_pairs_short.md) and, from
+    `data` (report()), the .json beside it."""
     doc = cell.docs / ("datasheet_pairs_short.md" if short else "datasheet_pairs.md")
+    if data is not None:
+        doc.with_suffix(".json").write_text(json.dumps(data, indent=1) + "\n")
     text = [f"# {cell.name}: extracted datasheet over the corner pairs", "",
             "Generated by `python -m scrim.pairs` (part of `make datasheet`): the extracted netlist at each "
             "pair's RC style, the FET corners crossed with the pair's capacitor corner (the flow's corner "
@@ -234,7 +340,9 @@ def document(cell, spec, lines, ok, run_dirs, wall, short, mc=None):
         d = run_dirs.get(name)
         text.append(f"| {name} | {p['cap']} | {p['rc']} | {p['points']} | {p['why']} | "
                     f"{cell.rel(d) if d else 'not run'} |")
-    text += ["", "Each row's worst per pair (row unit; the pedestal as its magnitude), then the worst over every pair:", "",
+    text += ["", "Each row's worst per pair (row unit; the pedestal as its magnitude) against the limit "
+             "(PASS/FAIL) and the design target (met, MISSED, or - for a row without one), then the worst "
+             f"over every pair; the same figures in {doc.with_suffix('.json').name}:", "",
              "```", *lines, "```", ""]
     if mc:
         text += ["## Monte Carlo at the worst pair", "",
@@ -273,8 +381,8 @@ def main(argv=None):
                 raise env.EnvError(f"pair {name}: CACE did not finish (exit {rc})")
         run_dirs = latest_runs(s, cell, a.short)
         per_pair = {n: measured(s, n, known[n], d) for n, d in run_dirs.items()}
-        lines, ok, worst = table(s, per_pair)
-        mc, mc_name, mc_dir = None, None, None
+        lines, ok, worst = table(s, per_pair, cell=cell)
+        mc, mc_name, mc_dir, mc_st = None, None, None, None
         mc_rows = summary.monte_carlo(cell)[1]
         if mc_rows and not a.short:
             if a.report_only or a.pair:
@@ -288,7 +396,7 @@ def main(argv=None):
                     print(log[-2000:])
                     raise env.EnvError(f"Monte Carlo at pair {mc_name}: CACE did not finish (exit {rc})")
             if mc_dir:
-                mc, good = mc_lines(s, mc_name, known[mc_name], mc_dir)
+                mc, good, mc_st = mc_lines(s, mc_name, known[mc_name], mc_dir)
                 ok &= good
             else:
                 ok = False
@@ -301,8 +409,9 @@ def main(argv=None):
     missing = [n for n in known if n not in run_dirs]
     if missing:
         print(f"scrim: no finished run for pair(s) {', '.join(missing)}")
-    doc = document(cell, s, lines, ok, run_dirs, wall, a.short, mc)
-    print(f"scrim: wrote {cell.rel(doc)}; corner pairs {'PASS' if ok and not missing else 'FAIL'}")
+    data = report(per_pair, worst, (mc_name, mc_st) if mc_st else None)
+    doc = document(cell, s, lines, ok, run_dirs, wall, a.short, mc, data)
+    print(f"scrim: wrote {cell.rel(doc)} and its .json; corner pairs {'PASS' if ok and not missing else 'FAIL'}")
     return 0 if ok and not missing else 1
 
 

@@ -4,28 +4,28 @@
 
 It reads the bench's raw file (all node voltages and source currents), measures the bench's own
 figures (the cell's measure.py: `measure(bench, waves, conditions, simpath)`, columns
-`VARIABLES[bench]`) and the four invariants on every transient (three the brief asserts, and the
-instantaneous stress peak beside the held one), and writes OUT, the line CACE reads (one column
-per variable, the invariants last), plus OUT.json (worst device of the stress monitor, the peak's
-device, pair, time and excursions, curves for the plots). The raw file is deleted afterwards
-(tens of MB a run) unless SCRIM_KEEP_RAW is set. The cell is the one named by a cell=NAME argument, else the
-cell whose name is the DUT's subcircuit, else the current cell (scrim.cells).
+`VARIABLES[bench]`) and the invariants on every transient (the three the specification asserts,
+and the held stress printed beside them), and writes OUT, the line CACE reads (one column per
+variable, the invariants last), plus OUT.json (the stress's device, terminal pair, time and
+excursions, the held figure's device and pair, curves for the plots). The raw file is deleted
+afterwards (tens of MB a run) unless SCRIM_KEEP_RAW is set. The cell is the one named by a
+cell=NAME argument, else the cell whose name is the DUT's subcircuit, else the current cell
+(scrim.cells).
 
 Invariants (same on every transient, on the nets the cell's manifest names):
-- stress: for every device of the DUT netlist, the largest |V(a)-V(b)| that one pair of its
-  terminals holds for at least 1 ns, over every pair (spec row `stress`); the worst device is
-  named in OUT.json.
+- stress: the largest |V(a)-V(b)| of any terminal pair (d, g, s, b of a FET; both plates of a
+  capacitor) of any DUT device at any instant of the transient (no duration filter: the spec
+  row that judges `stress`), with the device, the pair (terminals, nets, sign) and the time in
+  OUT.json, and the time spent above the level that row judges (its limit plus its resolution,
+  stress_level): that pair's longest excursion, their total and count, and the longest single
+  excursion of any pair of any device.
 - hold_inv: in every hold interval that follows a track (track net high, then low, sleep net
   low), the largest change of the hold net from its value 20 ns after the hold edge up to the
   next edge.
 - sleep_inv: power drawn from every source on the cell's pins averaged over the last 100 ns of
   the bench's sleep tail (sleep net high, track net static, at least 200 ns after the sleep edge).
-- stress_peak: the largest |V(a)-V(b)| of any terminal pair of any DUT device at any instant of
-  the transient (no hold time: what `stress` leaves out as edge glitches), with the device, the
-  pair (terminals and nets) and the time in OUT.json, and how long it stays above the stress
-  limit as the cell's spec row that judges `stress` judges it (its limit plus its resolution):
-  that pair's longest excursion, their total and count, and the longest single excursion of any
-  pair of any device.
+- stress_held: printed, judged by no row: for every device, the largest |V(a)-V(b)| that one pair
+  of its terminals holds for at least 1 ns, the worst device and pair in OUT.json.
 """
 import json
 import os
@@ -55,10 +55,10 @@ else:
 
 EDGE = 1e-9            # track/sleep edge time
 SETTLE_AFTER_EDGE = 20e-9
-HOLD_S = 1e-9          # stress: voltage held at least this long
+HOLD_S = 1e-9          # stress_held (printed, not judged): voltage held at least this long
 SLEEP_WINDOW = 100e-9
 SLEEP_MIN = 200e-9
-INVARIANTS = ["stress", "hold_inv", "sleep_inv", "stress_peak"]
+INVARIANTS = ["stress", "hold_inv", "sleep_inv", "stress_held"]
 
 
 def read_raw(path):
@@ -148,25 +148,26 @@ def node(w, net, pins, inst="x1"):
 
 
 def stress_monitor(w, dut_path, level=None):
-    """(worst held voltage, details) over every terminal pair of every DUT device. The details
-    also hold each device's instantaneous peak (its pair and time) and "peak", the stress_peak
-    invariant: the device and pair of the largest instantaneous voltage, with its time and, given
-    the stress limit `level`, its excursions above it and the longest excursion of any pair of any
-    device (peak_detail)."""
+    """(stress, details) over every terminal pair of every DUT device: stress is the largest
+    |V(a)-V(b)| at any instant. The details (peak_detail) name its device, pair (terminals, nets)
+    and time, the sign of V(a)-V(b) there and, given the judged level `level` (stress_level), the
+    excursions above it; "held" is the printed figure (the largest voltage one pair holds for
+    HOLD_S, its device and pair) and "per_device" each device's own figures."""
     pins, devs = dut_devices(dut_path)
     t = w["time"]
-    worst = (-1.0, None)
     per = {}
     for name, nets in devs.items():
         v = {n: node(w, n, pins) for n in set(nets)}
-        h = stress.held_pairs(t, v, nets, HOLD_S)
+        h = stress.held_pair(t, v, nets, HOLD_S)
         pk = stress.peak_pair(t, v, nets, level)
         names = stress.terminal_names(len(nets))
-        per[name] = {"held": h, "peak": pk["value"], "peak_time": pk["time"],
-                     "peak_pair": _pair(pk["pair"], names, nets), **_above(pk, names, nets)}
-        if h > worst[0]:
-            worst = (h, name)
-    return worst[0], {"device": worst[1], "per_device": per, "peak": peak_detail(per, level)}
+        per[name] = {"peak": pk["value"], "peak_time": pk["time"], "peak_pair": _pair(pk["pair"], names, nets),
+                     "peak_signed": pk["signed"], **_above(pk, names, nets),
+                     "held": h["value"], "held_pair": _pair(h["pair"], names, nets)}
+    detail = peak_detail(per, level)
+    detail["held"] = held_detail(per)
+    detail["per_device"] = per
+    return detail["value"], detail
 
 
 def _pair(ij, names, nets):
@@ -183,14 +184,16 @@ def _above(pk, names, nets):
 
 
 def peak_detail(per, level=None):
-    """The stress_peak invariant from the stress monitor's per-device figures: {"value", "device",
-    "pair", "time", "level"}; with a level, "above" (the peak pair's excursions above it: longest,
-    total, count) and "longest_above" (the longest single excursion of any pair of any device,
-    with its device). value -1 when the DUT has no device (as the held figure)."""
-    out = {"value": -1.0, "device": None, "pair": None, "time": None, "level": level}
+    """The stress invariant from the monitor's per-device figures: {"value", "device", "pair",
+    "time", "signed" (V(a)-V(b) of the pair as named, at that time), "level"}; with a level,
+    "above" (the worst pair's excursions above it: longest, total, count) and "longest_above"
+    (the longest single excursion of any pair of any device, with its device). value -1 when the
+    DUT has no device. Of devices with the same peak, the first in netlist order."""
+    out = {"value": -1.0, "device": None, "pair": None, "time": None, "signed": None, "level": level}
     for name, d in per.items():
         if d["peak"] > out["value"]:
-            out.update(value=d["peak"], device=name, pair=d["peak_pair"], time=d["peak_time"])
+            out.update(value=d["peak"], device=name, pair=d["peak_pair"], time=d["peak_time"],
+                       signed=d["peak_signed"])
     if level is not None:
         out["above"] = per[out["device"]]["above"] if out["device"] else {"longest": 0.0, "total": 0.0, "count": 0}
         lon = [(d["longest_above"]["duration"], name) for name, d in per.items() if d.get("longest_above")]
@@ -201,12 +204,21 @@ def peak_detail(per, level=None):
     return out
 
 
+def held_detail(per):
+    """The printed stress_held figure: {"value", "device", "pair"} of the largest voltage one pair
+    holds for HOLD_S (-1 when the DUT has no device)."""
+    out = {"value": -1.0, "device": None, "pair": None}
+    for name, d in per.items():
+        if d["held"] > out["value"]:
+            out.update(value=d["held"], device=name, pair=d["held_pair"])
+    return out
+
+
 def stress_level(cell):
-    """The level (V) above which stress_peak counts the time spent: the stress limit as the cell's
-    spec row that judges the `stress` invariant (its `variables`, default its name) judges it, its
-    limit plus its resolution (scrim.spec.passes); None when the cell has no spec table or no such
-    row. At the resolution because a limit equal to the supply is read microvolts above it by
-    every rail-to-rail pair for as long as the pair sits there (the solver's residual)."""
+    """The level (V) the stress invariant is judged at: the limit of the cell's spec row that
+    judges `stress` (its `variables`, default its name) plus its resolution, as scrim.spec.passes
+    judges it; the excursions above it are counted. None when the cell has no spec table or no
+    such row."""
     if not Path(cell.spec).is_file():
         return None
     s = spec_mod.load(cell.spec)
@@ -298,19 +310,39 @@ def run(bench, raw, dut, out, conds):
     track, sleep = cell.nets("track"), cell.nets("sleep")
     vals, extra = measure.measure(bench, w, c, Path(out).parent)
     st, st_detail = stress_monitor(w, dut, stress_level(cell))
-    peak = st_detail.pop("peak")
     hold, nhold = hold_invariant(w, vdd, cell.nets("hold"), track, sleep)
     vals.update(stress=st, hold_inv=hold, sleep_inv=sleep_invariant(w, vdd, supply_sources(cell), track, sleep),
-                stress_peak=peak["value"])
+                stress_held=st_detail["held"]["value"])
     cols = variables(bench, cell)
     Path(out).write_text(" ".join(f"{vals[k]:.9e}" for k in cols) + "\n")
-    detail = {"bench": bench, "values": vals, "stress_detail": st_detail, "stress_peak_detail": peak,
-              "hold_intervals": nhold,
+    detail = {"bench": bench, "values": vals, "stress_detail": st_detail, "hold_intervals": nhold,
               "waves": waves_for_plot(w, cell.pins_of("signal") + cell.pins_of("clock")), **extra}
     Path(str(out) + ".json").write_text(json.dumps(detail))
     if not os.environ.get("SCRIM_KEEP_RAW"):
         Path(raw).unlink()
     return vals
+
+
+# the environment variable naming the FIFO the CACE runner waits on (scrim.cace_run)
+PROGRESS_FIFO = "SCRIM_PROGRESS_FIFO"
+
+
+def tell_progress():
+    """One byte into the runner's FIFO: a simulation's post-processing has ended (the runner
+    counts the finished simulations when woken). No FIFO or no reader: nothing to tell."""
+    path = os.environ.get(PROGRESS_FIFO)
+    if not path:
+        return
+    try:
+        fd = os.open(path, os.O_WRONLY | os.O_NONBLOCK)
+    except OSError:
+        return
+    try:
+        os.write(fd, b".")
+    except OSError:
+        pass
+    finally:
+        os.close(fd)
 
 
 def main(argv):
@@ -322,6 +354,8 @@ def main(argv):
         print(f"scrim.post: {bench}: {type(e).__name__}: {e}", file=sys.stderr)
         Path(str(out) + ".error").write_text(f"{type(e).__name__}: {e}\n")
         return 1
+    finally:
+        tell_progress()
     return 0
 
 

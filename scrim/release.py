@@ -1,9 +1,12 @@
 """`make release`: each cell's views and datasheets packaged under build/release/<cell>/.
 
-Refused, with one line per row, while the unmet list (docs/unmet.yaml) holds any row: a shelf
-release carries no figure that is not met. The GDS comes from each cell's signed-off layout in
-build/<cell>/layout/ok/ (never committed); the small views and the datasheets (the cell's docs/)
-from the cell's folder.
+Refused while the unmet list (docs/unmet.yaml) holds a row, one line per row: a shelf release
+carries no figure that is not met. The one exception is a row with a complete out-of-reach record
+(scrim.unmet: an analysis, at least three attempts each with its figure, the best figure): it is
+printed, and does not block. Refused too while the list is not the reports' (scrim.unmet's check:
+a miss of a committed report not listed, a listed figure that is not the report's), one line per
+problem. The GDS comes from each cell's signed-off layout in build/<cell>/layout/ok/ (never
+committed); the small views and the datasheets (the cell's docs/) from the cell's folder.
 """
 import argparse
 import shutil
@@ -14,7 +17,7 @@ from . import cells as shelf, env, paths, unmet
 
 # views of a cell folder that a top level uses, by glob inside cells/<cell>/; docs/ whole (the
 # datasheets with their plots, the layout and model reports, CACE's document)
-VIEWS = ("spec.yaml", "cace/*.yaml", "xschem/*.sym", "lef/*.lef", "veriloga/*.va", "docs/**/*")
+VIEWS = ("spec.yaml", "cace/*.yaml", "xschem/*.sym", "lef/*.lef", "lib/*.lib", "veriloga/*.va", "docs/**/*")
 
 
 def cells(root=None):
@@ -49,24 +52,36 @@ def package(out, root=None, gds_dir=None):
     return written
 
 
+def refusals(list_path=unmet.UNMET, shelf_path=unmet.SHELF, root=None):
+    """(lines refusing the release, lines printed beside it): the check's problems and the
+    blocking rows, one line each; the rows out of reach."""
+    rows = unmet.load(list_path, root)
+    out = [f"release refused: unmet list not current: {p}" for p in unmet.check(list_path, shelf_path, root)]
+    return out + unmet.release_blockers(rows), unmet.out_of_reach_lines(rows)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--unmet", default=str(unmet.UNMET))
+    ap.add_argument("--shelf", default=str(unmet.SHELF), help="the shelf's specification (docs/shelf.yaml)")
+    ap.add_argument("--cells", default=None, help="the cells folder (default: the shelf's cells/)")
     ap.add_argument("--out", default=str(paths.BUILD / "release"))
     ap.add_argument("--gds-dir", default=None, help="a folder of <cell>.gds instead of each cell's layout")
     a = ap.parse_args(argv)
     try:
-        rows = unmet.load(a.unmet)
-        if rows:
-            for line in unmet.release_blockers(rows):
+        refused, printed = refusals(a.unmet, a.shelf, a.cells)
+        for line in printed:
+            print(line)
+        if refused:
+            for line in refused:
                 print(line, file=sys.stderr)
             return 1
         shutil.rmtree(a.out, ignore_errors=True)
-        files = package(a.out, gds_dir=a.gds_dir)
+        files = package(a.out, root=a.cells, gds_dir=a.gds_dir)
     except env.EnvError as e:
         print(f"scrim: {e}", file=sys.stderr)
         return 2
-    print(f"scrim: release of {', '.join(cells())} in {a.out} ({len(files)} files)")
+    print(f"scrim: release of {', '.join(cells(a.cells))} in {a.out} ({len(files)} files)")
     return 0
 
 

@@ -110,7 +110,7 @@ def document(r, faults):
     s = spec_mod.load()
     area = fl.W * fl.H / 1e6
     lim = s["rows"].get("area")
-    limit = f" (limit {lim['limit']:g} um2; brief: {lim['brief']})" if lim else ""
+    limit = f" (limit {lim['limit']:g} um2; specification: {lim['specification']})" if lim else ""
     n_caps = len(fl.s.get("capacitors") or {})
     lines = [
         f"# {cell.name} layout report",

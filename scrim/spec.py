@@ -12,7 +12,12 @@ import yaml
 from . import cells, env, paths
 
 BOUNDS = ("min", "max")
-MAX_REVISION = 2.0      # the brief: a limit is revised once, by a factor of 2 at most
+ORIGINS = ("specification", "project")
+# every field a row may carry; any other is refused (an earlier form of the table carried a
+# revised limit beside the specification's figure, with a status: a limit never changes, so no
+# field may hold a second figure)
+ROW_FIELDS = ("specification", "limit", "unit", "bound", "conditions", "signed", "variables",
+              "resolution", "resolution_reason", "target", "target_reason", "origin", "reason", "note")
 
 
 class SpecError(env.EnvError):
@@ -23,30 +28,47 @@ def _number(x):
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
+def _text(x):
+    return isinstance(x, str) and bool(x.strip())
+
+
 def row_problems(name, r):
     """What is wrong with one spec row (empty when it is usable)."""
     if not isinstance(r, dict):
         return ["not a mapping"]
     out = []
-    for f in ("limit", "brief_limit"):
-        if f not in r or r[f] is None:
-            out.append(f"no {f}")
-        elif not _number(r[f]):
-            out.append(f"{f} {r[f]!r} is not a number")
+    if "limit" not in r or r["limit"] is None:
+        out.append("no limit")
+    elif not _number(r["limit"]):
+        out.append(f"limit {r['limit']!r} is not a number")
+    if not _text(r.get("specification")):
+        out.append("no specification (the specification's own wording of the row)")
     if r.get("bound") not in BOUNDS:
         out.append(f"bound {r.get('bound')!r} is neither min nor max")
-    if not isinstance(r.get("unit"), str) or not r["unit"].strip():
+    if not _text(r.get("unit")):
         out.append("no unit")
-    if "resolution" in r and not (_number(r["resolution"]) and r["resolution"] >= 0):
-        out.append(f"resolution {r['resolution']!r} is not a non-negative number")
-    if not out and r["limit"] != r["brief_limit"]:
-        lim, brief = abs(r["limit"]), abs(r["brief_limit"])
-        if (lim == 0 or brief == 0 or max(lim / brief, brief / lim) > MAX_REVISION
-                or (r["limit"] > 0) != (r["brief_limit"] > 0)):
-            out.append(f"limit {r['limit']:g} is revised from the brief's {r['brief_limit']:g} by more "
-                       f"than {MAX_REVISION:g}x")
-        if r.get("status") != "revised" or not r.get("reason"):
-            out.append("limit differs from the brief without status revised and a written reason")
+    for f in r:
+        if f not in ROW_FIELDS:
+            out.append(f"unknown field {f!r} (a row holds one limit, which never changes: no revision, "
+                       "no second figure)")
+    if r.get("origin", "specification") not in ORIGINS:
+        out.append(f"origin {r.get('origin')!r} is neither specification nor project")
+    if r.get("origin") == "project" and not _text(r.get("reason")):
+        out.append("a project row without its written reason")
+    if "resolution" in r:
+        if not (_number(r["resolution"]) and r["resolution"] >= 0):
+            out.append(f"resolution {r['resolution']!r} is not a non-negative number")
+        elif not _text(r.get("resolution_reason")):
+            out.append("a resolution without its resolution_reason")
+    if "target" in r:
+        if not _number(r["target"]):
+            out.append(f"target {r['target']!r} is not a number")
+        elif _number(r.get("limit")) and r.get("bound") in BOUNDS:
+            inside = r["target"] < r["limit"] if r["bound"] == "max" else r["target"] > r["limit"]
+            if not inside:
+                out.append(f"target {r['target']:g} is not tighter than the limit {r['limit']:g}")
+        if not _text(r.get("target_reason")):
+            out.append("a target without its target_reason")
     v = r.get("variables", [name])
     if not (isinstance(v, list) and v and all(isinstance(x, str) for x in v)):
         out.append(f"variables {v!r} is not a list of datasheet variable names")
@@ -77,8 +99,8 @@ def load(path=None):
 
 
 def limits(spec):
-    """{row: (limit, brief_limit, bound, unit)}."""
-    return {k: (r["limit"], r["brief_limit"], r["bound"], r["unit"]) for k, r in spec["rows"].items()}
+    """{row: (limit, target or None, bound, unit)}."""
+    return {k: (r["limit"], r.get("target"), r["bound"], r["unit"]) for k, r in spec["rows"].items()}
 
 
 def variables(spec, row):
@@ -102,16 +124,28 @@ def passes(spec, row, value):
     return value <= lim + res if bound == "max" else value >= lim - res
 
 
+def meets_target(spec, row, value):
+    """Inside the row's design target (at the row's resolution); True for a row without one."""
+    _, target, bound, _ = limits(spec)[row]
+    if target is None:
+        return True
+    res = spec["rows"][row].get("resolution", 0.0)
+    return value <= target + res if bound == "max" else value >= target - res
+
+
 def margin(spec, row, value):
     """Positive when the value is inside the limit (in the row's unit)."""
     lim, _, bound, _ = limits(spec)[row]
     return lim - value if bound == "max" else value - lim
 
 
+FROZEN_FIELDS = ("specification", "limit", "bound", "unit", "conditions", "resolution", "origin")
+
+
 def frozen_view(spec):
-    """What the freeze covers: each row's limits, bound, unit, status and reason."""
-    return {k: {f: r.get(f) for f in ("brief_limit", "limit", "bound", "unit", "conditions", "resolution", "status", "reason")}
-            for k, r in sorted(spec["rows"].items())}
+    """What the freeze covers: each row's wording, limit, bound, unit, conditions, resolution and
+    origin (targets and notes are the design's and may move)."""
+    return {k: {f: r.get(f) for f in FROZEN_FIELDS} for k, r in sorted(spec["rows"].items())}
 
 
 def freeze_violations(spec, frozen):
@@ -122,10 +156,7 @@ def freeze_violations(spec, frozen):
     for k in set(now) & set(frozen):
         for f, v in frozen[k].items():
             if now[k].get(f) != v:
-                out.append(f"row {k}: {f} changed from {v!r} to {now[k].get(f)!r}")
-    for k, r in spec["rows"].items():
-        if r["limit"] != r["brief_limit"] and (r.get("status") != "revised" or not r.get("reason")):
-            out.append(f"row {k}: limit differs from the brief without a written reason")
+                out.append(f"row {k}: {f} changed from {v!r} to {now[k].get(f)!r} (a limit never changes)")
     return out
 
 

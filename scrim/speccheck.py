@@ -1,34 +1,62 @@
-"""Spec check: one line per spec row with the measured worst value, its condition, the project's
-limit, the brief's figure beside it, the margin and PASS/FAIL. Any FAIL or missing row fails; a
-row not measured yet (PENDING) fails too unless it is on the unmet list (docs/unmet.yaml)."""
+"""Spec check: one line per spec row with the measured worst value, the row's limit, its design
+target beside it (`-` for a row without one), the margin to the limit, PASS/FAIL against the limit,
+the target's verdict (met, MISSED or `-`) and the worst condition. Any FAIL or missing row fails; a
+row not measured yet (PENDING) fails too unless it is on the unmet list (docs/unmet.yaml). A missed
+target does not fail the check (the limit does): `target_misses` names those rows for the unmet
+list."""
 from . import spec as specmod
+
+HEADER = (f"{'row':15s} {'worst':>11s} {'limit':>9s} {'target':>9s} {'margin':>10s}  {'result':6s}  "
+          f"{'target':6s}  worst condition")
+
+
+def _target(t):
+    return "-" if t is None else f"{t:9.4g}"
+
+
+def _measured(measured, row):
+    return row in measured and measured[row][0] is not None
 
 
 def lines(spec, measured, pending=(), unmet=None):
     """measured: {row: (worst value, worst condition)}. Returns (text lines, all passed).
     Rows in `pending` (not measurable yet, e.g. area before the layout) print PENDING and never
     PASS; they keep the check green only while the row stands on the unmet list (`unmet`: the
-    cell's rows there, read from docs/unmet.yaml when not given)."""
+    cell's rows there, read from docs/unmet.yaml when not given). Whitespace-split, a row's line
+    reads: row, worst, limit, target, margin, result (token 5), target result."""
     if unmet is None:
         from . import unmet as unmet_mod
         unmet = unmet_mod.rows_of(spec.get("cell"))
-    out = [f"{'row':15s} {'worst':>11s} {'limit':>9s} {'brief':>9s} {'margin':>10s}  result  worst condition"]
+    out = [HEADER]
     ok = True
-    for row, r in spec["rows"].items():
-        lim, brief, _, unit = specmod.limits(spec)[row]
-        if row in pending and (row not in measured or measured[row][0] is None):
+    for row, (lim, target, _, unit) in specmod.limits(spec).items():
+        head = f"{row:15s} {'-':>11s} {lim:9.4g} {_target(target):>9s} {'-':>10s}  "
+        if row in pending and not _measured(measured, row):
             listed = row in unmet
             ok &= listed
-            out.append(f"{row:15s} {'-':>11s} {lim:9.4g} {brief:9.4g} {'-':>10s}  PENDING {unit} not measured yet; "
+            out.append(head + f"PENDING {'-':6s}  {unit} not measured yet; "
                        + ("on the unmet list" if listed else "NOT on the unmet list (docs/unmet.yaml): fails"))
             continue
-        if row not in measured or measured[row][0] is None:
-            out.append(f"{row:15s} {'-':>11s} {lim:9.4g} {brief:9.4g} {'-':>10s}  MISSING {unit}")
+        if not _measured(measured, row):
+            out.append(head + f"MISSING {'-':6s}  {unit}")
             ok = False
             continue
         v, cond = measured[row]
         good = specmod.passes(spec, row, v)
         ok &= good
-        out.append(f"{row:15s} {v:11.4g} {lim:9.4g} {brief:9.4g} {specmod.margin(spec, row, v):10.4g}  "
-                   f"{'PASS' if good else 'FAIL':6s}  {unit} {cond}")
+        hit = "-" if target is None else ("met" if specmod.meets_target(spec, row, v) else "MISSED")
+        out.append(f"{row:15s} {v:11.4g} {lim:9.4g} {_target(target):>9s} {specmod.margin(spec, row, v):10.4g}  "
+                   f"{'PASS' if good else 'FAIL':6s}  {hit:6s}  {unit} {cond}")
     return out, ok
+
+
+def target_misses(spec, measured):
+    """{row: (worst value, target)} for every measured row whose worst misses its design target
+    (judged with scrim.spec.meets_target); rows without a target or not measured are left out."""
+    out = {}
+    for row, (_, target, _, _) in specmod.limits(spec).items():
+        if target is not None and _measured(measured, row):
+            v = measured[row][0]
+            if not specmod.meets_target(spec, row, v):
+                out[row] = (v, target)
+    return out

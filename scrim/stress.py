@@ -1,10 +1,11 @@
 """Stress monitor: for every device, the largest voltage across any pair of its terminals.
 
-`held` applies the spec's measure: the voltage across one terminal pair held for at least
-`hold_s` (the running minimum over a window of that length, exact in time on the simulator's
-points), so switching-edge glitches shorter than it drop out. `peak_pair` keeps what `held`
-leaves out: the largest instantaneous voltage of any pair, when, and how long the pairs stay
-above a level (each excursion between the linear-interpolated crossings of that level).
+`peak_pair` is the spec's measure (spec row stress: at every instant, no duration filter): the
+largest instantaneous |V(a)-V(b)| over every pair of a device's terminals, which pair, when, with
+which sign, and how long the pairs stay above a level (each excursion between the
+linear-interpolated crossings of that level). `held` gives a printed figure beside it, judged by
+no row: the voltage one terminal pair holds for at least `hold_s` (the running minimum over a
+window of that length, exact in time on the simulator's points).
 """
 import numpy as np
 
@@ -109,20 +110,23 @@ def terminal_names(n):
 
 def peak_pair(t, v, nets, level=None):
     """The largest instantaneous |V(a)-V(b)| of one device over every pair of its terminals:
-    {"value", "time", "pair": [i, j] (terminal indexes)}; with a level also "above": that pair's
-    excursions above it ({"longest", "total", "count"}, s) and "longest_above": the longest single
-    excursion over every pair ({"pair", "duration", "start"}, or None when no pair exceeds it)."""
-    best = {"value": -1.0, "time": None, "pair": None}
+    {"value", "time", "pair": [i, j] (terminal indexes, i < j), "signed": V(a)-V(b) at that
+    instant}; with a level also "above": that pair's excursions above it ({"longest", "total",
+    "count"}, s) and "longest_above": the longest single excursion over every pair ({"pair",
+    "duration", "start"}, or None when no pair exceeds it). Of pairs with the same peak, the first
+    in terminal order."""
+    best = {"value": -1.0, "time": None, "pair": None, "signed": None}
     longest = None
     for i, a in enumerate(nets):
         for j in range(i + 1, len(nets)):
             b = nets[j]
             if a == b:
                 continue
-            d = np.abs(v[a] - v[b])
+            diff = v[a] - v[b]
+            d = np.abs(diff)
             k = int(np.argmax(d))
             if d[k] > best["value"]:
-                best = {"value": float(d[k]), "time": float(t[k]), "pair": [i, j]}
+                best = {"value": float(d[k]), "time": float(t[k]), "pair": [i, j], "signed": float(diff[k])}
             if level is not None and d[k] > level:
                 s, e = excursions(t, d, level)
                 m = int(np.argmax(e - s))
@@ -154,14 +158,17 @@ def _pair_memo(t, hold_s):
     return _MEMO["pairs"]
 
 
-def held_pairs(t, v, nets, hold_s):
-    """Largest voltage one terminal pair keeps for at least hold_s (each pair on its own: the
-    envelope over pairs would splice a sub-ns glitch on one pair to a level on another). A pair
-    of the same two waveforms as one seen before on the same time axis is not computed again."""
+def held_pair(t, v, nets, hold_s):
+    """Largest voltage one terminal pair keeps for at least hold_s and that pair: {"value",
+    "pair": [i, j] (terminal indexes) or None when the device has no pair of two nets}. Each pair
+    on its own: the envelope over pairs would splice a sub-ns glitch on one pair to a level on
+    another. A pair of the same two waveforms as one seen before on the same time axis is not
+    computed again."""
     memo = _pair_memo(t, hold_s)
-    best = 0.0
+    best = {"value": 0.0, "pair": None}
     for i, a in enumerate(nets):
-        for b in nets[i + 1:]:
+        for j in range(i + 1, len(nets)):
+            b = nets[j]
             if a == b:
                 continue
             va, vb = v[a], v[b]
@@ -171,11 +178,17 @@ def held_pairs(t, v, nets, hold_s):
             if m is None:
                 d = np.abs(va - vb)
                 m = memo[key] = [va, vb, d.max(), None]       # waveforms, peak, held
-            if m[2] > best:                    # a pair can hold no more than its peak
+            if m[2] > best["value"]:           # a pair can hold no more than its peak
                 if m[3] is None:
                     m[3] = held(t, np.abs(va - vb) if d is None else d, hold_s)
-                best = max(best, m[3])
+                if m[3] > best["value"]:
+                    best = {"value": m[3], "pair": [i, j]}
     return best
+
+
+def held_pairs(t, v, nets, hold_s):
+    """Largest voltage one terminal pair of a device keeps for at least hold_s (held_pair's value)."""
+    return held_pair(t, v, nets, hold_s)["value"]
 
 
 def report(t, v, sizing, hold_s):

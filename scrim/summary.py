@@ -1,5 +1,5 @@
 """Spec check over a CACE run: reads the run's results and the spec table, prints one line per
-spec row (worst value, worst condition, project limit, brief's figure, margin, PASS/FAIL), the
+spec row (worst value, worst condition, limit, design target, margin, PASS/FAIL), the
 cell's informative lines and the Monte Carlo's, draws the cell's plots and, for the full run,
 writes the cell's datasheet document (docs/datasheet_schematic.md). Exit status 1 on any FAIL or
 missing row.
@@ -87,10 +87,8 @@ def measured(entries, mc=False, spec=None):
                 key = {"max": x, "absmax": abs(x), "min": -x}[how]
                 if best is None or key > best[2]:
                     where = condition(pname, cond, detail, keys) + ("" if v == row else f" ({v})")
-                    if row == "stress":
-                        where += f" device {detail.get('stress_detail', {}).get('device')}"
-                    if v == "stress_peak":
-                        where += peak_where(detail.get("stress_peak_detail"))
+                    if v == "stress":
+                        where += peak_where(detail.get("stress_detail"))
                     best = (abs(x) if how == "absmax" else x, where, key)
         if best:
             m[row] = best[:2]
@@ -98,17 +96,21 @@ def measured(entries, mc=False, spec=None):
 
 
 def peak_where(pk):
-    """The stress peak's place as the spec check prints it: device, terminal pair (nets), time,
-    and the time that pair spends above the stress limit (longest excursion, total), then the
-    longest single excursion of any pair where it is another's (scrim/post.py: peak_detail)."""
+    """The stress invariant's place as the spec check prints it: device, terminal pair (nets), time,
+    the sign of V(a)-V(b) there, and the time that pair spends above the judged level (longest
+    excursion, total, count), then the longest single excursion of any pair where it is another's
+    (scrim/post.py: peak_detail)."""
     if not pk or not pk.get("device"):
         return ""
     pair = pk.get("pair") or {}
-    out = (f" device {pk['device']} {'-'.join(pair.get('terminals', []))} "
+    terms = pair.get("terminals", [])
+    out = (f" device {pk['device']} {'-'.join(terms)} "
            f"({' to '.join(pair.get('nets', []))}) at {pk['time'] * 1e9:.2f} ns")
+    if pk.get("signed") is not None and len(terms) == 2:
+        out += f", V({terms[0]})-V({terms[1]}) {pk['signed']:+.6g} V"
     ab, lvl = pk.get("above"), pk.get("level")
     if ab is not None and lvl is not None:
-        out += (f"; above {lvl:g} V: longest {ab['longest'] * 1e9:.3f} ns, total {ab['total'] * 1e9:.3f} ns"
+        out += (f"; above {lvl:.8g} V: longest {ab['longest'] * 1e9:.3f} ns, total {ab['total'] * 1e9:.3f} ns"
                 f" ({ab['count']} excursions)")
         lon = pk.get("longest_above")
         if lon and lon["duration"] > ab["longest"]:
@@ -116,6 +118,34 @@ def peak_where(pk):
             out += (f"; longest of any pair {lon['duration'] * 1e9:.3f} ns ({lon['device']} "
                     f"{'-'.join(lp.get('terminals', []))} at {lon['start'] * 1e9:.2f} ns)")
     return out
+
+
+HELD = "stress_held"
+
+
+def held_line(entries):
+    """The printed held stress (post.py's stress_held, judged by no row): the largest voltage one
+    terminal pair of a device holds for post.HOLD_S over every transient, with its condition,
+    device and pair; a value that is not finite is named as such. None when no run has it."""
+    best = None
+    for pname, rname, cond, vals, detail in entries:
+        x = vals.get(HELD)
+        if x is None:
+            continue
+        if not math.isfinite(x):
+            best = (x, pname, cond, detail)
+            break
+        if best is None or x > best[0]:
+            best = (x, pname, cond, detail)
+    if best is None:
+        return None
+    from . import post
+    x, pname, cond, detail = best
+    h = (detail.get("stress_detail") or {}).get("held") or {}
+    pair = h.get("pair") or {}
+    return (f"stress held >= {post.HOLD_S * 1e9:g} ns (printed, not judged): worst {x:.6g} V at "
+            f"{condition(pname, cond, detail)} device {h.get('device')} {'-'.join(pair.get('terminals', []))} "
+            f"({' to '.join(pair.get('nets', []))})")
 
 
 def missing_simulations(entries):
@@ -152,8 +182,12 @@ def mc_line(st, spec):
 
 
 def extra_lines(entries, spec):
-    """The cell's informative lines (its datasheet.extra_lines), then the Monte Carlo's."""
+    """The cell's informative lines (its datasheet.extra_lines), the held stress (held_line), then
+    the Monte Carlo's."""
     out, ok = list(cells.current().hook("datasheet", "extra_lines", lambda e, s: [])(entries, spec)), True
+    held = held_line(entries)
+    if held:
+        out.append(held)
     st = mc_stats(entries, spec)
     if st:
         ok &= st["pass"]

@@ -23,10 +23,11 @@ DESIGN = {"characterization": {
     "vgs_caps_on": 1.5, "mim_sides": [[2, 2], [10, 10], [2, 10]], "diff_ext": 0.29}}
 SPEC = {"cell": NAME,
         "conditions": {"corners": ["tt"], "vdd": [1.8], "temp": [27]},
-        "rows": {"gain": {"brief": "gain at least 10", "brief_limit": 10.0, "limit": 10.0, "bound": "min",
-                          "unit": "dB", "status": "confirmed", "reason": "synthetic"},
-                 "offset": {"brief": "offset below 1 mV", "brief_limit": 1e-3, "limit": 1e-3, "bound": "max",
-                            "unit": "V", "resolution": 1e-5, "status": "confirmed", "reason": "synthetic"}}}
+        "rows": {"gain": {"specification": "gain at least 10", "limit": 10.0, "bound": "min",
+                          "unit": "dB", "note": "synthetic"},
+                 "offset": {"specification": "offset below 1 mV", "limit": 1e-3, "bound": "max",
+                            "unit": "V", "resolution": 1e-5,
+                            "resolution_reason": "synthetic: the solver's resolution"}}}
 
 
 def make(root, pins=PINS, name=NAME):

@@ -1,5 +1,5 @@
 """The layout flow (scrim.layout, scrim.router, the kit module) on synthetic inputs: the router
-never stacks vias on vertically adjacent nodes; the geometry helpers; the drawing's vias carry
+never stacks vias on vertically adjacent nodes; the geometry functions; the drawing's vias carry
 the kit's pads and the notch fill follows the kit's spacing; a floorplan drawn with
 layout.Plan for a synthetic cell (tests/synthcell.py) is routed, written as Magic Tcl, drawn by
 Magic with its ports in the manifest's order and clean on Magic's full deck; a cell without a

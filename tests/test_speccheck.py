@@ -1,4 +1,5 @@
-"""The spec check fails on any row outside its limit and on any missing row."""
+"""The spec check fails on any row outside its limit and on any missing row; it prints each row's
+design target beside the limit and whether the worst meets it, which never fails the check."""
 import pytest
 
 from scrim import spec, speccheck
@@ -10,11 +11,84 @@ def good():
                for r, row in s["rows"].items()}
 
 
-def test_all_inside_passes_and_prints_brief():
+def test_all_inside_passes_and_prints_the_target_beside_the_limit():
     s, m = good()
     text, ok = speccheck.lines(s, m)
     assert ok and len(text) == len(s["rows"]) + 1
-    assert all("PASS" in t for t in text[1:])
+    assert text[0].split() == ["row", "worst", "limit", "target", "margin", "result", "target", "worst",
+                               "condition"]
+    for line in text[1:]:
+        tok = line.split()
+        lim, target, _, unit = spec.limits(s)[tok[0]]
+        assert float(tok[2]) == float(f"{lim:.4g}") and tok[5] == "PASS", line
+        if target is None:
+            assert tok[3] == "-" and tok[6] == "-", line
+        else:
+            assert float(tok[3]) == float(f"{target:.4g}"), line
+            assert tok[6] == ("met" if spec.meets_target(s, tok[0], m[tok[0]][0]) else "MISSED"), line
+        assert tok[7] == unit and line.endswith(" tt 1.8V 27C"), line
+
+
+def test_columns_line_up_with_the_header():
+    """Every number column ends where its header word ends; the two verdict columns start where
+    theirs start (a PENDING or MISSING row included)."""
+    s, m = good()
+    del m["area"]
+    del m["noise"]
+    text, _ = speccheck.lines(s, m, pending=("area",), unmet={"area"})
+    head = text[0]
+    ends = [head.index(w) + len(w) for w in ("worst", "limit", "target", "margin")]
+    starts = [head.index("result"), head.index("target", head.index("result"))]
+    for line in text[1:]:
+        for e in ends:
+            assert line[e - 1] != " " and (e == len(line) or line[e] == " "), (line, e)
+        for b in starts:
+            assert line[b - 1] == " " and line[b] != " ", (line, b)
+
+
+def test_missed_target_is_named_and_does_not_fail_the_check():
+    """Inside the limit, past the target: PASS and MISSED, the check stays green, and
+    target_misses names that row alone (each planted row in turn, the others on their target)."""
+    s, _ = good()
+    targeted = [r for r, (_, t, _, _) in spec.limits(s).items() if t is not None]
+    assert targeted
+    on = {r: ((t if t is not None else (lim * 0.5 if b == "max" else lim * 2)), "tt 1.8V 27C")
+          for r, (lim, t, b, _) in spec.limits(s).items()}
+    text, ok = speccheck.lines(s, on)
+    assert ok and speccheck.target_misses(s, on) == {}
+    assert all(line.split()[6] in ("met", "-") for line in text[1:])
+    for row in targeted:
+        lim, t, b, _ = spec.limits(s)[row]
+        m = dict(on)
+        m[row] = ((t + lim) / 2, "planted")          # between the target and the limit
+        text, ok = speccheck.lines(s, m)
+        assert ok, text
+        assert speccheck.target_misses(s, m) == {row: ((t + lim) / 2, t)}
+        line = next(x for x in text if x.split()[0] == row)
+        assert line.split()[5:7] == ["PASS", "MISSED"], line
+        assert all(x.split()[6] in ("met", "-") for x in text[1:] if x.split()[0] != row)
+
+
+@pytest.mark.parametrize("row", [r for r, row in spec.load()["rows"].items() if "target" in row])
+def test_every_target_just_inside_is_met_and_just_past_is_missed(row):
+    s, m = good()
+    r = s["rows"][row]
+    sign = 1 if r["bound"] == "max" else -1
+    edge = r["target"] + sign * r.get("resolution", 0.0)
+    step = abs(r["target"]) * 1e-4
+    for v, met in ((edge - sign * step, True), (edge + sign * step, False)):
+        m[row] = (v, "planted")
+        line = next(x for x in speccheck.lines(s, m)[0] if x.split()[0] == row)
+        assert line.split()[6] == ("met" if met else "MISSED"), line
+        assert (row in speccheck.target_misses(s, m)) is not met
+
+
+def test_rows_not_measured_are_no_target_miss():
+    s, m = good()
+    for r in [r for r, (_, t, _, _) in spec.limits(s).items() if t is not None]:
+        del m[r]
+    assert speccheck.target_misses(s, m) == {}
+    assert speccheck.target_misses(s, {}) == {}
 
 
 def test_planted_failure_and_missing_row():
@@ -36,7 +110,7 @@ def test_pending_row_passes_only_while_on_the_unmet_list():
     del m["area"]
     text, ok = speccheck.lines(s, m, pending=("area",), unmet={"area"})
     assert ok and any(t.startswith("area") and "PENDING" in t and "PASS" not in t for t in text)
-    text, ok = speccheck.lines(s, m, pending=("area",), unmet={"stress_peak"})
+    text, ok = speccheck.lines(s, m, pending=("area",), unmet={"settling"})
     assert not ok and any(t.startswith("area") and "NOT on the unmet list" in t for t in text)
     # the committed list holds no area row today: a pending area fails against it
     assert not speccheck.lines(s, m, pending=("area",))[1]
@@ -63,3 +137,29 @@ def test_every_row_just_inside_passes_and_just_past_fails(row):
         m = dict(good()[1])
         m[row] = (v, "planted")
         assert speccheck.lines(s, m)[1] is want, (row, v)
+
+
+def _owed():
+    """tests/th_boot/owed.py, the reader of the table's result column in the CACE tests."""
+    import importlib.util
+    from pathlib import Path
+    p = Path(__file__).parent / "th_boot" / "owed.py"
+    m = importlib.util.spec_from_file_location("owed_reader", p)
+    mod = importlib.util.module_from_spec(m)
+    m.loader.exec_module(mod)
+    return mod
+
+
+def test_the_result_is_token_5_of_every_line():
+    """The CACE tests read the result as token 5 of a row's line: PASS, FAIL, PENDING and MISSING,
+    a missed target beside a PASS included, and not the informative lines after the blank one."""
+    s, m = good()
+    lim, t, _, _ = spec.limits(s)["pedestal"]
+    m["pedestal"] = ((t + lim) / 2, "planted")                   # PASS, target MISSED
+    m["sfdr"] = (45.0, "planted")                                # FAIL
+    del m["area"], m["noise"]                                    # PENDING, MISSING
+    text, ok = speccheck.lines(s, m, pending=("area",), unmet={"area"})
+    got = _owed().results(text + ["", "noise 91.3 uV rms beside sqrt(kT/C)"], s["rows"])
+    want = {r: "PASS" for r in s["rows"]}
+    want.update(sfdr="FAIL", area="PENDING", noise="MISSING")
+    assert got == want and not ok

@@ -8,7 +8,9 @@ CACE conditions (CACE{t_track}, ...); the constants here belong to the bench met
 
 Every transient bench ends with a sleep tail (slp high 10 ns after a hold edge, 261 ns long,
 trk static) and hands its raw file to scrim/post.py, which measures the bench's figures
-(measure.py) and the invariants (stress, hold, sleep power, stress peak) on that transient.
+(measure.py) and the invariants (stress at every instant, hold, sleep power; the held stress
+printed) on that transient. The sleep_states bench takes the cell through every input state
+(trk toggling in sleep, slp edges in both orders against trk), so that the invariants see them.
 """
 from scrim import benches as flow
 
@@ -39,6 +41,76 @@ NOISE_BAND = 100.0
 # ~3 nV in the 6 ns (2.5e-9 V/V: the floor of the schematic's figures, 1e-8 V/V, five orders under
 # the limit). A second reading FT["check"] after the end goes to the .json to show it has settled.
 FT = {"gap": 40e-9, "read": 5e-9, "check": 20e-9}
+
+# sleep_states bench: every state of the two logic inputs, edges 1 ns. Times are edge starts
+# (periods, track windows, seconds) after T0: T0 + n / f_sample + m * t_track + s. The trk pulses
+# in sleep run at f_sample (t_track high) and then in bursts faster than it, (rate, pulses) each
+# half high; the last trk fall of each group in sleep is followed by at least SS_QUIET of sleep
+# before the next trk or slp edge, so that whatever the fall leaves on a floating node (the
+# NOR's n2: 2.13 V across MP2B for ~100 ns at 1.98 V) is seen to its end.
+SS_FAST = ((10e6, 3), (25e6, 3))
+SS_QUIET = 200e-9
+SS_WAKE_LEAD = 50e-9          # wake-up (trk low) this long before the first track window after it
+SS_VIN_MOVE = 100e-9          # vin moves in sleep this long after the trk fall before it
+
+
+def sleep_states_schedule():
+    """{"trk": [(time, rising)], "slp": [(time, rising)], "vin": [(time, level key)], "read":
+    time, "tail": time} of the sleep_states bench, each time (n, m, s) as above: T0 + n periods +
+    m track windows + s. vin starts at vin_min; "read" is the end of the first track window after
+    a wake-up with trk low (the falling edge's start, where the settling bench reads), "tail" the
+    start of the slp edge of the standard sleep tail."""
+    trk = [((0, 0, 0.0), True), ((0, 1, 0.0), False),           # two samples at vin_min
+           ((1, 0, 0.0), True), ((1, 1, 0.0), False),
+           ((2, 0, 0.0), True), ((2, 1, 0.0), False),           # in sleep: trk at f_sample
+           ((3, 0, 0.0), True), ((3, 1, 0.0), False)]
+    t = 0.0
+    for rate, n in SS_FAST:                                     # in sleep: faster bursts
+        for _ in range(n):
+            trk += [((4, 0, t), True), ((4, 0, t + 0.5 / rate), False)]
+            t += 1 / rate
+    trk += [((6, 0, 0.0), True), ((6, 1, 0.0), False),          # up in sleep; slp falls inside
+            ((7, 0, 0.0), True), ((7, 1, 0.0), False),          # slp rises inside; falls in sleep
+            ((8, 0, 0.0), True), ((8, 1, 0.0), False)]          # first window after a wake-up, trk low
+    slp = [((1, 1, 11e-9), True),              # sleep from hold (trk low)
+           ((6, 0, 20e-9), False),             # wake-up with trk high (into track)
+           ((7, 0.5, 0.0), True),              # sleep from track (trk high)
+           ((8, 0, -SS_WAKE_LEAD), False),     # wake-up with trk low
+           ((8, 1, 11e-9), True)]              # the standard sleep tail
+    vin = [((2, 1, SS_VIN_MOVE), "vin_max"), ((7, 1, SS_VIN_MOVE), "vin_min")]
+    return {"trk": trk, "slp": slp, "vin": vin, "read": (8, 1, 0.0), "tail": (8, 1, 11e-9)}
+
+
+def ss_time(tm, f_sample, t_track):
+    """A sleep_states time (n, m, s) in seconds."""
+    n, m, sec = tm
+    return T0 + sec + n / f_sample + m * t_track
+
+
+def _ss_cace(tm, extra=0.0):
+    """A sleep_states time (n, m, s), plus `extra` seconds, as a CACE expression."""
+    n, m, sec = tm
+    return f"CACE[{T0 + sec + extra:.10g} + {n} / CACE{{f_sample}} + {m:g} * CACE{{t_track}}]"
+
+
+def _ss_logic(edges):
+    """pwl of a 0..vdd logic input from [(time, rising)] edges (1 ns each), low at t = 0."""
+    pts, level = ["0 0"], "0"
+    for tm, rising in edges:
+        new = "CACE{vdd}" if rising else "0"
+        pts += [f"{_ss_cace(tm)} {level}", f"{_ss_cace(tm, 1e-9)} {new}"]
+        level = new
+    return f"pwl({' '.join(pts)})"
+
+
+def _ss_vin(moves):
+    pts, level = ["0 CACE{vin_min}"], "CACE{vin_min}"
+    for tm, key in moves:
+        new = f"CACE{{{key}}}"
+        pts += [f"{_ss_cace(tm)} {level}", f"{_ss_cace(tm, 1e-9)} {new}"]
+        level = new
+    return f"pwl({' '.join(pts)})"
+
 
 # the bench sources, in the order the templates place them (every pin but the output)
 SOURCES = ("vdd", "vss", "slp", "trk", "vin")
@@ -214,6 +286,24 @@ def benches():
                f"sin(6.283185307179586 * CACE[CACE{{fft_bin}} * CACE{{f_sample}} / CACE{{fft_points}}] "
                f"* min(time, CACE[{_edge(n_last)} + 11e-9]))\n"),
         control=f"tran 0.2n {stop_s}\n" + _post("sfdr", "fft_points=CACE{fft_points} fft_bin=CACE{fft_bin}"))
+
+    ss = sleep_states_schedule()
+    fast = ", ".join(f"{n} at {rate / 1e6:g} MHz" for rate, n in SS_FAST)
+    b["sleep_states"] = dict(
+        text="input-state bench: every order of the slp and trk edges (1 ns), for the invariants (stress at\n"
+             "every instant, hold, sleep tail). trk samples vin_min twice at f_sample; sleep is entered from hold\n"
+             "(slp rising, trk low); in sleep trk pulses twice at f_sample (t_track high), then in bursts\n"
+             f"({fast}, half high), vin moves to vin_max; trk rises in sleep and slp falls\n"
+             "20 ns later (wake-up into track); one period later sleep is entered from track (slp rising in\n"
+             "the middle of the window, trk falling in sleep), vin moves to vin_min; wake-up with trk low\n"
+             f"{SS_WAKE_LEAD * 1e9:g} ns before a track window; then the standard sleep tail. The last trk fall of "
+             f"each group in sleep\nis followed by at least {SS_QUIET * 1e9:g} ns of sleep. Figure: wake_settling = "
+             "|vhold - vin| at the end of the first track window after the wake-up,\n"
+             "a full-scale step down (vin_max held across sleep, vin_min tracked): the receiver this cell "
+             "serves\nsleeps between bits and uses its first sample after waking, so a designer needs to "
+             "know it settles\n(printed beside the settling row, not judged by it).",
+        trk=_ss_logic(ss["trk"]), slp=_ss_logic(ss["slp"]), vin=_ss_vin(ss["vin"]),
+        control=f"tran 50p {_ss_cace(ss['tail'], TAIL)} 0 {TMAX:g}\n" + _post("sleep_states"))
 
     b["sleep"] = dict(
         text="sleep-power bench (.op, gmin 1e-15). slp high; trk low, then trk high; power = sum over\n"

@@ -49,10 +49,13 @@ and a figure that names no level is the worst of them):
   counted by a CCCS into a capacitor.
 - sleep: the worst of sleep's DC power (trk low, high) and the power 160..260 ns after sleep is
   entered 11 ns after a hold edge; per source (vdd, vin, trk, slp) in .where.
-- stress: the device list flattened here from the DUT netlist; every terminal pair's |V| over a
-  stimulus through the datasheet's states; held >= 1 ns (sliding minimum) and peak. States no
-  datasheet transient has (trk edges in sleep, wake-up, sleep from track) are run beside it and
-  named in .where only.
+- stress: the device list flattened here from the DUT netlist; every terminal pair's |V| at every
+  instant (the spec row: no duration filter), the largest over two stimuli of its own: the
+  operating states (tracks and holds at both ends of the input range, sleep entered from hold) and
+  the sleep states (trk pulsing in sleep, slow and in a fast burst, wake-up with trk low, sleep
+  entered from track, wake-up into track), as the datasheet's benches with its sleep_states bench
+  cover them. The voltage a pair holds for 1 ns (sliding minimum; printed by the datasheet, judged
+  by no row) is named in .where.
 """
 import math
 import re
@@ -80,7 +83,7 @@ EDGE = 1e-9                       # spec: trk/slp edges 1 ns
 KB = 1.380649e-23
 LEVELS = (VMIN, VMID, VMAX)       # Ron and pedestal figures: vin min, mid, max
 MC_SEEDS = tuple(range(int(MC["first_seed"]), int(MC["first_seed"]) + 5))   # seeds 1..5 of the spec's series
-STRESS_HOLD = 1e-9                # spec row stress: voltage held >= 1 ns
+STRESS_HOLD = 1e-9                # the datasheet's printed stress_held (judged by no row): held >= 1 ns
 
 
 # ------------------------------------------------------------------ netlist and ngspice plumbing
@@ -745,7 +748,7 @@ def _deck_sleep(point, dut, workdir):
     return {"sleep_power": tot[worst], "sleep_power.where": where}
 
 
-# ------------------------------------------------------------------ stress: held >= 1 ns and peak
+# ------------------------------------------------------------------ stress: every instant (and held >= 1 ns)
 
 def pairs_of(devices):
     """[(device, (term_a, term_b), (net_a, net_b))]: every terminal pair of every device whose
@@ -815,15 +818,19 @@ def worst_stress(w, pairs):
     return best
 
 
+STRESS_BURST = 3                  # trk pulses of the 25 MHz burst in sleep
+
+
 def _stress_stimulus(vdd, extra=False):
     """(trk, slp, vin, stop) of the stress deck, 1 ns edges throughout.
     extra=False, the states the datasheet's transients pass through: 100 ns of hold from the
     operating point (the first track edge after it), track at vin_min, hold with vin moved to
     vin_max, track at vin_max (the highest boost), hold with vin moved to vin_min, track at
     vin_min, then sleep entered 11 ns after the hold edge with trk static low for 261 ns.
-    extra=True, states no datasheet transient has: trk high and low again while asleep, wake-up
-    and a track window, sleep entered from track (slp rising while trk is high), wake-up into
-    track."""
+    extra=True, the sleep states: trk high for 100 ns and then a burst of STRESS_BURST pulses at
+    25 MHz while asleep, wake-up (trk low) and a track window, sleep entered from track (slp
+    rising while trk is high), wake-up into track; each group of trk edges in sleep is followed
+    by 200 ns of sleep (the NOR's n2 stays lifted ~100 ns after a trk fall in sleep)."""
     P = 200e-9                                   # this deck's rhythm: track + 150 ns of hold
     tr = [(100e-9 + k * P, 100e-9 + k * P + TTRACK) for k in range(3)]
     trk_t = [x for r, f in tr for x in ((r, True), (f, False))]
@@ -835,7 +842,9 @@ def _stress_stimulus(vdd, extra=False):
     trk_t = [(tr[0][0], True), (tr[0][1], False)]
     ts = tr[0][1] + SLEEP_ENTRY
     trk_t += [(ts + 100e-9, True), (ts + 200e-9, False)]      # trk toggles in sleep
-    tw = ts + 300e-9                                           # wake-up
+    for k in range(STRESS_BURST):                              # and faster: 25 MHz, half high
+        trk_t += [(ts + 400e-9 + k * 40e-9, True), (ts + 420e-9 + k * 40e-9, False)]
+    tw = ts + 420e-9 + (STRESS_BURST - 1) * 40e-9 + 200e-9     # wake-up
     r3 = tw + 50e-9
     trk_t += [(r3, True), (r3 + TTRACK, False)]
     r4 = r3 + P                                                # sleep entered from track
@@ -851,7 +860,7 @@ def _stress_run(point, dut, workdir, pairs, extra, tmax):
     nets = sorted({n for _, _, ns in pairs for n in ns if n != "0"})
     trk, slp, vin, stop = _stress_stimulus(point.vdd, extra)
     name = "stress_extra" if extra else "stress"
-    text = header(point, dut, "stress" + (" (states beyond the datasheet's)" if extra else ""),
+    text = header(point, dut, "stress" + (" (sleep states)" if extra else ""),
                   vin, trk, slp, ic_vhold=VMIN)
     text += control(f"tran 10p {_num(stop)} 0 {_num(tmax)}\nwrdata {name}.txt "
                     + " ".join(node_vector(n) for n in nets))
@@ -864,29 +873,22 @@ def _stress_where(x):
     return f"{dev} {terms[0]}-{terms[1]} ({nets_[0]} to {nets_[1]}) at {tt * 1e9:.2f} ns"
 
 
-VDD_MAX = max(float(v) for v in COND["vdd"])
-
-
-def _deck_stress(point, dut, workdir, tmax=20e-12, extra=None):
+def _deck_stress(point, dut, workdir, tmax=20e-12):
     """tmax 20 ps: the holdb spike at a track edge is ~0.3 ns wide; its peak moves by 1 mV from
     20 ps / reltol 1e-5 to 2 ps / 1e-6 (gear and trap alike), while 100 ps at reltol 1e-3 reads
-    it 136 mV low (tt, schematic). The states beyond the datasheet's (extra) run, for .where
-    only, at the typical point and at the highest vdd (default)."""
-    if extra is None:
-        extra = (point.fet, point.cap, point.rc, point.vdd, point.temp) == ("tt", "cap_nom", "nom", 1.8, 27.0) \
-            or point.vdd >= VDD_MAX
+    it 136 mV low (tt, schematic). Both stimuli at every point; the figure is the larger
+    instantaneous peak, its stimulus, device, pair and time in .where with the other stimulus's
+    peak and the largest voltage held for 1 ns."""
     pairs = pairs_of(flatten(dut))
-    b = _stress_run(point, dut, workdir, pairs, False, tmax)
-    out = {"stress": b["held"][0], "stress.where": "held >= 1 ns: " + _stress_where(b["held"]),
-           "stress_peak": b["peak"][0], "stress_peak.where": _stress_where(b["peak"])}
-    if extra:
-        e = _stress_run(point, dut, workdir, pairs, True, tmax)
-        out["stress.where"] += (f"; NOT in the figure, states no datasheet transient has (trk edges in "
-                                f"sleep, wake-up, sleep from track): held {e['held'][0]:.4f} V, "
-                                + _stress_where(e["held"]))
-        out["stress_peak.where"] += (f"; NOT in the figure, those states: peak {e['peak'][0]:.4f} V, "
-                                     + _stress_where(e["peak"]))
-    return out
+    got = {"operating states": _stress_run(point, dut, workdir, pairs, False, tmax),
+           "sleep states": _stress_run(point, dut, workdir, pairs, True, tmax)}
+    worst = max(got, key=lambda k: got[k]["peak"][0])
+    other = next(k for k in got if k != worst)
+    held = max(got, key=lambda k: got[k]["held"][0])
+    where = (f"{worst}: {_stress_where(got[worst]['peak'])}; {other}: {got[other]['peak'][0]:.4f} V, "
+             f"{_stress_where(got[other]['peak'])}; held >= 1 ns (printed, not judged): "
+             f"{got[held]['held'][0]:.4f} V, {held}, {_stress_where(got[held]['held'])}")
+    return {"stress": got[worst]["peak"][0], "stress.where": where}
 
 
 # ------------------------------------------------------------------ Monte Carlo pedestal
@@ -1065,13 +1067,17 @@ WHY = {
                     "over 160..260 ns after slp rises 11 ns after a hold edge (the datasheet's "
                     "transient tails); that tail is holdb_pd charging through MI4S after the hold "
                     "edge and decays as ~1/t: a 0.5 ns shift of the window moves it 0.3 %"),
-    "stress": ("4 mV: held >= 1 ns over every terminal pair of every device (own flattening), over "
-               "the datasheet's states (100 ns of hold from the operating point, track at vin_min, "
-               "hold with vin moved, track at vin_max, hold with vin moved, track at vin_min, sleep "
-               "entered 11 ns after a hold edge, 261 ns); held values sit at vdd plus a solver "
-               "residual: the spec's 2 mV resolution on each side"),
-    "stress_peak": ("10 mV: the instantaneous peak over the same pairs and states at tmax 20 ps, "
-                    "reltol 1e-5 (1 mV from its value at 2 ps / 1e-6, gear and trap alike)"),
+    "stress": ("10 mV: the largest |V(a)-V(b)| at any instant over every terminal pair of every "
+               "device (own flattening), over the operating states (100 ns of hold from the operating "
+               "point, track at vin_min, hold with vin moved, track at vin_max, hold with vin moved, "
+               "track at vin_min, sleep entered 11 ns after a hold edge, 261 ns) and the sleep states "
+               "(trk pulsing in sleep, slow and at 25 MHz, wake-up with trk low and into track, sleep "
+               "entered from track), as the datasheet's benches cover them with its sleep_states bench; "
+               "at tmax 20 ps, reltol 1e-5, 1 mV from its value at 2 ps / 1e-6 (gear and trap alike): "
+               "the worst is the 0.3 ns holdb spike at a track edge, which the datasheet's benches "
+               "(0.1 ns largest step) read within 0.3 mV of this deck at tt and at the worst corner pair "
+               "of the extracted main job, and within 5 uV on the schematic at ff/1.98 V/-20 C (2.4351 V "
+               "both, MBOT g-s, holdb to vss, at the first track edge); a factor of 2 is a volt"),
     "mc_mean": ("10 uV + 1 %: as the pedestal; seeds 1..5 draw the same samples in both (each seed "
                 "agrees within 0.3 uV with the datasheet's bench rerun at reltol 1e-5)"),
     "mc_sigma": ("4 uV + 10 %: a 5-seed sigma of 6..18 uV from the same draws in both; each seed's "
@@ -1100,9 +1106,7 @@ FIGURES["sfdr"] = Figure("sfdr", "sfdr", lambda r: _val(r, "sfdr", "sfdr"), "min
 FIGURES["supply_current"] = Figure("supply_current", "sfdr", lambda r: _val(r, "sfdr", "supply_current"), "max",
                                    0.0, 0.02, WHY["supply_current"], "A")
 FIGURES["sleep_power"] = Figure("sleep_power", "sleep", _sleep_read, "max", 1e-12, 0.05, WHY["sleep_power"], "W")
-FIGURES["stress"] = Figure("stress", "stress", _any("stress"), "max", 4e-3, 0.0, WHY["stress"], "V")
-FIGURES["stress_peak"] = Figure("stress_peak", "stress", _any("stress_peak"), "max", 10e-3, 0.0,
-                                WHY["stress_peak"], "V")
+FIGURES["stress"] = Figure("stress", "stress", _any("stress"), "max", 10e-3, 0.0, WHY["stress"], "V")
 FIGURES["mc_pedestal_mean"] = Figure("pedestal", "mc", _mc_ped, "absmax", 10e-6, 0.01, WHY["mc_mean"], "V",
                                      scan=False, aggregate=_mc_mean)
 FIGURES["mc_pedestal_sigma"] = Figure("pedestal", "mc", _mc_ped, "max", 4e-6, 0.10, WHY["mc_sigma"], "V",

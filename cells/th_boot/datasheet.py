@@ -3,18 +3,23 @@ bench) with every limit and condition taken from spec.yaml, the conditions every
 the short form's PVT points, and the text of the datasheet document (scrim.summary).
 
 Parameters: ron, settling, pedestal, droop (droop, hold_window), feedthrough, noise, sfdr (sfdr,
-supply_current), sleep, mc, area (CACE magic_area on the layout, -s layout); every transient bench
-also reports the flow's invariants stress, hold_inv, sleep_inv and stress_peak (scrim/post.py),
-judged here against the rows stress, hold_window, sleep_power and stress_peak. The planted faults
-are in faults.py.
+supply_current), sleep_states (every order of the slp and trk edges; wake_settling, printed),
+sleep, mc, area (CACE magic_area on the layout, -s layout); every transient bench also reports the
+flow's invariants stress, hold_inv and sleep_inv (scrim/post.py), judged here against the rows
+stress, hold_window and sleep_power, and stress_held (printed, judged by no row). The planted
+faults are in faults.py.
 """
+import math
+
 from scrim import cace_run, summary
 
+from .benches import SS_FAST
 from .faults import BISECT, EDGE_FAULTS, FAULTS, RCX_FAULTS  # noqa: F401  (the flow reads them here)
 
 SHORT_PVT = [("tt", 1.8, 27), ("ss", 1.62, 85), ("ff", 1.98, -20)]
 SHORT_EXTRA = {"droop": [("ff", 1.98, 85)]}      # leakage is worst hot
-SHORT_PARAMS = ("ron", "settling", "pedestal", "droop", "feedthrough", "noise", "sfdr", "sleep", "mc")  # simulated (no layout yet)
+SHORT_PARAMS = ("ron", "settling", "pedestal", "droop", "feedthrough", "noise", "sfdr", "sleep_states", "sleep",
+                "mc")  # simulated (no layout yet)
 
 # the sleep bench's two .op results (it has no post step): trk low, trk high
 SLEEP_VARIABLES = ("sleep_trk_low", "sleep_trk_high")
@@ -33,9 +38,10 @@ SPEC_CONDITIONS = {"vin_min": "vin_min", "vin_max": "vin_max", "c_load": "c_load
                    "gmin_leakage": "gmin"}
 INPUT_LEVELS = {"vin": ("vin_min", "vin_max"), "vin_from": ("vin_min", "vin_max")}
 
-INV_DOC = ("Every transient also reports the invariants: stress (worst device, voltage held >= 1 ns), "
-           "hold_inv (largest vhold change in any hold interval), sleep_inv (power in the "
-           "sleep tail) and stress_peak (largest terminal-pair voltage at any instant); scrim/post.py.")
+INV_DOC = ("Every transient also reports the invariants: stress (largest terminal-pair voltage of any "
+           "device at any instant), hold_inv (largest vhold change in any hold interval), sleep_inv "
+           "(power in the sleep tail), and stress_held (largest voltage a pair holds for 1 ns: "
+           "printed, judged by no row); scrim/post.py.")
 
 
 def _mv(v):
@@ -60,12 +66,13 @@ def conditions(spec):
 def _inv_specs(rows):
     """CACE limits of the invariants every transient bench reports (from the spec rows)."""
     st = rows["stress"]
-    # own units: a parameter's unit would scale every limit in it
-    return {"stress": {"unit": "V",
-                       "maximum": {"value": round(st["limit"] + st.get("resolution", 0.0), 6)}},
+    # own units: a parameter's unit would scale every limit in it. The stress row is judged at
+    # its resolution, as scrim.spec.passes judges it: the same sum, unrounded (a rounding to
+    # fewer digits would move the limit by more than the resolution itself)
+    return {"stress": {"unit": "V", "maximum": {"value": st["limit"] + st.get("resolution", 0.0)}},
             "hold_inv": {"unit": "mV", "maximum": {"value": _mv(rows["hold_window"]["limit"])}},
             "sleep_inv": {"unit": "W", "maximum": {"value": rows["sleep_power"]["limit"]}},
-            "stress_peak": {"unit": "V", "maximum": {"value": rows["stress_peak"]["limit"]}}}
+            "stress_held": {"unit": "V", "maximum": {"value": "any"}}}
 
 
 def _ngspice(template, variables):
@@ -104,7 +111,7 @@ def parameters(spec):
         },
         "settling": {
             "display": "Settling error",
-            "description": f"{st['conditions']} ({st['brief']}). " + INV_DOC,
+            "description": f"{st['conditions']} ({st['specification']}). " + INV_DOC,
             "unit": "mV",  # CACE scales the limit; the bench writes volts
             "spec": {"settling": {"maximum": {"value": _mv(st["limit"])}}, **inv},
             "tool": _ngspice("tb_settling.sch", ["settling"] + inv_vars),
@@ -112,7 +119,7 @@ def parameters(spec):
         },
         "pedestal": {
             "display": "Pedestal",
-            "description": (f"{pe['conditions']} ({pe['brief']}); signed, vhold 20 ns after the "
+            "description": (f"{pe['conditions']} ({pe['specification']}); signed, vhold 20 ns after the "
                             "track-to-hold edge minus vhold at its start, at 5 levels vin_min..vin_max "
                             "in one transient; the level of largest |pedestal|. " + INV_DOC),
             "unit": "mV",
@@ -122,8 +129,8 @@ def parameters(spec):
         },
         "droop": {
             "display": "Droop and hold window",
-            "description": (f"droop: {dr['conditions']} ({dr['brief']}); hold_window: "
-                            f"{hw['conditions']} ({hw['brief']}). One sample at vin_from, then "
+            "description": (f"droop: {dr['conditions']} ({dr['specification']}); hold_window: "
+                            f"{hw['conditions']} ({hw['specification']}). One sample at vin_from, then "
                             "t_hold_window of hold; reference vhold 20 ns after the hold edge. "
                             "Channel and junction leakage only (the kit models no gate leakage "
                             "and no MIM leakage). " + INV_DOC),
@@ -135,7 +142,7 @@ def parameters(spec):
         },
         "feedthrough": {
             "display": "Hold-mode feedthrough",
-            "description": (f"{ft['conditions']} ({ft['brief']}). One sample at vin_from, then two "
+            "description": (f"{ft['conditions']} ({ft['specification']}). One sample at vin_from, then two "
                             "full-scale vin steps in the hold, away and back, 40 ns apart; signed "
                             "figures of both steps in the run's .json. " + INV_DOC),
             "unit": "V/V",
@@ -145,7 +152,7 @@ def parameters(spec):
         },
         "noise": {
             "display": "Sampled noise",
-            "description": (f"{rows['noise']['conditions']} ({rows['noise']['brief']}); "
+            "description": (f"{rows['noise']['conditions']} ({rows['noise']['specification']}); "
                             "ktc_noise = sqrt(kT/c_hold), noise_ratio = noise/ktc_noise. " + INV_DOC),
             "unit": "V",
             "spec": {"noise": {"maximum": {"value": rows["noise"]["limit"]}},
@@ -157,9 +164,9 @@ def parameters(spec):
         },
         "sfdr": {
             "display": "SFDR and supply current",
-            "description": (f"sfdr: {rows['sfdr']['conditions']} ({rows['sfdr']['brief']}); "
+            "description": (f"sfdr: {rows['sfdr']['conditions']} ({rows['sfdr']['specification']}); "
                             f"supply_current: {rows['supply_current']['conditions']} "
-                            f"({rows['supply_current']['brief']}). " + INV_DOC),
+                            f"({rows['supply_current']['specification']}). " + INV_DOC),
             "unit": "dB",
             "spec": {"sfdr": {"minimum": {"value": rows["sfdr"]["limit"]}},
                      # own unit: the parameter's dB would label the current's limit
@@ -170,9 +177,22 @@ def parameters(spec):
                            "fft_bin": {"display": "Input bin", "description": "prime",
                                        "typical": FFT_BIN}},
         },
+        "sleep_states": {
+            "display": "Every input state",
+            "description": ("every order of the slp and trk edges (1 ns): sleep entered from hold and "
+                            "from track, wake-up with trk low and into track, trk toggling in sleep at "
+                            "f_sample and faster, then the sleep tail; for the invariants (the stress "
+                            f"row: {rows['stress']['specification']}). wake_settling = |vhold - vin| at "
+                            "the end of the first track window after a wake-up, a full-scale step down "
+                            "(printed, judged by no row). " + INV_DOC),
+            "unit": "V",
+            "spec": {"wake_settling": {"maximum": {"value": "any"}}, **inv},
+            "tool": _ngspice("tb_sleep_states.sch", ["wake_settling"] + inv_vars),
+            "conditions": {},   # every state in one transient
+        },
         "sleep": {
             "display": "Sleep power",
-            "description": (f"{rows['sleep_power']['conditions']} ({rows['sleep_power']['brief']}); "
+            "description": (f"{rows['sleep_power']['conditions']} ({rows['sleep_power']['specification']}); "
                             "sleep_trk_low / sleep_trk_high from .op. The transients' sleep tails "
                             "report the same invariant as sleep_inv."),
             "unit": "W",
@@ -198,7 +218,7 @@ def parameters(spec):
         # (scrim.cace_run.area, -s layout) and adds the row to the spec check
         "area": {
             "display": "Area", "unit": "µm²",
-            "description": f"{rows['area']['conditions']} ({rows['area']['brief']})",
+            "description": f"{rows['area']['conditions']} ({rows['area']['specification']})",
             "spec": {"area": {"maximum": {"value": rows["area"]["limit"]}}},
             "tool": "magic_area",
         },
@@ -214,11 +234,12 @@ DOC_SCOPE = ("5 corners x vdd 1.62/1.8/1.98 V x -20/27/85 C for every electrical
              "leakage and no MIM leakage).")
 
 DOC_INVARIANTS = (
-    "Invariants: stress (every terminal pair of every device, voltage held >= 1 ns), hold "
-    "(vhold within the droop limit over every hold interval), sleep power (last 100 ns of a "
-    "261 ns sleep tail) and stress peak (every terminal pair of every device at any instant, "
-    "with the time it spends above the stress limit as judged, 1.98 V at its 2 mV resolution) are measured on every transient of "
-    "every bench by scrim/post.py and enter the stress, hold_window, sleep_power and stress_peak rows.")
+    "Invariants: stress (every terminal pair of every device at every instant, with the device, pair, "
+    "time and the time spent above the limit as judged), hold (vhold within the droop limit over every "
+    "hold interval) and sleep power (last 100 ns of a 261 ns sleep tail) are measured on every "
+    "transient of every bench, the sleep_states bench's every order of the slp and trk edges "
+    "included, by scrim/post.py and enter the stress, hold_window and sleep_power rows; the voltage a "
+    "pair holds for 1 ns (stress_held) is printed beside them and judged by no row.")
 
 NOTES = [
     "Bench notes:",
@@ -241,18 +262,22 @@ NOTES = [
     "- sleep: .op with slp high, trk low and high, power summed over vdd, vin, trk and slp.",
     "- Monte Carlo: library section mc (process) with MC_MM_SWITCH=1 (mismatch), setseed N then "
     "mc_source per run; repeatable run to run (tested).",
-    "- stress: the limit is judged at the row's 2 mV resolution (spec.yaml, revised at milestone 1); "
-    "at vdd 1.98 V every gate holds 1.98 V plus the solver's residual.",
-    "- stress_peak: the same pairs without the 1 ns hold: the largest instantaneous |V(a)-V(b)|, "
-    "against 1.98 V + 50 mV (the stress revision's 'tens of mV' of edge overshoot); each run's .json "
-    "names the device, pair and time and the excursions above 1.982 V (longest, total): the stress "
-    "limit at its 2 mV resolution, since at vdd 1.98 V every rail-to-rail pair reads microvolts above "
-    "1.98 V for as long as it sits there.",
+    "- sleep_states: sleep entered from hold and from track, wake-up with trk low and into track, trk "
+    "pulsing in sleep at f_sample and in bursts at "
+    + " and ".join(f"{rate / 1e6:g}" for rate, _ in SS_FAST) + " MHz, 1 ns edges, then the sleep tail; "
+    "wake_settling, the error at the end of the first track window after a wake-up (full-scale step "
+    "down), is printed and judged by no row.",
+    "- stress: the largest |V(a)-V(b)| of any terminal pair of any device at any instant of every "
+    "transient (no duration filter), judged at the row's resolution, the solver's (reltol 1e-5 of "
+    "1.98 V: 19.8 uV), as scrim.spec.passes judges it; each run's .json names the device, the pair "
+    "(terminals, nets, sign) and the time, and the excursions above 1.98 V + 19.8 uV (longest, total, "
+    "count). The voltage a pair holds for 1 ns is printed (stress held), judged by no row.",
 ]
 
 
 def extra_lines(entries, spec):
-    """The informative lines before the Monte Carlo's: Ron and noise against kT/C."""
+    """The informative lines before the Monte Carlo's: Ron, noise against kT/C and the first sample
+    after a wake-up (the sleep_states bench's wake_settling, judged by no row)."""
     keys = summary.condition_keys()
     cond = lambda p, c: summary.condition(p, c, keys=keys)
     out = []
@@ -268,4 +293,11 @@ def extra_lines(entries, spec):
         ratios = [x[2] for x in nz]
         out.append(f"noise {n[0] * 1e6:.1f} uV rms beside sqrt(kT/C) {n[1] * 1e6:.1f} uV for C = "
                    f"{n[3] * 1e15:.1f} fF ({n[4]}); noise/sqrt(kT/C) {min(ratios):.3f}..{max(ratios):.3f}")
+    wk = [(vals["wake_settling"], cond(p, c)) for p, _, c, vals, _ in entries
+          if vals.get("wake_settling") is not None]
+    if wk:
+        bad = [x for x in wk if not math.isfinite(x[0])]
+        v = bad[0] if bad else max(wk)
+        out.append(f"first track after a wake-up (sleep_states, full-scale step down; printed, not judged): "
+                   f"worst |vhold - vin| {v[0] * 1e3:.4g} mV ({v[1]})")
     return out

@@ -1,11 +1,12 @@
 """th_boot's planted faults: edits of a copy of th_boot.sch (FAULTS), of the extracted netlist
-(RCX_FAULTS), and the brief faults the bisection sizes to their edge (BISECT). The flow
-(scrim.cace_run) runs them: `python -m scrim.cace_run --fault KEY`, `--bisect KEY`.
+(RCX_FAULTS), and the specification's planted faults the bisection sizes to their edge (BISECT).
+The flow (scrim.cace_run) runs them: `python -m scrim.cace_run --fault KEY`, `--bisect KEY`.
 
 FAULTS: key -> (edit(text), parameters run on the faulty copy (short-form names), [PVT points],
-variables that must fail there). RCX_FAULTS: the same on the extracted netlist. BISECT: brief
-fault -> (edit(text, x), x passing, x failing, parameters, PVT point, rows of which any failing
-counts, what x is, scale of the search: "log" (log x) or "inverse" (1/x), scrim.cace_run.SCALES).
+variables that must fail there). RCX_FAULTS: the same on the extracted netlist. BISECT: the
+specification's planted fault -> (edit(text, x), x passing, x failing, parameters, PVT point,
+rows of which any failing counts, what x is, scale of the search: "log" (log x) or "inverse"
+(1/x), scrim.cace_run.SCALES).
 """
 import math
 import re
@@ -58,9 +59,9 @@ def _ms_length(text, length):
 
 
 # Faults at their edge, found by the flow's bisect() (python -m scrim.cace_run --bisect KEY) at
-# the short form's worst corner for the row, ss/1.62 V/85 C: the least change of the brief's
-# fault that still fails its row. Each must fail that row by less than the flow's EDGE_MARGIN of
-# the limit (tests/th_boot/test_th_boot_cace.py::test_planted_fault_fails).
+# the short form's worst corner for the row, ss/1.62 V/85 C: the least change of the
+# specification's planted fault that still fails its row. Each must fail that row by less than
+# the flow's EDGE_MARGIN of the limit (tests/th_boot/test_th_boot_cace.py::test_planted_fault_fails).
 CB_EDGE = 2.787       # um, CB side (W = L): area x 0.317 of the 52.0 fF CB (4.95 um)
 CH_EDGE = 2.868       # um, CH side (W = L): 18.2 fF
 MS_EDGE = 0.4467      # um, MS length (0.15 in the sizing)
@@ -77,7 +78,7 @@ def _fault_cb_edge(text):
 def _fault_ch_edge(text):
     """hold capacitor CH at its edge (--bisect ch): 2.868 x 2.868 um, 18.2 fF, ss/1.62 V/85 C:
     noise 250.08 uV against 250 uV (fails by 0.03 % of the limit; hold node 68.71 fF, 0.932 of
-    kT/C); 2.875 um (18.3 fF) gives 249.92 uV. The brief's 20 fF passes (247.0 uV): the hold
+    kT/C); 2.875 um (18.3 fF) gives 249.92 uV. The specification's planted 20 fF passes (247.0 uV): the hold
     node is CH plus the 50 fF load plus 0.5 fF of switch junction and overlap, 70.5 fF"""
     return _ch_side(text, CH_EDGE)
 
@@ -120,7 +121,7 @@ def _rvhold(text):
 RCX_FAULTS = {"rvhold": (_rvhold, ("settling",), [("tt", 1.8, 27)], ("settling",))}
 
 
-# bisect(): brief fault -> (edit(text, x), x passing, x failing, parameters, PVT point, rows of
+# bisect(): the specification's planted fault -> (edit(text, x), x passing, x failing, parameters, PVT point, rows of
 # which any failing counts, what x is, scale). The search runs on the scale u(x) on which the
 # log of the figure is nearest a straight line: log x, or 1/x for a settling error that is
 # exp(-t / (Ron C)) with Ron in proportion to L.

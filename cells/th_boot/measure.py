@@ -1,6 +1,6 @@
 """th_boot's figures of each transient bench, measured on the bench's waveforms by the flow's
-post-processing (scrim/post.py, which adds the invariants stress, hold_inv, sleep_inv and
-stress_peak).
+post-processing (scrim/post.py, which adds the invariants stress, hold_inv, sleep_inv and the
+printed stress_held).
 
 VARIABLES: {bench: [variables]} in the order of the columns the bench writes (the invariants
 follow). measure(bench, waves, conditions, simpath) -> ({variable: value}, extra for the .json:
@@ -13,7 +13,7 @@ import numpy as np
 
 from scrim.post import EDGE, SETTLE_AFTER_EDGE
 
-from .benches import FT, T0
+from .benches import FT, T0, sleep_states_schedule, ss_time
 
 VARIABLES = {
     "settling": ["settling"],
@@ -23,6 +23,7 @@ VARIABLES = {
     "ron": ["ron_max", "ron_ratio", "ron_min"],
     "noise": ["noise", "ktc_noise", "noise_ratio", "c_hold"],
     "sfdr": ["sfdr", "supply_current"],
+    "sleep_states": ["wake_settling"],
 }
 
 
@@ -115,4 +116,11 @@ def measure(bench, w, c, simpath):
         db = 10 * np.log10(np.maximum(spec, 1e-30) / spec[k])
         extra["spectrum"] = {"bin": list(range(len(spec))), "dbc": db.tolist(), "samples": x.tolist()}
         return {"sfdr": float(10 * np.log10(spec[k] / spur)), "supply_current": i_avg}, extra
+    if bench == "sleep_states":
+        # the end of the first track window after a wake-up with trk low (vin_max held across
+        # the sleep, vin_min tracked): the error where the settling bench reads its own
+        tm = ss_time(sleep_states_schedule()["read"], c["f_sample"], tt)
+        err = at(w, "vhold", tm) - at(w, "vin", tm)
+        extra["wake"] = {"t_read": tm, "vhold": at(w, "vhold", tm), "vin": at(w, "vin", tm)}
+        return {"wake_settling": abs(err)}, extra
     raise ValueError(f"unknown bench {bench}")

@@ -1,6 +1,6 @@
 """th_boot's milestone-1 report (docs/milestone1.md of the cell): the sizing table, every estimate
-beside its limit, the spec rows' status, and the topology choice with its reason. Generated; every
-figure comes from the sizing.
+beside its limit and target, what each spec row rests on, and the topology choice with its reason.
+Generated; every figure comes from the sizing.
 
 The sizing hands in what it found (the search result, the hand model at that point and the sizing
 table: sizing.report_text), so this module never imports the sizing back."""
@@ -28,7 +28,7 @@ that whole voltage from gate to bulk, far past the 1.98 V limit. Three ways out 
    MBOT, which holds `bb` at vss in hold, is released on its own late phase `holdb` (a weak
    inverter of the track phase): while MP shares the boost charge into the gate at the start of
    track, the top plate drops by several hundred mV, and a floating `bb` followed it 0.22 V below
-   vss (found by the sleep-tail and stress benches of issue 3).
+   vss (found by the sleep-tail and stress benches).
    The body switching costs one more pedestal term (the hold-side junction of MS follows the body
    from vin to 0 at the edge), which the hold capacitor is sized for, and no extra device.
 2. **PMOS or transmission gate, no bootstrap.** At vdd 1.62 V and vin 0.3..1.5 V neither device has
@@ -107,17 +107,24 @@ def build(spec, design, best, th, table):
     out += ["## Estimates beside the limits (worst over all 45 PVT points)", "",
             f"Design rule for a hand estimate: at most {design['assumptions']['design_fraction']:g} of its limit "
             f"(area: {design['area_model']['area_fraction']:g}; stress: the limit itself).", "",
-            "| row | estimate | limit | brief | margin | worst condition | spec status |", "|---|---|---|---|---|---|---|"]
+            "| row | specification | estimate | limit | target | margin | worst condition |",
+            "|---|---|---|---|---|---|---|"]
     for r, (v, cond) in ests.items():
-        lim, brief, _, unit = specmod.limits(spec)[r]
-        st = spec["rows"][r]
-        status = st["status"] + (": " + st["reason"] if st["status"] == "revised" else "")
-        out.append(f"| {r} | {fmt(v, unit)} | {fmt(lim, unit)} | {fmt(brief, unit)} | "
-                   f"{fmt(specmod.margin(spec, r, v), unit)} | {cond} | {status} |")
-    out += ["", "Every row is **confirmed** at the brief's figure; the reason for each stands in spec.yaml "
-            "and below. No limit is revised.", ""]
+        lim, target, _, unit = specmod.limits(spec)[r]
+        out.append(f"| {r} | {spec['rows'][r]['specification']} | {fmt(v, unit)} | {fmt(lim, unit)} | "
+                   f"{'-' if target is None else fmt(target, unit)} | "
+                   f"{fmt(specmod.margin(spec, r, v), unit)} | {cond} |")
+    out += ["", "Every limit is the specification's own figure (spec.yaml, `specification` beside `limit`) "
+            "and never changes; a target is the design's tighter figure, with its reason. What each row "
+            "rests on:", ""]
     for r, row in spec["rows"].items():
-        out.append(f"- **{r}** ({row['status']}): {row['reason']}")
+        said = [row[k] for k in ("note", "reason") if row.get(k)]
+        if row.get("target") is not None:
+            said.append(f"Target {fmt(row['target'], row['unit'])}: {row['target_reason']}")
+        if row.get("resolution") is not None:
+            said.append(f"Judged at a resolution of {fmt(row['resolution'], row['unit'])}: "
+                        f"{row['resolution_reason']}")
+        out.append(f"- **{r}** ({row['specification']}): " + (" ".join(said) or "the limit alone."))
     out += ["", TOPOLOGY]
     out += ["### Worst terminal-pair voltage per device (static, vdd max)", "",
             "| device | worst V | where |", "|---|---|---|"]
@@ -127,8 +134,8 @@ def build(spec, design, best, th, table):
     out += ["", "## Assumptions no model answers before layout", ""]
     for k, v in design["assumptions"].items():
         out.append(f"- `{k}` = {v:g}")
-    out += ["", "Each is replaced by a measurement later: routing and well capacitances by extraction (issue 5), "
-            "t_on by the transient bench (issue 3), the area by Magic (issue 4).", "",
+    out += ["", "Each is replaced by a measurement later: routing and well capacitances by extraction, "
+            "t_on by the transient bench, the area by Magic on the layout.", "",
             "## How the estimates are made", "",
             "- settling: e = step * exp(-(t_track - t_on)/(Ron(Vb) * C_hold)), Ron from the characterized switch at "
             "the boosted Vgs after charge sharing, worst over both step directions;",
@@ -150,21 +157,22 @@ def first_transient(spec, table):
     vdd = max(spec["conditions"]["vdd"])
     rep, _ = firstlook.run(spec, sz, vdd)
     lim = spec["rows"]["stress"]["limit"]
-    ok = {n: specmod.passes(spec, "stress", hd) for n, (_, hd) in rep.items()}
+    ok = {n: specmod.passes(spec, "stress", pk) for n, (pk, _) in rep.items()}
     out = ["", f"## First transient: stress monitor (tt, 27 C, vdd {vdd} V, three 3 MHz cycles, "
            "full-scale input steps in hold, 1 ns logic edges)", "",
-           "Peak: largest |V(a)-V(b)| over terminal pairs at any instant. Held: the largest such voltage "
-           "kept for at least 1 ns (the spec's measure), judged at the row's resolution.", "",
-           "| device | peak (V) | held >= 1 ns (V) | held within limit |", "|---|---|---|---|"]
+           "Peak: largest |V(a)-V(b)| over terminal pairs at any instant, the stress row's measure (no "
+           "duration filter), judged at the row's resolution. Held: the largest such voltage kept for "
+           "at least 1 ns, printed, not judged.", "",
+           "| device | peak (V) | peak within limit | held >= 1 ns (V) |", "|---|---|---|---|"]
     for n, (pk, hd) in sorted(rep.items(), key=lambda kv: -kv[1][0]):
-        out.append(f"| {n} | {pk:.3f} | {hd:.4f} | {'yes' if ok[n] else '**no**'} |")
+        out.append(f"| {n} | {pk:.3f} | {'yes' if ok[n] else '**no**'} | {hd:.4f} |")
     bad = [n for n in rep if not ok[n]]
     out += ["", "**Stress at this first look:** " + (
-        "devices " + ", ".join(sorted(bad)) + f" hold more than {lim} V (at the row's resolution) for over 1 ns. " if bad else
-        "no device holds more than the limit for over 1 ns. ") +
+        "devices " + ", ".join(sorted(bad)) + f" exceed {lim} V (at the row's resolution) at some instant. "
+        if bad else "no device exceeds the limit at any instant. ") +
         "The peaks come from the track-to-hold edge, where `bb` and `xg` fall faster than the boosted "
         "gate, and from logic nodes lifted past vdd by coupling and left there by weak restoring devices. "
         "Both are edge sequencing and drive strength, which no static estimate sees; the CACE benches "
-        "of issue 3 run the stress monitor on every transient at all 45 PVT points "
+        "run the stress monitor on every transient at all 45 PVT points "
         "(docs/datasheet_schematic.md)."]
     return out

@@ -6,8 +6,10 @@ CACE_FAILED = 2        # CACE's exit status when a parameter does not meet its s
 
 
 def results(lines, rows):
-    """{row: PASS/FAIL/...} from the spec check's table (its lines up to the first blank one; the
-    informative lines after it may start with a row's name: "noise 91.3 uV rms ...")."""
+    """{row: PASS/FAIL/PENDING/MISSING} from the spec check's table: a line reads row, worst,
+    limit, target, margin, result (token 5), then the target's verdict (met, MISSED or -), which
+    never fails a row. Only the table's lines, up to the first blank one: the informative lines
+    after it may start with a row's name ("noise 91.3 uV rms ...")."""
     out = {}
     for line in lines[:lines.index("")] if "" in lines else lines:
         tok = line.split()

@@ -28,8 +28,10 @@ def _variables(run_dir):
 
 def test_short_form_passes_every_row_but_the_unmet_ones():
     """Every spec row is measured; every row that is not on the unmet list passes, and a row that
-    fails is one the list owes (stress_peak today); nothing is skipped. A row the list owes at
-    conditions the short form does not run (settling and sfdr at the corner pairs) passes here."""
+    fails is one the list owes; nothing is skipped. A row the list owes at conditions the short
+    form does not run (settling and sfdr at the corner pairs) passes here. Every transient, the
+    sleep_states bench's every order of the slp and trk edges included, reports the invariants,
+    the stress with the device, pair and time of its worst instant."""
     rc, run_dir, log = cace_run.short(jobs=2)
     assert run_dir, log
     lines, ok, entries, st = cace_run.check(run_dir)
@@ -41,10 +43,23 @@ def test_short_form_passes_every_row_but_the_unmet_ones():
             assert x is not None and math.isfinite(x), (p, c, var)
     seen = {(c.get("corner"), c.get("vdd"), c.get("temperature")) for _, c, _ in got}
     assert {("tt", "1.8", "27"), ("ss", "1.62", "85"), ("ff", "1.98", "-20")} <= seen
-    # every transient bench reported the four invariants
-    for p, c, vals in got:
-        if not p.startswith("sleep"):
-            assert set(cace_run.INV_VARS) == {"stress", "hold_inv", "sleep_inv", "stress_peak"} <= set(vals), p
+    # every transient bench reported the invariants, the stress with its device, pair and time
+    assert set(cace_run.INV_VARS) == {"stress", "hold_inv", "sleep_inv", "stress_held"}
+    level = spec.load()["rows"]["stress"]["limit"] + spec.load()["rows"]["stress"]["resolution"]
+    for p, _, c, vals, detail in entries:
+        if p.startswith("sleep_") and not p.startswith("sleep_states"):
+            continue
+        assert set(cace_run.INV_VARS) <= set(vals), p
+        sd = detail["stress_detail"]
+        # the .data line holds 10 significant digits of the .json's figure
+        assert sd["value"] == pytest.approx(vals["stress"], rel=1e-9, abs=0), (p, sd["value"], vals["stress"])
+        assert sd["device"] and len(sd["pair"]["terminals"]) == 2 and sd["time"] is not None, (p, sd)
+        assert sd["level"] == level and (sd["above"]["count"] > 0) == (sd["value"] > level), (p, sd)
+        assert vals["stress"] >= vals["stress_held"], p      # an instant is never below a held level
+    # the input-state bench ran at every short point, with its wake-up figure
+    ss = [(p, vals) for p, c, vals in got if p.startswith("sleep_states")]
+    assert len(ss) == len(cace_run.short_pvt("sleep_states", CELL)), ss
+    assert all(0 <= vals["wake_settling"] < 0.1 for _, vals in ss), ss
     # the feedthrough bench ran both sampled levels at every point, each with both step directions
     ft = [(p, c) for p, c, vals in got if p.startswith("feedthrough")]
     assert len(ft) == 2 * len(cace_run.short_pvt("feedthrough", CELL)), ft
@@ -89,8 +104,8 @@ def test_planted_fault_fails(key):
             assert 0 < e < cace_run.EDGE_MARGIN, (key, row, meas[row], f"fails by {e:.1%} of the limit")
 
 
-def test_edge_faults_are_the_brief_faults_at_their_bisected_edge():
-    """Each brief fault with a size has its edge version, planted at the PVT point it was
+def test_edge_faults_are_the_specification_faults_at_their_bisected_edge():
+    """Each specification fault with a size has its edge version, planted at the PVT point it was
     bisected at, with the rows the bisection judged."""
     for key, edge in faults.EDGE_FAULTS.items():
         _, _, _, params, pvt, rows, _, _ = faults.BISECT[key]

@@ -5,8 +5,9 @@ Contract: each measurement returns the known figure of its synthetic waveform (w
 fraction of it), so that a measurement that is off by a factor of 2, that loses a sign, that
 reads the step up as the step down or that takes a minimum for a maximum fails here. The
 flattening finds every device of a flat or hierarchical subcircuit with its terminals on the top
-cell's nets, and the stress measurement names the known worst device and terminal pair, held
->= 1 ns and at any instant. No simulator runs here (the decks themselves run in the cross-check).
+cell's nets, and the stress measurement names the known worst device and terminal pair at any
+instant (and held >= 1 ns, printed), the larger of its two stimuli, whose sleep states take every
+order of the slp and trk edges. No simulator runs here (the decks themselves run in the cross-check).
 """
 import math
 
@@ -306,6 +307,66 @@ def test_worst_stress_names_the_known_pair(tmp_path):
     assert b["peak"][1] == "xmb" and b["peak"][2][0] == "d"
 
 
+@pytest.mark.parametrize("worse", ["operating states", "sleep states"])
+def test_stress_figure_is_the_larger_peak_of_both_stimuli(monkeypatch, worse):
+    """Both stimuli run at every point; the figure is the larger instantaneous peak (not the held
+    figure, which is printed in .where), named with its stimulus, device, pair and time."""
+    peak = {"operating states": (2.05, "x9", ("d", "b"), ("holdb", "vss"), 100.4e-9),
+            "sleep states": (2.13, "x2", ("d", "s"), ("trki", "n2"), 361.8e-9)}
+    if worse == "operating states":
+        peak["operating states"] = (2.20, *peak["operating states"][1:])
+    held = {"operating states": (1.9802, "x6", ("g", "b"), ("holdi", "vss"), 560.5e-9),
+            "sleep states": (2.12, "x2", ("d", "s"), ("trki", "n2"), 361.0e-9)}
+    ran = []
+
+    def fake(point, dut, workdir, pairs, extra, tmax):
+        k = "sleep states" if extra else "operating states"
+        ran.append(k)
+        return {"peak": peak[k], "held": held[k]}
+    monkeypatch.setattr(xc, "_stress_run", fake)
+    monkeypatch.setattr(xc, "flatten", lambda dut: [])
+    r = xc._deck_stress(Point("tt"), "unused", "unused")
+    assert sorted(ran) == ["operating states", "sleep states"]
+    assert r["stress"] == peak[worse][0]
+    w = r["stress.where"]
+    assert w.startswith(f"{worse}: {peak[worse][1]} {'-'.join(peak[worse][2])}"), w
+    assert "held >= 1 ns (printed, not judged): 2.1200 V, sleep states" in w, w
+
+
+def _edges(text, vdd):
+    """[(t50, high)] of a logic() pwl."""
+    nums = [float(x) for x in text[4:-1].split()]
+    pts = list(zip(nums[::2], nums[1::2]))
+    return [((a[0] + b[0]) / 2, b[1] == vdd) for a, b in zip(pts[1::2], pts[2::2]) if a[1] != b[1]]
+
+
+def test_sleep_stimulus_takes_every_order_of_the_slp_and_trk_edges():
+    """slp rising with trk low (operating) and high, slp falling with trk low and high, trk
+    rising and falling in sleep, slow and in a burst faster than f_sample; 200 ns of sleep after
+    the last trk fall of each group in sleep."""
+    vdd = 1.8
+    seen = set()
+    falls_in_sleep = []
+    for extra in (False, True):
+        trk, slp, vin, stop = xc._stress_stimulus(vdd, extra)
+        te, se = _edges(trk, vdd), _edges(slp, vdd)
+        level = lambda edges, t: ([h for t50, h in edges if t50 < t] or [False])[-1]
+        for t, high in se:
+            seen.add(("slp", high, "trk high" if level(te, t) else "trk low"))
+        for t, high in te:
+            if level(se, t):
+                seen.add(("trk in sleep", high))
+                if not high:
+                    falls_in_sleep.append((t, min([x for x, _ in se + te if x > t] + [stop])))
+        if extra:
+            rises = sorted(t for t, h in te if h and level(se, t))
+            assert min(np.diff(rises)) < 0.5 / xc.FS                 # faster than f_sample
+    assert seen >= {("slp", True, "trk low"), ("slp", True, "trk high"), ("slp", False, "trk low"),
+                    ("slp", False, "trk high"), ("trk in sleep", True), ("trk in sleep", False)}, seen
+    quiet = [nxt - t for t, nxt in falls_in_sleep]
+    assert max(quiet) >= 200e-9 and sum(q >= 200e-9 - 1e-12 for q in quiet) >= 2, quiet
+
+
 # ------------------------------------------------------------------ stimulus
 
 def test_logic_edges_are_1ns_centred_on_their_50_percent_points():
@@ -337,7 +398,8 @@ def test_reads_keep_steps_levels_and_signs_apart():
     assert xc.FIGURES["feedthrough"].read(f) == -8e-9
     assert xc.FIGURES["sleep_power"].read(rec("sleep", {"sleep_trk_low": 8e-12, "sleep_trk_high": 1e-11})) == 1e-11
     assert xc.FIGURES["sleep_power"].read(rec("droop", {"sleep_inv": 2.3e-10})) == 2.3e-10
-    assert xc.FIGURES["stress_peak"].read(rec("sfdr", {"stress_peak": 2.1})) == 2.1
+    assert xc.FIGURES["stress"].read(rec("sfdr", {"stress": 2.1, "stress_held": 1.99})) == 2.1
+    assert "stress_peak" not in xc.FIGURES
     r = rec("ron", detail={"ron_curve": {"vin": [0.3375, 0.9125, 1.4875], "ron": [3000.0, 3100.0, 3300.0]}})
     assert xc.FIGURES["ron_0.3"].read(r) == 3000.0 and xc.FIGURES["ron_1.5"].read(r) == 3300.0
 

@@ -1,8 +1,9 @@
-"""th_boot's two project rows on synthetic waveforms: the hold-mode feedthrough bench's
-measurement (cells/th_boot/measure.py: size and sign of |delta vhold| / |delta vin|, the worse of
-the two steps, read after the step has settled, droop left out) at the times the bench's stimulus
-uses, and both new limits (feedthrough 4e-4 V/V, stress_peak 2.03 V) just inside and just past
-through scrim.spec.passes, from the measured figure."""
+"""th_boot's project row and its stress row on synthetic waveforms: the hold-mode feedthrough
+bench's measurement (cells/th_boot/measure.py: size and sign of |delta vhold| / |delta vin|, the
+worse of the two steps, read after the step has settled, droop left out) at the times the bench's
+stimulus uses, the feedthrough limit (4e-4 V/V, the project's row) and the stress limit (1.98 V at
+the solver's resolution, judged at every instant) just inside and just past through
+scrim.spec.passes, from the measured figure."""
 import re
 
 import numpy as np
@@ -99,7 +100,7 @@ def test_feedthrough_is_read_after_the_step_settles_and_droop_stays_out(tmp_path
 def test_feedthrough_limit_just_inside_and_just_past(tmp_path, factor, good):
     s = spec.load()
     lim = s["rows"]["feedthrough"]["limit"]
-    assert lim == s["rows"]["feedthrough"]["brief_limit"] == 4e-4 and s["rows"]["feedthrough"]["unit"] == "V/V"
+    assert lim == 4e-4 and s["rows"]["feedthrough"]["unit"] == "V/V"
     vals, _ = measure.measure("feedthrough", waves(1.5, lim * factor, ring=0.0), C, tmp_path)
     assert vals["feedthrough"] == pytest.approx(lim * factor, rel=1e-7)
     assert spec.passes(s, "feedthrough", vals["feedthrough"]) is good
@@ -112,33 +113,40 @@ XM1 vin g vhold vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 """
 
 
-@pytest.mark.parametrize("delta,good", [(-1e-4, True), (1e-4, False)])
-def test_stress_peak_limit_just_inside_and_just_past(tmp_path, delta, good):
-    """A 0.3 ns gate glitch to 2.03 V -+ 0.1 mV: out of the held figure, the stress_peak figure
-    itself, judged on the plain 2.03 V (no resolution), its time above the stress limit in the
-    detail and in the spec check's condition."""
+HAIR = 1e-9      # V: far above float rounding at 2 V, far under the row's resolution
+
+
+@pytest.mark.parametrize("delta,good", [(-HAIR, True), (HAIR, False)])
+def test_stress_limit_just_inside_and_just_past(tmp_path, delta, good):
+    """A 0.3 ns gate glitch to 1.98 V + the row's resolution -+ a hair: the stress figure itself
+    (every instant counts; the printed held figure stays at the 1.8 V level), judged at the row's
+    resolution, with its device, pair, time and excursions in the spec check's condition."""
     s = spec.load()
-    r = s["rows"]["stress_peak"]
-    assert r["limit"] == r["brief_limit"] == 2.03 and "resolution" not in r
+    r = s["rows"]["stress"]
+    assert r["limit"] == 1.98 and r["resolution"] == 1.98e-5 and r["unit"] == "V"
+    level = post.stress_level(cells.get("th_boot"))
+    assert level == r["limit"] + r["resolution"]
     dut = tmp_path / "dut.spice"
     dut.write_text(NETLIST)
     t = np.arange(0, 100e-9, 0.1e-9)
-    g = np.where((t > 50e-9) & (t < 50.3e-9), 2.03 + delta, 1.8)
+    g = np.where((t > 50e-9) & (t < 50.3e-9), level + delta, 1.8)
     w = {"time": t, "vin": np.full_like(t, 0.9), "vhold": np.full_like(t, 0.9), "vss": 0 * t, "x1.g": g}
-    held, d = post.stress_monitor(w, dut, level=post.stress_level(cells.get("th_boot")))
-    pk = d["peak"]
-    assert held == pytest.approx(1.8) and pk["value"] == pytest.approx(2.03 + delta, abs=1e-12)
-    assert spec.passes(s, "stress_peak", pk["value"]) is good and spec.passes(s, "stress", held)
-    # time above the stress limit as the stress row judges it: 1.98 V at its 2 mV resolution
-    assert pk["level"] == pytest.approx(1.982) and pk["above"]["count"] == 1
-    assert 0.2e-9 < pk["above"]["longest"] < 0.4e-9
-    where = summary.peak_where(pk)
-    assert "device XM1 g-b (g to vss)" in where and "above 1.982 V: longest" in where, where
+    value, d = post.stress_monitor(w, dut, level=level)
+    assert d["held"]["value"] == pytest.approx(1.8) and value == pytest.approx(level + delta, abs=1e-12)
+    assert spec.passes(s, "stress", value) is good
+    assert d["level"] == level and d["above"]["count"] == (0 if good else 1)
+    assert (d["above"]["longest"] > 0.2e-9) is not good
+    first = t[t > 50e-9][0]                             # the glitch's first sample
+    assert d["time"] == first and d["pair"] == {"terminals": ["g", "b"], "nets": ["g", "vss"]}
+    where = summary.peak_where(d)
+    assert f"device XM1 g-b (g to vss) at {first * 1e9:.2f} ns" in where, where
+    assert "above 1.9800198 V: longest" in where, where
 
 
-def test_the_rows_are_the_projects_own():
+def test_the_feedthrough_row_is_the_projects_own():
     s = spec.load()
-    for row in ("feedthrough", "stress_peak"):
-        r = s["rows"][row]
-        assert r["brief"] == "none (project's own row)" and r["status"] == "project" and r["reason"]
-        assert r["bound"] == "max" and r["limit"] == r["brief_limit"]
+    r = s["rows"]["feedthrough"]
+    assert r["origin"] == "project" and r["reason"] and r["specification"]
+    assert r["bound"] == "max" and r["limit"] == 4e-4
+    assert "stress_peak" not in s["rows"]          # one stress row, judged at every instant
+    assert all(r.get("origin", "specification") == "specification" for k, r in s["rows"].items() if k != "feedthrough")

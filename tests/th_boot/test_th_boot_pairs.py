@@ -125,34 +125,78 @@ def test_planted_pair_mismatch_is_caught(kind):
     assert dscheck.pair_mismatches(SPEC, NON_NOMINAL[0], ds), kind
 
 
+def _rows():
+    return pairs.pair_rows(SPEC, CELL)
+
+
+def _complete(rows):
+    """Every row at every pair, half-way inside its limit (a min row at twice its limit)."""
+    half = {r: (SPEC["rows"][r]["limit"] * (0.5 if SPEC["rows"][r]["bound"] == "max" else 2)) for r in rows}
+    return {n: {r: (half[r], f"[{n}] {r}") for r in rows} for n in pairs.pairs(SPEC)}
+
+
+def test_the_pairs_leave_out_only_the_rows_no_bench_they_run_measures():
+    """Derived from the datasheet's parameters the pairs leave out: area (CACE's magic_area on
+    the one layout) is the nominal run's only; every other row is measured at every pair."""
+    assert set(SPEC["rows"]) - set(_rows()) == {"area"}
+
+
 def test_worst_of_the_pairs_takes_the_worst_side():
-    per = {"a": {"settling": (1e-3, "a"), "sfdr": (60.0, "a"), "pedestal": (-2.0e-3, "a")},
-           "b": {"settling": (1.5e-3, "b"), "sfdr": (55.0, "b"), "pedestal": (1.0e-3, "b")}}
-    lines, ok, worst = pairs.table(SPEC, per)
+    rows = _rows()
+    per = _complete(rows)
+    per["caplow_hrhc"].update(settling=(1e-3, "a"), sfdr=(60.0, "a"), pedestal=(-2.0e-3, "a"))
+    per["caphigh_lrlc"].update(settling=(1.5e-3, "b"), sfdr=(55.0, "b"), pedestal=(1.0e-3, "b"))
+    lines, ok, worst = pairs.table(SPEC, per, rows)
     assert worst["settling"][1] == "b" and worst["sfdr"][1] == "b" and worst["pedestal"][1] == "a"
-    assert ok
-    per["b"]["sfdr"] = (49.99, "b")
-    assert not pairs.table(SPEC, per)[1]
+    assert ok, lines
+    assert pairs.table(SPEC, per, cell=CELL)[1]          # the cell's own rows by default
+    per["caphigh_lrlc"]["sfdr"] = (49.99, "b")
+    assert not pairs.table(SPEC, per, rows)[1]
 
 
-# CI's short form of the pairs: the two pairs that are worst today, at the cell's short points
-CI_PAIRS = ("caplow_hrhc", "caphigh_hrhc")
+def test_a_row_missing_at_one_pair_fails_the_cells_table():
+    rows = _rows()
+    for row in rows:
+        for name in pairs.pairs(SPEC):
+            per = _complete(rows)
+            del per[name][row]
+            lines, ok, _ = pairs.table(SPEC, per, rows)
+            assert not ok, (row, name)
+            assert [ln for ln in lines if ln.startswith("MISSING")] == \
+                [f"MISSING: row {row} not measured at pair {name} (the table fails)"]
+
+
+# CI's short form of the pairs: the pair the committed report names as worst for each row (its
+# .json, else the "Worst over the pairs" block of its .md), stress included
+REPORT = CELL.docs / "datasheet_pairs.md"
+
+
+def test_committed_report_names_a_worst_pair_for_every_row():
+    """CI's short form runs the pairs this names: every row the pairs run has its worst pair,
+    and every pair named is one of the spec's."""
+    named = pairs.named_worst(REPORT)
+    assert all(r in named for r in _rows()), (sorted(named), _rows())
+    assert {named[r] for r in _rows()} <= set(pairs.pairs(SPEC))
 
 
 def test_short_form_of_the_worst_pairs_fails_only_rows_on_the_unmet_list():
-    """Each pair's run finishes with every row measured; a row that fails at a pair stands on
-    docs/unmet.yaml (nothing is hidden: the pair is run and its failure printed)."""
-    from scrim import cace_run, summary, unmet
+    """Each pair's run finishes with every row measured (a row missing at a pair fails); a row
+    that fails at a pair stands on docs/unmet.yaml (nothing is hidden: the pair is run and its
+    failure printed)."""
+    from scrim import summary, unmet
     cells.use("th_boot")
     listed = unmet.rows_of("th_boot")
-    for name in CI_PAIRS:
+    rows = _rows()
+    named = pairs.named_worst(REPORT)
+    todo = sorted({named[r] for r in rows})
+    print(f"short form of the pairs {', '.join(todo)} (the worst of each row in {CELL.rel(REPORT)})")
+    for name in todo:
         rc, run_dir, log = pairs.run_pair(name, pairs.pairs(SPEC)[name], 2, SPEC, CELL, short=True)
         assert rc in (0, 2) and run_dir, log
         assert not summary.missing_simulations(summary.collect(run_dir)), log
         meas = pairs.measured(SPEC, name, pairs.pairs(SPEC)[name], run_dir)
-        for row in SPEC["rows"]:
-            if row == "area" or row not in meas:
-                continue
+        for row in rows:
+            assert row in meas, (name, row, "not measured at the pair", sorted(meas))
             v = meas[row][0]
             good = spec.passes(SPEC, row, abs(v) if SPEC["rows"][row].get("signed") else v)
             assert good or row in listed, (name, row, meas[row])

@@ -5,12 +5,10 @@ conditions:
   temp: [-20, 27, 85]
   monte_carlo: {corner: mc, vdd: 1.8, temp: 27, first_seed: 1, seeds: 5}
 rows:
-  gain: {brief: gain at least 10 dB, brief_limit: 10.0, limit: 10.0, bound: min, unit: dB,
-         status: confirmed, reason: synthetic}
-  offset: {brief: offset below 5 mV, brief_limit: 5.0e-3, limit: 5.0e-3, bound: max, unit: V,
-           status: confirmed, reason: synthetic}
-  pedestal: {brief: pedestal within 10 mV, brief_limit: 10.0e-3, limit: 10.0e-3, bound: max, unit: V,
-             signed: true, status: confirmed, reason: synthetic}
+  gain: {specification: gain at least 10 dB, limit: 10.0, bound: min, unit: dB, note: synthetic}
+  offset: {specification: offset below 5 mV, limit: 5.0e-3, bound: max, unit: V, note: synthetic}
+  pedestal: {specification: pedestal within 10 mV, limit: 10.0e-3, bound: max, unit: V,
+             signed: true, note: synthetic}
 corner_pairs:
   nominal: {cap: cap_nom, rc: nom, points: all, why: the datasheet itself}
   caplow_hrhc: {cap: cap_low, rc: hrhc, points: extremes, why: synthetic crossed extreme}

@@ -2,7 +2,8 @@
 
 On the shelf: **th_boot** (`cells/th_boot/`), a track-and-hold with a bootstrapped switch on SKY130 1.8 V devices,
 between the energy detector and the comparator of a bit-level duty-cycled IR-UWB receiver
-(docs/refs/). Interface, invariants and the spec table: `cells/th_boot/spec.yaml`.
+(the 9.8 GHz crystal-less UWB transceiver paper, Section II-B). Interface, invariants and the
+spec table: `cells/th_boot/spec.yaml`.
 
 ## Set-up on a fresh machine
 
@@ -20,11 +21,12 @@ characterization in ngspice, the cell's least-area sizing (table printed and wri
 `cells/<cell>/sizing.yaml`, its report in `cells/<cell>/docs/`), the xschem schematic drawn from
 the sizing table, the layout and its sign-off, the CACE datasheet (`cells/<cell>/cace/<cell>.yaml`,
 benches in `cells/<cell>/cace/templates/`) over every PVT point with the Monte Carlo, then the
-spec check: one line per spec row with the worst value and condition, the limit and the brief's
-figure, written with the plots to `cells/<cell>/docs/datasheet_schematic.md`; then the parasitic
-extraction and the same datasheet on the extracted netlist, `docs/datasheet_extracted.md` of the
-cell, with the row-by-row comparison against the schematic; then the views, the corner pairs and
-the independent cross-check. A failing step or row does not stop the job: every step runs, the
+spec check: one line per spec row with the worst value and condition, the limit and the design
+target beside it, PASS/FAIL against the limit and whether the target is met, written with the
+plots to `cells/<cell>/docs/datasheet_schematic.md`; then the parasitic extraction and the same
+datasheet on the extracted netlist, `docs/datasheet_extracted.md` of the cell, with the row-by-row
+comparison against the schematic; then the views, the corner pairs and the independent
+cross-check. A failing step or row does not stop the job: every step runs, the
 unmet list is printed, and the job exits non-zero on any failure.
 
 The layout (`make layout`, `make signoff`): `scrim.layout` asks the cell's floorplan
@@ -94,8 +96,8 @@ field (`scrim.dscheck`: limits, bounds, units, corners, vdd, temperatures, input
 bench timing, FFT points, gmin, seeds).
 
 Everything generated goes to `build/` (git-ignored). Needs `python3` (3.11), GNU make and the
-EDA tools named above. Python packages from PyPI: cace, numpy, PyYAML, pytest, matplotlib, as the
-brief names them, and klayout (the KLayout Python module: the shield check reads the GDS with
+EDA tools named above. Python packages from PyPI: cace, numpy, PyYAML, pytest, matplotlib, as
+the shelf's set-up names them, and klayout (the KLayout Python module: the shield check reads the GDS with
 net names through it, and the layout picture is rendered with it). spicelib, also named, is not installed: the project does not import it. Its
 RawRead needed 5.6 GB of memory for one 71 MB ngspice raw file (eight parallel benches were
 killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (20 lines).
@@ -123,4 +125,6 @@ killed), so scrim/post.py reads ngspice's binary raw format itself with numpy (2
   cell), `tests/<cell>/` each cell's own; `tests/cases/` inputs the project writes itself,
   `tests/fixtures/` files taken from elsewhere (tool reports, netlists).
 - `docs/` — the shelf's: the unmet list `docs/unmet.yaml`; `docs/refs/` the reference papers,
-  copied verbatim from `../shared/refs` by the Makefile's `refs` target.
+  copied verbatim from `../shared/refs` by the Makefile's `refs` target (its readable files and
+  INDEX.md, which gives each paper's title; the project cites a paper by its title and section,
+  never by its file name).

@@ -10,7 +10,7 @@ Copy this folder to `cells/<name>/`, rename `manifest.yaml`'s name, and fill in 
 | file | who writes it | what |
 |---|---|---|
 | `manifest.yaml` | the designer | name (= folder name), description, pins in subcircuit order with direction (in/out/inout) and kind (signal/clock/power/ground), nets the checks need (`clock`, `fixed`, `internal`, `hold`) |
-| `spec.yaml` | the designer | the spec table: per row brief figure, limit, bound, unit, conditions, status, reason; `variables` naming the datasheet variables judged against it (default: the row's name); `signed: true` for a signed figure held to a max on its magnitude; `conditions` with corners, vdd, temp, monte_carlo |
+| `spec.yaml` | the designer | the spec table: per row `specification` (the specification's own wording), `limit` (its figure, never changed), bound, unit, conditions; optional `resolution` with `resolution_reason`, `target` (a design figure tighter than the limit) with `target_reason`, `origin: project` with `reason`, `note`; `variables` naming the datasheet variables judged against it (default: the row's name); `signed: true` for a signed figure held to a max on its magnitude; `conditions` with corners, vdd, temp, monte_carlo |
 | `design_inputs.yaml` | the designer | topology (devices with nets and wells), fixed sizes, characterization grid, assumptions, `layout:` floorplan figures |
 | `sizing.yaml` | the cell's sizing (generated) | every device and capacitor size; schematic and layout read it |
 | `data/device_char.json` | `scrim.characterize` (generated) | device characterization over the grid of design_inputs |

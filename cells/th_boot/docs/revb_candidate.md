@@ -30,7 +30,7 @@ Extracted datasheet over the four crossed corner pairs (45 PVT points are not al
 | stress (held >= 1 ns) | 1.982 V | 1.981 V | 1.982 V | 1.981 V | 1.98 V (2 mV res.) | 1.982 V |
 | stress_peak | 2.074 V | 2.074 V | 2.074 V | 2.074 V | 2.03 V | 2.212 V |
 
-- **Schematic datasheet**, all 45 points, 570 simulations: every brief row passes, but stress_peak is 2.081 V (MOFF d-s, yp to vss, ff/1.98 V/-20 C, SFDR bench).
+- **Schematic datasheet**, all 45 points, 570 simulations: every row of the specification passes, but stress_peak is 2.081 V (MOFF d-s, yp to vss, ff/1.98 V/-20 C, SFDR bench).
 - **Area** 1185 um2 (29.92 x 39.60 um with the guard ring). The limit is 1200; rev A is 1053.
 
 - **Monte Carlo at caplow_hrhc**, 30 seeds: mean -2.179 mV, worst -2.228 mV. Rev A: mean -2.636, worst -2.674 mV.

@@ -198,7 +198,7 @@ Every bench now loads its corner's section of the kit's combined library (or of 
 library) from a file of its own (`scrim.benches.libraries`, `build/lib/`): the short form's 43
 simulations gave the same 232 figures to the last digit (CPU 4 min 12 s before, 1 min 57 s
 after); the full datasheets' rows are the same to 9 significant digits (schematic to every digit).
-`make datasheet` on 8 cores (two helpers' single-core runs beside it), **33 min 05 s** in all:
+`make datasheet` on 8 cores (two other single-core runs beside it), **33 min 05 s** in all:
 
 | step | wall | simulations |
 |---|---|---|

@@ -1,9 +1,10 @@
 """Schematic against extracted datasheet, row by row: the worst value of each, the shift, the
 shift as a share of the schematic's margin, and, for a shift larger than FLAG of that margin,
 the designer's explanation from the cell's docs/extraction_notes.yaml. A flagged row without
-an explanation, an extracted row that fails its limit, or a row the spec judges that one table
-has and the other lacks (one line naming the row and the table it is missing from) makes the
-comparison fail.
+an explanation, an extracted row that fails its limit, or a row the comparison covers that a
+table lacks (one line naming the row and the table it is missing from) makes the comparison
+fail. It covers every spec row and the Monte Carlo's mc_<row> of each row the cell's Monte Carlo
+measures, unless told which rows (a test on partial tables).
 """
 from pathlib import Path
 
@@ -53,9 +54,17 @@ def shift(s, e, lim, bound):
     return worse, share, share > FLAG
 
 
-def lines(schematic, extracted, spec, notes_path=None):
+def covered(spec, cell=None):
+    """The rows a comparison covers by default: every spec row, then mc_<row> of each row the
+    cell's Monte Carlo measures (scrim.summary.monte_carlo)."""
+    from . import summary
+    return list(spec["rows"]) + [f"mc_{r}" for r in summary.monte_carlo(cell)[1]]
+
+
+def lines(schematic, extracted, spec, notes_path=None, rows=None):
     """(text lines, ok) from two {row: [worst, condition]} tables; notes_path: the explanations'
-    file (default: the current cell's docs/extraction_notes.yaml)."""
+    file (default: the current cell's docs/extraction_notes.yaml); rows: the rows it covers
+    (default covered(spec)): each must be in both tables."""
     path = Path(notes_path or notes_file())
     notes = (yaml.safe_load(path.read_text()) if path.is_file() else {}) or {}
     c = spec["conditions"]
@@ -67,13 +76,14 @@ def lines(schematic, extracted, spec, notes_path=None):
            f"{'row':15s} {'schematic':>11s} {'extracted':>11s} {'shift':>11s} {'of margin':>9s}  "
            "extracted worst condition"]
     ok, explained, unjudged = True, [], []
-    for row in order(spec, [*schematic, *extracted]):
+    for row in order(spec, [*(covered(spec) if rows is None else rows), *schematic, *extracted]):
         if not judged(spec, row):
             unjudged.append(row)
             continue
-        if row not in schematic or row not in extracted:
-            side = "schematic" if row not in schematic else "extracted"
-            out.append(f"{row:15s} MISSING from the {side} table (the comparison fails)")
+        missing = [side for side, table in (("schematic", schematic), ("extracted", extracted)) if row not in table]
+        if missing:
+            out.append(f"{row:15s} MISSING from the {' and the '.join(missing)} "
+                       f"table{'s' if len(missing) > 1 else ''} (the comparison fails)")
             ok = False
             continue
         s, (e, cond) = schematic[row][0], extracted[row]

@@ -482,7 +482,7 @@ def _comparison(rd, block, report):
         row = rd.row_of(t[0], report)
         if row is None:
             continue
-        m = re.match(r"\S+\s+MISSING from the (\w+) table", line)
+        m = re.match(r"\S+\s+MISSING from the (\w+(?: and the \w+)?) tables?", line)
         if m:
             failing = True
             rd.flag(row, "unbuilt", report, f"{t[0]} MISSING from the {m[1]} table in the comparison")

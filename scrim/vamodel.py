@@ -51,13 +51,23 @@ def _results(run_dir):
     return runs.results(run_dir)
 
 
+def _corners():
+    """Every FET corner a short-form parameter name may carry: the spec's and the Monte Carlo's."""
+    from . import spec as spec_mod
+    s = spec_mod.load(cells.current().spec)
+    return list(s["conditions"]["corners"]) + [s["conditions"].get("monte_carlo", {}).get("corner", "mc")]
+
+
 def runs_at(run_dir, bench, pvt):
     """[(run folder, conditions, values)] of `bench` at PVT (corner, vdd, temp) in the run (full
     datasheet names the parameter after the bench, the short form bench_corner[_temp])."""
     corner, vdd, temp = pvt
+    # the short form's names of this bench (settling_tt, droop_ff_85c): a bench named like the
+    # start of another (sleep, sleep_states) must not take the other's runs
+    short = re.compile(re.escape(bench) + r"_(" + "|".join(map(re.escape, _corners())) + r")(_-?[0-9.]+c)?")
     out = []
     for pname, prun in _results(str(run_dir)).items():
-        if pname != bench and not pname.startswith(bench + "_"):
+        if pname != bench and not short.fullmatch(pname):
             continue
         for rname, c, vals in prun:
             if (c.get("corner"), float(c.get("vdd", 0)), float(c.get("temperature", 1e9))) == \

@@ -25,10 +25,11 @@ SCHEMATIC = {"settle": [0.5e-3, "s"], "ped": [1.0e-3, "s"], "snr": [70.0, "s"], 
 EXTRACTED = {"settle": [0.6e-3, "e"], "ped": [1.1e-3, "e"], "snr": [68.0, "e"], "current": [1.1e-6, "e"],
              "area": [1000.0, "e"], "mc_ped": [1.2e-3, "e"]}
 SIDES = {"schematic": 0, "extracted": 1}
+COVERED = list(SCHEMATIC)      # the synthetic cell's rows and its Monte Carlo's mc_ped
 
 
-def _run(sch, ext, tmp_path):
-    return compare.lines(sch, ext, SPEC, tmp_path / "no_notes.yaml")
+def _run(sch, ext, tmp_path, rows=COVERED):
+    return compare.lines(sch, ext, SPEC, tmp_path / "no_notes.yaml", rows=rows)
 
 
 def _missing(text):
@@ -55,6 +56,25 @@ def test_a_row_missing_from_one_table_fails_naming_the_row_and_the_table(row, si
     for other in SCHEMATIC:
         if other != row:
             assert any(ln.split()[:1] == [other] and "MISSING" not in ln for ln in text), (other, text)
+
+
+@pytest.mark.parametrize("row", COVERED)
+def test_a_row_missing_from_both_tables_fails_naming_it_for_each(row, tmp_path):
+    """A covered row that neither table has: one line naming both tables, the comparison fails."""
+    sch, ext = dict(SCHEMATIC), dict(EXTRACTED)
+    del sch[row], ext[row]
+    text, ok = _run(sch, ext, tmp_path)
+    assert not ok
+    assert _missing(text) == [f"{row:15s} MISSING from the schematic and the extracted tables "
+                              "(the comparison fails)"], text
+
+
+def test_the_default_coverage_is_every_spec_row_and_the_cells_monte_carlo_rows():
+    """th_boot: its spec rows, then mc_pedestal (its Monte Carlo measures the pedestal)."""
+    from scrim import cells
+    th = cells.get("th_boot")
+    s = spec_mod.load(th.spec)
+    assert compare.covered(s, th) == list(s["rows"]) + ["mc_pedestal"]
 
 
 def test_a_row_the_spec_does_not_judge_is_named_and_not_compared(tmp_path):

@@ -62,20 +62,21 @@ def test_parasitic_check_fails_on_a_heavier_layout(netlist, tmp_path):
 
 def test_comparison_flags_unexplained_shifts_and_failures(tmp_path):
     s = spec.load()
+    rows = ("settling", "noise")      # partial tables: the comparison covers these two
     lim = s["rows"]["settling"]["limit"]
     sch = {"settling": [0.1 * lim, "a"], "noise": [1e-4, "b"]}
     notes = tmp_path / "notes.yaml"
     notes.write_text("noise: explained here\n")
     small = {"settling": [0.15 * lim, "c"], "noise": [1e-4, "d"]}      # 6 % of the margin
-    assert compare.lines(sch, small, s, notes)[1]
+    assert compare.lines(sch, small, s, notes, rows=rows)[1]
     big = {"settling": [0.5 * lim, "c"], "noise": [1e-4, "d"]}         # 44 %, no note
-    text, ok = compare.lines(sch, big, s, notes)
+    text, ok = compare.lines(sch, big, s, notes, rows=rows)
     assert not ok and any("UNEXPLAINED" in t for t in text)
     noted = {"settling": [1e-4, "a"], "noise": [2e-4, "d"]}           # flagged, explained
-    text, ok = compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, noted, s, notes)
+    text, ok = compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, noted, s, notes, rows=rows)
     assert ok and any("explained here" in t for t in text)
     fail = {"settling": [1e-4, "a"], "noise": [3e-4, "d"]}            # over the 250 uV limit
-    assert not compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, fail, s, notes)[1]
+    assert not compare.lines({"settling": [1e-4, "a"], "noise": [1e-4, "b"]}, fail, s, notes, rows=rows)[1]
 
 
 def test_short_form_on_the_extracted_netlist_passes_every_row_but_the_unmet_ones():

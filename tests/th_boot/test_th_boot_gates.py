@@ -184,7 +184,7 @@ def test_parasitic_group_just_inside_passes_just_past_fails(tmp_path, group, sid
 
 def _compare(row, s, e, tmp_path):
     notes = tmp_path / "no_notes.yaml"          # no explanation written: a flagged row fails
-    text, ok = compare.lines({row: [s, "schematic"]}, {row: [e, "extracted"]}, SPEC, notes)
+    text, ok = compare.lines({row: [s, "schematic"]}, {row: [e, "extracted"]}, SPEC, notes, rows=[row])
     line = next(x for x in text if x.startswith(f"{row} "))
     return ok, "UNEXPLAINED" in line
 

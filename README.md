@@ -79,11 +79,28 @@ after installing the Debian packages the scripts call when they are missing (mak
 coreutils; `apt-get update` first) and checking the EDA tools and the kit (one line naming what is
 missing), and it ends, green or red, by printing the unmet list.
 
-**The unmet list** (`docs/unmet.yaml`, `make unmet`): every figure the shelf owes and does not
-meet yet, with its measured value and condition, the target and where the target comes from.
-`make release` (each cell's views and datasheets under `build/release/`) refuses, one line per
-row, while it holds any. A spec row may stay unmeasured (PENDING) only while it is on the list;
-nothing is skipped or xfailed (the tests' conftest fails a run that skips).
+**The spec table** (`cells/<cell>/spec.yaml`): each row holds the specification's own wording,
+its one `limit` (which never changes: `tests/<cell>/cases/spec_frozen.yaml` holds every limit,
+bound and condition, and the reader refuses any field that would carry a second figure), its
+bound, unit and conditions, a `resolution` only where the solver sets one (with its reason), and
+a design `target` tighter than the limit where the design works to one (with its reason). A row
+the project adds to the specification says so (`origin: project`, with its reason).
+
+**The unmet list** (`docs/unmet.yaml`, `make unmet`): everything the shelf owes and does not
+meet yet. Each row names the cell, the row (a spec row; `crosscheck:<figure>`, `compare:<row>`,
+`model:<figure>`; `view:<view>` or `cell` for what is not built), its kind (limit, target,
+crosscheck, compare, model, unbuilt), the figure as the committed report states it (`value`, in
+the row's unit), where it was measured, what must become true and the source: the spec row or
+target it answers to, or the shelf's own specification `docs/shelf.yaml` (the cells the shelf
+owes and the views every cell owes). `make unmet` prints it and checks it against every
+committed report of every cell (`python -m scrim.unmet --check`): every FAIL, UNEXPLAINED or
+missed target there must stand on the list with its current figure (a figure worse than listed,
+or better, fails), and every owed cell or view not built yet too. `make release` (each cell's
+views and datasheets under `build/release/`) refuses, one line per row, while the list holds
+any; the one exception is a row with a recorded out-of-reach case (`out_of_reach`: the
+analysis, at least three attempts each with what was tried and the figure it gave, the best
+figure), which stays printed on the list. A spec row may stay unmeasured (PENDING) only while it
+is on the list; nothing is skipped or xfailed (the tests' conftest fails a run that skips).
 
 **Runs.** Every ngspice run is one thread (`set num_threads=1` in every deck and bench
 template); parallelism is across runs only (CACE `-j`), each in its own run folder. No result

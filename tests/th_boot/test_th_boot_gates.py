@@ -1,12 +1,13 @@
-"""Every sign-off gate of th_boot just inside and just past its limit (issue 14), on committed
+"""Every sign-off gate of th_boot just inside and just past its limit, on committed
 inputs, fast:
 
-- stress monitor (scrim/post.py stress_monitor, scrim/stress.py held): an excursion above the
-  judged limit held 1.01 ns fails, 0.99 ns passes, both polarities of the terminal pair, wherever
-  the excursion falls between the simulator's points; and the resolution rule (limit 1.98 V +
-  2 mV): held at limit + resolution + 1e-4 V fails, - 1e-4 V passes, through the spec check the
-  datasheet uses (scrim.spec.passes, scrim.speccheck.lines) and CACE's own limit (the cell's
-  datasheet.py);
+- stress monitor (scrim/post.py stress_monitor): the row is judged at every instant, so an
+  excursion a hair above the judged level (limit 1.98 V + the solver's resolution 19.8 uV) fails
+  however short it is (25 ps, 0.99 ns, 1.01 ns), and one a hair below it passes however long, both
+  polarities of the terminal pair, wherever the excursion falls between the simulator's points;
+  through the spec check the datasheet uses (scrim.spec.passes, scrim.speccheck.lines) and CACE's
+  own limit (the cell's datasheet.py). The held figure (scrim/stress.py held, printed beside the
+  row, not judged) tells 1 ns +- 1 ps apart wherever the grid falls;
 - parasitic-assumption check (scrim/extract.py check: 30 %, at least 0.3 fF, on the cell's
   groups): every group just inside and just past its tolerance, above and below its assumption,
   on the real extracted netlist (tests/fixtures/extract/) with planted capacitor values;
@@ -32,7 +33,8 @@ CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parents[1] / "fixtures"
 SPEC = spec.load(CELL.spec)
 STRESS = SPEC["rows"]["stress"]
-JUDGED = STRESS["limit"] + STRESS["resolution"]      # 1.982 V: the level a held voltage must not pass
+JUDGED = STRESS["limit"] + STRESS["resolution"]      # 1.9800198 V: the level no instant may pass
+HAIR = 1e-7          # V, well under the 19.8 uV resolution
 
 
 def _measured(row, value):
@@ -47,8 +49,7 @@ def _measured(row, value):
 
 DUT = CASES / "stress" / "dut.spice"
 BASE = 1.8           # V across the pair outside the excursion (a gate held at vdd)
-PEAK = 2.1           # V, the excursion's top
-EDGE = 10e-12        # s, each ramp of the excursion (1.8 V -> JUDGED, JUDGED -> PEAK)
+EDGE = 10e-12        # s, each ramp of the excursion
 TMAX = 0.1e-9        # s, the benches' largest time step (scrim/benches.py)
 
 
@@ -74,14 +75,14 @@ def _excursion(t_in, t_out, top, sign):
     return w
 
 
-def _held_excursion(width, start, sign):
-    """Above JUDGED for exactly `width` (crossing it at start and start + width), PEAK between."""
-    return _excursion(start, start + width, [BASE, JUDGED, PEAK, PEAK, JUDGED, BASE], sign)
+def _peak_excursion(width, start, sign, top):
+    """At `top` for `width` (10 ps ramps from BASE), starting at `start`."""
+    return _excursion(start, start + width, [BASE, top, top, top, top, BASE], sign)
 
 
 def _plateau(level, sign, width=2e-9, start=10e-9):
     """At `level` for `width` (10 ps ramps from BASE)."""
-    return _excursion(start, start + width, [BASE, level, level, level, level, BASE], sign)
+    return _peak_excursion(width, start, sign, level)
 
 
 def _verdict(w):
@@ -93,22 +94,24 @@ def _verdict(w):
 
 
 OFFSETS = [10e-9 + k * 0.0137e-9 for k in range(8)]     # where the excursion falls between grid points
+WIDTHS = [25e-12, 0.99e-9, 1.01e-9, 20e-9]   # no duration filter: every width is judged (the shortest
+#                                              just holds the excursion's two 10 ps ramps)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["V(gb)-V(vhold)", "V(vhold)-V(gb)"])
 @pytest.mark.parametrize("start", OFFSETS)
-def test_stress_excursion_held_1p01ns_fails_0p99ns_passes(sign, start):
-    value, ok = _verdict(_held_excursion(1.01e-9, start, sign))
-    assert not ok and value > JUDGED, value
-    value, ok = _verdict(_held_excursion(0.99e-9, start, sign))
-    assert ok and BASE <= value < JUDGED, value
+@pytest.mark.parametrize("width", WIDTHS)
+def test_stress_at_any_instant_a_hair_past_fails_a_hair_inside_passes(width, sign, start):
+    value, ok = _verdict(_peak_excursion(width, start, sign, JUDGED + HAIR))
+    assert not ok and value == pytest.approx(JUDGED + HAIR, abs=1e-12), value
+    value, ok = _verdict(_peak_excursion(width, start, sign, JUDGED - HAIR))
+    assert ok and value == pytest.approx(JUDGED - HAIR, abs=1e-12), value
 
 
 def test_held_resolves_its_own_limit_wherever_the_grid_falls():
-    """The defect this issue found: held() resampled the waveform every hold_s / 20 (50 ps) and
-    took the running minimum over 21 samples, so a 1.01 ns excursion read as held or not
-    depending on where the grid fell (3 of 6 offsets 10 ps apart missed it). It is now exact in
-    time: the widths 1 ns +- 1 ps are told apart at every offset."""
+    """The printed held figure (not judged): held() is exact in time, the widths 1 ns +- 1 ps are
+    told apart at every offset (a resampled running minimum every 50 ps read a 1.01 ns excursion
+    as held or not depending on where its grid fell)."""
     from scrim import stress
     for start in np.linspace(5e-9, 5.05e-9, 11):
         for width, held in ((1.001e-9, True), (0.999e-9, False)):
@@ -119,14 +122,19 @@ def test_held_resolves_its_own_limit_wherever_the_grid_falls():
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["V(gb)-V(vhold)", "V(vhold)-V(gb)"])
 def test_stress_resolution_just_inside_passes_just_past_fails(sign):
-    """limit 1.98 V + resolution 2 mV: held at 1.9821 V fails, at 1.9819 V passes, read by the
-    spec check the datasheet prints and by CACE's own limit of the invariant."""
+    """limit 1.98 V + the solver's resolution 19.8 uV: an instant at 1.9800198 V + 0.1 uV fails,
+    - 0.1 uV passes, read by the spec check the datasheet prints and by CACE's own limit of the
+    invariant; the limit itself (1.98 V) and a value a resolution above it pass, twice the
+    resolution above fails."""
     cace_limit = datasheet._inv_specs(SPEC["rows"])["stress"]["maximum"]["value"]
-    assert cace_limit == pytest.approx(JUDGED, abs=1e-9)
-    value, ok = _verdict(_plateau(JUDGED + 1e-4, sign))
-    assert not ok and value == pytest.approx(JUDGED + 1e-4, abs=1e-9) and value > cace_limit
-    value, ok = _verdict(_plateau(JUDGED - 1e-4, sign))
-    assert ok and value == pytest.approx(JUDGED - 1e-4, abs=1e-9) and value <= cace_limit
+    assert cace_limit == pytest.approx(JUDGED, abs=1e-12)
+    assert STRESS["resolution"] == pytest.approx(1e-5 * STRESS["limit"])
+    value, ok = _verdict(_plateau(JUDGED + HAIR, sign))
+    assert not ok and value == pytest.approx(JUDGED + HAIR, abs=1e-12) and value > cace_limit
+    value, ok = _verdict(_plateau(JUDGED - HAIR, sign))
+    assert ok and value == pytest.approx(JUDGED - HAIR, abs=1e-12) and value <= cace_limit
+    assert _verdict(_plateau(STRESS["limit"], sign))[1]
+    assert not _verdict(_plateau(STRESS["limit"] + 2 * STRESS["resolution"], sign))[1]
 
 
 # ---------------------------------------------------------------- parasitic-assumption check

@@ -228,7 +228,10 @@ BISECT_WIDTH = 0.02     # ... and the passing and failing sizes are within 2 % o
 
 def excess(spec, row, value):
     """How far a value is past its row's limit as judged (spec.passes: with the row's
-    resolution), as a share of the limit: > 0 fails, <= 0 passes."""
+    resolution), as a share of the limit: > 0 fails, <= 0 passes; a figure that is not finite
+    fails by an infinite share (a NaN would otherwise read as a pass)."""
+    if not math.isfinite(value):
+        return math.inf
     r = spec["rows"][row]
     res = r.get("resolution", 0.0)
     if r["bound"] == "max":

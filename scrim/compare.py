@@ -6,6 +6,7 @@ table lacks (one line naming the row and the table it is missing from) makes the
 fail. It covers every spec row and the Monte Carlo's mc_<row> of each row the cell's Monte Carlo
 measures, unless told which rows (a test on partial tables).
 """
+import math
 from pathlib import Path
 
 import yaml
@@ -22,8 +23,8 @@ def notes_file(cell=None):
 
 
 def _limit(spec, row):
-    """(limit as judged, bound, unit): a row's resolution (stress: 2 mV) widens its limit, as in
-    the spec check."""
+    """(limit as judged, bound, unit): a row's resolution (stress: the solver's 19.8 uV) is
+    applied as the spec check applies it."""
     r = spec["rows"][row if row in spec["rows"] else row.removeprefix("mc_")]   # mc_<row>: the Monte Carlo's
     res = r.get("resolution", 0.0)
     return r["limit"] + (res if r["bound"] == "max" else -res), r["bound"], r["unit"]
@@ -89,7 +90,8 @@ def lines(schematic, extracted, spec, notes_path=None, rows=None):
         s, (e, cond) = schematic[row][0], extracted[row]
         lim, bound, unit = _limit(spec, row)
         worse, share, flag = shift(s, e, lim, bound)
-        good = (e <= lim) if bound == "max" else (e >= lim)
+        # a figure that is not finite on either side is no pass (a NaN share flags nothing)
+        good = math.isfinite(s) and math.isfinite(e) and ((e <= lim) if bound == "max" else (e >= lim))
         ok &= good
         mark = "" if not flag else (" *" if row in notes else " UNEXPLAINED")
         ok &= not (flag and row not in notes)

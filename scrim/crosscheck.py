@@ -14,14 +14,30 @@ The cell's contract (cells/<cell>/crosscheck.py):
   own folder `workdir`, with `set num_threads=1`, and return every figure of that deck (a figure
   it cannot measure is absent; a key "<figure>.where" may carry a text such as the device and
   terminal pair of a stress figure).
-- PLANT = {"factor2": figure, "swap": (figure_a, figure_b), "sign": figure,
-  "best_for_worst": figure}: the figures the planted datasheet errors act on (plant()).
+- PLANT = {"factor2": figures, "swap": (figure_a, figure_b), "sign": figures,
+  "best_for_worst": figures}: the figures the planted datasheet errors act on (plant()); for
+  every kind but swap a name or a tuple of names, each planted on a copy of its own (a datasheet
+  reporting its best point as its worst is planted on a max, a min and an absmax figure).
+
+A figure's datasheet read is the value the datasheet judges (the bench's judged variable: the
+worst step, the worst level with its sign), so that a datasheet judging the wrong step or level
+disagrees with the independent worst; per-step and per-level figures may stand beside it.
+
+The tolerance guard: at every point a figure is compared, its tolerance must be under half the
+datasheet's figure there (|x| - tol > |x| / 2), so that a factor of 2 in either direction fails;
+a row where it is not fails whatever the two values. A figure too small to resolve at the typical
+point is not compared there (Figure.not_compared, with the reason; the report says so), nor in
+the short form one that the short datasheet does not hold (the 30-seed Monte Carlo).
+
+Layout figures (CACE's magic_area: a parameter folder holding magic_stdout.out and no
+simulations) are read into records at the typical point (they have no PVT point); the short
+form, whose run holds none, takes the newest area run of the flow (scrim.cace_run.area).
 
 Where it runs (per figure): tt/1.8 V/27 C with nominal capacitors and the nominal extraction; the
 datasheet's reported worst point of the figure (its full condition: FET corner, capacitor corner,
 RC style, vdd, temperature, input); and a scan of its own at the worst point's vdd and
 temperature (every FET corner at nominal capacitors and extraction, and the capacitor/RC corner
-pairs at the worst point's FET corner). At the first two the figures must agree within the
+pairs at the worst point's FET corner), and the typical point. At the first two the figures must agree within the
 figure's tolerance; over the scan, the independent worst must not be worse than the datasheet's
 reported worst by more than the tolerance (a datasheet that reports its best point as its worst
 is caught).
@@ -51,6 +67,7 @@ import concurrent.futures
 import copy
 import dataclasses
 import math
+import re
 import shutil
 import sys
 import time
@@ -65,6 +82,7 @@ PLANT_KINDS = ("factor2", "swap", "sign", "best_for_worst")
 FET_CORNERS = ("tt", "ss", "ff", "sf", "fs")     # the scan's FET corners when the spec names none
 NOMINAL_CAP, NOMINAL_RC = "cap_nom", "nom"
 MC_FET = "mc"
+TYPICAL_FET = "tt"       # the typical point; a layout figure (no PVT point) is held there
 # conditions.yaml keys that are CACE's own bookkeeping or the PVT point itself, never an input
 RESERVED = frozenset(("DUT_path", "N", "filename", "root", "simpath", "jobs", "random"))
 PVT_KEYS = frozenset(("corner", "vdd", "temperature"))
@@ -90,8 +108,11 @@ class Figure:
         record at that PVT point) instead of the worst of read() (it picks its own records).
     reports_best: planted only (plant "best_for_worst"): the datasheet reports the figure's best
         point as its worst.
-    scan_short: scan in the short form too (check() sets it on the best_for_worst figure, so
+    scan_short: scan in the short form too (check() sets it on the best_for_worst figures, so
         that the short form still shows a reported best point caught).
+    not_compared: ((where, reason), ...), where "tt" (the figure is too small at the typical
+        point for any tolerance under half of it: not compared there) or "short" (the short
+        datasheet does not hold it: compared in the full form only); the report states each.
     """
     row: str
     deck: str
@@ -105,9 +126,19 @@ class Figure:
     aggregate: object = None
     reports_best: bool = False
     scan_short: bool = False
+    not_compared: tuple = ()
 
     def tolerance(self, datasheet):
         return self.tol_abs + self.tol_rel * abs(datasheet)
+
+    def resolves(self, datasheet):
+        """The guard: the tolerance at this datasheet figure is under half of it (|x| - tol >
+        |x| / 2), so that half or twice the figure falls outside it."""
+        return self.tolerance(datasheet) < abs(datasheet) / 2
+
+    def unresolved(self, where):
+        """The reason the figure is not compared at `where` ("tt" or "short"), or None."""
+        return dict(self.not_compared).get(where)
 
 
 @dataclass(frozen=True)
@@ -206,6 +237,30 @@ def datasheet_runs(cell, short=False):
         mc_name, mc_dir = pairs.latest_mc(cell, s)
         if mc_dir is not None:
             out.append((f"{mc_name} (Monte Carlo)", mc_dir, known[mc_name]["rc"]))
+    if not any(layout_results(d) for _, d, _ in out):
+        # the short form's run has no layout parameter: the flow's own area run (the one the
+        # spec check's area row comes from) stands in for it
+        area = [d for d in sorted((cace_run.out_dir(cell) / "runs" / "area").glob("RUN_*")) if layout_results(d)]
+        if area:
+            out.append(("area (CACE magic_area on the layout)", area[-1], pairs.NOMINAL_STYLE))
+    return out
+
+
+# CACE's magic_area result line in magic_stdout.out: width x height (box) area, in microns
+MAGIC_AREA = re.compile(r"^microns:\s+([0-9.]+)\s*x\s*([0-9.]+)\s+.*\s+([0-9.]+)\s*$", re.M)
+
+
+def layout_results(run_dir):
+    """{parameter: {"area": um2, "width": um, "height": um}} of a run's layout parameters: CACE's
+    magic_area writes magic_stdout.out in the parameter's folder and runs no simulation."""
+    out = {}
+    for f in sorted(Path(run_dir).glob("parameters/*/magic_stdout.out")):
+        if any(f.parent.glob("run_*")):
+            continue
+        m = MAGIC_AREA.search(f.read_text(errors="replace"))
+        if m:
+            w, h, a = (float(x) for x in m.groups())
+            out[f.parent.name] = {"area": a, "width": w, "height": h}
     return out
 
 
@@ -221,8 +276,12 @@ def records(cell, short=False, run_list=None):
         bases = list(runs.parameters(cell))
     except env.EnvError:
         bases = []
-    raw = []
+    raw, layout = [], []
     for _, run_dir, rc in (run_list if run_list is not None else datasheet_runs(cell, short)):
+        for pname, vals in layout_results(run_dir).items():
+            layout.append(Record(pname, Point(TYPICAL_FET), vals, {}, f"{cell.rel(run_dir)}/parameters/{pname}"))
+        if not any(Path(run_dir).glob("parameters/*/run_*")):
+            continue                # a layout-only run (the area run): no simulations to read
         for pname, rname, cond, vals, detail in summary.collect(run_dir):
             where = f"{cell.rel(run_dir)}/parameters/{pname}/{rname}"
             missing = [k for k in ("corner", "vdd", "temperature") if k not in cond]
@@ -240,7 +299,7 @@ def records(cell, short=False, run_list=None):
         extra = tuple((k, _value(cond[k])) for k in varying[param] if k in cond)
         point = Point(fet, cap, rc, float(cond["vdd"]), float(cond["temperature"]), extra)
         out.append(Record(param, point, dict(vals), dict(detail or {}), where))
-    return out
+    return out + layout[:1]         # one layout: the first run's result stands for it
 
 
 def _badness(sense, v):
@@ -300,7 +359,7 @@ def tt_point(fig, records):
     """The typical point: Point("tt"); for a Monte Carlo figure Point("mc"), or the nominal Monte
     Carlo point the datasheet holds when the spec puts it at another vdd or temperature."""
     if not is_mc(fig, records):
-        return Point("tt")
+        return Point(TYPICAL_FET)
     want = Point(MC_FET)
     if datasheet_value(fig, records, want) is not None:
         return want
@@ -319,17 +378,23 @@ def scan_points(worst, fets=FET_CORNERS, corner_pairs=()):
 
 
 def points(fig, records, short=False, fets=FET_CORNERS, corner_pairs=()):
-    """[(kind, Point)] where the independent side measures the figure (PVT points): "tt", "worst"
-    (the reported worst's PVT point; absent when the datasheet holds no value of the figure) and,
-    when fig.scan and not short, "scan" (scan_points()); in the short form a scan_short figure
-    scans the PVT points the short datasheet holds it at."""
-    out = [("tt", tt_point(fig, records))]
+    """[(kind, Point)] where the independent side measures the figure (PVT points): "tt" (unless
+    the figure is not compared there), "worst" (the reported worst's PVT point; absent when the
+    datasheet holds no value of the figure) and, when fig.scan and not short, "scan"
+    (scan_points() and the typical point); in the short form a scan_short figure scans the PVT points the short
+    datasheet holds it at, and a figure the short datasheet does not hold has no point."""
+    if short and fig.unresolved("short"):
+        return []
+    tt = tt_point(fig, records)
+    out = [] if fig.unresolved("tt") else [("tt", tt)]
     _, worst = reported_worst(fig, records)
     if worst is None:
         return out
     out.append(("worst", worst.pvt()))
     if fig.scan and not short:
-        out += [("scan", p) for p in scan_points(worst, fets, corner_pairs)]
+        # the typical point too: the reported worst can be no better than the figure there (a
+        # datasheet reporting its best point, where every corner is as good, is caught by it)
+        out += [("scan", p) for p in dict.fromkeys(scan_points(worst, fets, corner_pairs) + [tt])]
     elif fig.scan and fig.scan_short:
         # the short datasheet holds a few PVT points only, so its worst is the worst of those:
         # the short scan is every point it holds the figure at (a reported best is still caught)
@@ -451,11 +516,12 @@ class Row:
     independent: float = None
     difference: float = None
     tolerance: float = None
-    ok: bool = False
+    ok: bool = False            # agrees and the tolerance guard holds
     unit: str = ""
     where: str = ""
     note: str = ""
     scan: list = field(default_factory=list)    # scan rows: [(label, datasheet or None, independent)]
+    agrees: bool = False        # the two values agree (tt, worst) or the scan finds nothing worse
 
 
 def _independent(measured, fig, name, point):
@@ -467,7 +533,19 @@ def _independent(measured, fig, name, point):
         why = got.get(ERROR)
         return None, "", (f"deck {fig.deck} failed: {why}" if why else
                           f"the independent side did not measure {name} (deck {fig.deck})")
+    if not math.isfinite(got[name]):
+        return None, got.get(f"{name}.where", ""), f"the independent side measured {got[name]} for {name}"
     return got[name], got.get(f"{name}.where", ""), ""
+
+
+def _guard(fig, row, datasheet):
+    """Apply the tolerance guard to a judged row (its `agrees` set): ok only when it agrees and
+    the tolerance is under half the datasheet's figure."""
+    row.ok = row.agrees and fig.resolves(datasheet)
+    if not fig.resolves(datasheet):
+        row.note = "; ".join(x for x in (row.note, f"tolerance {eng(row.tolerance, fig.unit)} is not under half "
+                                         f"the datasheet's {eng(datasheet, fig.unit)}: a factor of 2 would pass") if x)
+    return row
 
 
 def _agree(fig, name, kind, point, label, records, measured):
@@ -481,8 +559,8 @@ def _agree(fig, name, kind, point, label, records, measured):
     if ind is None:
         return row
     row.difference = ind - ds
-    row.ok = abs(row.difference) <= row.tolerance       # signed values: a sign flip counts in full
-    return row
+    row.agrees = abs(row.difference) <= row.tolerance   # signed values: a sign flip counts in full
+    return _guard(fig, row, ds)
 
 
 def not_worse(sense, ind, ds, tol):
@@ -515,14 +593,19 @@ def _scan(fig, name, records, measured, worst_value, worst, pts):
         row.note += "; not measured at " + ", ".join(missing)
         return row
     row.difference = ind - worst_value
-    row.ok = not_worse(fig.sense, ind, worst_value, row.tolerance)
-    return row
+    row.agrees = not_worse(fig.sense, ind, worst_value, row.tolerance)
+    return _guard(fig, row, worst_value)
 
 
 def compare_figure(name, fig, records, measured, short=False, fets=FET_CORNERS, corner_pairs=()):
-    """[Row] of one figure: tt, worst, and the scan of points() when it has one."""
-    tt = tt_point(fig, records)
-    rows = [_agree(fig, name, "tt", tt, tt.label(), records, measured)]
+    """[Row] of one figure: tt (unless not compared there), worst, and the scan of points() when
+    it has one; none in the short form for a figure the short datasheet does not hold."""
+    if short and fig.unresolved("short"):
+        return []
+    rows = []
+    if not fig.unresolved("tt"):
+        tt = tt_point(fig, records)
+        rows.append(_agree(fig, name, "tt", tt, tt.label(), records, measured))
     value, worst = reported_worst(fig, records)
     if worst is None:
         rows.append(Row(name, fig.row or "", "worst", "-", unit=fig.unit,
@@ -564,21 +647,40 @@ def _scaled(fig, k):
     return dataclasses.replace(fig, read=scaled_read, aggregate=scaled_agg if agg is not None else None)
 
 
-def plant(records, kind, cell, figures=None):
-    """(deep copy of the records, figures with the planted error `kind`) on the figures the
-    cell's PLANT names: factor2 doubles one figure's datasheet values, swap exchanges two
-    figures' datasheet reads (one step reported as the other), sign negates one figure's values
-    (for a max or min figure its reported worst becomes its best too), best_for_worst reports
-    one figure's best point as its worst. EnvError when the cell names no figure for `kind`."""
-    figures = dict(figures_of(cell) if figures is None else figures)
+def planted_targets(cell):
+    """[(kind, [figure names])]: one planted copy each, in PLANT_KINDS order. swap: the pair of
+    its PLANT entry; every other kind: each name of its entry (a name or a tuple of names) on a
+    copy of its own. A kind the cell names nothing for: one entry with [None]."""
     plan = dict(cell.hook("crosscheck", "PLANT", {}) or {})
+    out = []
+    for kind in PLANT_KINDS:
+        t = plan.get(kind)
+        if kind == "swap":
+            out.append((kind, list(t) if isinstance(t, (list, tuple)) else [t]))
+        elif isinstance(t, (list, tuple)) and t:
+            out += [(kind, [n]) for n in t]
+        else:
+            out.append((kind, [t]))
+    return out
+
+
+def plant(records, kind, cell, figures=None, names=None):
+    """(deep copy of the records, figures with the planted error `kind`) on the figure(s) `names`
+    (default: the first planted_targets() entry of the kind): factor2 doubles one figure's
+    datasheet values, swap exchanges two figures' datasheet reads (one step reported as the
+    other), sign negates one figure's values (for a max or min figure its reported worst becomes
+    its best too), best_for_worst reports one figure's best point as its worst. EnvError when the
+    cell names no usable figure for `kind`."""
+    figures = dict(figures_of(cell) if figures is None else figures)
     if kind not in PLANT_KINDS:
         raise env.EnvError(f"unknown planted error {kind!r} (known: {', '.join(PLANT_KINDS)})")
-    target = plan.get(kind)
-    names = list(target) if kind == "swap" and target else [target]
-    if not target or any(n not in figures for n in names) or (kind == "swap" and len(names) != 2):
+    if names is None:
+        names = next(n for k, n in planted_targets(cell) if k == kind)
+    names = list(names)
+    if any(not n or n not in figures for n in names) or len(names) != (2 if kind == "swap" else 1):
         raise env.EnvError(f"cell {cell.name}: crosscheck.py PLANT names no usable figure for {kind!r} "
-                           f"(got {target!r})")
+                           f"(got {names if kind == 'swap' else names[0]!r})")
+    target = names[0]
     recs = copy.deepcopy(records)
     if kind == "factor2":
         figures[target] = _scaled(figures[target], 2.0)
@@ -594,32 +696,28 @@ def plant(records, kind, cell, figures=None):
 
 
 def planted_copies(cell, records, figures=None):
-    """{kind: (records, figures) or the EnvError text when the cell names no figure for it}."""
-    out = {}
-    for kind in PLANT_KINDS:
+    """[(kind, [figure names], (records, figures) or the EnvError text when the cell names no
+    usable figure)], one per planted_targets() entry."""
+    out = []
+    for kind, names in planted_targets(cell):
         try:
-            out[kind] = plant(records, kind, cell, figures)
+            out.append((kind, names, plant(records, kind, cell, figures, names)))
         except env.EnvError as e:
-            out[kind] = str(e)
+            out.append((kind, names, str(e)))
     return out
 
 
-def _planted_names(cell, kind):
-    t = (cell.hook("crosscheck", "PLANT", {}) or {}).get(kind)
-    return list(t) if kind == "swap" and isinstance(t, (list, tuple)) else [t]
-
-
 def planted_report(cell, records, measured, short=False, figures=None, copies=None, fets=None, corner_pairs=None):
-    """[{kind, figures, caught, evidence}]: each planted copy compared with the independent
-    figures already measured. Caught: a row of a planted figure fails on a real disagreement
-    (both values present), not on a missing value. The short form has no scan, so a reported
-    best point (best_for_worst) cannot be caught there: caught None, said so."""
+    """[{kind, figures, caught, evidence}], one per planted copy, compared with the independent
+    figures already measured. Caught: a row of the planted figure(s) disagrees on real values
+    (both present; a row failing only on a missing value or on the tolerance guard does not
+    count). The short form scans only scan_short figures, so a reported best point
+    (best_for_worst) on a figure that does not scan there cannot be caught: caught None, said
+    so."""
     copies = planted_copies(cell, records, figures) if copies is None else copies
     out = []
     figs_now = figures if figures is not None else figures_of(cell)
-    for kind in PLANT_KINDS:
-        c = copies.get(kind)
-        names = _planted_names(cell, kind)
+    for kind, names, c in copies:
         if short and kind == "best_for_worst" and not any(n in figs_now and figs_now[n].scan_short for n in names):
             out.append({"kind": kind, "figures": names, "caught": None,
                         "evidence": "not applicable: the figure does not scan in the short form, the check that catches it"})
@@ -628,12 +726,13 @@ def planted_report(cell, records, measured, short=False, figures=None, copies=No
             out.append({"kind": kind, "figures": names, "caught": False, "evidence": c or "not planted"})
             continue
         recs, figs = c
-        rows = [r for r in compare(cell, recs, measured, short, figs, fets, corner_pairs) if r.figure in names]
-        bad = [r for r in rows if not r.ok and r.datasheet is not None and r.independent is not None]
+        rows = [r for r in compare(cell, recs, measured, short, {n: figs[n] for n in names}, fets, corner_pairs)]
+        bad = [r for r in rows if not r.agrees and r.datasheet is not None and r.independent is not None]
         ev = (f"{bad[0].figure} {bad[0].kind} at {bad[0].point}: datasheet {eng(bad[0].datasheet, bad[0].unit)}, "
               f"independent {eng(bad[0].independent, bad[0].unit)}" if bad else
-              "every row of the planted figure(s) passes" +
-              (f" ({sum(not r.ok for r in rows)} fail on a missing value)" if any(not r.ok for r in rows) else ""))
+              "every row of the planted figure(s) agrees" +
+              (f" ({sum(not r.ok for r in rows)} fail on a missing value or the tolerance guard)"
+               if any(not r.ok for r in rows) else ""))
         out.append({"kind": kind, "figures": names, "caught": bool(bad), "evidence": ev,
                     "failing": len(bad)})
     return out
@@ -641,7 +740,7 @@ def planted_report(cell, records, measured, short=False, figures=None, copies=No
 
 # ---------------------------------------------------------------- the report
 PREFIXES = {-18: "a", -15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
-NO_PREFIX = ("dB", "1", "%", "")
+NO_PREFIX = ("dB", "1", "%", "", "um2")     # um2: an area in um2 reads as it is specified
 
 
 def eng(v, unit=""):
@@ -674,6 +773,17 @@ def _md(text):
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
+def not_compared(fig, short=False):
+    """[(where, reason)] of where the figure is not compared in this form: "at tt" and, in the
+    short form, "in the short form"."""
+    out = []
+    if short and fig.unresolved("short"):
+        out.append(("in the short form", fig.unresolved("short")))
+    elif fig.unresolved("tt"):
+        out.append(("at tt", fig.unresolved("tt")))
+    return out
+
+
 def document(cell, rows, planted, wall, short=False, figures=None, run_list=None):
     """Write the report: cells/<cell>/docs/crosscheck.md, or (short)
     build/<cell>/crosscheck/crosscheck_short.md. Returns its path."""
@@ -692,11 +802,18 @@ def document(cell, rows, planted, wall, short=False, figures=None, run_list=None
             "tol_abs + tol_rel x |datasheet| (signed figures keep their sign: a sign flip fails).",
             *([] if short else [
                 "- **scan**: at the reported worst's vdd and temperature, every FET corner at nominal "
-                "capacitors and extraction and every capacitor/RC corner pair at the worst's FET corner. The "
+                "capacitors and extraction and every capacitor/RC corner pair at the worst's FET corner, and tt "
+                "(a reported worst can be no better than the figure at tt). The "
                 "independent worst over the scan and the worst point must not be worse than the datasheet's "
                 "reported worst by more than the tolerance (a datasheet reporting its best point as its worst "
                 "fails here)."]),
-            "- A figure the independent side did not measure, or that the datasheet lacks at a point, fails.", ""]
+            "- A figure the independent side did not measure (or measured as NaN), or that the datasheet lacks "
+            "at a point, fails.",
+            "- The tolerance guard: at every point a figure is compared, its tolerance is under half the "
+            "datasheet's figure there, so that half or twice the figure fails; a row where it is not fails. A "
+            "figure too small to resolve at tt is not compared there (said under the figure, with the reason)"
+            + ("; a figure the short datasheet does not hold is compared in the full form only." if short else "."),
+            ""]
     if run_list:
         text += ["Datasheet runs compared:", ""]
         text += [f"- {name} (RC style {rc}): `{cell.rel(d)}`" for name, d, rc in run_list]
@@ -706,12 +823,14 @@ def document(cell, rows, planted, wall, short=False, figures=None, run_list=None
              "planted errors caught).", ""]
     for name, fig in figures.items():
         mine = [r for r in rows if r.figure == name]
+        absent = [(w, why) for w, why in not_compared(fig, short)]
         text += [f"## {name}", "",
                  f"Row {fig.row or '(none: informs)'}, deck `{fig.deck}`, worst is the "
                  f"{ {'max': 'largest', 'min': 'smallest', 'absmax': 'largest magnitude (sign kept)'}[fig.sense]}; "
                  f"tolerance {eng(fig.tol_abs, fig.unit)} + {fig.tol_rel:g} x |datasheet|: {fig.why}", "",
-                 "| figure | row | kind | point | datasheet | independent | difference | tolerance | result | where |",
-                 "|---|---|---|---|---|---|---|---|---|---|"]
+                 *[x for w, why in absent for x in (f"Not compared {w}: {why}", "")],
+                 *(["| figure | row | kind | point | datasheet | independent | difference | tolerance | result | where |",
+                    "|---|---|---|---|---|---|---|---|---|---|"] if mine else [])]
         for r in mine:
             where = "; ".join(x for x in (r.where, r.note) if x)
             text.append(f"| {name} | {_md(r.row or '-')} | {r.kind} | {_md(r.point)} | {eng(r.datasheet, r.unit)} | "
@@ -742,15 +861,16 @@ def check(cell, jobs=2, short=False):
     there is nothing to check (no datasheet run, no crosscheck.py)."""
     t0 = time.time()
     figs = figures_of(cell)
-    if short:     # the best_for_worst figure scans even here, so its plant is caught in CI
-        for n in _planted_names(cell, "best_for_worst"):
-            if n in figs:
-                figs[n] = dataclasses.replace(figs[n], scan_short=True)
+    if short:     # the best_for_worst figures scan even here, so their plants are caught in CI
+        for kind, names in planted_targets(cell):
+            for n in names:
+                if kind == "best_for_worst" and n in figs:
+                    figs[n] = dataclasses.replace(figs[n], scan_short=True)
     run_list = datasheet_runs(cell, short)
     recs = records(cell, short, run_list)
     fets, cp = scan_setup(cell)
     copies = planted_copies(cell, recs, figs)
-    used = [c for c in copies.values() if isinstance(c, tuple)]
+    used = [c for _, _, c in copies if isinstance(c, tuple)]
     todo = needed_points(cell, [(recs, figs)] + used, short, fets, cp)
     measured = run(cell, jobs, short, todo)
     rows = compare(cell, recs, measured, short, figs, fets, cp)
@@ -774,6 +894,9 @@ def main(argv=None):
         print(f"scrim: {e}", file=sys.stderr)
         return 2
     print("\n".join(table(rows)))
+    for name, fig in figures_of(cell).items():
+        for w, why in not_compared(fig, a.short):
+            print(f"not compared {name} {w}: {why}")
     for p in planted:
         print(f"planted {p['kind']:15s} {', '.join(str(n) for n in p['figures']):30s} "
               f"{ {True: 'caught', False: 'NOT CAUGHT', None: 'n/a'}[p['caught']]}: {p['evidence']}")

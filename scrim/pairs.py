@@ -28,6 +28,7 @@ twin docs/datasheet_pairs.json (the short form: datasheet_pairs_short.md and .js
 import argparse
 import copy
 import json
+import math
 import re
 import shutil
 import sys
@@ -205,13 +206,20 @@ def _judged(spec, row, v):
     return abs(v) if spec["rows"][row].get("signed") else v
 
 
+def _margin(spec, row, v):
+    """The margin a pair's worst is ranked by: a figure that is not finite (NaN, or None: no
+    figure) ranks below every finite one, so that it is the row's worst and fails it."""
+    return spec_mod.margin(spec, row, _judged(spec, row, v)) if summary.finite(v) else -math.inf
+
+
 def table(spec, per_pair, rows=None, cell=None):
     """(text lines, ok, worst): per row the worst of every pair against the limit (PASS/FAIL) and
     the target (met/MISSED; `-` for a row without one), and the worst over the pairs with its full
     condition. per_pair: {pair: {row: (value, condition)}}; rows: the rows every pair must measure
     (default pair_rows of the cell). A row missing at a pair fails the table, one line naming the
-    row and the pair; an exempt row is shown where some pair measured it. worst: {row: (value,
-    condition, pair)}."""
+    row and the pair; an exempt row is shown where some pair measured it. A value that is not
+    finite (NaN, inf, or None: no figure) at any pair is the row's worst (printed nan) and fails
+    it, its condition naming the pair and the point. worst: {row: (value, condition, pair)}."""
     need = list(pair_rows(spec, cell) if rows is None else rows)
     shown = [r for r in spec["rows"] if r in need or any(r in m for m in per_pair.values())]
     names = list(per_pair)
@@ -222,14 +230,16 @@ def table(spec, per_pair, rows=None, cell=None):
         vals = []
         for n in names:
             v = per_pair[n].get(row)
-            vals.append(f"{v[0]:13.4g}" if v else f"{'-':>13s}")
             if v is None:
+                vals.append(f"{'-':>13s}")
                 if row in need:
                     missing.append((row, n))
                 continue
-            key = spec_mod.margin(spec, row, _judged(spec, row, v[0]))
-            if row not in worst or key < worst[row][3]:
-                worst[row] = (v[0], v[1], n, key)
+            x, cond = (math.nan, f"{v[1]}; {summary.unjudged(None)}") if v[0] is None else v[:2]
+            vals.append(f"{x:13.4g}")
+            key = _margin(spec, row, x)
+            if row not in worst or key < worst[row][3]:     # the first non-finite one stays
+                worst[row] = (x, cond, n, key)
         lim, target, _, _ = spec_mod.limits(spec)[row]
         cols = f" {lim:9.4g} {'-' if target is None else format(target, '9.4g'):>9s}  "
         if row not in worst:
@@ -237,8 +247,9 @@ def table(spec, per_pair, rows=None, cell=None):
             out.append(f"{row:15s} " + " ".join(vals) + cols + f"{'MISSING':7s} -")
             continue
         w = _judged(spec, row, worst[row][0])
-        good = spec_mod.passes(spec, row, w)
-        hit = "-" if target is None else ("met" if spec_mod.meets_target(spec, row, w) else "MISSED")
+        good = summary.finite(w) and spec_mod.passes(spec, row, w)
+        hit = "-" if target is None else \
+            ("met" if summary.finite(w) and spec_mod.meets_target(spec, row, w) else "MISSED")
         ok &= good
         out.append(f"{row:15s} " + " ".join(vals) + cols + f"{'PASS' if good else 'FAIL':7s} {hit}")
     if missing:
@@ -251,11 +262,11 @@ def table(spec, per_pair, rows=None, cell=None):
 
 def report(per_pair, worst, mc=None):
     """The machine-readable report: {"pairs": {pair: {row: [value, condition]}}, "worst": {row:
-    [value, condition, pair]}, "mc": {pair, n, mean, sigma, worst} or None}. mc: (pair, the
+    [value, condition, pair]}, "mc": {pair, row, n, mean, sigma, worst} or None}. mc: (pair, the
     Monte Carlo's statistics as scrim.summary.mc_stats gives them)."""
     return {"pairs": {n: {r: [v[0], v[1]] for r, v in m.items()} for n, m in per_pair.items()},
             "worst": {r: [w[0], w[1], w[2]] for r, w in worst.items()},
-            "mc": None if not mc else {"pair": mc[0], **{k: mc[1][k] for k in ("n", "mean", "sigma", "worst")}}}
+            "mc": None if not mc else {"pair": mc[0], **{k: mc[1][k] for k in ("row", "n", "mean", "sigma", "worst")}}}
 
 
 WORST_BLOCK = "Worst over the pairs, with its full condition:"
@@ -295,12 +306,12 @@ def latest_runs(spec, cell, short=False):
 
 
 def worst_pair(spec, per_pair, row):
-    """The pair whose worst `row` has the least margin (None when no pair measured it)."""
+    """The pair whose worst `row` has the least margin (None when no pair measured it); a pair
+    whose figure is not finite (NaN, or None: no figure) is the worst, the first such in order."""
     have = {n: m[row][0] for n, m in per_pair.items() if row in m}
     if not have:
         return None
-    signed = spec["rows"][row].get("signed")
-    return min(have, key=lambda n: spec_mod.margin(spec, row, abs(have[n]) if signed else have[n]))
+    return min(have, key=lambda n: _margin(spec, row, have[n]))
 
 
 def latest_mc(cell, spec):

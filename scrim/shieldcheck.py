@@ -2,7 +2,9 @@
 LayoutToNetlist and the net labels the layout flow writes). Nets and devices are the current
 cell's: the hold node is the manifest's `hold` net, the clock nets its `clock` nets, the ground
 its ground pin; the hold switch, its capacitor and the keep-off distance come from
-design_inputs.yaml `layout:` (hold.switch, hold.cap, shield_keep). Layers are the kit's.
+design_inputs.yaml `layout:` (hold.switch, hold.cap, shield_keep). Layers are the kit's. A net
+is every piece of the layout that carries its label: pieces the layout does not connect are
+separate nets of the same name in the extraction, and all of them are measured.
 
 Ring: the cell's tap must contain a closed ring (a polygon with a hole) whose inside holds every
 diffusion, tap, poly and well shape of the cell; the ring is p-tap (psdm, no n-well over it)
@@ -109,10 +111,10 @@ def keep_off(ex, keep, clock_nets, switch, gate_net, hold):
     db, ly, top, l2n, circ, lay, boxes = ex
     dbu = ly.dbu
     out = []
-    vh_net = circ.net_by_name(hold)
-    if vh_net is None:
+    vh_nets = nets_named(circ, hold)
+    if not vh_nets:
         return [f"shield: no net named {hold} in the layout"]
-    vh = {c: l2n.shapes_of_net(vh_net, lay[c], True).merged() for c in CONDUCTORS}
+    vh = {c: shapes_of(db, l2n, vh_nets, lay[c]) for c in CONDUCTORS}
     vh = {c: r for c, r in vh.items() if not r.is_empty()}
     hold = db.Region()
     for r in vh.values():
@@ -128,9 +130,9 @@ def keep_off(ex, keep, clock_nets, switch, gate_net, hold):
             out.append(f"shield: no net named {name} (unlabelled, or merged with another net: "
                        + ", ".join(sorted(n for n in names if name in n.split(","))) + ")")
             continue
-        net = circ.net_by_name(name)
+        nets = nets_named(circ, name)
         for layer in CONDUCTORS:
-            r = l2n.shapes_of_net(net, lay[layer], True).merged()
+            r = shapes_of(db, l2n, nets, lay[layer])
             if name == gate_net and layer in GATE_EXEMPT and not exempt.is_empty():
                 r = r - exempt
             if r.is_empty():
@@ -141,6 +143,21 @@ def keep_off(ex, keep, clock_nets, switch, gate_net, hold):
                            f"the hold node's {SHOWN.get(victim, victim)} (keep {keep} um) at "
                            f"({where[0] * dbu:.2f}, {where[1] * dbu:.2f})")
     return out
+
+
+def nets_named(circ, name):
+    """Every net of the extracted layout that carries the label `name`: pieces the layout does
+    not connect are separate nets with the same name, and each of them is measured (not only
+    the first one found)."""
+    return [n for n in circ.each_net() if n.name == name]
+
+
+def shapes_of(db, l2n, nets, layer):
+    """The merged shapes of all `nets` on one extracted `layer`."""
+    r = db.Region()
+    for n in nets:
+        r += l2n.shapes_of_net(n, layer, True)
+    return r.merged()
 
 
 def nearest_clock(gds, reach=3.0):
@@ -195,10 +212,8 @@ def check(gds, keep=None, clock_nets=None, switch=None, gate_net=None, hold=None
     out = []
 
     def net_region(name, layer):
-        net = circ.net_by_name(name)
-        if net is None:
-            return None
-        return l2n.shapes_of_net(net, lay[layer], True)
+        nets = nets_named(circ, name)
+        return shapes_of(db, l2n, nets, lay[layer]) if nets else None
 
     # --- ring -----------------------------------------------------------------------------
     taps = lay["tap"].merged()

@@ -3,7 +3,10 @@ target beside it (`-` for a row without one), the margin to the limit, PASS/FAIL
 the target's verdict (met, MISSED or `-`) and the worst condition. Any FAIL or missing row fails; a
 row not measured yet (PENDING) fails too unless it is on the unmet list (docs/unmet.yaml). A missed
 target does not fail the check (the limit does): `target_misses` names those rows for the unmet
-list."""
+list. A worst that is not finite (NaN: a point whose figure is NaN or missing, named in the
+condition by scrim.summary.measured) prints `nan` and FAILs."""
+import math
+
 from . import spec as specmod
 
 HEADER = (f"{'row':15s} {'worst':>11s} {'limit':>9s} {'target':>9s} {'margin':>10s}  {'result':6s}  "
@@ -38,13 +41,15 @@ def lines(spec, measured, pending=(), unmet=None):
                        + ("on the unmet list" if listed else "NOT on the unmet list (docs/unmet.yaml): fails"))
             continue
         if not _measured(measured, row):
-            out.append(head + f"MISSING {'-':6s}  {unit}")
+            why = measured[row][1] if row in measured else ""
+            out.append(head + f"MISSING {'-':6s}  {unit}" + (f" {why}" if why else ""))
             ok = False
             continue
         v, cond = measured[row]
-        good = specmod.passes(spec, row, v)
+        good = math.isfinite(v) and specmod.passes(spec, row, v)     # NaN or inf: never a pass
         ok &= good
-        hit = "-" if target is None else ("met" if specmod.meets_target(spec, row, v) else "MISSED")
+        hit = "-" if target is None else \
+            ("met" if math.isfinite(v) and specmod.meets_target(spec, row, v) else "MISSED")
         out.append(f"{row:15s} {v:11.4g} {lim:9.4g} {_target(target):>9s} {specmod.margin(spec, row, v):10.4g}  "
                    f"{'PASS' if good else 'FAIL':6s}  {hit:6s}  {unit} {cond}")
     return out, ok
@@ -52,11 +57,12 @@ def lines(spec, measured, pending=(), unmet=None):
 
 def target_misses(spec, measured):
     """{row: (worst value, target)} for every measured row whose worst misses its design target
-    (judged with scrim.spec.meets_target); rows without a target or not measured are left out."""
+    (judged with scrim.spec.meets_target; a worst that is not finite misses it); rows without a
+    target or not measured are left out."""
     out = {}
     for row, (_, target, _, _) in specmod.limits(spec).items():
         if target is not None and _measured(measured, row):
             v = measured[row][0]
-            if not specmod.meets_target(spec, row, v):
+            if not (math.isfinite(v) and specmod.meets_target(spec, row, v)):
                 out[row] = (v, target)
     return out

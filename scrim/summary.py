@@ -63,34 +63,60 @@ def monte_carlo(cell=None):
     return cell.hook("datasheet", "MC_PARAM"), tuple(cell.hook("datasheet", "MC_ROWS", ()))
 
 
+def finite(x):
+    """A figure a reduction can judge: a number, not NaN or infinite (None: no figure)."""
+    return x is not None and math.isfinite(x)
+
+
+def unjudged(x):
+    """How a figure no reduction can judge is named: 'missing figure' (None) or NaN, +inf, -inf."""
+    if x is None:
+        return "missing figure"
+    return "NaN" if math.isnan(x) else f"{x:+g}"
+
+
+def unjudged_text(points):
+    """The condition of a reduction with figures it cannot judge: [(figure, where)] -> the first
+    named in full, then how many more there are."""
+    x, where = points[0]
+    more = len(points) - 1
+    return f"{unjudged(x)} at {where}" + (f"; {more} more point{'s' * (more > 1)} without a finite figure"
+                                          if more else "")
+
+
 def measured(entries, mc=False, spec=None):
     """{row: (worst value, condition text)} over the entries, each row judged on the datasheet
     variables its spec row names; mc=False leaves the Monte Carlo runs out of the rows the Monte
-    Carlo measures (they have their own line), mc=True judges those rows on its runs only."""
+    Carlo measures (they have their own line), mc=True judges those rows on its runs only.
+    A point whose figure is NaN, infinite or missing (None: its simulation or post step gave none)
+    makes the row's worst NaN, with a condition naming that point ('NaN at <parameter>:
+    <conditions>, <run>'), so that the row fails there: never an exception, never skipped."""
     spec = spec or spec_mod.load()
     mc_param, mc_rows = monte_carlo()
     keys = condition_keys()
     m = {}
     for row in spec["rows"]:
         vars_, how = spec_mod.variables(spec, row), spec_mod.worst_of(spec, row)
-        best = None
+        best, bad = None, []
         for pname, rname, cond, vals, detail in entries:
             if (pname == mc_param) != mc and row in mc_rows:
                 continue
             for v in vars_:
-                x = vals.get(v)
-                if x is None:
+                if v not in vals:            # a parameter that does not measure v
                     continue
-                if not math.isfinite(x):
-                    best = (x, condition(pname, cond, detail, keys) + f" {v}")
-                    break
+                x = vals[v]
+                where = condition(pname, cond, detail, keys) + ("" if v == row else f" ({v})")
+                if not finite(x):
+                    bad.append((x, f"{where}, {rname}"))
+                    continue
                 key = {"max": x, "absmax": abs(x), "min": -x}[how]
                 if best is None or key > best[2]:
-                    where = condition(pname, cond, detail, keys) + ("" if v == row else f" ({v})")
                     if v == "stress":
                         where += peak_where(detail.get("stress_detail"))
                     best = (abs(x) if how == "absmax" else x, where, key)
-        if best:
+        if bad:
+            m[row] = (math.nan, unjudged_text(bad))
+        elif best:
             m[row] = best[:2]
     return m
 
@@ -153,32 +179,50 @@ def missing_simulations(entries):
 
 
 def mc_stats(entries, spec):
-    """The Monte Carlo of the cell's first MC row: n, mean, sigma, worst, limit, pass, values."""
+    """The Monte Carlo of the cell's first MC row: n (seeds run), mean, sigma (ddof=1), worst (the
+    row's worst_of: the signed value of largest magnitude for a signed row) and worst_at (its
+    seed's condition), limit, pass (every seed inside the limit, judged as scrim.spec.passes
+    judges the row), values (the finite ones), bad (the seeds without a finite figure, named).
+    A seed whose figure is NaN, infinite or missing fails the pass and is named in worst_at (worst
+    is then NaN; mean and sigma are those of the finite seeds)."""
     mc_param, mc_rows = monte_carlo()
     if not mc_rows:
         return None
     row = mc_rows[0]
     var = spec_mod.variables(spec, row)[0]
-    vals = [vals[var] for p, _, _, vals, _ in entries if p == mc_param and vals.get(var) is not None]
-    if not vals:
+    keys = condition_keys()
+    seeds = [(vals[var], condition(p, cond, detail, keys) + f", {rname}")
+             for p, rname, cond, vals, detail in entries if p == mc_param and var in vals]
+    if not seeds:
         return None
-    a = np.array(vals)
-    r = spec["rows"][row]
-    lim = r["limit"]
-    good = (np.abs(a) <= lim if r.get("signed") else a <= lim) if r["bound"] == "max" else a >= lim
-    return {"n": len(a), "mean": float(a.mean()), "sigma": float(a.std(ddof=1)) if len(a) > 1 else 0.0,
-            "worst": float(a[np.argmax(np.abs(a))]), "limit": lim, "pass": bool(np.all(good)),
-            "values": a.tolist(), "row": row}
+    good = [(x, w) for x, w in seeds if finite(x)]
+    bad = [(x, w) for x, w in seeds if not finite(x)]
+    a = np.array([x for x, _ in good], dtype=float)
+    how = spec_mod.worst_of(spec, row)
+    judged = np.abs(a) if how == "absmax" else a
+    if bad:
+        worst, worst_at = math.nan, unjudged_text(bad)
+    else:
+        i = int(np.argmin(judged) if how == "min" else np.argmax(judged))
+        worst, worst_at = float(a[i]), good[i][1]
+    return {"n": len(seeds), "mean": float(a.mean()) if len(a) else math.nan,
+            "sigma": float(a.std(ddof=1)) if len(a) > 1 else 0.0,
+            "worst": worst, "worst_at": worst_at, "limit": spec["rows"][row]["limit"],
+            "pass": not bad and all(spec_mod.passes(spec, row, float(j)) for j in judged),
+            "values": a.tolist(), "bad": [f"{unjudged(x)} at {w}" for x, w in bad], "row": row}
 
 
 def mc_line(st, spec):
-    """The Monte Carlo's line: mean, sigma and worst against the row's limit."""
+    """The Monte Carlo's line: mean, sigma and worst against the row's limit, then the worst
+    seed's condition (or the first seed without a finite figure)."""
     r = spec["rows"][st["row"]]
     k, unit = (1e3, "mV") if r["unit"] == "V" else (1.0, r["unit"])
     lim = ("+-" if r.get("signed") else "") + f"{st['limit'] * k:g} {unit}"
+    at = st.get("worst_at")
     return (f"Monte Carlo {st['row']} ({st['n']} fixed seeds): mean {st['mean'] * k:.4f} {unit}, "
             f"sigma {st['sigma'] * k:.4f} {unit}, worst {st['worst'] * k:.4f} {unit} against "
-            f"{lim}: {'PASS' if st['pass'] else 'FAIL'}")
+            f"{lim}: {'PASS' if st['pass'] else 'FAIL'}"
+            + ("" if not at else f" ({at})" if st.get("bad") else f" (worst at {at})"))
 
 
 def extra_lines(entries, spec):

@@ -91,3 +91,25 @@ def test_judged_rows_are_spec_rows_and_their_monte_carlo():
     assert compare.judged(SPEC, "ped") and compare.judged(SPEC, "mc_ped")
     assert not compare.judged(SPEC, "mc_") and not compare.judged(SPEC, "peak")
     assert not compare.judged(SPEC, "mc_peak")
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_a_figure_that_is_not_finite_on_either_side_fails_the_comparison(side, bad, tmp_path):
+    """A NaN or an infinity on one side of one row, the rest finite and inside: the comparison
+    fails (a NaN share of the margin flags nothing, so the row's own verdict must)."""
+    tables = [dict(SCHEMATIC), dict(EXTRACTED)]
+    tables[SIDES[side]]["settle"] = [bad, "x"]
+    text, ok = _run(*tables, tmp_path)
+    assert not ok, text
+    assert _run(dict(SCHEMATIC), dict(EXTRACTED), tmp_path)[1]
+
+
+def test_a_bisection_probe_that_reads_nan_is_past_the_limit():
+    """scrim.cace_run.excess: a figure that is not finite fails by an infinite share; just past
+    the limit (max and min rows) is > 0, just inside is <= 0."""
+    from scrim import cace_run
+    for bad in (float("nan"), float("inf"), float("-inf")):
+        assert cace_run.excess(SPEC, "settle", bad) == float("inf")
+    assert cace_run.excess(SPEC, "settle", 2e-3 * (1 + 1e-9)) > 0 >= cace_run.excess(SPEC, "settle", 2e-3)
+    assert cace_run.excess(SPEC, "snr", 50.0 * (1 - 1e-9)) > 0 >= cace_run.excess(SPEC, "snr", 50.0)

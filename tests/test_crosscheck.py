@@ -11,13 +11,22 @@ Contract:
   only the conditions that vary within a parameter (CACE's keys never); the short form's split
   parameters map back to their parameter. No nominal run: one line naming the command.
 - For every sense (max, min, absmax) a datasheet value just inside the tolerance passes and just
-  past it fails, on each side, at the tt and at the worst point; the scan is one-sided: an
-  independent worst just inside passes, just past fails, a better one never fails.
-- A figure the independent side did not measure, a figure the datasheet lacks (at all or at the
-  tt point), a crashed deck and a scan point not measured: FAIL, never skipped.
-- The unplanted datasheet passes; each planted error (factor2, swap, sign, best_for_worst) fails
-  on a real disagreement with the same independent figures, on the planted figure only; a
-  reported best point passes its tt and worst rows and is caught by the scan.
+  past it fails, on each side, at the tt and at the worst point; the scan is one-sided: at any one
+  scan point (every other fine) an independent value just worse than the reported worst by more
+  than the tolerance fails naming that point, just inside passes, a better one never fails.
+- The tolerance guard: a row whose tolerance is not under half the datasheet's figure there
+  fails (tol_abs and tol_rel alike), just under passes, and there half or twice the figure fails.
+- A figure the independent side did not measure (or measured as NaN), a figure the datasheet
+  lacks (at all or at the tt point), a crashed deck and a scan point not measured or NaN: FAIL
+  naming the point, never skipped, never an exception. A figure declared not compared at tt has
+  no tt row and no tt run, and the report says why; one declared absent from the short form has
+  no row there and the short report says why.
+- The unplanted datasheet passes; each planted error (factor2, swap, sign, and best_for_worst on
+  a max, a min and an absmax figure, each on its own copy) fails on a real disagreement with the
+  same independent figures, on the planted figure only; a reported best point passes its tt and
+  worst rows and is caught by the scan, in the full and in the short form.
+- records() reads the layout's figures (CACE's magic_area output) at the typical point; the
+  short form, whose run has none, takes the flow's own area run.
 - main(): measures every point the real and the planted copies need once (progress line per deck
   run, each in its own wiped folder, on the DUT of its RC style), writes the report, exit 0 on a
   clean datasheet, 1 on a disagreement or a crashed deck, 2 with one line when there is no
@@ -98,7 +107,7 @@ def measured_at(mod, todo):
 
 def everything(cell, mod, recs, figures=None, short=False):
     """Measurements at every point the real datasheet and its planted copies need."""
-    copies = [c for c in xc.planted_copies(cell, recs, figures).values() if isinstance(c, tuple)]
+    copies = [c for _, _, c in xc.planted_copies(cell, recs, figures) if isinstance(c, tuple)]
     figs = figures or mod.FIGURES
     return measured_at(mod, xc.needed_points(cell, [(recs, figs)] + copies, short))
 
@@ -194,24 +203,165 @@ def test_absmax_sign_flip_fails_at_equal_magnitude(cell, mod):
     assert not r.ok and r.difference == pytest.approx(2 * mod.truth(name, Point("tt")))
 
 
-@pytest.mark.parametrize("sense,flip", [("max", False), ("min", False), ("absmax", False), ("absmax", True)])
+def _scan_pts(mod, fig, recs):
+    """The scan's points of a figure on the synthetic datasheet (the worst point's among them)."""
+    return [p for k, p in xc.points(fig, recs, fets=FETS, corner_pairs=list(PAIRS.values())) if k == "scan"]
+
+
+SCAN_CASES = [(s, f, i) for s, f in [("max", False), ("min", False), ("absmax", False), ("absmax", True)]
+              for i in range(8)]
+
+
+@pytest.mark.parametrize("sense,flip,index", SCAN_CASES)
 @pytest.mark.parametrize("k,passes", [(0.99, True), (1.01, False)])
-def test_scan_is_one_sided_at_the_tolerance(cell, mod, sense, flip, k, passes):
-    """An independent value at a scan point worse than the reported worst by k x tolerance
-    (absmax: its magnitude, of either sign)."""
+def test_one_scan_point_worse_than_the_reported_worst(cell, mod, sense, flip, index, k, passes):
+    """At exactly one scan point (each in turn, the worst point's own and the typical point among
+    them) the independent value is worse than the reported worst by k x tolerance (absmax: its
+    magnitude, of either sign), every other point as the datasheet has it: just past fails naming
+    that point, just inside passes; every other row passes either way (the worst and tt rows see
+    it too where the point is theirs)."""
     name = BY_SENSE[sense]
     fig = mod.FIGURES[name]
     recs = datasheet(mod)
     ds, worst = xc.reported_worst(fig, recs)
+    pts = _scan_pts(mod, fig, recs)
+    assert len(pts) == 8 and worst.pvt() in pts and Point("tt") in pts
     tol = fig.tolerance(ds)
     worse = {"max": ds + k * tol, "min": ds - k * tol, "absmax": (abs(ds) + k * tol) * (-1 if ds < 0 else 1)}[sense]
-    scan_point = Point("sf", "cap_nom", "nom", worst.vdd, worst.temp)
+    scan_point = pts[index]
     measured = everything(cell, mod, recs)
     measured[(fig.deck, scan_point)][name] = -worse if flip else worse
-    r = row_of(xc.compare(cell, recs, measured), name, "scan")
-    assert r.ok is passes
+    rows = xc.compare(cell, recs, measured)
+    r = row_of(rows, name, "scan")
+    assert r.ok is passes and r.agrees is passes
     assert r.point == scan_point.label()
     assert r.independent == (-worse if flip else worse)
+    assert r.difference == pytest.approx((-worse if flip else worse) - ds)
+    assert all(x.ok for x in rows if x.figure != name)
+    assert row_of(rows, name, "tt").ok is (scan_point != Point("tt"))
+    # at the worst point's own the worst row sees it too: agrees within k x tolerance, a flipped sign never
+    assert row_of(rows, name, "worst").ok is (scan_point != worst.pvt() or (passes and not flip))
+
+
+@pytest.mark.parametrize("sense", sorted(BY_SENSE))
+@pytest.mark.parametrize("kind", ["nan", "missing", "deck_absent", "crashed"])
+def test_a_nan_or_missing_figure_at_one_scan_point_fails_naming_it(cell, mod, sense, kind):
+    """One scan point (not the worst point) without a usable independent figure: the scan row
+    fails and names the point; every other row of the figure passes; nothing raises."""
+    name = BY_SENSE[sense]
+    fig = mod.FIGURES[name]
+    recs = datasheet(mod)
+    worst = xc.reported_worst(fig, recs)[1]
+    target = Point("ff", "cap_nom", "nom", worst.vdd, worst.temp)
+    assert target in _scan_pts(mod, fig, recs) and target != worst.pvt()
+    measured = everything(cell, mod, recs)
+    if kind == "nan":
+        measured[(fig.deck, target)][name] = float("nan")
+    elif kind == "missing":
+        del measured[(fig.deck, target)][name]
+    elif kind == "deck_absent":
+        del measured[(fig.deck, target)]
+    else:
+        measured[(fig.deck, target)] = {xc.ERROR: "RuntimeError: planted"}
+    rows = [r for r in xc.compare(cell, recs, measured) if r.figure == name]
+    scan = row_of(rows, name, "scan")
+    assert not scan.ok and f"not measured at {target.label()}" in scan.note, scan.note
+    assert all(r.ok for r in rows if r.kind != "scan")
+
+
+@pytest.mark.parametrize("sense", sorted(BY_SENSE))
+def test_a_nan_independent_figure_fails_at_tt(cell, mod, sense):
+    name = BY_SENSE[sense]
+    fig = mod.FIGURES[name]
+    recs = datasheet(mod)
+    measured = everything(cell, mod, recs)
+    measured[(fig.deck, Point("tt"))][name] = float("nan")
+    r = row_of(xc.compare(cell, recs, measured), name, "tt")
+    assert not r.ok and r.independent is None and "measured nan" in r.note
+
+
+# ---------------------------------------------------------------- the tolerance guard
+def _with_tolerance(mod, name, tol_abs, tol_rel):
+    return dict(mod.FIGURES, **{name: dataclasses.replace(mod.FIGURES[name], tol_abs=tol_abs, tol_rel=tol_rel)})
+
+
+@pytest.mark.parametrize("sense", sorted(BY_SENSE))
+@pytest.mark.parametrize("kind", ["tt", "worst", "scan"])
+@pytest.mark.parametrize("term", ["tol_abs", "tol_rel"])
+@pytest.mark.parametrize("k,passes", [(0.99, True), (1.0, False), (1.01, False)])
+def test_the_tolerance_guard_at_half_the_figure(cell, mod, sense, kind, term, k, passes):
+    """The row's tolerance is k x half the datasheet's figure there, by its absolute or its
+    relative term: under half passes (the values agree), at or over half fails with the reason,
+    whatever the values."""
+    name = BY_SENSE[sense]
+    recs = datasheet(mod)
+    fig = mod.FIGURES[name]
+    ds = (xc.datasheet_value(fig, recs, Point("tt")) if kind == "tt" else xc.reported_worst(fig, recs)[0])
+    figs = _with_tolerance(mod, name, k * abs(ds) / 2, 0.0) if term == "tol_abs" else \
+        _with_tolerance(mod, name, 0.0, k / 2)
+    rows = xc.compare(cell, recs, everything(cell, mod, recs, figs), figures=figs)
+    r = row_of(rows, name, kind)
+    assert r.tolerance == pytest.approx(k * abs(ds) / 2, rel=1e-12)
+    assert r.agrees and r.ok is passes
+    assert ("a factor of 2 would pass" in r.note) is (not passes)
+    assert all(x.ok for x in rows if x.figure != name)
+
+
+@pytest.mark.parametrize("sense", sorted(BY_SENSE))
+@pytest.mark.parametrize("kind", ["tt", "worst"])
+@pytest.mark.parametrize("term", ["tol_abs", "tol_rel"])
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_under_the_guard_half_or_twice_the_figure_fails(cell, mod, sense, kind, term, factor):
+    """With the tolerance just under half the figure (the widest the guard lets through), an
+    independent figure of half or twice the datasheet's fails on the comparison itself."""
+    name = BY_SENSE[sense]
+    recs = datasheet(mod)
+    fig = mod.FIGURES[name]
+    point = Point("tt") if kind == "tt" else xc.reported_worst(fig, recs)[1].pvt()
+    ds = xc.datasheet_value(fig, recs, point)
+    figs = _with_tolerance(mod, name, 0.499 * abs(ds), 0.0) if term == "tol_abs" else \
+        _with_tolerance(mod, name, 0.0, 0.499)
+    measured = everything(cell, mod, recs, figs)
+    measured[(fig.deck, point)][name] = factor * ds
+    r = row_of(xc.compare(cell, recs, measured, figures=figs), name, kind)
+    assert fig.resolves(ds) and figs[name].resolves(ds)
+    assert not r.agrees and not r.ok and r.difference == pytest.approx((factor - 1) * ds)
+
+
+def test_figure_resolves_is_the_guard():
+    f = xc.Figure("r", "d", None, "max", 1.0, 0.25, "why", "V")      # tolerance 1 + x / 4: half of x at x = 4
+    assert f.resolves(4.1) and not f.resolves(4.0) and not f.resolves(0.0)
+    assert f.resolves(-4.1) and not f.resolves(-4.0)
+    assert not xc.Figure("r", "d", None, "max", 0.0, 0.5, "why", "V").resolves(1.0)
+
+
+# ---------------------------------------------------------------- not compared at tt, or in the short form
+def test_a_figure_not_compared_at_tt_has_no_tt_row_and_says_why(cell, mod):
+    recs = datasheet(mod)
+    why = "synthetic: too small at tt for any tolerance under half of it"
+    figs = dict(mod.FIGURES, offset=dataclasses.replace(mod.FIGURES["offset"], not_compared=(("tt", why),)))
+    assert [k for k, _ in xc.points(figs["offset"], recs, fets=FETS, corner_pairs=list(PAIRS.values()))] == \
+        ["worst"] + ["scan"] * 8
+    rows = xc.compare(cell, recs, everything(cell, mod, recs, figs), figures=figs)
+    assert [r.kind for r in rows if r.figure == "offset"] == ["worst", "scan"]
+    assert all(r.ok for r in rows)
+    doc = xc.document(cell, rows, [], None, figures=figs).read_text()
+    assert f"Not compared at tt: {why}" in doc
+    section = doc.split("## offset")[1].split("## ")[0]
+    assert "| offset | offset | worst |" in section and "| tt |" not in section
+
+
+def test_a_figure_absent_from_the_short_form_has_no_row_there(cell, mod):
+    recs = short_subset(datasheet(mod))
+    why = "synthetic: the short datasheet runs fewer seeds"
+    figs = dict(mod.FIGURES, mc_mean=dataclasses.replace(mod.FIGURES["mc_mean"], not_compared=(("short", why),)))
+    assert xc.points(figs["mc_mean"], recs, short=True) == []
+    assert [k for k, _ in xc.points(figs["mc_mean"], recs)] == ["tt", "worst"]
+    rows = xc.compare(cell, recs, everything(cell, mod, recs, figs, short=True), short=True, figures=figs)
+    assert not [r for r in rows if r.figure == "mc_mean"] and all(r.ok for r in rows)
+    doc = xc.document(cell, rows, [], None, short=True, figures=figs).read_text()
+    assert f"Not compared in the short form: {why}" in doc
+    assert "| mc_mean |" not in doc
 
 
 @pytest.mark.parametrize("sense", sorted(BY_SENSE))
@@ -238,7 +388,7 @@ def test_scan_points_follow_the_reported_worst(cell, mod):
     assert pts[:2] == [("tt", Point("tt")), ("worst", Point("ss", "cap_low", "hrhc", 1.62, 85.0))]
     assert [p for k, p in pts if k == "scan"] == (
         [Point(f, "cap_nom", "nom", 1.62, 85.0) for f in FETS]
-        + [Point("ss", cap, rc, 1.62, 85.0) for cap, rc in PAIRS.values()])
+        + [Point("ss", cap, rc, 1.62, 85.0) for cap, rc in PAIRS.values()] + [Point("tt")])
     assert [k for k, _ in xc.points(fig, recs, short=True)] == ["tt", "worst"]
     assert [k for k, _ in xc.points(mod.FIGURES["mc_mean"], recs)] == ["tt", "worst"]      # scan=False
     assert all(r.kind != "scan" for r in xc.compare(cell, recs, everything(cell, mod, recs, short=True), short=True))
@@ -295,13 +445,14 @@ def test_every_planted_error_is_caught_and_the_unplanted_copy_passes(cell, mod):
     measured = everything(cell, mod, recs)
     assert all(r.ok for r in xc.compare(cell, recs, measured))
     report = xc.planted_report(cell, recs, measured)
-    assert [p["kind"] for p in report] == list(xc.PLANT_KINDS)
-    assert all(p["caught"] for p in report), report
+    assert [(p["kind"], p["figures"]) for p in report] == [
+        ("factor2", ["offset"]), ("swap", ["pedestal_vin0p3", "pedestal_vin1p5"]), ("sign", ["pedestal_vin0p3"]),
+        ("best_for_worst", ["gain"]), ("best_for_worst", ["offset"]), ("best_for_worst", ["pedestal_vin0p3"])]
+    assert all(p["caught"] is True for p in report), report
     assert recs == before           # planted on copies
-    for kind, (precs, figs) in xc.planted_copies(cell, recs).items():
+    for kind, names, (precs, figs) in xc.planted_copies(cell, recs):
         rows = xc.compare(cell, precs, measured, figures=figs)
-        names = xc._planted_names(cell, kind)
-        assert any(not r.ok for r in rows if r.figure in names), kind
+        assert any(not r.ok and not r.agrees for r in rows if r.figure in names), kind
         assert all(r.ok for r in rows if r.figure not in names), kind
 
 
@@ -316,6 +467,23 @@ def test_a_reported_best_point_is_caught_by_the_scan(cell, mod):
     rows = {r.kind: r for r in xc.compare(cell, precs, everything(cell, mod, recs), figures=figs) if r.figure == "gain"}
     assert rows["tt"].ok and rows["worst"].ok
     assert not rows["scan"].ok and rows["scan"].point.startswith("ss cap_nom rc=nom 1.98 V -20 C")
+
+
+@pytest.mark.parametrize("name", ["gain", "offset", "pedestal_vin0p3"])
+def test_a_reported_best_point_is_caught_by_the_typical_point(cell, mod, name):
+    """A reported best point where every corner at its vdd and temperature is as good as it (the
+    independent side finds nothing worse there): the typical point in the scan catches it, and
+    the scan row names it."""
+    recs = datasheet(mod)
+    precs, figs = xc.plant(recs, "best_for_worst", cell, names=[name])
+    value, point = xc.reported_worst(figs[name], precs)
+    measured = everything(cell, mod, recs)
+    for k, p in xc.points(figs[name], precs, fets=FETS, corner_pairs=list(PAIRS.values())):
+        if k == "scan" and p != Point("tt"):
+            measured[(figs[name].deck, p)][name] = value
+    rows = {r.kind: r for r in xc.compare(cell, precs, measured, figures=figs) if r.figure == name}
+    assert rows["tt"].ok and rows["worst"].ok
+    assert not rows["scan"].ok and not rows["scan"].agrees and rows["scan"].point == Point("tt").label()
 
 
 # best_for_worst needs the scan: a figure without one (the Monte Carlo's) has no second opinion
@@ -410,6 +578,41 @@ def test_records_read_the_datasheet_runs(cell, mod, short):
     assert names == ["nominal", "caplow_hrhc", "caphigh_lrlc"] + ([] if short else [f"{MC_PAIR} (Monte Carlo)"])
 
 
+def write_area(run, microns=(28.16, 37.4)):
+    """CACE's magic_area result in a run folder: parameters/area/magic_stdout.out, no run_*."""
+    w, h = microns
+    out = run / "parameters" / "area" / "magic_stdout.out"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("Magic 8.3\nCell xcheck_cell read from path build/xcheck_cell/layout/ok\n"
+                   "           width x height  (   llx,  lly  ), (   urx,  ury  )  area (units^2)\n\n"
+                   f"microns:  {w:.3f} x {h:.3f}  ( 0.000,  0.000), ( {w:.3f},  {h:.3f})  {w * h:.3f}  \n"
+                   f"lambda:   {w * 100:.2f} x {h * 100:.2f}  ( 0.00, 0.00 ), ( 1.00, 1.00)  1.00\n")
+    return out
+
+
+@pytest.mark.parametrize("short", [False, True])
+def test_records_read_the_layout_area(cell, mod, short):
+    """The full form reads the area of the nominal run's own magic_area parameter (at the typical
+    point: a layout has no PVT point); the short form, whose run holds none, the newest area run
+    of the flow; an area run whose output holds no result is passed over."""
+    recs = short_subset(datasheet(mod)) if short else datasheet(mod)
+    write_runs(cell, recs, short)
+    runs = cell.build / "cace" / "runs"
+    write_area(runs / "area" / "RUN_2026-01-01_00-00-01", (30.0, 40.0))
+    write_area(runs / "area" / "RUN_2026-01-01_00-00-02", (28.16, 37.4))
+    write_area(runs / "area" / "RUN_2026-01-01_00-00-03").write_text("magic_area: no layout\n")
+    if not short:
+        write_area(runs / "rcx" / "RUN_2026-01-01_00-00-00", (27.0, 37.4))
+    got = xc.records(cell, short)
+    area = [r for r in got if r.param == "area"]
+    assert len(area) == 1 and area[0].point == Point("tt")
+    assert area[0].vals == ({"area": 1053.184, "width": 28.16, "height": 37.4} if short else
+                            {"area": 1009.8, "width": 27.0, "height": 37.4})
+    assert sorted(map(_key, [r for r in got if r.param != "area"])) == sorted(map(_key, recs))
+    names = [n for n, _, _ in xc.datasheet_runs(cell, short)]
+    assert ("area (CACE magic_area on the layout)" in names) is short
+
+
 def test_no_datasheet_run_is_one_line_naming_the_command(cell, capsys):
     with pytest.raises(env.EnvError, match="make cace-extracted"):
         xc.records(cell)
@@ -468,7 +671,7 @@ def test_main_passes_a_correct_datasheet_and_catches_every_planted_error(cell, m
     stale.write_text("from an earlier run")
     assert xc.main(["-j", "2", "--cell", NAME]) == 0
     out = capsys.readouterr().out
-    copies = [c for c in xc.planted_copies(cell, recs).values()]
+    copies = [c for _, _, c in xc.planted_copies(cell, recs)]
     todo = xc.needed_points(cell, [(recs, mod.FIGURES)] + copies)
     progress = [x for x in out.splitlines() if x.startswith("scrim: crosscheck: ")]
     assert len(progress) == len(todo) and progress[-1].startswith(f"scrim: crosscheck: {len(todo)} of {len(todo)} deck runs, ")
@@ -501,26 +704,29 @@ def test_main_fails_a_wrong_datasheet_and_a_crashed_deck(cell, mod, monkeypatch,
     assert "planted crash of deck step" in doc and "Result: FAIL" in doc
 
 
-def test_main_short_form_scans_only_the_best_for_worst_figure(cell, mod, monkeypatch, capsys):
-    """The short form: tt and worst rows, against the short extracted datasheet; only the figure
-    the cell plants best_for_worst into scans (the check that catches a reported best point), so
-    all four planted errors are caught in CI too."""
+def test_main_short_form_scans_only_the_best_for_worst_figures(cell, mod, monkeypatch, capsys):
+    """The short form: tt and worst rows, against the short extracted datasheet; only the figures
+    the cell plants best_for_worst into (a min, a max and an absmax) scan (the check that catches a
+    reported best point), so every planted error is caught in CI too."""
     _setup_main(cell, mod, monkeypatch, [])
     recs = short_subset(datasheet(mod))
     write_runs(cell, recs, short=True)
     (cell.docs / "crosscheck.md").unlink(missing_ok=True)     # another test's full report
     assert xc.main(["-j", "1", "--cell", NAME, "--short"]) == 0
     out = capsys.readouterr().out
-    target = mod.PLANT["best_for_worst"]
-    line = [x for x in out.splitlines() if x.startswith("planted best_for_worst")]
-    assert line and "caught" in line[0] and "NOT CAUGHT" not in line[0] and "n/a" not in line[0], out
+    targets = mod.PLANT["best_for_worst"]
+    lines = [x for x in out.splitlines() if x.startswith("planted best_for_worst")]
+    assert len(lines) == len(targets) == 3, out
+    for name, line in zip(targets, lines):
+        assert f" {name} " in line and "caught" in line and "NOT CAUGHT" not in line and "n/a" not in line, out
     doc = (cell.build / "crosscheck" / "crosscheck_short.md").read_text()
     scans = [x for x in doc.splitlines() if "| scan |" in x]
-    assert "Result: PASS" in doc and scans and all(f"| {target} |" in x for x in scans), scans
+    assert "Result: PASS" in doc and {x.split("|")[1].strip() for x in scans} == set(targets), scans
+    assert ", 6 of 6 planted errors caught)." in doc
     assert not (cell.docs / "crosscheck.md").exists()
     progress = [x for x in out.splitlines() if x.startswith("scrim: crosscheck: ")]
-    figs = {n: (xc.dataclasses.replace(f, scan_short=True) if n == target else f) for n, f in mod.FIGURES.items()}
-    copies = [c for c in xc.planted_copies(cell, recs, figs).values()]
+    figs = {n: (xc.dataclasses.replace(f, scan_short=True) if n in targets else f) for n, f in mod.FIGURES.items()}
+    copies = [c for _, _, c in xc.planted_copies(cell, recs, figs)]
     assert len(progress) == len(xc.needed_points(cell, [(recs, figs)] + copies, short=True))
 
 
@@ -531,6 +737,7 @@ def test_engineering_form():
     assert xc.eng(0.99996, "V") == "1 V"
     assert xc.eng(None, "V") == "-"
     assert xc.eng(3e-7, "V/V") == "300 nV/V"
+    assert xc.eng(1053.184, "um2") == "1053 um2" and xc.eng(0.2, "um2") == "0.2 um2"
 
 
 def test_scrim_names_no_cell():

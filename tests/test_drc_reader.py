@@ -2,7 +2,11 @@
 reports exactly 1 and the gate fails; the same shape at legal size reads 0 and passes. A Magic
 run in another style than drc(full), and a KLayout run that did not finish (no report, a report
 without the deck's rule categories, a truncated report), give no verdict (DrcRunError) instead of
-reading as zero errors. About 40 s (every KLayout run is a few seconds)."""
+reading as zero errors. The gate fails when only one deck finds one error: a li resistor
+(rlocali) one grid step narrower than Magic's li.7 (0.29 um; the KLayout deck has no such rule),
+and a met3 hole one grid step short of KLayout's m3.7 area (0.2 um2; Magic's deck checks no met3
+hole), each in a layout where the other stands exactly at its limit; both at their limits pass.
+About 60 s (every KLayout run is a few seconds)."""
 import shutil
 from pathlib import Path
 
@@ -136,3 +140,40 @@ def test_deck_categories_come_from_the_deck():
     assert {"m1.1", "via.1a", "m4.1"} <= beol and "m1_OFFGRID" in off
     assert not (feol & beol or feol & off or beol & off)
     assert drc.deck_categories(()) == [] and set(drc.deck_categories()) == feol | beol | off
+
+
+# --- one deck alone ----------------------------------------------------------------------
+RLI_MIN = 0.29        # um, Magic's li.7: width of the li resistor (rlocali); no KLayout rule
+M3_HOLE_MIN = 0.2     # um2, KLayout's m3.7: area of a hole in met3; no Magic rule
+HOLE_W = 0.4          # um, the met3 hole's width (over the met3 spacing, 0.3 um)
+GATE_LINES = ("Magic drc(full): {} errors", "KLayout sky130A_mr.drc (feol beol offgrid): {} errors")
+
+
+def one_deck_cell(folder, rli_width, hole_height):
+    """Drawn by Magic: a rlocali bar `rli_width` x 2 um, and 3 um right of it a met3 ring
+    0.5 um wide round a hole HOLE_W x `hole_height` um."""
+    x, w = 3.0, 0.5
+    paints = [("rlocali", (0, 0, rli_width, 2)),
+              ("metal3", (x - w, -w, x + HOLE_W + w, 0)), ("metal3", (x - w, hole_height, x + HOLE_W + w, hole_height + w)),
+              ("metal3", (x - w, 0, x, hole_height)), ("metal3", (x + HOLE_W, 0, x + HOLE_W + w, hole_height))]
+    tcl = ["drc off", "snap internal", f"load {CELL} -force"]
+    for layer, (x0, y0, x1, y1) in paints:
+        tcl += [f"box {x0:.3f}um {y0:.3f}um {x1:.3f}um {y1:.3f}um", f"paint {layer}"]
+    magic.run("\n".join(tcl + [f"save {CELL}", f"gds write {CELL}.gds"]), folder, "draw")
+    return folder
+
+
+@pytest.mark.parametrize("rli_width, hole_height, magic_errors, klayout_errors, rule", [
+    (RLI_MIN, M3_HOLE_MIN / HOLE_W, 0, 0, None),                    # both at their limits
+    (RLI_MIN - STEP, M3_HOLE_MIN / HOLE_W, 1, 0, "(li.7)"),         # Magic's deck alone
+    (RLI_MIN, M3_HOLE_MIN / HOLE_W - STEP, 0, 1, "m3.7"),           # KLayout's deck alone
+])
+def test_the_gate_fails_on_one_error_of_either_deck_alone(tmp_path, rli_width, hole_height, magic_errors,
+                                                          klayout_errors, rule):
+    passed, text = drc.gate(one_deck_cell(tmp_path, rli_width, hole_height), CELL)
+    assert passed == (magic_errors + klayout_errors == 0), text
+    for line, n in zip(GATE_LINES, (magic_errors, klayout_errors)):
+        assert line.format(n) in text.splitlines(), text
+    rules = [ln.split(None, 1) for ln in text.splitlines()[1:] if not ln.startswith(("Magic", "KLayout"))]
+    assert [(int(n), r.split(" first at ")[0].endswith(rule)) for n, r in rules] == ([(1, True)] if rule else []), text
+

@@ -176,7 +176,7 @@ def test_report_holds_every_pair_the_worst_and_the_monte_carlo():
     d = json.loads(json.dumps(pairs.report(per, worst, ("pair_a", st))))
     assert d["pairs"] == {n: {r: list(v) for r, v in m.items()} for n, m in per.items()}
     assert d["worst"] == {r: list(w) for r, w in worst.items()}
-    assert d["mc"] == {"pair": "pair_a", "n": 3, "mean": -2.6e-3, "sigma": 1.7e-5, "worst": -2.67e-3}
+    assert d["mc"] == {"pair": "pair_a", "row": "ped", "n": 3, "mean": -2.6e-3, "sigma": 1.7e-5, "worst": -2.67e-3}
     assert pairs.report(per, worst)["mc"] is None
 
 

@@ -1,5 +1,8 @@
 """The spec check fails on any row outside its limit and on any missing row; it prints each row's
-design target beside the limit and whether the worst meets it, which never fails the check."""
+design target beside the limit and whether the worst meets it, which never fails the check. A worst
+that is not finite (a NaN or missing figure at one point, named in its condition) fails its row."""
+import math
+
 import pytest
 
 from scrim import spec, speccheck
@@ -163,3 +166,51 @@ def test_the_result_is_token_5_of_every_line():
     want = {r: "PASS" for r in s["rows"]}
     want.update(sfdr="FAIL", area="PENDING", noise="MISSING")
     assert got == want and not ok
+
+
+NAMED = "NaN at settling: corner=ss vdd=1.62 temperature=85 vin=0.3, run_0003"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("row", sorted(spec.load()["rows"]))
+def test_a_worst_that_is_not_finite_fails_its_row_alone_naming_the_point(row, bad):
+    """NaN on any row, and an infinity of either sign (-inf under a max bound and +inf over a min
+    one would pass a plain comparison): the row FAILs, its target (if any) is MISSED, the worst
+    column reads nan/inf, the condition is printed, every other row still passes."""
+    s, m = good()
+    m[row] = (bad, NAMED)
+    text, ok = speccheck.lines(s, m, unmet=set())
+    assert not ok
+    tok = {ln.split()[0]: ln.split() for ln in text[1:]}
+    assert tok[row][1] == f"{bad:g}" and tok[row][5] == "FAIL", tok[row]
+    has_target = s["rows"][row].get("target") is not None
+    assert tok[row][6] == ("MISSED" if has_target else "-"), tok[row]
+    assert next(ln for ln in text[1:] if ln.split()[0] == row).endswith(" " + NAMED)
+    assert [r for r in s["rows"] if tok[r][5] != "PASS"] == [row], text
+    assert (row in speccheck.target_misses(s, m)) is has_target
+    assert _owed().results(text, s["rows"])[row] == "FAIL"
+
+
+def test_a_not_finite_row_lines_up_with_the_header():
+    s, m = good()
+    m["settling"] = (math.nan, NAMED)
+    m["sfdr"] = (-math.inf, NAMED)
+    text, _ = speccheck.lines(s, m, unmet=set())
+    head = text[0]
+    ends = [head.index(w) + len(w) for w in ("worst", "limit", "target", "margin")]
+    for line in (x for x in text[1:] if x.split()[0] in ("settling", "sfdr")):
+        for e in ends:
+            assert line[e - 1] != " " and line[e] == " ", (line, e)
+
+
+@pytest.mark.parametrize("row", ["noise", "sfdr"])
+def test_a_missing_worst_with_its_condition_is_missing_and_names_it(row):
+    """A row whose worst is None with a condition (the point that gave no figure): MISSING, the
+    condition printed after the unit, the check fails."""
+    s, m = good()
+    m[row] = (None, "missing figure at noise: corner=tt vdd=1.8 temperature=27, run_0000")
+    text, ok = speccheck.lines(s, m, unmet=set())
+    assert not ok
+    line = next(ln for ln in text[1:] if ln.split()[0] == row)
+    assert line.split()[5] == "MISSING" and line.endswith(f"{s['rows'][row]['unit']} {m[row][1]}"), line
+    assert _owed().results(text, s["rows"])[row] == "MISSING"

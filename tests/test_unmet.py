@@ -260,7 +260,7 @@ def test_the_monte_carlo_worst_is_judged_against_its_rows_limit_and_target(shelf
     if need is None:
         assert got == []
     else:
-        one(got, "demo pedestal", f"kind {need}", f"value {unmet.fmt(abs(worst))}", "datasheet_pairs.md")
+        one(got, "demo pedestal", f"kind {need}", f"value {unmet.fmt(abs(worst))}", "datasheet_pairs.")   # the .md line or the .json (its mc names its row)
 
 
 def test_a_row_with_no_figure_anywhere_is_unbuilt(shelf):

@@ -33,17 +33,22 @@ and a figure that names no level is the worst of them):
 - ron: one long track, vin moved to 0.3, 0.9, 1.5 V inside it; at each level a 1 uA step drawn from
   vhold, -1 uA before and +1 uA after; Ron = change of vin - vhold / 2 uA; ron_ratio = max/min.
 - settling: vin_min tracked, vin steps to vin_max in the hold (step up), back (step down);
-  |vhold - vin| at the start of each window's falling edge; reltol 1e-6.
-- pedestal: each level tracked in two windows at f_sample (order 1.5, 0.3, 0.9 V); held (mean
-  15..25 ns after the edge) minus tracked (edge start), signed. mc: the same on the Monte Carlo
-  section with mismatch, one ngspice per seed (setseed, mc_source), seeds 1..5, mean and sigma
-  of the per-seed largest |pedestal|.
+  |vhold - vin| at the start of each window's falling edge; reltol 1e-6. settling (the row's
+  judged figure) is the larger of the two.
+- pedestal: each of the datasheet's five levels (0.3..1.5 V in 0.3 V steps) tracked in two
+  windows at f_sample (own order 1.5, 0.3, 1.2, 0.6, 0.9 V); held (mean 15..25 ns after the edge)
+  minus tracked (edge start), signed; pedestal (the row's judged figure) is the level of largest
+  magnitude, signed. mc: the same on the Monte Carlo section with mismatch, one ngspice per seed
+  (setseed, mc_source): seeds 1..5, mean and sigma of the per-seed largest |pedestal|; mc_all:
+  every seed of the spec (1..30), the largest |pedestal| over them, signed.
 - hold: per sampled level (0.3, 1.5 V): vin steps to the other end 20 ns after the hold edge
-  (feedthrough, away), droop over the next 1.98 us, vin steps back (feedthrough, back);
-  feedthrough = dvhold / dvin of the larger step, signed.
+  (feedthrough, away), droop over the next 1.98 us and the largest excursion over it
+  (hold_window), vin steps back (feedthrough, back); feedthrough = dvhold / dvin of the larger
+  step, signed.
 - noise: C of the hold node from a 10 fC charge in hold; .noise in track (the boosted gate held
   at its transient level by a noiseless 1e8 ohm) of the hold island's charge (bottom plates of
-  the hold capacitor weighted out), integrated to 1000 x its -3 dB point; ratio to sqrt(kT/C).
+  the hold capacitor weighted out), integrated to 1000 x its -3 dB point; ratio to sqrt(kT/C),
+  and sqrt(kT/C) itself (ktc_noise) from that C.
 - sfdr: 53-sample coherent record, input bin 24 (1.3585 MHz), 3 MHz sampling; held value
   averaged 15..35 ns after each hold edge; supply current from vdd's charge over the 53 periods,
   counted by a CCCS into a capacitor.
@@ -56,6 +61,9 @@ and a figure that names no level is the worst of them):
   entered from track, wake-up into track), as the datasheet's benches with its sleep_states bench
   cover them. The voltage a pair holds for 1 ns (sliding minimum; printed by the datasheet, judged
   by no row) is named in .where.
+- area: no simulation: the bounding box of the layout's GDS (klayout.db) over its drawn layers,
+  the substrate guard ring included (the select implants, grown past the ring by the GDS writer,
+  and the boundary layer left out; both named in .where).
 """
 import math
 import re
@@ -81,8 +89,13 @@ GMIN = float(COND["gmin_leakage"])
 MC = COND["monte_carlo"]
 EDGE = 1e-9                       # spec: trk/slp edges 1 ns
 KB = 1.380649e-23
-LEVELS = (VMIN, VMID, VMAX)       # Ron and pedestal figures: vin min, mid, max
-MC_SEEDS = tuple(range(int(MC["first_seed"]), int(MC["first_seed"]) + 5))   # seeds 1..5 of the spec's series
+LEVELS = (VMIN, VMID, VMAX)       # Ron and per-level pedestal figures: vin min, mid, max
+# the pedestal's input levels: the datasheet's pedestal bench steps vin_min..vin_max in four equal
+# steps (its per_level vin: 0.3, 0.6, 0.9, 1.2, 1.5 V) and judges the largest magnitude over them;
+# the judged figure is compared over the same levels
+PED_LEVELS = tuple(float(v) for v in np.round(np.linspace(VMIN, VMAX, 5), 12))
+MC_ALL_SEEDS = tuple(range(int(MC["first_seed"]), int(MC["first_seed"]) + int(MC["seeds"])))   # the spec's series
+MC_SEEDS = MC_ALL_SEEDS[:5]       # mean and sigma: the first five (the short form's seeds too)
 STRESS_HOLD = 1e-9                # the datasheet's printed stress_held (judged by no row): held >= 1 ns
 
 
@@ -340,7 +353,10 @@ def _deck_settling(point, dut, workdir, tmax=SETTLING_TMAX):
     w = read_wrdata(Path(workdir) / "settling.txt")
     up = settling_error(w, tr[1][1] - EDGE / 2)
     down = settling_error(w, tr[2][1] - EDGE / 2)
-    return {"settling_up": abs(up), "settling_down": abs(down),
+    worse = "up" if abs(up) >= abs(down) else "down"
+    return {"settling": max(abs(up), abs(down)),
+            "settling.where": f"the larger of the two steps: step {worse} (up {up:+.4g} V, down {down:+.4g} V)",
+            "settling_up": abs(up), "settling_down": abs(down),
             "settling_up.where": f"vhold - vin = {up:+.4g} V at the end of the window after the "
                                  f"{VMIN:g}->{VMAX:g} V step",
             "settling_down.where": f"vhold - vin = {down:+.4g} V at the end of the window after the "
@@ -358,7 +374,8 @@ def pedestal_of(w, t_fall50, settle=(15e-9, 25e-9)):
     return held - tracked
 
 
-PED_ORDER = (VMAX, VMIN, VMID)    # own order of the levels (the datasheet steps upward)
+PED_ORDER = (PED_LEVELS[4], PED_LEVELS[0], PED_LEVELS[3], PED_LEVELS[1], PED_LEVELS[2])   # own order
+# (the datasheet steps upward): every level after one far from it
 
 
 def _pedestal_stimulus(vdd):
@@ -388,7 +405,17 @@ def _deck_pedestal(point, dut, workdir):
         out[_ped_key(lv)] = pedestal_of(w, tf)
         out[_ped_key(lv) + ".where"] = (f"vin {lv:g} V, second of two samples, held (15..25 ns after the "
                                         f"edge) minus tracked (edge start)")
+    peds = {lv: out[_ped_key(lv)] for lv, _ in reads}
+    lv = worst_level(peds)
+    out["pedestal"] = peds[lv]
+    out["pedestal.where"] = (f"vin {lv:g} V, the largest magnitude over " + ", ".join(
+        f"{v:g} V {peds[v] * 1e3:+.4f} mV" for v in sorted(peds)))
     return out
+
+
+def worst_level(peds):
+    """The level whose pedestal has the largest magnitude ({level: signed pedestal})."""
+    return max(sorted(peds), key=lambda v: abs(peds[v]))
 
 
 # ------------------------------------------------------------------ Ron in track
@@ -478,7 +505,8 @@ def _hold_one(point, dut, workdir, v0):
     """One sample of v0 (vhold starts there), then in the hold: vin steps to the other end of
     its range FT_SETTLE after the hold edge (feedthrough, away), the droop is read from 20 ns
     after that step over the rest of the spec's 2 us window (1.98 us: the window less the 20 ns
-    the held value needs), then vin steps back (feedthrough, back)."""
+    the held value needs) with the largest excursion over it (hold_window), then vin steps back
+    (feedthrough, back)."""
     vdd, v1 = point.vdd, VMIN + VMAX - v0
     r, f = track_times(0)
     te = f + EDGE / 2                         # hold edge's end
@@ -496,15 +524,31 @@ def _hold_one(point, dut, workdir, v0):
     steps_ = [step_ratio(w, t1, t1 + EDGE), step_ratio(w, t2, t2 + EDGE)]
     ft = [dv / dvin for dv, dvin in steps_]
     droop = window_mean(w, d1 - 1e-9, d1 + 1e-9) - window_mean(w, d0 - 1e-9, d0 + 1e-9)
-    return {"ft": ft, "droop": droop, "w": w}
+    return {"ft": ft, "droop": droop, "hold_window": hold_excursion(w, d0, d1), "w": w}
+
+
+def hold_excursion(w, t0, t1):
+    """(largest |vhold(t) - vhold(t0)| over [t0, t1], its time): every simulator point inside
+    and the interpolated ends, against the instant t0 itself (the spec row's vhold(t_hold))."""
+    t, v = w["time"], w["v(vhold)"]
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    dv = np.abs(np.concatenate(([at(w, t0)], v[m], [at(w, t1)])) - at(w, t0))
+    k = int(np.argmax(dv))
+    return float(dv[k]), float(tt[k])
 
 
 def _deck_hold(point, dut, workdir):
     res = {v0: _hold_one(point, dut, workdir, v0) for v0 in levels_from(point, "vin_from", (VMIN, VMAX))}
     v_ft, k_ft = max(((v0, k) for v0 in res for k in (0, 1)), key=lambda vk: abs(res[vk[0]]["ft"][vk[1]]))
     v_dr = max(res, key=lambda v0: abs(res[v0]["droop"]))
+    v_hw = max(res, key=lambda v0: res[v0]["hold_window"][0])
     ft = res[v_ft]["ft"][k_ft]
-    return {"feedthrough": ft,
+    return {"hold_window": res[v_hw]["hold_window"][0],
+            "hold_window.where": (f"sampled {v_hw:g} V, largest |vhold - vhold(t0)| at "
+                                  f"{res[v_hw]['hold_window'][1] * 1e9:.1f} ns over the window; all: "
+                                  + ", ".join(f"from {v0:g}: {r['hold_window'][0]:.4g} V" for v0, r in res.items())),
+            "feedthrough": ft,
             "feedthrough.where": (f"sampled {v_ft:g} V, step {'away' if k_ft == 0 else 'back'}; all: "
                                   + ", ".join(f"from {v0:g}: away {r['ft'][0]:+.3g} back {r['ft'][1]:+.3g}"
                                               for v0, r in res.items())),
@@ -607,12 +651,19 @@ def _noise_one(point, dut, workdir, v):
     sp = read_wrdata(Path(workdir) / f"{name}.txt")
     fcol = [k for k in sp if k != "onoise_spectrum"][0]
     rms, f3 = integrate_noise(sp[fcol], sp["onoise_spectrum"] ** 2)
-    ktc = math.sqrt(KB * (point.temp + 273.15) / c_hold)
-    return {"noise": rms, "noise_ratio": rms / ktc, "c_hold": c_hold, "vgb": vgb, "weights": wts, "f3": f3}
+    ktc = ktc_noise(c_hold, point.temp)
+    return {"noise": rms, "noise_ratio": rms / ktc, "ktc_noise": ktc, "c_hold": c_hold, "vgb": vgb,
+            "weights": wts, "f3": f3}
+
+
+def ktc_noise(c, temp_c):
+    """sqrt(kT/C) in V rms of a capacitance c (F) at temp_c (degC)."""
+    return math.sqrt(KB * (temp_c + 273.15) / c)
 
 
 def _deck_noise(point, dut, workdir):
-    """noise and noise_ratio: the largest over vin_min and vin_max; c_hold: the smallest."""
+    """noise and noise_ratio: the largest over vin_min and vin_max; c_hold: the smallest, and
+    ktc_noise, sqrt(kT/C) of that C (the largest)."""
     res = {v: _noise_one(point, dut, workdir, v) for v in levels_from(point, "vin", (VMIN, VMAX))}
 
     def where(v):
@@ -625,7 +676,11 @@ def _deck_noise(point, dut, workdir):
     vn = max(res, key=lambda v: res[v]["noise"])
     vr = max(res, key=lambda v: res[v]["noise_ratio"])
     vc = min(res, key=lambda v: res[v]["c_hold"])
-    return {"noise": res[vn]["noise"], "noise.where": where(vn),
+    return {"ktc_noise": res[vc]["ktc_noise"],
+            "ktc_noise.where": (f"sqrt(kT/C) at {point.temp:g} C of the smallest C by charge in hold: "
+                                + ", ".join(f"vin {v:g} V {x['c_hold'] * 1e15:.2f} fF {x['ktc_noise'] * 1e6:.3f} uV"
+                                            for v, x in res.items())),
+            "noise": res[vn]["noise"], "noise.where": where(vn),
             "noise_ratio": res[vr]["noise_ratio"], "noise_ratio.where": where(vr),
             "c_hold": res[vc]["c_hold"], "c_hold.where": where(vc)}
 
@@ -905,27 +960,95 @@ def _mc_seed(point, dut, workdir, seed):
     run_deck(workdir, name, text)
     w = read_wrdata(Path(workdir) / f"{name}.txt")
     peds = {lv: pedestal_of(w, tf) for lv, tf in reads}
-    lv = max(peds, key=lambda k: abs(peds[k]))
+    lv = worst_level(peds)
     return peds[lv], lv
+
+
+def _mc_where(seeds, per):
+    return (f"seeds {seeds[0]}..{seeds[-1]}: " + ", ".join(f"{s}: {p * 1e3:+.4f} mV at {lv:g} V"
+                                                          for s, (p, lv) in zip(seeds, per)))
 
 
 def _deck_mc(point, dut, workdir, seeds=MC_SEEDS):
     """The pedestal deck on the Monte Carlo section (point: corner mc) with mismatch on, one
-    ngspice per seed; per seed the pedestal of largest magnitude over the three levels, then
-    their mean and sample standard deviation."""
+    ngspice per seed; per seed the pedestal of largest magnitude over the five levels, then
+    their mean and sample standard deviation (seeds 1..5: the short form's too)."""
     per = [_mc_seed(point, dut, workdir, s) for s in seeds]
     x = np.array([p for p, _ in per])
-    where = (f"seeds {seeds[0]}..{seeds[-1]}: " + ", ".join(f"{s}: {p * 1e3:+.4f} mV at {lv:g} V"
-                                                            for s, (p, lv) in zip(seeds, per)))
+    where = _mc_where(seeds, per)
     return {"mc_pedestal_mean": float(x.mean()), "mc_pedestal_mean.where": where,
             "mc_pedestal_sigma": float(x.std(ddof=1)), "mc_pedestal_sigma.where": where}
+
+
+def _deck_mc_all(point, dut, workdir, seeds=MC_ALL_SEEDS):
+    """The Monte Carlo pedestal over every seed of the spec (30): the per-seed pedestal of
+    largest magnitude over the five levels, and of those the largest magnitude, signed (what the
+    datasheet's Monte Carlo row judges)."""
+    per = [_mc_seed(point, dut, workdir, s) for s in seeds]
+    k = max(range(len(per)), key=lambda i: abs(per[i][0]))
+    x = np.array([p for p, _ in per])
+    return {"mc_pedestal_worst": per[k][0],
+            "mc_pedestal_worst.where": (f"seed {seeds[k]} at vin {per[k][1]:g} V (mean {x.mean() * 1e3:+.4f} mV, "
+                                        f"sigma {x.std(ddof=1) * 1e6:.2f} uV over {len(seeds)} seeds); "
+                                        + _mc_where(seeds, per))}
+
+
+# ------------------------------------------------------------------ area: the layout's bounding box
+
+# GDS layers left out of the box: the select implants (nsdm 93/44, psdm 94/20), which the GDS
+# writer grows 0.125 um around diffusion and tap (beyond the guard ring's tap, over the
+# neighbour's), and the boundary 235/4 (the layout tool's own notion of the cell's box)
+AREA_SKIP = ((93, 44), (94, 20), (235, 4))
+GUARD_RING = (65, 44)    # tap: the substrate guard ring is the outermost tap
+
+
+def layout_box(gds, top="th_boot", skip=AREA_SKIP):
+    """{"box": (width, height) um of the top cell's bounding box over every layer but `skip`,
+    "all": the same over every layer, "ring": the box of the guard ring's tap}, read with
+    klayout.db."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"no cell {top} in {gds}")
+    keep, ring = kdb.Box(), kdb.Box()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        b = cell.bbox(li)
+        if b.empty():
+            continue
+        if (info.layer, info.datatype) not in skip:
+            keep += b
+        if (info.layer, info.datatype) == GUARD_RING:
+            ring = b
+    dims = lambda b: (b.width() * ly.dbu, b.height() * ly.dbu)
+    return {"box": dims(keep), "all": dims(cell.bbox()), "ring": dims(ring) if not ring.empty() else (0.0, 0.0)}
+
+
+def gds_path():
+    """The cell's layout (scrim.layout's ok variant): the GDS the datasheet's area is taken from."""
+    from scrim import cells, layout
+    return layout.out_dir("ok", cells.get("th_boot")) / "th_boot.gds"
+
+
+def _deck_area(point, dut, workdir, gds=None):
+    """The area: the GDS's bounding box (every drawn layer, the guard ring included: the box of
+    the ring's tap is checked to be the whole box). The point and the netlist play no part."""
+    gds = Path(gds or gds_path())
+    got = layout_box(gds)
+    (w, h), (wa, ha), (wr, hr) = got["box"], got["all"], got["ring"]
+    return {"area": w * h,
+            "area.where": (f"{gds.name}: {w:.3f} x {h:.3f} um over the drawn layers; guard ring tap {wr:.3f} x "
+                           f"{hr:.3f} um{'' if (wr, hr) == (w, h) else ' (NOT the whole box)'}; with the select "
+                           f"implants {wa:.3f} x {ha:.3f} um = {wa * ha:.2f} um2")}
 
 
 # ------------------------------------------------------------------ the contract
 
 DECKS = {"ron": _deck_ron, "settling": _deck_settling, "pedestal": _deck_pedestal, "hold": _deck_hold,
          "noise": _deck_noise, "sfdr": _deck_sfdr, "sleep": _deck_sleep, "stress": _deck_stress,
-         "mc": _deck_mc}
+         "mc": _deck_mc, "mc_all": _deck_mc_all, "area": _deck_area}
 
 
 def measure(deck, point, dut, workdir):
@@ -952,11 +1075,22 @@ def _val(record, bench, key):
 
 
 def _ron_at(level):
+    """The datasheet's Ron at `level`: the curve's own flat level there when it has one (vin_min
+    and vin_max are the staircase's first and last levels), else interpolated between the two
+    levels around it (0.9 V lies between 0.874 and 0.926 V); None outside the curve (no
+    extrapolation: a curve that stops short of an end holds no value there)."""
     def read(r):
         if _bench(r) != "ron" or "ron_curve" not in r.detail:
             return None
-        c = r.detail["ron_curve"]
-        return float(np.interp(level, c["vin"], c["ron"]))     # ends: the curve's end points
+        vin = np.asarray(r.detail["ron_curve"]["vin"], float)
+        ron = np.asarray(r.detail["ron_curve"]["ron"], float)
+        hit = np.flatnonzero(np.abs(vin - level) < 1e-6)
+        if hit.size:
+            return float(ron[hit[0]])
+        if not vin.size or level < vin.min() or level > vin.max():
+            return None
+        order = np.argsort(vin)
+        return float(np.interp(level, vin[order], ron[order]))
     return read
 
 
@@ -1022,10 +1156,43 @@ def _mc_mean(records):
     return None if x is None else float(np.mean(x))
 
 
+def _mc_worst(records):
+    """The Monte Carlo row's figure at a point: of every seed of the spec's series (MC_ALL_SEEDS,
+    all of them held, else None), the pedestal of largest magnitude, signed."""
+    got = {}
+    for r in records:
+        v = _mc_ped(r)
+        seed = dict(r.point.cond).get("seed")
+        if v is not None and seed is not None and int(float(seed)) in MC_ALL_SEEDS:
+            got[int(float(seed))] = v
+    if len(got) != len(MC_ALL_SEEDS):
+        return None
+    return max((got[s] for s in MC_ALL_SEEDS), key=abs)
+
+
 def _mc_sigma(records):
     x = _mc_values(records)
     return None if x is None else float(np.std(x, ddof=1))
 
+
+# where a figure is not compared (scrim.crosscheck.Figure.not_compared), with the reason
+NOT_AT_TT = {
+    "settling_down": ("the residue after the step down is 0.37 nV at tt (0.36 nV here): a tolerance under half "
+                      "of it, 0.18 nV, is 6e-10 of the 0.3 V it is read on, far under what either solver resolves "
+                      "there (reltol 1e-5 and 1e-6: 3 uV and 0.3 uV); compared at the worst point (166 uV) and "
+                      "over the scan, and at tt within the judged settling (the step up, 174 nV)"),
+    "droop": ("at tt the droop is 1e-7 V (102.8 nV in the datasheet, 8.0 nV here) and the extracted "
+              "netlist's sub-ohm resistors on vhold leave the hold node drifting +-1e-7 V over 2 us with the "
+              "time-step pattern alone: no tolerance under half of the figure holds that drift; compared at "
+              "the worst point (1.2 uV) and over the scan"),
+    "hold_window": ("as droop: at tt the excursion over the window is the droop's 1e-7 V, the size of the "
+                    "hold node's time-step drift on the extracted netlist; compared at the worst point (1.2 uV) "
+                    "and over the scan"),
+}
+NOT_IN_SHORT = {
+    "mc_pedestal_worst": ("the short datasheet runs the first 5 seeds of the spec's 30; the worst over all 30 "
+                          "is compared in the full form (its mean and sigma over seeds 1..5 in both)"),
+}
 
 WHY = {
     "ron": ("1 %: Ron as the chord through zero current (-1 uA to +1 uA drawn from vhold, 200 ns "
@@ -1080,6 +1247,22 @@ WHY = {
                "both, MBOT g-s, holdb to vss, at the first track edge); a factor of 2 is a volt"),
     "mc_mean": ("10 uV + 1 %: as the pedestal; seeds 1..5 draw the same samples in both (each seed "
                 "agrees within 0.3 uV with the datasheet's bench rerun at reltol 1e-5)"),
+    "settling_judged": ("as settling_up and settling_down: the datasheet's judged settling (the larger of its "
+                        "two steps) against the larger of this deck's two"),
+    "pedestal_judged": ("as the per-level pedestal: the datasheet's judged pedestal (the level of largest "
+                        "magnitude, signed) against this deck's largest magnitude over the same five levels "
+                        "(0.3, 0.6, 0.9, 1.2, 1.5 V)"),
+    "hold_window": ("200 nV + 5 %, as droop: the largest |vhold(t) - vhold(t0)| over the window, t0 20 ns "
+                    "after the hold edge in the datasheet (vin moved at the edge) and 20 ns after vin's move "
+                    "here (vin moved 20 ns after the edge), 1.98 us both; the excursion is the droop's end value "
+                    "plus the +-1e-7 V time-step drift of the extracted netlist's hold node"),
+    "ktc_noise": ("0.25 %: sqrt(kT/C) of the hold node's C by a 10 fC charge in hold against the datasheet's C "
+                  "from imag(Y)/w in track: C agrees within 0.5 % (c_hold), its square root within half that"),
+    "area": ("0.2 um2: the GDS's bounding box over the drawn layers (klayout.db) against CACE's magic_area "
+             "on the layout the GDS was written from; both on the 5 nm grid, one grid step on the 37.4 um "
+             "side is 0.19 um2"),
+    "mc_worst": ("10 uV + 1 %: as the pedestal; the 30 seeds draw the same samples in both (setseed per seed), "
+                 "each within 0.3 uV of the datasheet's bench at reltol 1e-5"),
     "mc_sigma": ("4 uV + 10 %: a 5-seed sigma of 6..18 uV from the same draws in both; each seed's "
                  "pedestal agrees within 0.3 uV at reltol 1e-5 (at the datasheet's former 1e-3 a seed "
                  "moved by up to 8 uV: seed 4 -1.5968 mV at 1e-3, -1.6045 mV at 1e-5)"),
@@ -1090,28 +1273,45 @@ for _lv in LEVELS:
     FIGURES[f"ron_{_lv:g}"] = Figure(None, "ron", _ron_at(_lv), "max", 0.0, 0.01, WHY["ron"], "ohm")
 FIGURES["ron_ratio"] = Figure(None, "ron", lambda r: _val(r, "ron", "ron_ratio"), "max", 0.01, 0.0,
                               WHY["ron_ratio"], "1")
+# spec row settling: the datasheet's judged figure (the larger step) and each step beside it
+FIGURES["settling"] = Figure("settling", "settling", lambda r: _val(r, "settling", "settling"), "max", 50e-9, 0.10,
+                             WHY["settling"] + "; " + WHY["settling_judged"], "V")
 FIGURES["settling_up"] = Figure("settling", "settling", _step("up"), "max", 50e-9, 0.10, WHY["settling"], "V")
-FIGURES["settling_down"] = Figure("settling", "settling", _step("down"), "max", 50e-9, 0.10, WHY["settling"], "V")
+FIGURES["settling_down"] = Figure("settling", "settling", _step("down"), "max", 50e-9, 0.10, WHY["settling"], "V",
+                                  not_compared=(("tt", NOT_AT_TT["settling_down"]),))
+# spec row pedestal: the judged figure (the worst level, signed) and three levels beside it
+FIGURES["pedestal"] = Figure("pedestal", "pedestal", lambda r: _val(r, "pedestal", "pedestal"), "absmax", 10e-6,
+                             0.01, WHY["pedestal"] + "; " + WHY["pedestal_judged"], "V")
 for _lv in LEVELS:
     FIGURES[_ped_key(_lv)] = Figure("pedestal", "pedestal", _ped_at(_lv), "absmax", 10e-6, 0.01,
                                     WHY["pedestal"], "V")
 FIGURES["droop"] = Figure("droop", "hold", lambda r: _val(r, "droop", "droop"), "max", 200e-9, 0.05,
-                          WHY["droop"], "V")
+                          WHY["droop"], "V", not_compared=(("tt", NOT_AT_TT["droop"]),))
+FIGURES["hold_window"] = Figure("hold_window", "hold", lambda r: _val(r, "droop", "hold_window"), "max", 200e-9,
+                                0.05, WHY["hold_window"], "V", not_compared=(("tt", NOT_AT_TT["hold_window"]),))
 FIGURES["feedthrough"] = Figure("feedthrough", "hold", _ft_signed, "absmax", 3e-9, 0.02, WHY["feedthrough"], "V/V")
 FIGURES["noise"] = Figure("noise", "noise", lambda r: _val(r, "noise", "noise"), "max", 0.0, 0.02, WHY["noise"], "V")
 FIGURES["noise_ratio"] = Figure("noise", "noise", lambda r: _val(r, "noise", "noise_ratio"), "max", 0.0, 0.02,
                                 WHY["noise"], "1")
+FIGURES["ktc_noise"] = Figure("noise", "noise", lambda r: _val(r, "noise", "ktc_noise"), "max", 0.0, 0.0025,
+                              WHY["ktc_noise"], "V")
 FIGURES["c_hold"] = Figure(None, "noise", lambda r: _val(r, "noise", "c_hold"), "min", 0.0, 0.005, WHY["c_hold"], "F")
 FIGURES["sfdr"] = Figure("sfdr", "sfdr", lambda r: _val(r, "sfdr", "sfdr"), "min", 1.5, 0.0, WHY["sfdr"], "dB")
 FIGURES["supply_current"] = Figure("supply_current", "sfdr", lambda r: _val(r, "sfdr", "supply_current"), "max",
                                    0.0, 0.02, WHY["supply_current"], "A")
 FIGURES["sleep_power"] = Figure("sleep_power", "sleep", _sleep_read, "max", 1e-12, 0.05, WHY["sleep_power"], "W")
 FIGURES["stress"] = Figure("stress", "stress", _any("stress"), "max", 10e-3, 0.0, WHY["stress"], "V")
+FIGURES["area"] = Figure("area", "area", lambda r: _val(r, "area", "area"), "max", 0.2, 0.0, WHY["area"], "um2",
+                         scan=False)
+FIGURES["mc_pedestal_worst"] = Figure("pedestal", "mc_all", _mc_ped, "absmax", 10e-6, 0.01, WHY["mc_worst"], "V",
+                                      scan=False, aggregate=_mc_worst,
+                                      not_compared=(("short", NOT_IN_SHORT["mc_pedestal_worst"]),))
 FIGURES["mc_pedestal_mean"] = Figure("pedestal", "mc", _mc_ped, "absmax", 10e-6, 0.01, WHY["mc_mean"], "V",
                                      scan=False, aggregate=_mc_mean)
 FIGURES["mc_pedestal_sigma"] = Figure("pedestal", "mc", _mc_ped, "max", 4e-6, 0.10, WHY["mc_sigma"], "V",
                                       scan=False, aggregate=_mc_sigma)
 
 # the figures the engine plants datasheet errors into
-PLANT = {"factor2": "pedestal_0.9", "swap": ("settling_up", "settling_down"), "sign": "pedestal_1.5",
-         "best_for_worst": "sfdr"}
+# (best_for_worst on a row of each kind: settling a max, sfdr a min, pedestal a signed absmax)
+PLANT = {"factor2": "pedestal", "swap": ("settling_up", "settling_down"), "sign": "pedestal_1.5",
+         "best_for_worst": ("settling", "sfdr", "pedestal")}

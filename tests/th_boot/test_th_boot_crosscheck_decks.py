@@ -4,12 +4,21 @@ on synthetic inputs: numpy waveforms built here with a known answer, and netlist
 Contract: each measurement returns the known figure of its synthetic waveform (within a small
 fraction of it), so that a measurement that is off by a factor of 2, that loses a sign, that
 reads the step up as the step down or that takes a minimum for a maximum fails here. The
+datasheet side reads the figure the datasheet judges (its settling, pedestal and SFDR variables,
+not the per-step or per-level details), so that a datasheet judging the better step or level
+(min for max) disagrees with the independent worst; Ron is read at the curve's own levels at
+vin_min and vin_max; the Monte Carlo worst takes all 30 seeds of the spec. The area is the GDS's
+box over its drawn layers, the guard ring included. No tolerance lets a factor of 2 through at any
+point the committed report compares a figure (tol_abs included). The
 flattening finds every device of a flat or hierarchical subcircuit with its terminals on the top
 cell's nets, and the stress measurement names the known worst device and terminal pair at any
 instant (and held >= 1 ns, printed), the larger of its two stimuli, whose sleep states take every
 order of the slp and trk edges. No simulator runs here (the decks themselves run in the cross-check).
 """
+import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -81,6 +90,7 @@ def test_settling_deck_reports_up_and_down_on_their_own_windows(monkeypatch, tmp
     got = xc._deck_settling(Point("tt"), "unused", tmp_path)
     assert got["settling_up"] == approx(1e-3, rel=1e-6)
     assert got["settling_down"] == approx(1e-5, rel=1e-6)
+    assert got["settling"] == approx(1e-3, rel=1e-6) and "step up" in got["settling.where"]   # the larger
 
 
 # ------------------------------------------------------------------ pedestal
@@ -100,12 +110,17 @@ def test_pedestal_keeps_its_sign_and_size(ped):
     assert got * ped > 0
 
 
-def test_pedestal_figures_come_back_per_level(monkeypatch, tmp_path):
-    """Each level's pedestal lands on its own figure name (a mix-up of levels fails)."""
+@pytest.mark.parametrize("peds", [{0.3: -0.8e-3, 0.6: -1.0e-3, 0.9: -1.2e-3, 1.2: -1.4e-3, 1.5: -1.6e-3},
+                                  {0.3: -0.8e-3, 0.6: +1.9e-3, 0.9: -1.2e-3, 1.2: -1.4e-3, 1.5: -1.6e-3}])
+def test_pedestal_figures_come_back_per_level(monkeypatch, tmp_path, peds):
+    """Each level's pedestal lands on its own figure name (a mix-up of levels fails), over the
+    datasheet's five levels; the judged pedestal is the largest magnitude with its sign (a
+    positive outlier at 0.6 V wins over the negative -1.6 mV at 1.5 V)."""
+    assert xc.PED_LEVELS == (0.3, 0.6, 0.9, 1.2, 1.5) and sorted(xc.PED_ORDER) == list(xc.PED_LEVELS)
     trk, vin, reads, stop = xc._pedestal_stimulus(1.8)
+    assert sorted(lv for lv, _ in reads) == list(xc.PED_LEVELS)
     t = np.linspace(0, stop, 400001)
     vh = np.zeros_like(t)
-    peds = {0.3: -0.8e-3, 0.9: -1.2e-3, 1.5: -1.6e-3}
     level = np.full_like(t, xc.PED_ORDER[0])
     # vhold: the level of the window; after each read window's edge the pedestal is added
     vh[:] = xc.PED_ORDER[0]
@@ -119,6 +134,8 @@ def test_pedestal_figures_come_back_per_level(monkeypatch, tmp_path):
     got = xc._deck_pedestal(Point("tt"), "unused", tmp_path)
     for lv, p in peds.items():
         assert got[f"pedestal_{lv:g}"] == approx(p, rel=1e-3)
+    worst = max(peds, key=lambda v: abs(peds[v]))
+    assert got["pedestal"] == approx(peds[worst], rel=1e-3) and got["pedestal.where"].startswith(f"vin {worst:g} V")
 
 
 # ------------------------------------------------------------------ SFDR
@@ -178,6 +195,23 @@ def test_charge_capacitance():
     t = np.linspace(0, 60e-9, 6001)
     v = 0.9 + np.clip((t - 20e-9) / 5e-9, 0, 1) * q / c
     assert xc.charge_capacitance(wave(t, vhold=v), 20e-9, 25e-9, q) == approx(c, rel=1e-6)
+
+
+def test_ktc_noise_is_sqrt_kt_over_c():
+    assert xc.ktc_noise(543e-15, 27.0) == approx(math.sqrt(1.380649e-23 * 300.15 / 543e-15), rel=1e-12)
+    assert xc.ktc_noise(543e-15, 27.0) == approx(87.33e-6, rel=1e-3)
+    assert xc.ktc_noise(543e-15 / 4, 27.0) == approx(2 * xc.ktc_noise(543e-15, 27.0), rel=1e-12)
+
+
+def test_noise_deck_reports_ktc_of_the_smallest_c(monkeypatch):
+    res = {0.3: {"noise": 80e-6, "noise_ratio": 0.94, "ktc_noise": xc.ktc_noise(520e-15, 85.0), "c_hold": 520e-15,
+                 "vgb": 2.8, "weights": {}, "f3": 7e7},
+           1.5: {"noise": 82e-6, "noise_ratio": 0.95, "ktc_noise": xc.ktc_noise(540e-15, 85.0), "c_hold": 540e-15,
+                 "vgb": 2.9, "weights": {}, "f3": 7e7}}
+    monkeypatch.setattr(xc, "_noise_one", lambda point, dut, wd, v: res[v])
+    r = xc._deck_noise(Point("ff", "cap_nom", "nom", 1.98, 85.0), "unused", "unused")
+    assert r["ktc_noise"] == xc.ktc_noise(520e-15, 85.0) and r["c_hold"] == 520e-15
+    assert r["noise"] == 82e-6 and "520.00 fF" in r["ktc_noise.where"]
 
 
 def test_noise_integration_of_a_one_pole_spectrum_and_its_band():
@@ -367,6 +401,55 @@ def test_sleep_stimulus_takes_every_order_of_the_slp_and_trk_edges():
     assert max(quiet) >= 200e-9 and sum(q >= 200e-9 - 1e-12 for q in quiet) >= 2, quiet
 
 
+# ------------------------------------------------------------------ area
+
+def _gds(path, ring_um=(28.16, 37.4), implant=0.125, inner=True):
+    """A GDS holding a p-tap guard ring (65/44) of the given outer size at the origin, its psdm
+    (94/20) grown by `implant` around it, a boundary (235/4) 1 um larger still, a met1 shape
+    inside and a label."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("th_boot")
+    w, h = (int(round(x * 1000)) for x in ring_um)
+    tap, psdm, bnd, m1 = (ly.layer(a, b) for a, b in ((65, 44), (94, 20), (235, 4), (68, 20)))
+    ring = kdb.Region(kdb.Box(0, 0, w, h)) - kdb.Region(kdb.Box(500, 500, w - 500, h - 500))
+    top.shapes(tap).insert(ring)
+    g = int(round(implant * 1000))
+    top.shapes(psdm).insert(kdb.Box(-g, -g, w + g, h + g))
+    top.shapes(bnd).insert(kdb.Box(-1000, -1000, w + 1000, h + 1000))
+    if inner:
+        top.shapes(m1).insert(kdb.Box(1000, 1000, 5000, 5000))
+        top.shapes(m1).insert(kdb.Text("vhold", 2000, 2000))
+    ly.write(str(path))
+    return path
+
+
+def test_area_is_the_box_of_the_drawn_layers_with_the_guard_ring(tmp_path):
+    gds = _gds(tmp_path / "th_boot.gds")
+    got = xc.layout_box(gds)
+    assert got["box"] == approx((28.16, 37.4), rel=1e-12)
+    assert got["ring"] == approx((28.16, 37.4), rel=1e-12)
+    assert got["all"] == approx((30.16, 39.4), rel=1e-12)        # the boundary layer's 1 um included
+    r = xc._deck_area(Point("tt"), "unused", tmp_path, gds=gds)
+    assert r["area"] == approx(28.16 * 37.4, rel=1e-12)
+    assert "guard ring tap 28.160 x 37.400 um;" in r["area.where"] and "NOT" not in r["area.where"]
+    # a larger ring is a larger area: the figure follows the geometry, not a constant
+    assert xc._deck_area(Point("tt"), "unused", tmp_path, gds=_gds(tmp_path / "big.gds", (40.0, 37.4)))["area"] == \
+        approx(40.0 * 37.4, rel=1e-12)
+
+
+def test_area_names_a_box_wider_than_the_ring(tmp_path):
+    import klayout.db as kdb
+    gds = _gds(tmp_path / "th_boot.gds")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    ly.top_cell().shapes(ly.layer(68, 20)).insert(kdb.Box(27000, 1000, 29160, 2000))   # met1 1 um past the ring
+    ly.write(str(gds))
+    r = xc._deck_area(Point("tt"), "unused", tmp_path, gds=gds)
+    assert r["area"] == approx(29.16 * 37.4, rel=1e-12) and "(NOT the whole box)" in r["area.where"]
+
+
 # ------------------------------------------------------------------ stimulus
 
 def test_logic_edges_are_1ns_centred_on_their_50_percent_points():
@@ -400,8 +483,104 @@ def test_reads_keep_steps_levels_and_signs_apart():
     assert xc.FIGURES["sleep_power"].read(rec("droop", {"sleep_inv": 2.3e-10})) == 2.3e-10
     assert xc.FIGURES["stress"].read(rec("sfdr", {"stress": 2.1, "stress_held": 1.99})) == 2.1
     assert "stress_peak" not in xc.FIGURES
-    r = rec("ron", detail={"ron_curve": {"vin": [0.3375, 0.9125, 1.4875], "ron": [3000.0, 3100.0, 3300.0]}})
+    # Ron at vin_min and vin_max: the curve's own levels there; 0.9 V between its two levels around it
+    r = rec("ron", detail={"ron_curve": {"vin": [0.3, 0.87, 0.93, 1.5000000000000002],
+                                         "ron": [3000.0, 3100.0, 3160.0, 3300.0]}})
     assert xc.FIGURES["ron_0.3"].read(r) == 3000.0 and xc.FIGURES["ron_1.5"].read(r) == 3300.0
+    assert xc.FIGURES["ron_0.9"].read(r) == approx(3130.0)
+    # a curve whose points stop short of the ends (a ramp's midpoints) holds no value there
+    r = rec("ron", detail={"ron_curve": {"vin": [0.3375, 0.9125, 1.4875], "ron": [3000.0, 3100.0, 3300.0]}})
+    assert xc.FIGURES["ron_0.3"].read(r) is None and xc.FIGURES["ron_1.5"].read(r) is None
+    # the judged figures: the bench's own variables, not the details beside them
+    assert xc.FIGURES["settling"].read(rec("settling", {"settling": 2.3e-5}, s.detail)) == 2.3e-5
+    assert xc.FIGURES["pedestal"].read(rec("pedestal", {"pedestal": -0.9e-3}, p.detail)) == -0.9e-3
+    assert xc.FIGURES["pedestal"].read(rec("mc", {"pedestal": -2e-3}, p.detail)) is None
+    assert xc.FIGURES["sfdr"].read(rec("sfdr", {"sfdr": 52.7, "supply_current": 5.8e-7})) == 52.7
+    assert xc.FIGURES["hold_window"].read(rec("droop", {"droop": 1.0e-6, "hold_window": 1.1e-6})) == 1.1e-6
+    assert xc.FIGURES["hold_window"].read(rec("settling", {"hold_inv": 3.3e-4})) is None
+    assert xc.FIGURES["ktc_noise"].read(rec("noise", {"noise": 9e-5, "ktc_noise": 8.0e-5})) == 8.0e-5
+    assert xc.FIGURES["area"].read(rec("area", {"area": 1053.184, "width": 28.16, "height": 37.4})) == 1053.184
+
+
+def _judged(bench, judged, detail, point):
+    return Record(bench, point, judged, detail)
+
+
+@pytest.mark.parametrize("wrong", [False, True])
+def test_a_datasheet_judging_the_better_step_or_level_fails(wrong):
+    """The datasheet's measure.py taking min for max (settling: the smaller step; pedestal: the
+    level of least magnitude) changes what the cross-check reads, and the comparison against the
+    independent worst fails at tt; the datasheet's real judgement passes. The SFDR read is the
+    bench's sfdr variable itself."""
+    from scrim import crosscheck as engine
+    tt = Point("tt")
+    steps = {"up": 1.74e-7, "down": 3.7e-10}
+    levels = {"vin": [0.3, 0.6, 0.9, 1.2, 1.5], "pedestal": [-0.961e-3, -1.295e-3, -1.619e-3, -1.930e-3, -2.234e-3]}
+    settling = min(steps.values()) if wrong else max(steps.values())
+    pedestal = levels["pedestal"][0] if wrong else levels["pedestal"][-1]
+    recs = [_judged("settling", {"settling": settling}, {"per_step": steps}, tt),
+            _judged("pedestal", {"pedestal": pedestal}, {"per_level": levels}, tt),
+            _judged("sfdr", {"sfdr": 63.90, "supply_current": 5.775e-7}, {}, tt)]
+    measured = {("settling", tt): {"settling": 1.755e-7}, ("pedestal", tt): {"pedestal": -2.2333e-3},
+                ("sfdr", tt): {"sfdr": 63.91}}
+    figs = {k: xc.FIGURES[k] for k in ("settling", "pedestal", "sfdr")}
+    rows = {r.figure: r for r in engine.compare(None, recs, measured, figures=figs, fets=("tt",), corner_pairs=[])
+            if r.kind == "tt"}
+    assert rows["settling"].ok is not wrong and rows["pedestal"].ok is not wrong
+    assert rows["sfdr"].ok and rows["sfdr"].datasheet == 63.90
+
+
+def test_monte_carlo_worst_takes_all_30_seeds_with_its_sign():
+    assert xc.MC_ALL_SEEDS == tuple(range(1, 31)) and xc.MC_SEEDS == (1, 2, 3, 4, 5)
+    vals = {s: -2.2e-3 - 1e-6 * s for s in range(1, 31)}
+    vals[17] = -2.6e-3
+    vals[23] = +2.5e-3                       # a larger positive value would win; this one does not
+    recs = [Record("mc", Point("mc", cond=(("seed", float(s)),)), {"pedestal": v}) for s, v in vals.items()]
+    agg = xc.FIGURES["mc_pedestal_worst"].aggregate
+    assert agg(recs) == -2.6e-3
+    vals[23] = +2.7e-3
+    recs = [Record("mc", Point("mc", cond=(("seed", float(s)),)), {"pedestal": v}) for s, v in vals.items()]
+    assert agg(recs) == +2.7e-3
+    assert agg(recs[:29]) is None            # a seed missing: no figure (the row fails)
+    assert agg(recs + [Record("mc", Point("mc", cond=(("seed", 31.0),)), {"pedestal": -9e-3})]) == +2.7e-3
+    assert xc.FIGURES["mc_pedestal_worst"].unresolved("short") and not xc.FIGURES["mc_pedestal_worst"].scan
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("k,passes", [(0.99, True), (1.01, False)])
+def test_one_seed_moves_the_monte_carlo_worst_past_its_tolerance(side, k, passes):
+    """30 seeds as the datasheet holds them, one seed (17) planted k tolerances larger (side +1)
+    or the worst seed made k tolerances smaller in magnitude (side -1), every other seed as the
+    independent side measured it: the comparison of the worst fails just past the tolerance and
+    passes just inside, on each side."""
+    from scrim import crosscheck as engine
+    fig = xc.FIGURES["mc_pedestal_worst"]
+    seeds = {s: -2.20e-3 - 1e-6 * (s % 7) for s in xc.MC_ALL_SEEDS}
+    seeds[17] = -2.27e-3                                   # the independent worst: seed 17
+    ind = seeds[17]
+    d = 0.0
+    for _ in range(100):                                   # |d| = k x tolerance(datasheet worst)
+        d = side * k * fig.tolerance(ind - d)
+    planted = {**seeds, 17: ind - d}                       # more negative: larger magnitude (side +1)
+    point = Point("mc")
+    recs = [Record("mc", dataclasses.replace(point, cond=(("seed", float(s)),)), {"pedestal": v})
+            for s, v in planted.items()]
+    measured = {("mc_all", point): {"mc_pedestal_worst": ind}}
+    rows = engine.compare(None, recs, measured, figures={"mc_pedestal_worst": fig}, fets=("tt",), corner_pairs=[])
+    assert [r.kind for r in rows] == ["tt", "worst"]
+    for r in rows:
+        assert r.datasheet == planted[17] and abs(r.difference) / r.tolerance == approx(k, rel=1e-9)
+        assert r.ok is passes
+
+
+def test_mc_all_deck_reports_the_worst_seed(monkeypatch):
+    per = {s: (-2.2e-3 - 1e-6 * s, 1.5) for s in xc.MC_ALL_SEEDS}
+    per[9] = (2.41e-3, 0.3)
+    per[30] = (-2.40e-3, 1.5)
+    monkeypatch.setattr(xc, "_mc_seed", lambda point, dut, wd, seed: per[seed])
+    r = xc._deck_mc_all(Point("mc"), "unused", "unused")
+    assert r["mc_pedestal_worst"] == 2.41e-3 and r["mc_pedestal_worst.where"].startswith("seed 9 at vin 0.3 V")
+    assert "seeds 1..30" in r["mc_pedestal_worst.where"]
 
 
 def test_monte_carlo_aggregates_take_seeds_1_to_5():
@@ -413,26 +592,75 @@ def test_monte_carlo_aggregates_take_seeds_1_to_5():
     assert xc.FIGURES["mc_pedestal_sigma"].aggregate(recs[:3]) is None
 
 
+def _committed_lines():
+    """{figure: [datasheet value of each comparison line]} of the committed report's tables."""
+    from scrim import unmet
+    out = {}
+    text = (Path(xc.HERE) / "docs" / "crosscheck.md").read_text()
+    for line in text.splitlines():
+        c = [x.strip() for x in re.split(r"(?<!\\)\|", line.strip())[1:-1]]     # "\|" inside a cell is text
+        if len(c) == 10 and c[2] in ("tt", "worst", "scan") and c[8] in ("PASS", "FAIL"):
+            out.setdefault(c[0], []).append(unmet.eng_value(c[4])[0])
+    return out
+
+
 def test_every_figure_is_well_formed():
     senses = {"max", "min", "absmax"}
     decks = set(xc.DECKS)
     for name, f in xc.FIGURES.items():
         assert f.sense in senses and f.deck in decks and f.why, name
-        assert f.tol_abs >= 0 and 0 <= f.tol_rel < 0.5, name       # never wide enough to pass a 2x
+        assert f.tol_abs >= 0 and 0 <= f.tol_rel < 0.5, name
+        assert all(w in ("tt", "short") and why for w, why in f.not_compared), name
     assert set(xc.PLANT) == {"factor2", "swap", "sign", "best_for_worst"}
     for v in xc.PLANT.values():
         for n in (v if isinstance(v, tuple) else (v,)):
             assert n in xc.FIGURES
+    # a datasheet reporting its best point as its worst, planted on a row of each kind
+    kinds = {(xc.FIGURES[n].sense, bool(xc.FIGURES[n].row)) for n in xc.PLANT["best_for_worst"]}
+    assert kinds == {("max", True), ("min", True), ("absmax", True)}
+    # each spec row the cross-check compares has a figure reading the datasheet's judged value
+    for row in ("settling", "pedestal", "droop", "hold_window", "feedthrough", "noise", "sfdr", "supply_current",
+                "sleep_power", "stress", "area"):
+        assert row in xc.FIGURES and xc.FIGURES[row].row == row, row
+
+
+def test_no_tolerance_is_wide_enough_to_pass_a_factor_of_2():
+    """At every point the committed report compares a figure, the figure's tolerance (tol_abs +
+    tol_rel x |datasheet|, the absolute term included) is under half the datasheet's figure there:
+    the independent half or twice of it fails. Every figure has such a line (or it is compared
+    nowhere: none is)."""
+    lines = _committed_lines()
+    assert set(lines) == set(xc.FIGURES), sorted(set(xc.FIGURES) ^ set(lines))
+    for name, f in xc.FIGURES.items():
+        for ds in lines[name]:
+            assert ds is not None and f.tolerance(ds) < abs(ds) / 2, (name, ds, f.tolerance(ds))
+            assert abs(2 * ds - ds) > f.tolerance(2 * ds) and abs(ds / 2 - ds) > f.tolerance(ds), (name, ds)
 
 
 def test_hold_deck_keeps_the_largest_magnitude_with_its_sign(monkeypatch):
-    got = {0.3: {"ft": [2.0e-9, 2.1e-9], "droop": -3.6e-9}, 1.5: {"ft": [-7.9e-9, -8.0e-9], "droop": -8.2e-9}}
+    got = {0.3: {"ft": [2.0e-9, 2.1e-9], "droop": -3.6e-9, "hold_window": (9.1e-9, 3e-7)},
+           1.5: {"ft": [-7.9e-9, -8.0e-9], "droop": -8.2e-9, "hold_window": (8.3e-9, 2e-6)}}
     monkeypatch.setattr(xc, "_hold_one", lambda point, dut, wd, v0: got[v0])
     r = xc._deck_hold(Point("tt"), "unused", "unused")
     assert r["feedthrough"] == -8.0e-9                 # not +8e-9, not the step away, not 2.1e-9
     assert r["droop"] == 8.2e-9                        # the larger |change|
+    assert r["hold_window"] == 9.1e-9                  # the larger excursion, not the larger droop's
     assert "back" in r["feedthrough.where"] and "from 1.5" in r["feedthrough.where"]
+    assert r["hold_window.where"].startswith("sampled 0.3 V")
 
+
+def test_hold_excursion_is_the_largest_departure_from_t0():
+    """An excursion that returns (a bump of +3 uV mid-window) beats the end value (-1 uV); the
+    reference is vhold at t0 itself, not the window's mean or its first point after t0."""
+    t = np.linspace(0, 2e-6, 20001)
+    v = 1.2 - 1e-6 * t / 2e-6 + 3e-6 * np.exp(-((t - 1e-6) / 5e-8) ** 2)
+    w = wave(t, vhold=v)
+    got, when = xc.hold_excursion(w, 0.1e-6, 1.9e-6)
+    ref = 1.2 - 1e-6 * 0.1e-6 / 2e-6
+    assert got == approx(float(np.max(np.abs(v[(t >= 0.1e-6) & (t <= 1.9e-6)] - ref))), rel=1e-9)
+    assert got == approx(3e-6 - 0.45e-6, rel=1e-3) and when == approx(1e-6, abs=2e-8)
+    got, _ = xc.hold_excursion(wave(t, vhold=1.2 - 1e-6 * t / 2e-6), 0.1e-6, 1.9e-6)
+    assert got == approx(0.9e-6, rel=1e-9)
 
 def test_sleep_deck_reports_the_worst_state_and_its_sources(monkeypatch):
     dc = {False: {"vdd": 8e-12, "vin": 1e-14, "trk": 0.0, "slp": -1e-15},

@@ -20,9 +20,12 @@ def test_vhold_layers_of_the_real_layout_are_all_tested(tmp_path):
     """Every conductor layer vhold is on in the generated layout is one the synthetic tests put
     vhold on (via and contact cuts lie inside their metal)."""
     fl = layout.build("ok", out=tmp_path / "ok")
-    db, ly, top, l2n, circ, lay, boxes = shieldcheck._extract(fl.dir / f"{CELL.name}.gds")
-    net = circ.net_by_name(CELL.nets("hold"))
-    used = {c for c in shieldcheck.CONDUCTORS if not l2n.shapes_of_net(net, lay[c], True).is_empty()}
+    gds = fl.dir / f"{CELL.name}.gds"
+    db, ly, top, l2n, circ, lay, boxes = shieldcheck._extract(gds)
+    nets = shieldcheck.nets_named(circ, CELL.nets("hold"))
+    assert len(nets) == 1                    # the hold node is one connected piece
+    used = {c for c in shieldcheck.CONDUCTORS if not shieldcheck.shapes_of(db, l2n, nets, lay[c]).is_empty()}
     cuts = {"licon", "mcon", "via", "via2", "via3_m3", "via3_cap"}
     assert {"sd" if c == "diff" else c for c in TESTED} >= used - cuts, used
     assert "MS" in boxes                     # the switch is found by its instance name
+    assert shieldcheck.check(gds) == (True, [])

@@ -16,8 +16,9 @@
 //   channel conductance (so .noise in track gives kT/C of the hold node);
 // hold edge: the pedestal charge c_ref (p0 + p1 x + p2 x^2) is taken from vhold as `late` falls
 //   (at the track start the same charge comes back while the switch is on: Ron absorbs it);
-// hold and sleep: a leakage conductance g_leak from vhold to vss (droop; it also gives vhold
-//   its DC level);
+// hold and sleep: the hold node's leakage to vss, a reverse-biased junction i_leak (1 - exp(-v/vt))
+//   (saturated above a few kT/q, zero at 0 V, where it gives vhold its DC level) and a linear term
+//   g_leak v of either sign (droop: both solved from the droop bench's two held levels);
 // supply: charge q_cycle from vdd on each rise of the on-state; in sleep i_sleep (trk low) or
 //   i_sleep_trk (trk high).
 // vhold carries the cell's own hold capacitance c_int; the comparator load is outside.
@@ -38,7 +39,8 @@ module th_boot_va(vin, trk, slp, vhold, vdd, vss);
     parameter real p0 = -2.0e-3;        // V
     parameter real p1 = 0.0;            // V/V
     parameter real p2 = 0.0;            // V/V^2
-    parameter real g_leak = 1.0e-15;    // S
+    parameter real i_leak = 0.0;        // A, junction leakage out of the hold node (saturated)
+    parameter real g_leak = 0.0;        // S, linear leakage term (either sign)
     parameter real q_cycle = 1.0e-13;   // C per track start
     parameter real i_sleep = 1.0e-12;   // A, sleep with trk low
     parameter real i_sleep_trk = 1.0e-12;   // A, sleep with trk high
@@ -55,7 +57,7 @@ module th_boot_va(vin, trk, slp, vhold, vdd, vss);
     // amp-sized currents set the solver's tolerances and the hold node drifted by tens of mV
     parameter real g_int = 1.0e-6;
 
-    real half, s_trk, s_slp, on_now, on, x, ron, ped, vi, vh, vb, ov_s, ov_d, ov_b, gn;
+    real half, s_trk, s_slp, on_now, on, x, ron, ped, vi, vh, vb, ov_s, ov_d, ov_b, gn, vt;
 
     analog begin
         half = 0.5 * V(vdd, vss);
@@ -89,7 +91,8 @@ module th_boot_va(vin, trk, slp, vhold, vdd, vss);
         // one ddt() per branch: with two (c_int's and the pedestal's) OpenVAF 23 dropped c_int once
         // the model had a third internal node, and vhold tracked with the load alone (5x too fast)
         I(vhold, vss) <+ ddt(c_int * V(vhold, vss) + c_ref * ped * 0.5 * (1.0 + tanh((V(late) - 0.5) / 0.02)));
-        I(vhold, vss) <+ (1.0 - on) * g_leak * V(vhold, vss);
+        vt = `P_K * $temperature / `P_Q;
+        I(vhold, vss) <+ (1.0 - on) * (i_leak * (1.0 - limexp(-V(vhold, vss) / vt)) + g_leak * V(vhold, vss));
 
         // q_cycle per track start without ddt: late lags ond by t_sw, so ond - late integrates
         // to t_sw over each rise (and is <= 0 over each fall). abs(ddt(on)) made OpenVAF add an

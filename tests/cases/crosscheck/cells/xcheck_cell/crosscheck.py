@@ -74,8 +74,9 @@ FIGURES = {
     "mc_sigma": Figure("pedestal", "mc", lambda rec: None, "max", 10e-6, 0.1, "synthetic: 5 seeds",
                        "V", scan=False, aggregate=_sigma),
 }
+# best_for_worst on a figure of each sense: gain a min, offset a max, the pedestal a signed absmax
 PLANT = {"factor2": "offset", "swap": ("pedestal_vin0p3", "pedestal_vin1p5"), "sign": "pedestal_vin0p3",
-         "best_for_worst": "gain"}
+         "best_for_worst": ("gain", "offset", "pedestal_vin0p3")}
 DECKS = {"amp": ("gain", "offset"), "step": ("pedestal_vin0p3", "pedestal_vin1p5"), "mc": ("mc_mean", "mc_sigma")}
 
 

@@ -61,17 +61,23 @@ The independent cross-check (`make crosscheck`, `scrim.crosscheck`, part of the 
 cell's `crosscheck.py` measures every datasheet figure again with plain ngspice decks and
 measurement code of its own (sharing only the kit's library lines and the DUT netlist), on the
 extracted netlist at tt, at the datasheet's reported worst point of each figure (its full
-condition) and over a scan of FET corners and corner pairs; each figure agrees within its
-written tolerance, the scan finds nothing worse than the reported worst, and four planted errors
-(a factor of 2, a swapped edge, a swapped sign, the best point reported as the worst) must each be
-caught. Report: the cell's `docs/crosscheck.md`.
+condition) and over a scan of FET corners, corner pairs and tt. It compares the values the spec
+judges (settling as the larger step, the pedestal at its worst input with its sign, SFDR as the
+minimum, the 30-seed Monte Carlo worst, the area from its own bounding box of the GDS) besides
+their parts; each figure agrees within its written tolerance, which is under half the figure
+wherever it is applied (a figure too small to resolve at a point is not compared there, with the
+reason in the report), the scan finds nothing worse than the reported worst, and six planted
+errors (a factor of 2, a swapped edge, a swapped sign, and the best point reported as the worst
+on a max, a min and a signed row) must each be caught. Report: the cell's `docs/crosscheck.md`.
 
 Shelf views (`make views` and `make model`, both part of the main job): the xschem symbol
 `cells/<cell>/xschem/<cell>.sym` (drawn with the schematic; every bench instantiates it), the LEF
 abstract `cells/<cell>/lef/<cell>.lef` written by Magic from the layout (`scrim.views`), the
 Verilog-A model `cells/<cell>/veriloga/<cell>.va` (compiled by OpenVAF to OSDI and loaded in
-ngspice; the cell's `model.py` fits it to the extracted datasheet run and checks it with the same
-benches, report `docs/model_check.md` of the cell), and CACE's own datasheet document of the
+ngspice; the cell's `model.py` fits a law for each of its parameters at fit points of the
+extracted runs, nominal and corner pairs, and checks the model with the same benches at points
+outside the fit, each tolerance tight enough to catch a factor of 2; report `docs/model_check.md`
+of the cell), and CACE's own datasheet document of the
 extracted run in the cell's `docs/cace/`.
 
 The second runs the tests (pytest) after the same venv and machine checks; `.ci/run` calls it

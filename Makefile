@@ -102,9 +102,10 @@ crosscheck: extract
 views: layout
 	$(PY) -m scrim.views
 
-# Behavioural model (the cell's model.py): compiled by OpenVAF, fitted to the extracted datasheet
-# run and checked against it with the same benches at the points the cell names; writes the
-# cell's docs/model_check.md.
+# Behavioural model (the cell's model.py): compiled by OpenVAF, its parameter laws fitted at the
+# fit points the cell names (extracted runs, nominal and corner pairs: after `pairs` in the main
+# job) and checked with the same benches at points outside the fit; writes the cell's
+# docs/model_check.md.
 model: check-env
 	$(PY) -m scrim.vamodel --main-job
 
@@ -123,7 +124,7 @@ datasheet: check-cell
 	@rc=0; $(MAKE) --no-print-directory -k main-job CELL=$(CELL) || rc=1; \
 	$(PY) -m scrim.unmet; test $$rc = 0 || echo "scrim: $(CELL): main job FAILED (a step or a row; see above)"; exit $$rc
 endif
-main-job: characterize sizing schematic signoff cace cace-extracted views model pairs crosscheck
+main-job: characterize sizing schematic signoff cace cace-extracted views pairs model crosscheck
 
 # One line naming an unknown cell (and the known ones) before anything runs.
 check-cell: $(STAMP)

@@ -1,6 +1,6 @@
 """First transient of the sized netlist: a few 3 MHz track/hold cycles with full-scale input
 steps at tt, 27 C and vdd max, read by the stress monitor. Milestone 1 uses it to check the
-hand analysis in motion; the schematic benches (issue 3) replace it. The internal nets it
+hand analysis in motion; the schematic benches replace it. The internal nets it
 records are the manifest's `internal` nets; its run folder is build/<cell>/firstlook."""
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-# th_boot rev B: candidate (issue 18, not yet the shipped design)
+# th_boot rev B: candidate (not yet the shipped design)
 
 Investigation of 17 December 2026, run in a worktree of its own. **Nothing here is in the design
 the shelf ships.** `revb_candidate.patch` (the design-input changes: `design_inputs.yaml`,
@@ -40,7 +40,7 @@ Extracted datasheet over the four crossed corner pairs (45 PVT points are not al
 
 ## Still open on the candidate
 
-- **stress_peak** 2.07-2.08 V against issue 18's 2.03 V. The tail:
+- **Stress at any instant** 2.07-2.08 V against the specification's 1.98 V. The tail:
   - yp above vdd as MYC turns off at the hold edge;
   - xg above vdd at track start (trki's rise through MXU);
   - holdb about 90 mV below vss at hold edges (MI4N's channel charge);
@@ -52,11 +52,11 @@ Extracted datasheet over the four crossed corner pairs (45 PVT points are not al
   - Its floorplan-area model has no row for the new nside devices.
   - The investigation wrote sizing.yaml by hand for CB 7.0 um and CH 15.1 um. sizing.py must learn both before the main job can run.
   - The characterization grid in the patch adds nfet W 3 at L 2.5 (MCB) and hvt pfet W 4.
-- **Pedestal margin is thin** (2.450 mV against issue 18's 2.5 mV).
+- **Pedestal margin is thin** (2.450 mV against the spec's target of 2.5 mV).
   - A complementary dummy pfet on vhold (W 0.42, L 0.15, gate holdi, bulk vdd) took the pedestal to 1.459 mV worst, on the extracted netlists only (hrhc and lrlc, cap_low): SFDR -1.5 dB, droop 1.1 -> 3.0 uV.
   - Its layout is not done; about 10-15 um2 against the 15 um2 left.
 - **Not yet run on the candidate:**
   - the nominal extracted datasheet at all 45 points;
   - the planted faults;
   - the independent cross-check.
-- **Datasheet bench fixes owed from issue 17** (crosscheck:noise, crosscheck:ron_ratio), to go with the same run.
+- **Datasheet bench fixes owed to the independent cross-check** (noise on the hold island, Ron at vin_min and vin_max), to go with the same run.

@@ -1140,15 +1140,16 @@ def _mc_ped(r):
     return _val(r, "mc", "pedestal")
 
 
-def _mc_values(records):
-    """The Monte Carlo pedestal of the seeds this cross-check runs (MC_SEEDS), one per seed."""
+def _mc_values(records, seeds=MC_SEEDS):
+    """The Monte Carlo pedestal of each of `seeds` (default the seeds this cross-check runs,
+    MC_SEEDS), in their order; None unless every one is held."""
     got = {}
     for r in records:
         v = _mc_ped(r)
         seed = dict(r.point.cond).get("seed")
-        if v is not None and seed is not None and int(float(seed)) in MC_SEEDS:
+        if v is not None and seed is not None and int(float(seed)) in seeds:
             got[int(float(seed))] = v
-    return [got[s] for s in MC_SEEDS] if len(got) == len(MC_SEEDS) else None
+    return [got[s] for s in seeds] if len(got) == len(seeds) else None
 
 
 def _mc_mean(records):
@@ -1159,15 +1160,8 @@ def _mc_mean(records):
 def _mc_worst(records):
     """The Monte Carlo row's figure at a point: of every seed of the spec's series (MC_ALL_SEEDS,
     all of them held, else None), the pedestal of largest magnitude, signed."""
-    got = {}
-    for r in records:
-        v = _mc_ped(r)
-        seed = dict(r.point.cond).get("seed")
-        if v is not None and seed is not None and int(float(seed)) in MC_ALL_SEEDS:
-            got[int(float(seed))] = v
-    if len(got) != len(MC_ALL_SEEDS):
-        return None
-    return max((got[s] for s in MC_ALL_SEEDS), key=abs)
+    x = _mc_values(records, MC_ALL_SEEDS)
+    return None if x is None else max(x, key=abs)
 
 
 def _mc_sigma(records):
